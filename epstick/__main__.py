@@ -1,0 +1,5 @@
+import sys
+
+from epstick.build import main
+
+sys.exit(main())

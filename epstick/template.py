@@ -1,0 +1,136 @@
+# ep12 row template
+#
+# Every number of the row lives here once. Each names the kit rule that sets
+# it, from the KLayout deck sky130A_mr.drc or, where only Magic checks it,
+# from Magic's sky130A tech file. The gate channel follows Magic's rules,
+# which are stricter than the KLayout deck there.
+
+from dataclasses import dataclass, field, replace
+
+
+# Kit layers (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20),
+    "nwell.label": (64, 5),
+    "nwell.pin": (64, 16),
+    "pwell.label": (64, 59),
+    "pwell.pin": (122, 16),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvtp": (78, 44),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "areaid.standardc": (81, 4),
+}
+
+
+@dataclass(frozen=True)
+class Template:
+    name: str = "ep12"
+    site: str = "unitep12"
+    grid: float = 0.005                # kit manufacturing grid
+
+    # Horizontal tracks: li.1 0.17 width plus li.3 0.17 spacing, also the
+    # met1 pitch of the kit's sky130hd technology LEF
+    track_pitch: float = 0.34
+    tracks: int = 12
+
+    # Vertical li1 tracks and the site: the li1 x pitch and met2 pitch of the
+    # kit's sky130hd technology LEF
+    column_pitch: float = 0.46
+
+    # Rails: met1 as wide as the sky130hd followpins, li1 at li.1 width,
+    # mcon at ct.1 size, one a column (ct.2 needs 0.19 between them)
+    rail_width: float = 0.48
+    rail_li_width: float = 0.17
+    mcon_size: float = 0.17
+
+    # Signal pins: a 0.17 square of li1 (li.1) around a track crossing
+    pin_square: float = 0.17
+
+    # Wells and implants. Review finding 1: a poly contact on the 2.21 track
+    # ends at 2.295, and psdm must keep licon.9 0.11 from it, so the implant
+    # edge and the nwell edge sit at 2.405. nwell.1 asks 0.84, which a
+    # 0.46 cell only reaches with 0.19 of nwell past each side and the top.
+    nwell_edge: float = 2.405
+    nwell_overhang: float = 0.19
+
+    # n diffusion. The bottom is poly.2/2 (0.105) from the row edge plus the
+    # poly.8 end cap (0.13); the top stays licon.14 (0.19) below the poly
+    # contact on the 1.53 track, less 0.02 to keep a 1.00 um finger.
+    ndiff_bottom: float = 0.235
+    ndiff_top: float = 1.235
+
+    # p diffusion. The bottom is difftap.8 (0.18) inside the nwell edge; the
+    # top keeps poly.8 and poly.2/2 below the VDD row edge.
+    pdiff_bottom: float = 2.585
+    pdiff_top: float = 3.825
+
+    # Gate channel: poly contacts on these two tracks only, alternating
+    # between neighbouring gates (poly.2 0.21 between pads at 0.43 pitch)
+    contact_track_n: float = 1.53
+    contact_track_p: float = 2.21
+
+    # Contacts: licon.1 size, licon.2 spacing, licon.5a and licon.5c
+    # enclosure by diffusion, licon.7 enclosure by tap in one direction,
+    # li.5 enclosure of licon in one direction
+    licon_size: float = 0.17
+    licon_space: float = 0.17
+    licon_diff_enclosure: float = 0.04
+    licon_diff_enclosure_end: float = 0.06
+    licon_tap_enclosure_end: float = 0.12
+    li_licon_enclosure_end: float = 0.08
+
+    # Taps: difftap.10 nwell around an ntap, difftap.11 from a ptap to the
+    # nwell, nsd.5 and psd.5 implant around a tap, difftap.1 width
+    ntap_nwell_enclosure: float = 0.18
+    ptap_nwell_space: float = 0.13
+    tap_implant_enclosure: float = 0.125
+    tap_width: float = 0.17
+
+    layers: dict = field(default_factory=lambda: dict(LAYERS))
+
+    # Derived figures
+    @property
+    def row_height(self):
+        return round(self.tracks * self.track_pitch, 6)
+
+    @property
+    def site_width(self):
+        return self.column_pitch
+
+    # Tracks sit half a pitch in from the cell edges
+    @property
+    def track_offset(self):
+        return round(self.track_pitch / 2, 6)
+
+    @property
+    def column_offset(self):
+        return round(self.column_pitch / 2, 6)
+
+    def track_y(self, index):
+        return round(self.track_offset + index * self.track_pitch, 6)
+
+    def column_x(self, index):
+        return round(self.column_offset + index * self.column_pitch, 6)
+
+    def snap(self, value):
+        return round(round(value / self.grid) * self.grid, 6)
+
+
+EP12 = Template()
+
+
+def derive(base=EP12, **changes):
+    # A changed copy of a template, for retargets and tests
+    return replace(base, **changes)

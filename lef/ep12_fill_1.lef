@@ -1,0 +1,52 @@
+# written by epstick.lef
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO ep12_fill_1
+  CLASS CORE SPACER ;
+  FOREIGN ep12_fill_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE unitep12 ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 0.460 4.320 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VSS
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.405 0.650 4.270 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 1.115 0.315 1.285 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.995 0.460 4.165 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+  END
+END ep12_fill_1
+END LIBRARY
