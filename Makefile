@@ -4,7 +4,11 @@ VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 SIGNOFF ?= signoff
 
-.PHONY: all layout views test signoff check clean
+# Run a command and print its time, keeping its exit status
+timed = start=$$(date +%s); $(2); status=$$?; \
+	echo "time of $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all layout views venv test signoff check clean
 
 # Every cell and view, under build/
 all:
@@ -20,6 +24,11 @@ views: all
 	cp build/lef/*.lef lef/
 	cp build/verilog/ep12_*.v verilog/
 
+# hdl21 and sky130-hdl21 7.0.0 with the rest, in a venv of their own
+venv:
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -28,8 +37,9 @@ signoff: all
 
 # Tests, a rebuild from source, then the whole sign-off
 check:
-	$(MAKE) test
-	$(MAKE) signoff
+	@$(call timed,pytest,$(MAKE) --no-print-directory test)
+	@$(call timed,cells and views,$(MAKE) --no-print-directory all)
+	@$(call timed,signoff run,$(SIGNOFF) run signoff/ep12.toml)
 
 clean:
 	rm -rf build

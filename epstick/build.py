@@ -92,6 +92,7 @@ def build_cell(source, out, stop, template):
 
 def build(out, stop="all", names=None, template=EP12):
     out = Path(out)
+    template.check()
     sources = find_cells(ROOT / "cells", names)
     started = time.monotonic()
     platform_files = platform.write_platform(out / "platform" / template.name, template)
@@ -112,7 +113,7 @@ def main(argv=None):
     try:
         build(args.out, args.to, args.cells or None)
     except (BuildError, lef.LefError, magview.MagicError, netlist.NetlistError,
-            platform.PlatformError) as error:
+            platform.PlatformError, ValueError) as error:
         print(f"epstick: {error}", file=sys.stderr)
         return 1
     return 0

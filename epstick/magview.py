@@ -6,6 +6,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import gdstk
+
 
 class MagicError(Exception):
     pass
@@ -22,7 +24,7 @@ def magicrc():
     return rc
 
 
-def run_magic(script, work_dir, timeout=300):
+def run_magic(script, work_dir, timeout=300, fatal=()):
     # Batch Magic with the kit's set-up; any Tcl error stops it
     if shutil.which("magic") is None:
         raise MagicError("magic is not on PATH")
@@ -35,9 +37,20 @@ def run_magic(script, work_dir, timeout=300):
                             timeout=timeout, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (work / "magic.log").write_text(log)
-    if result.returncode != 0 or "Error while reading" in log or "\nError" in log:
+    failed = [text for text in ("Error while reading", "\nError") + tuple(fatal) if text in log]
+    if result.returncode != 0 or failed:
         raise MagicError(f"magic failed in {work} (see magic.log)\n{log[-2000:]}")
     return log
+
+
+def require_cell(cell):
+    # Stop when the GDS did not hold the cell
+    return (f"if {{[lsearch -exact [cellname list allcells] {cell}] < 0}} "
+            f"{{puts stderr \"Error: no cell {cell} was read\"; exit 2}}")
+
+
+# What Magic prints when load made a new empty cell instead of reading one
+LOAD_FAILURES = ("format error", "couldn't be read", "Creating new cell")
 
 
 def gds_to_mag(gds_path, cell, mag_path):
@@ -50,6 +63,7 @@ def gds_to_mag(gds_path, cell, mag_path):
             "gds readonly false",
             "gds maskhints yes",
             f"gds read {gds_path}",
+            require_cell(cell),
             f"load {cell}",
             f"save {mag_path.with_suffix('')}",
         ]), work)
@@ -68,30 +82,10 @@ def mag_to_gds(mag_path, cell, gds_path):
             f"addpath {mag_path.parent}",
             f"load {cell}",
             f"gds write {gds_path}",
-        ]), work)
+        ]), work, fatal=LOAD_FAILURES)
     if not gds_path.is_file():
         raise MagicError(f"magic wrote no {gds_path}")
     return gds_path
-
-
-def full_drc(mag_path, cell, work_dir):
-    # Magic's full rule set; returns the number of errors and the report
-    mag_path = Path(mag_path).resolve()
-    log = run_magic("\n".join([
-        f"addpath {mag_path.parent}",
-        f"load {cell}",
-        "drc style drc(full)",
-        "select top cell",
-        "drc check",
-        "drc catchup",
-        "set count [drc list count total]",
-        "puts \"drc_total = $count\"",
-        "puts \"drc_why = [drc listall why]\"",
-    ]), work_dir)
-    for line in log.splitlines():
-        if line.startswith("drc_total = "):
-            return int(line.split("=")[1]), log
-    raise MagicError(f"{cell}: Magic printed no DRC count")
 
 
 # Layers that Magic writes back as drawn; it regenerates nsdm, psdm, npc and hvtp
@@ -100,8 +94,6 @@ ROUND_TRIP_LAYERS = ("nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "me
 
 
 def layer_shapes(gds_path, cell_name, layer):
-    import gdstk
-
     library = gdstk.read_gds(str(gds_path))
     cells = [cell for cell in library.cells if cell.name == cell_name]
     if not cells:
@@ -113,8 +105,6 @@ def layer_shapes(gds_path, cell_name, layer):
 
 def xor_areas(gds_a, gds_b, cell_name, template, layers=ROUND_TRIP_LAYERS):
     # Area of the XOR of two GDS files on each layer, in um2
-    import gdstk
-
     areas = {}
     for name in layers:
         layer = template.layers[name]
@@ -131,7 +121,7 @@ def row_drc(mag_dir, cells, work_dir, row="ep12_row"):
     lines = [f"addpath {mag_dir}"]
     for name, _ in cells:
         lines.append(f"load {name}")
-    lines += [f"load {row} -force", "box 0 0 0 0"]
+    lines += ["puts \"epstick: parts loaded\"", f"load {row} -force", "box 0 0 0 0"]
     x = 0.0
     for name, width in cells:
         lines += [f"box position {x:.3f}um 0um", f"getcell {name}"]
@@ -147,6 +137,10 @@ def row_drc(mag_dir, cells, work_dir, row="ep12_row"):
         "puts \"drc_why = [drc listall why]\"",
     ]
     log = run_magic("\n".join(lines), work_dir)
+    parts = log.split("epstick: parts loaded")[0]
+    failed = [text for text in LOAD_FAILURES if text in parts]
+    if failed:
+        raise MagicError(f"{row}: a part could not be read ({failed[0]}); see {work_dir}")
     for line in log.splitlines():
         if line.startswith("drc_total = "):
             return int(line.split("=")[1]), log

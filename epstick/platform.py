@@ -10,7 +10,17 @@ class PlatformError(Exception):
     pass
 
 
+def check_grid(template):
+    for name in ("track_pitch", "column_pitch", "track_offset", "column_offset"):
+        value = getattr(template, name)
+        if value <= 0 or not template.on_grid(value):
+            raise PlatformError(f"{name} {value} must be positive and on the {template.grid} grid")
+    if template.tracks < 1:
+        raise PlatformError(f"a row needs at least one track, got {template.tracks}")
+
+
 def site_lef(template=EP12):
+    check_grid(template)
     return "\n".join([
         "# written by epstick.platform from epstick/template.py",
         "VERSION 5.7 ;",
@@ -43,6 +53,7 @@ def make_tracks(template=EP12, flow_home=None):
     flow_home = flow_home or os.environ.get("FLOW_HOME")
     if not flow_home:
         raise PlatformError("FLOW_HOME is not set")
+    check_grid(template)
     column, track = template.column_pitch, template.track_pitch
     lines = ["# written by epstick.platform from epstick/template.py",
              f"make_tracks li1 -x_offset {template.column_offset:g} -x_pitch {column:g} "

@@ -127,6 +127,76 @@ class Template:
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
 
+    def on_grid(self, value):
+        return abs(value / self.grid - round(value / self.grid)) < 1e-6
+
+    def on_track(self, y):
+        index = (y - self.track_offset) / self.track_pitch
+        return abs(index - round(index)) < 1e-6 and 0 <= round(index) < self.tracks
+
+    def problems(self):
+        # Rules that the figures must keep between themselves
+        found = []
+
+        def need(condition, text):
+            if not condition:
+                found.append(text)
+
+        half_licon = self.licon_size / 2
+        for name in ("track_pitch", "column_pitch", "rail_width", "nwell_edge",
+                     "ndiff_bottom", "ndiff_top", "pdiff_bottom", "pdiff_top"):
+            value = getattr(self, name)
+            need(value > 0, f"{name} must be positive, is {value}")
+            need(self.on_grid(value), f"{name} {value} is off the {self.grid} grid")
+        need(self.tracks > 0, f"tracks must be positive, is {self.tracks}")
+        need(self.on_grid(self.track_offset),
+             f"track offset {self.track_offset} is off the {self.grid} grid")
+        need(self.on_grid(self.column_offset),
+             f"column offset {self.column_offset} is off the {self.grid} grid")
+
+        # Rows and sites
+        need(self.track_pitch >= 0.17 + 0.17 - 1e-9,
+             f"track pitch {self.track_pitch} is below li.1 plus li.3 (0.34)")
+        need(self.site_width + 2 * self.nwell_overhang >= 0.84 - 1e-9,
+             "nwell of one site is below nwell.1 (0.84)")
+        need(self.mcon_size <= self.rail_li_width + 1e-9,
+             "the li1 rail does not cover its mcon (ct.4)")
+        need(self.column_pitch - self.mcon_size >= 0.19 - 1e-9,
+             "rail mcons are closer than ct.2 (0.19)")
+        need(self.rail_width / 2 - half_licon >= 0.06 - 1e-9,
+             "the met1 rail encloses its mcon by less than met1.5 (0.06)")
+
+        # Gate channel, review finding 1
+        for name in ("contact_track_n", "contact_track_p"):
+            need(self.on_track(getattr(self, name)),
+                 f"{name} {getattr(self, name)} is not on a horizontal track")
+        need(self.contact_track_n < self.contact_track_p,
+             "the n contact track must lie below the p contact track")
+        need(self.nwell_edge - (self.contact_track_p + half_licon) >= 0.11 - 1e-9,
+             "psdm edge is closer than licon.9 (0.11) to the poly contact on the p track")
+        need(self.pdiff_bottom - (self.contact_track_p + half_licon) >= 0.235 - 1e-9,
+             "p diffusion is closer than licon.9 with psdm.5a (0.235) to the p-track contact")
+        need((self.contact_track_n - half_licon) - self.ndiff_top >= 0.19 - 1e-9,
+             "n diffusion is closer than licon.14 (0.19) to the n-track contact")
+        need(self.pdiff_bottom - self.nwell_edge >= 0.18 - 1e-9,
+             "p diffusion lies less than difftap.8 (0.18) inside the nwell")
+        need(self.nwell_edge - self.ndiff_top >= 0.34 - 1e-9,
+             "n diffusion is closer than difftap.9 (0.34) to the nwell")
+
+        # Diffusion ends at the row edges, poly.8 end cap and half of poly.2
+        need(self.ndiff_bottom >= 0.13 + 0.105 - 1e-9,
+             "n diffusion is too near the VSS row edge for poly.8 and poly.2")
+        need(self.row_height - self.pdiff_top >= 0.13 + 0.105 - 1e-9,
+             "p diffusion is too near the VDD row edge for poly.8 and poly.2")
+        need(self.pdiff_top <= self.row_height, "p diffusion runs past the row")
+        return found
+
+    def check(self):
+        found = self.problems()
+        if found:
+            raise ValueError(f"template {self.name}: " + "; ".join(found))
+        return self
+
 
 EP12 = Template()
 

@@ -1,0 +1,202 @@
+Design review
+=============
+
+The plan of epstick was reviewed once, before any design work began. Three
+reviewers saw only the requirements and the plan, and each looked for one kind
+of failure: in normal operation, at limits and on errors, and against the time
+budgets. The table gives each finding with the case that fails, the fix now in
+the plan and the test or run that covers it. Coordinates are in um from the
+bottom of the row, where the VSS rail is centred on y = 0.
+
+Where a covering test does not exist yet, the last column names the part of the
+library it waits for. You will find each such item in ``signoff/pending`` under
+the key given there, and CI prints that list at the end of every run.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 3 14 24 6 24 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Only one poly-contact track in the gate channel was legal.
+     - On the 2.21 track a contact ended 0.13 from p diffusion starting at
+       2.425, where Magic asks 0.19 (licon.14) and 0.235 (licon.9 with
+       psdm.5a). On the 1.87 track it ended 0.085 below psdm at 2.04, against
+       0.11 (licon.9). Two pads on one track at the 0.43 gate pitch were 0.16
+       apart, against 0.21 (poly.2). All three were reproduced with Magic's
+       full DRC on a drawn slice.
+     - high
+     - The nwell and implant edge is at y = 2.405 and the p diffusion runs
+       from 2.585 to 3.825, so a p finger is at most 1.24 um wide. Poly
+       contacts sit on the 1.53 and 2.21 tracks only and alternate between
+       neighbouring gates. The compaction keeps the pad spacing.
+       ``epstick.template`` checks the contact clearances of both tracks on
+       every build.
+     - Not yet run: needs ``epstick.layout`` for a slice with contacts on both
+       tracks and a cut column under Magic's full DRC, and ep12_tie and
+       ep12_a21oi_1 for ``signoff`` drc. Pending as ``epstick:review:1``.
+   * - 2
+     - A cut column had no legal pair of contact tracks.
+     - A column whose p and n gates differ needs two contacts in the channel.
+       On adjacent tracks the two pads were 0.07 apart. The plan gave the tie
+       as the example.
+     - high
+     - A cut column contacts its n half on 1.53 and its p half on 2.21, which
+       is legal after fix 1. The tie as drawn uses a p-only column instead, and
+       the layout code must handle both kinds.
+     - Not yet run: needs ``epstick.layout`` for the cut-column slice, and
+       ep12_tie for ``signoff`` drc and lvs. Pending as
+       ``epstick:review:2``.
+   * - 3
+     - ep12_tap cannot have four ports.
+     - The ntap joins VPB to VDD and the ptap joins VNB to VSS. The layout then
+       has two nets with four labels, while a four-port schematic has four
+       nets.
+     - high
+     - ep12_tap has only VDD and VSS in every view, like the kit's
+       tapvpwrvgnd_1.
+     - Covered now: ``signoff`` lvs (two ports match) and lef (two pins) pass
+       on ep12_tap. Note that sign-off judges the tap's ties to the wells only
+       in routed, which waits for the block.
+   * - 4
+     - The rebuilt check compared nothing.
+     - Every stage wrote straight into the committed folders, so ``make
+       check`` overwrote them before ``signoff run`` and a stale view passed.
+     - high
+     - Stages write under ``build/`` only, and ``make views`` copies the
+       views into the committed folders. Each ``[[rebuilt]]`` entry pairs a
+       committed glob with its build glob.
+     - Covered in part: ``signoff`` rebuilt has entries for the schematic,
+       LEF and Verilog. The sticks and Liberty entries wait for
+       ``epstick.sticks`` and ``epstick.characterize`` (pending as
+       ``epstick:view:sticks`` and ``epstick:view:liberty``).
+   * - 5
+     - Characterisation did not fit its time budget.
+     - Loading the combined models takes one ngspice process 8.6 s at tt and
+       10 s at ss. One process per table point comes to about 1,078 runs and
+       84 minutes on two cores, before the kit cells for the datasheets.
+     - high
+     - One process per cell and corner holds every arc and table point (49
+       points in one deck ran in about 20 s). The continuous model files are
+       included directly, as sign-off's own decks do, which loads in 0.4 s
+       instead of 7 to 9 s. The kit-cell benches have a budget of their own.
+     - Not yet run: needs ``epstick.characterize`` and the kit-cell benches.
+       No step compares its time with the budget table yet.
+   * - 6
+     - The routed block would not contain every row cell.
+     - The filler placer only ever places the first of two 4-site masters
+       (ep12_decap_4, ep12_fill_4). ORFS removes a chain that reaches no port.
+       Sign-off only notes a missing cell that has no devices.
+     - high
+     - A fixed instance is placed for each physical-only cell that the filler
+       list leaves out. Any logic cell that ABC leaves out goes into a
+       structural chain that drives a real output.
+     - Not yet run: needs the block and every row cell, for the test that
+       every library cell has an instance in the final netlist and for
+       ``signoff`` routed. Pending as ``epstick:block:instances`` and
+       ``ep12:routed``.
+   * - 7
+     - The swap fault would count as no catch.
+     - The only named build, ``make``, runs ``signoff extract``, which exits
+       with 1 on a layout that does not match its schematic. Swapping the B1
+       finger instead of A1 makes the cell unroutable on li1 and stops the
+       build.
+     - high
+     - The fault builds with ``make layout``, which stops after the LEF. The
+       patch swaps the A1 p finger of ep12_a21oi_1, which still routes.
+     - Not yet run: needs ``epstick.sticks``, ``epstick.route`` and
+       ep12_a21oi_1, for ``signoff`` faults (must fail in lvs) and a test that
+       the patched ``make layout`` completes. Pending as
+       ``epstick:fault:swap_source_drain`` and ``epstick:review:7``.
+   * - 8
+     - A break-count miss could stop every sign-off run.
+     - A pending row ``ep12:breaks:CELL`` names no check of the
+       configuration, so ``signoff run`` stops with an error before any check.
+       With six logic cells, a single miss falls below the 90% that the
+       specification asks.
+     - medium
+     - Misses are kept under the project's keys ``epstick:breaks:CELL`` and
+       ``epstick:breaks:share``. The tie's cut column is counted the same way
+       by ``epstick.order`` and ``epstick.breaks``.
+     - Not yet run: needs ``epstick.order`` and ``epstick.breaks``, for the
+       test that every miss has a pending row and no row names a cell at the
+       minimum. Pending as ``epstick:review:8``.
+   * - 9
+     - Track numbers were typed outside the template.
+     - ``flow/platform/make_tracks.tcl`` held 0.34 and 0.17 by hand, so a
+       pitch change in the template moved the pins but not the router's
+       tracks.
+     - medium
+     - ``epstick.platform`` writes the track file, the site LEF and the
+       followpin width and pitch from ``epstick.template`` into
+       ``build/platform/ep12/``.
+     - Covered now: a unit test changes the track pitch in a copy of the
+       template and reads back the written track file, site LEF and
+       followpin pitch.
+   * - 10
+     - The Magic-view XOR failed on every cell.
+     - Magic regenerates nsdm, psdm, npc and hvtp. On the kit's a21oi_1 these
+       layers differ by 0.17 to 0.82 um2 after a round trip.
+     - medium
+     - The XOR covers only nwell, diff, tap, poly, licon, li1, mcon, met1 and
+       areaid.standardc. Magic's full DRC is run on the Magic-written GDS
+       instead.
+     - Covered now: for every cell built, the Magic-view test writes the .mag
+       back to GDS, compares it by XOR on those layers and runs Magic's full
+       DRC on the Magic-written GDS placed between two ep12_tap cells.
+   * - 11
+     - The block could not be mapped on the central cells.
+     - Found while finding 6 was checked. Yosys ``abc -liberty`` on a library
+       whose logic cells are an inverter and an a21oi stops with "Library with
+       only 2 cell classes cannot be used". A two-cell Liberty reproduces it.
+     - high
+     - Until ep12_nand2_1 and ep12_nor2_1 exist, the block is mapped with
+       ``abc -g cmos2`` and a techmap onto ep12_inv_1 and ep12_a21oi_1. NAND2
+       is an a21oi with B1 tied low by ep12_tie, and NOR2 is an a21oi with A1
+       and A2 joined. The mapped netlist goes to the flow as
+       SYNTH_NETLIST_FILES.
+     - Not yet run: needs the block's synthesis step in CI and ep12_inv_1,
+       ep12_a21oi_1 and ep12_tie, then ``signoff`` routed. Pending as
+       ``epstick:review:11``.
+
+The review did not look at the time of the sign-off run on two cores, the ORFS
+time, the side-state choice for the arcs of a21oi, VPB and VNB labels in the
+GDS, a full li1 route of a21oi, LEF antenna areas or the fallback install of
+hdl21. The issues that build each of these parts must cover them.
+
+Second review
+-------------
+
+A second review of the plan was filed as an issue, with cases found by reading
+the plan. Its first case changed the plan of the proving block and is given
+here in the same columns.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 3 14 24 6 24 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Nothing checks that the routed block computes its specified function.
+     - ABC may leave ep12_nor2_1 out, so it goes into the hand-written chain
+       that drives version[0]. A wrong chain (an extra inverter gives version
+       = 00 instead of 01), swapped operands of ``greater`` or a wrong techmap
+       all pass LVS, DRC and the instance test, so a wrong block could reach
+       SIGNOFF PASS.
+     - high
+     - ``make check`` simulates the final netlist with the ep12 Verilog models
+       over all 65,536 pairs of a and b. Every output is compared with values
+       computed apart from the RTL (parity of a, a == b, a > b unsigned,
+       version = 01), and any difference or unknown value fails the run.
+     - Not yet run: needs the block. Pending as
+       ``epstick:block:function``.

@@ -1,0 +1,61 @@
+# Cell sources, schematics and Verilog models
+
+from pathlib import Path
+
+import pytest
+
+from epstick import netlist, verilog
+from epstick.build import BuildError, CellSource, find_cells
+
+CASES = Path(__file__).parent / "cases" / "sources"
+
+
+def test_library_sources(sources):
+    names = [source.name for source in sources]
+    assert names == ["ep12_fill_1", "ep12_tap"]
+    ports = {source.name: source.ports for source in sources}
+    assert ports["ep12_tap"] == ["VDD", "VSS"]
+    assert ports["ep12_fill_1"] == ["VDD", "VSS", "VPB", "VNB"]
+
+
+def test_schematic_keeps_port_order(sources):
+    for source in sources:
+        text = netlist.write_subckt(source.module)
+        assert f".subckt {source.name} {' '.join(source.ports)}\n" in text
+        assert text.rstrip().endswith(f".ends {source.name}")
+
+
+def test_verilog_keeps_port_order(sources):
+    for source in sources:
+        text = verilog.write_model(source.module)
+        assert f"module {source.name} ({', '.join(source.ports)});" in text
+        assert "`celldefine" in text and "`endcelldefine" in text
+        assert text.count("inout ") == len(source.ports)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ep12_supply_first", "not in the order"),
+    ("ep12_swapped_rails", "not in the order"),
+    ("ep12_misnamed", "no Hdl21 module named ep12_misnamed"),
+    ("ep12_unknown_layout", "unknown LAYOUT"),
+    ("ep12_broken", "ep12_broken.py"),
+])
+def test_bad_source_fails(case, message):
+    with pytest.raises(BuildError, match=message):
+        CellSource(CASES / f"{case}.py")
+
+
+def test_instances_are_refused_by_the_device_free_writer():
+    source = CellSource(CASES / "ep12_with_device.py")
+    with pytest.raises(netlist.NetlistError, match="instances"):
+        netlist.write_subckt(source.module)
+
+
+def test_not_a_module_fails():
+    with pytest.raises(netlist.NetlistError, match="not an Hdl21 module"):
+        netlist.write_subckt("ep12_tap")
+
+
+def test_unknown_cell_name_fails():
+    with pytest.raises(BuildError, match="ep12_none"):
+        find_cells(Path(__file__).parent.parent / "cells", ["ep12_none"])

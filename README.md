@@ -1,0 +1,43 @@
+# epstick
+
+epstick is a cell synthesiser for SKY130. You write a cell as an Hdl21 module, and epstick folds its devices, finds one gate order for the pull-up and pull-down chains, writes a stick diagram, draws the layout with gdstk, routes it on li1, and writes GDS, a Magic view, LEF, Verilog and Liberty. Its first library is ep12: 12-track cells on rows of 4.08 um, on the site `unitep12`, with `sky130_fd_pr__pfet_01v8_hvt` pull-ups and `sky130_fd_pr__nfet_01v8` pull-downs.
+
+Every figure of the row lives in `epstick/template.py`, each with the kit rule that sets it. Change a rule or the row height there and rebuild, and every cell, view and platform file follows.
+
+## Building
+
+After a fresh clone:
+
+    make venv      # once: a venv of its own with hdl21 and sky130-hdl21 7.0.0
+    make           # every cell and view, under build/
+    make check     # the tests, a rebuild from source and the whole sign-off
+
+`make check` is the project's test command, and CI runs it through `.ci/run`. `make layout` stops after the LEF, and `make views` copies the built schematic, LEF and Verilog into the committed folders, so a change to a cell is committed together with its views.
+
+hdl21 7.0.0 and sky130-hdl21 7.0.0 need Python 3.11 and pin their own pydantic, so they are kept in a venv of the project's own (`.venv`, made by `make venv` from `requirements.txt`) and never installed into the system's Python.
+
+## Tools
+
+The build calls Magic with the kit's tech file, and the sign-off calls `signoff`, which must be on PATH with the kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`. `signoff run signoff/ep12.toml` is the library's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list in `signoff/pending`, which holds every cell, figure and fault of the release that is not met yet.
+
+`signoff/ep12.limits.toml` is locked. Its copy in this repository must equal the locked one, and `signoff run` compares the two.
+
+## Library
+
+| Cell | Function | Status |
+|---|---|---|
+| ep12_tap | ntap to VDD, ptap to VSS (ports VDD, VSS) | built |
+| ep12_fill_1 | rails and wells only | built |
+| ep12_tie, ep12_inv_1, ep12_a21oi_1, ep12_nand2_1, ep12_nor2_1, ep12_buf_2 | logic | not built yet |
+| ep12_decap_4, ep12_decap_8, ep12_fill_4, ep12_diode_2 | no logic | not built yet |
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `epstick/` | the package: template, platform files, drawing, Magic view, LEF, Verilog, schematic writer |
+| `cells/` | Hdl21 sources and the schematics written from them |
+| `lef/`, `verilog/` | committed views |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests; `tests/cases/` holds the inputs they use |
+| `doc/` | user guide and design review |
