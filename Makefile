@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time of $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout views venv test signoff check clean
+.PHONY: all layout views venv test test-netlist signoff check clean
 
 # Every cell and view, under build/
 all:
@@ -31,6 +31,10 @@ venv:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# The schematic writer's tests alone, for the planted fault
+test-netlist:
+	$(PYTHON) -m pytest -q tests/test_netlist.py
 
 signoff: all
 	$(SIGNOFF) run signoff/ep12.toml

@@ -86,6 +86,61 @@ ep12_tap and ep12_fill_1 are drawn by ``epstick.special`` from the row frame of
 The tap has no VPB or VNB because its taps join the nwell to VDD and the
 substrate to VSS, as in the kit's tapvpwrvgnd_1.
 
+Schematics
+----------
+
+``epstick.netlist`` writes the schematic of a cell from its Hdl21 module alone,
+by the netlist rules of "Argon: Schematics" (sections Netlists, Subcircuits,
+Reserved names, Parameters and Line wrapping). The layout never feeds it, so
+LVS compares two descriptions made apart.
+
+An Hdl21 module is read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hdl21
+     - SPICE
+   * - ``h.Module``
+     - a subcircuit named after the module; the ports in declaration order,
+       then the elements in the order the instances were made
+   * - module made by a generator (``mos(...)``)
+     - the generator's name, without the parameter hash Hdl21 adds; variants
+       whose text differs get the first free suffix (``mos``, ``mos_1``) in
+       the order they are first placed, and identical ones share a subcircuit
+   * - instance of a module
+     - ``X`` and the instance name, the nets on the child's ports, then the
+       child's subcircuit
+   * - instance of an ``ExternalModule`` (a PDK device)
+     - the element letter of its ``spicetype`` (``X`` for a subcircuit, ``M``,
+       ``R``, ``C``, ``D``, ``Q``) and the instance name, the nets on its
+       ports in ``port_list`` order, the model, then its parameters
+   * - parameters of a device
+     - every field of its parameter class in declaration order, as
+       ``name=value``; a field holding ``None`` or an expression (``Literal``)
+       is left out so that the model computes it
+   * - an instance added with ``name="0"``
+     - ``X0``, the form Argon gives a device that no binding names
+
+Names are unique in a cell regardless of case, with ports named before other
+signals, and a repeated name takes the first free suffix (``A`` after ``a``
+becomes ``A_1``). No net is called ``gnd`` or ``0`` in any case, so a port
+``gnd`` is written ``gnd_1``. Element names are unique among themselves in the
+same way, and subcircuit names across the netlist.
+
+An Int is written in decimal, and a Float in plain decimal unless the exponent
+form is at least three characters shorter (``0.15``, ``1000``, ``0.0001``,
+``1e-12``, ``1e6``). A header or element line longer than 80 columns is broken
+between tokens with ``+ `` continuations, and a token that fits on no line
+stands alone on its continuation. Comment lines are never broken.
+
+The writer stops with an error on a module that Hdl21 cannot elaborate (an
+instance wired to a signal the module does not declare, or a port left open),
+on a bus, on a generic Hdl21 primitive that no PDK has compiled, and on
+anything that is not an Hdl21 module. The cases in ``tests/cases/netlist/``
+hold the reference's worked netlists and these limits, each with its expected
+text.
+
 Views
 -----
 

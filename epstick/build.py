@@ -72,7 +72,7 @@ def build_cell(source, out, stop, template):
     name = source.name
     kind = special.KINDS[source.layout]
 
-    write(out / "spice" / f"{name}.spice", netlist.write_subckt(source.module))
+    write(out / "spice" / f"{name}.spice", netlist.write(source.module))
 
     cell = kind["draw"](name, template)
     library = gdstk.Library(name=name, unit=1e-6, precision=1e-9)

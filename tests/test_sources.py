@@ -20,7 +20,7 @@ def test_library_sources(sources):
 
 def test_schematic_keeps_port_order(sources):
     for source in sources:
-        text = netlist.write_subckt(source.module)
+        text = netlist.write(source.module)
         assert f".subckt {source.name} {' '.join(source.ports)}\n" in text
         assert text.rstrip().endswith(f".ends {source.name}")
 
@@ -45,15 +45,9 @@ def test_bad_source_fails(case, message):
         CellSource(CASES / f"{case}.py")
 
 
-def test_instances_are_refused_by_the_device_free_writer():
-    source = CellSource(CASES / "ep12_with_device.py")
-    with pytest.raises(netlist.NetlistError, match="instances"):
-        netlist.write_subckt(source.module)
-
-
 def test_not_a_module_fails():
     with pytest.raises(netlist.NetlistError, match="not an Hdl21 module"):
-        netlist.write_subckt("ep12_tap")
+        netlist.write("ep12_tap")
 
 
 def test_unknown_cell_name_fails():
