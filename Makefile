@@ -21,6 +21,7 @@ layout:
 # Copy the built views into the committed folders
 views: all
 	cp build/spice/ep12_*.spice cells/
+	mkdir -p sticks && cp build/sticks/ep12_*.stk sticks/
 	cp build/lef/*.lef lef/
 	cp build/verilog/ep12_*.v verilog/
 

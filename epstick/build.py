@@ -9,7 +9,9 @@ from pathlib import Path
 import gdstk
 import hdl21 as h
 
-from epstick import lef, magview, netlist, platform, special, verilog
+from epstick import devices, fold, layout, lef, magview, netlist, order, platform, special, sticks
+from epstick import verilog
+from epstick.route import RouteError
 from epstick.template import EP12
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,17 +36,25 @@ class CellSource:
         if not isinstance(self.module, h.Module):
             raise BuildError(f"{self.path}: defines no Hdl21 module named {self.name}")
         self.layout = getattr(module, "LAYOUT", None)
-        if self.layout not in special.KINDS:
+        if self.layout != "logic" and self.layout not in special.KINDS:
             raise BuildError(f"{self.path}: unknown LAYOUT {self.layout!r}")
+        self.function = getattr(module, "FUNCTION", None) or {}
         self.ports = list(self.module.ports)
+        self.directions = {name: port.direction.name for name, port in self.module.ports.items()}
         self.check_port_order()
+        missing = [name for name in self.ports
+                   if self.directions[name] == "OUTPUT" and name not in self.function]
+        if missing:
+            raise BuildError(f"{self.name}: FUNCTION gives no function for {', '.join(missing)}")
 
     def check_port_order(self):
-        # Signals first, then the supplies in their fixed order
+        # Inputs, outputs, then the supplies in their fixed order
         supplies = [name for name in self.ports if name in SUPPLY_ORDER]
         expected = [name for name in SUPPLY_ORDER if name in supplies]
         signals = self.ports[:len(self.ports) - len(supplies)]
-        if supplies != expected or any(name in SUPPLY_ORDER for name in signals):
+        ranks = [0 if self.directions[name] == "INPUT" else 1 for name in signals]
+        if (supplies != expected or any(name in SUPPLY_ORDER for name in signals)
+                or ranks != sorted(ranks)):
             raise BuildError(f"{self.name}: ports {' '.join(self.ports)} are not in the order "
                              f"inputs, outputs, {', '.join(SUPPLY_ORDER)}")
 
@@ -68,26 +78,51 @@ def write(path, text):
     return path
 
 
+def draw_logic(source, template):
+    # The first order, fewest breaks first, whose layout routes
+    fingers = fold.fold_all(devices.read_devices(source.module, template), template)
+    first_error = None
+    for _, columns, diagram in order.candidates(source.name, fingers):
+        text = sticks.write(diagram)
+        diagram = sticks.read(text, f"{source.name}.stk")
+        for phase in (0, 1):
+            try:
+                drawn = layout.draw(source.name, diagram, columns, source.ports, phase, template)
+            except RouteError as error:
+                first_error = first_error or error
+                continue
+            return drawn, text
+    raise BuildError(str(first_error))
+
+
 def build_cell(source, out, stop, template):
+    # Every view in memory first, so a cell that fails leaves none behind
     name = source.name
-    kind = special.KINDS[source.layout]
+    views = {out / "spice" / f"{name}.spice": netlist.write(source.module)}
+    if source.layout == "logic":
+        drawn, text = draw_logic(source, template)
+        views[out / "sticks" / f"{name}.stk"] = text
+        cell, lef_class = drawn.cell, "CORE"
+        antenna = {port: (drawn.gate_area.get(port, 0.0), drawn.diff_area.get(port, 0.0))
+                   for port in source.ports if port not in SUPPLY_ORDER}
+    else:
+        kind = special.KINDS[source.layout]
+        cell, lef_class, antenna = kind["draw"](name, template), kind["lef_class"], {}
+    if stop != "layout":
+        views[out / "verilog" / f"{name}.v"] = verilog.write_model(source.module,
+                                                                   source.function)
 
-    write(out / "spice" / f"{name}.spice", netlist.write(source.module))
+    pins = [(port, source.directions[port]) for port in source.ports]
+    views[out / "lef" / f"{name}.lef"] = lef.write_lef(cell, lef_class, pins, antenna, template)
 
-    cell = kind["draw"](name, template)
     library = gdstk.Library(name=name, unit=1e-6, precision=1e-9)
     library.add(cell)
     gds_path = out / "gds" / f"{name}.gds"
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(gds_path))
-
+    for path, text in views.items():
+        write(path, text)
     magview.gds_to_mag(gds_path, name, out / "mag" / f"{name}.mag")
-    drawn = lef.read_cell(gds_path, name)
-    write(out / "lef" / f"{name}.lef",
-          lef.write_lef(drawn, kind["lef_class"], source.ports, template))
-    if stop == "layout":
-        return
-    write(out / "verilog" / f"{name}.v", verilog.write_model(source.module))
 
 
 def build(out, stop="all", names=None, template=EP12):
@@ -113,7 +148,8 @@ def main(argv=None):
     try:
         build(args.out, args.to, args.cells or None)
     except (BuildError, lef.LefError, magview.MagicError, netlist.NetlistError,
-            platform.PlatformError, ValueError) as error:
+            platform.PlatformError, devices.DeviceError, fold.FoldError, order.OrderError,
+            layout.LayoutError, sticks.SticksError, ValueError) as error:
         print(f"epstick: {error}", file=sys.stderr)
         return 1
     return 0

@@ -54,10 +54,13 @@ def draw_nwell(cell, width, template=EP12):
         width + over, template.row_height + over)
 
 
-def draw_implants(cell, width, lower="nsdm", upper="psdm", template=EP12):
-    # implants meet at the nwell edge and stop at the cell edges
-    box(cell, template, lower, 0, 0, width, template.nwell_edge)
-    box(cell, template, upper, 0, template.nwell_edge, width, template.row_height)
+def draw_implants(cell, width, template=EP12):
+    # nsdm below and psdm above the nwell edge, and hvtp over the p half, to
+    # the cell edges. Every row cell but the tap draws them, so the bands run
+    # on through fillers and no two cells of the same implant meet at a corner.
+    box(cell, template, "nsdm", 0, 0, width, template.nwell_edge)
+    box(cell, template, "psdm", 0, template.nwell_edge, width, template.row_height)
+    box(cell, template, "hvtp", 0, template.nwell_edge, width, template.row_height)
 
 
 def label_wells(cell, width, template=EP12):

@@ -69,7 +69,11 @@ def shape_line(polygon):
     return f"POLYGON {coordinates} ;"
 
 
-def write_macro(cell, lef_class, port_order, template=EP12):
+def write_macro(cell, lef_class, ports, antenna=None, template=EP12):
+    # ports: (name, direction) in port order; antenna: name -> (gate, diffusion) um2
+    antenna = antenna or {}
+    port_order = [name for name, _ in ports]
+    directions = dict(ports)
     width, height = cell_size(cell, template)
     pins = find_pins(cell, template)
     missing = [name for name in port_order if name not in pins]
@@ -90,9 +94,14 @@ def write_macro(cell, lef_class, port_order, template=EP12):
     # Pins in port order
     for name in port_order:
         use = USES.get(name, "SIGNAL")
-        lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;"]
+        lines += [f"  PIN {name}", f"    DIRECTION {directions[name]} ;", f"    USE {use} ;"]
         if name in ("VDD", "VSS"):
             lines.append("    SHAPE ABUTMENT ;")
+        gate, diffusion = antenna.get(name, (0.0, 0.0))
+        if gate > 0:
+            lines.append(f"    ANTENNAGATEAREA {gate:.6f} ;")
+        if diffusion > 0:
+            lines.append(f"    ANTENNADIFFAREA {diffusion:.6f} ;")
         lines.append("    PORT")
         for lef_layer in sorted({layer for layer, _ in pins[name]}):
             lines.append(f"      LAYER {lef_layer} ;")
@@ -116,8 +125,8 @@ def write_macro(cell, lef_class, port_order, template=EP12):
     return "\n".join(lines)
 
 
-def write_lef(cell, lef_class, port_order, template=EP12):
+def write_lef(cell, lef_class, ports, antenna=None, template=EP12):
     header = ["# written by epstick.lef", "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;',
               'DIVIDERCHAR "/" ;']
-    body = write_macro(cell, lef_class, port_order, template)
+    body = write_macro(cell, lef_class, ports, antenna, template)
     return "\n".join(header + [body, "END LIBRARY", ""])

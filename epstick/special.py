@@ -39,12 +39,18 @@ def draw_tap(name="ep12_tap", template=EP12):
     frame.draw_rails(cell, width, template)
     frame.draw_nwell(cell, width, template)
 
-    # ptap to VSS under psdm, ntap to VDD under nsdm
-    frame.draw_implants(cell, width, lower="psdm", upper="nsdm", template=template)
+    # ptap to VSS under psdm, ntap to VDD under nsdm, both clear of the implant edge
+    psdm_top = template.nwell_edge - template.implant_space
+    nsdm_bottom = template.nwell_edge + template.implant_space
+    frame.box(cell, template, "psdm", 0, 0, width, psdm_top)
+    frame.box(cell, template, "nsdm", 0, nsdm_bottom, width, template.row_height)
+    frame.box(cell, template, "hvtp", 0, template.nwell_edge, width, template.row_height)
     x = template.column_x(0)
-    ptap_top = min(template.ndiff_top, template.nwell_edge - template.ptap_nwell_space)
+    ptap_top = min(template.ndiff_top, template.nwell_edge - template.ptap_nwell_space,
+                   psdm_top - template.tap_implant_enclosure)
     ntap_bottom = max(template.pdiff_bottom,
-                      template.nwell_edge + template.ntap_nwell_enclosure)
+                      template.nwell_edge + template.ntap_nwell_enclosure,
+                      nsdm_bottom + template.tap_implant_enclosure)
     draw_tap_column(cell, x, template.ndiff_bottom, ptap_top, 0.0, template)
     draw_tap_column(cell, x, ntap_bottom, template.pdiff_top,
                     template.row_height, template)
@@ -55,6 +61,7 @@ def draw_fill(name, sites, template=EP12):
     cell, width = frame.new_cell(name, sites, template)
     frame.draw_rails(cell, width, template)
     frame.draw_nwell(cell, width, template)
+    frame.draw_implants(cell, width, template)
     frame.label_wells(cell, width, template)
     return cell
 

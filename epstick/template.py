@@ -98,6 +98,33 @@ class Template:
     tap_implant_enclosure: float = 0.125
     tap_width: float = 0.17
 
+    # nsdm.1 and psdm.1: the tap's implants keep this from the implant edge,
+    # so that no implant of a neighbour meets one of the tap's at a corner
+    implant_space: float = 0.38
+
+    # Gates: poly.1a length, poly.2 spacing, poly.7 diffusion past a gate,
+    # poly.8 poly past diffusion, licon.11 diffusion contact to gate
+    gate_length: float = 0.15
+    poly_space: float = 0.21
+    diff_past_gate: float = 0.25
+    poly_past_diff: float = 0.13
+    contact_to_gate: float = 0.055
+
+    # Poly contact pads: licon.8 (0.05) across the gate, licon.8a (0.08)
+    # along it, npc around the licon (licon.6 asks 0.045 in the core)
+    pad_enclosure_side: float = 0.05
+    pad_enclosure_end: float = 0.08
+    npc_enclosure: float = 0.10
+
+    # difftap.3 between diffusions; li.1 and li.3 for routing
+    diff_space: float = 0.27
+    li_width: float = 0.17
+    li_space: float = 0.17
+
+    # Smallest finger: the combined models have no nfet_01v8 bin below 0.42
+    min_finger_n: float = 0.42
+    min_finger_p: float = 0.42
+
     layers: dict = field(default_factory=lambda: dict(LAYERS))
 
     # Derived figures
@@ -117,6 +144,22 @@ class Template:
     @property
     def column_offset(self):
         return round(self.column_pitch / 2, 6)
+
+    @property
+    def max_finger_n(self):
+        return round(self.ndiff_top - self.ndiff_bottom, 6)
+
+    @property
+    def max_finger_p(self):
+        return round(self.pdiff_top - self.pdiff_bottom, 6)
+
+    @property
+    def signal_tracks(self):
+        # Horizontal tracks whose li1 keeps li.3 from both rails
+        low = self.rail_li_width / 2 + self.li_space + self.li_width / 2
+        high = self.row_height - low
+        return [self.track_y(index) for index in range(self.tracks)
+                if low - 1e-9 <= self.track_y(index) <= high + 1e-9]
 
     def track_y(self, index):
         return round(self.track_offset + index * self.track_pitch, 6)

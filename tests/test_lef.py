@@ -6,6 +6,8 @@ import pytest
 from epstick import frame, lef, special
 from epstick.template import EP12
 
+FILL_PORTS = [(name, "INOUT") for name in ("VDD", "VSS", "VPB", "VNB")]
+
 
 def macro(built, name):
     return (built / "lef" / f"{name}.lef").read_text()
@@ -40,30 +42,30 @@ def test_label_off_its_shape_fails():
     cell = draw()
     frame.label(cell, EP12, "met1.label", "VDD", 0.23, 3.835)
     with pytest.raises(lef.LefError, match="lies on no met1"):
-        lef.write_macro(cell, "CORE SPACER", ["VDD", "VSS", "VPB", "VNB"])
+        lef.write_macro(cell, "CORE SPACER", FILL_PORTS)
 
 
 def test_label_on_the_rail_edge_passes():
     cell = draw()
     frame.label(cell, EP12, "met1.label", "VDD", 0.23, 3.84)
-    assert "PIN VDD" in lef.write_macro(cell, "CORE SPACER", ["VDD", "VSS", "VPB", "VNB"])
+    assert "PIN VDD" in lef.write_macro(cell, "CORE SPACER", FILL_PORTS)
 
 
 def test_port_without_label_fails():
     with pytest.raises(lef.LefError, match="no labelled shape for port A"):
-        lef.write_macro(draw(), "CORE SPACER", ["A", "VDD", "VSS", "VPB", "VNB"])
+        lef.write_macro(draw(), "CORE SPACER", [("A", "INPUT")] + FILL_PORTS)
 
 
 def test_label_of_no_port_fails():
     with pytest.raises(lef.LefError, match="names no port"):
-        lef.write_macro(draw(), "CORE SPACER", ["VDD", "VSS"])
+        lef.write_macro(draw(), "CORE SPACER", FILL_PORTS[:2])
 
 
 def test_missing_marker_fails():
     cell = gdstk.Cell("ep12_bare")
     frame.draw_rails(cell, 0.46, EP12)
     with pytest.raises(lef.LefError, match="areaid.standardc"):
-        lef.write_macro(cell, "CORE SPACER", ["VDD", "VSS"])
+        lef.write_macro(cell, "CORE SPACER", FILL_PORTS[:2])
 
 
 def test_missing_cell_fails(built):

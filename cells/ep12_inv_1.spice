@@ -1,0 +1,9 @@
+* SPICE netlist written by epstick.netlist
+* Top cell: ep12_inv_1
+
+.subckt ep12_inv_1 A Y VDD VSS VPB VNB
+Xpull_up Y A VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 sa=0 sb=0 sd=0
++ mult=1 m=1
+Xpull_down Y A VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 sa=0 sb=0 sd=0
++ mult=1 m=1
+.ends ep12_inv_1

@@ -1,0 +1,297 @@
+# Transistor-cell layout from sticks
+
+import math
+from dataclasses import dataclass, field
+
+import gdstk
+
+from epstick import frame
+from epstick.route import Router, rect
+from epstick.sticks import ROWS, shared
+from epstick.template import EP12
+
+RAILS = {"P": "VDD", "N": "VSS"}
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Drawn:
+    cell: object                         # gdstk.Cell
+    width: float
+    pins: dict                           # port -> (x, y) of its crossing
+    gate_area: dict = field(default_factory=dict)
+    diff_area: dict = field(default_factory=dict)
+    li1: list = field(default_factory=list)
+
+
+def contacted_nets(sticks, ports):
+    # Rails, ports and every net that leaves its own slot are contacted
+    uses = {}
+    for row in ROWS:
+        for slot in sticks.slots[row]:
+            if slot is None:
+                continue
+            for net in {net for net in slot if net is not None}:
+                uses[net] = uses.get(net, 0) + 1
+        for gate in sticks.gates[row]:
+            if gate is not None:
+                uses[gate] = uses.get(gate, 0) + 1
+    return {net for net, count in uses.items()
+            if net in RAILS.values() or net in ports or count >= 2}
+
+
+class Geometry:
+    def __init__(self, name, sticks, columns, ports, phase, template):
+        self.name = name
+        self.sticks = sticks
+        self.columns = columns
+        self.ports = ports
+        self.phase = phase
+        self.t = template
+        self.contacted = contacted_nets(sticks, ports)
+        self.count = sticks.columns
+
+    # Vertical figures
+
+    def finger_width(self, row, column):
+        finger = self.columns[column].finger(row)
+        return None if finger is None else finger.width
+
+    def band(self, row, width):
+        if row == "N":
+            return self.t.ndiff_bottom, self.t.ndiff_bottom + width
+        return self.t.pdiff_top - width, self.t.pdiff_top
+
+    def pads(self, column):
+        # Contact tracks of a column: a cut column uses both, others alternate
+        p_gate, n_gate = self.sticks.gates["P"][column], self.sticks.gates["N"][column]
+        if p_gate and n_gate and p_gate != n_gate:
+            return [(self.t.contact_track_n, n_gate), (self.t.contact_track_p, p_gate)]
+        track = (self.t.contact_track_n if (column + self.phase) % 2 == 0
+                 else self.t.contact_track_p)
+        return [(track, p_gate or n_gate)]
+
+    # Horizontal compaction
+
+    def end_length(self, net):
+        t = self.t
+        if net in self.contacted:
+            return t.contact_to_gate + t.licon_size + t.licon_diff_enclosure
+        return t.diff_past_gate
+
+    def pad_width(self):
+        return self.t.licon_size + 2 * self.t.pad_enclosure_side
+
+    def gap(self, index):
+        # Space between the poly edges of columns index - 1 and index
+        t = self.t
+        need = self.pad_width() / 2 + t.poly_space - t.gate_length / 2
+        left_tracks = {track for track, _ in self.pads(index - 1)}
+        right_tracks = {track for track, _ in self.pads(index)}
+        if left_tracks & right_tracks:
+            need = max(need, self.pad_width() + t.poly_space - t.gate_length)
+        for row in ROWS:
+            slot = self.sticks.slots[row][index]
+            if slot is None or slot[0] is None or slot[1] is None:
+                continue
+            if shared(slot):
+                if slot[0] in self.contacted:
+                    need = max(need, 2 * t.contact_to_gate + t.licon_size)
+            else:
+                need = max(need, self.end_length(slot[0]) + t.diff_space
+                           + self.end_length(slot[1]))
+        return need
+
+    def place(self):
+        t = self.t
+        self.left = [0.0]
+        for index in range(1, self.count):
+            self.left.append(self.left[-1] + t.gate_length + self.gap(index))
+        low, high = math.inf, -math.inf
+        for row in ROWS:
+            for column in range(self.count):
+                if self.finger_width(row, column) is None:
+                    continue
+                x0, x1 = self.diffusion_x(row, column)
+                low, high = min(low, x0), max(high, x1)
+        span = high - low
+        sites = math.ceil((span + t.diff_space) / t.site_width - 1e-9)
+        self.width = round(sites * t.site_width, 6)
+        shift = t.snap((self.width - span) / 2 - low)
+        if (self.width - span) / 2 - low - shift > 1e-9:
+            shift = round(shift + t.grid, 6)
+        self.left = [round(x + shift, 6) for x in self.left]
+
+    def gate_x(self, column):
+        return self.left[column] + self.t.gate_length / 2
+
+    def diffusion_x(self, row, column):
+        # A finger's diffusion reaches the middle of a shared slot or its end
+        t = self.t
+        edges = []
+        for side, slot_index in ((-1, column), (1, column + 1)):
+            slot = self.sticks.slots[row][slot_index]
+            near = self.left[column] if side < 0 else self.left[column] + t.gate_length
+            if shared(slot):
+                other = (self.left[column - 1] + t.gate_length if side < 0
+                         else self.left[column + 1])
+                edges.append((near + other) / 2)
+            else:
+                net = slot[0] if side > 0 else slot[1]
+                edges.append(near + side * self.end_length(net))
+        return edges[0], edges[1]
+
+    def contact_x(self, row, slot_index, side):
+        # Centre of the licons on one side of a slot
+        t = self.t
+        slot = self.sticks.slots[row][slot_index]
+        if shared(slot):
+            return (self.left[slot_index - 1] + t.gate_length + self.left[slot_index]) / 2
+        offset = t.contact_to_gate + t.licon_size / 2
+        if side == "left":
+            return self.left[slot_index - 1] + t.gate_length + offset
+        return self.left[slot_index] - offset
+
+    def contact_tracks(self, row, width):
+        t = self.t
+        bottom, top = self.band(row, width)
+        half = t.licon_size / 2
+        edge = t.licon_diff_enclosure_end
+        tracks = [y for y in (t.track_y(index) for index in range(t.tracks))
+                  if y - half - edge >= bottom - 1e-9 and y + half + edge <= top + 1e-9]
+        return tracks or [round((bottom + top) / 2, 6)]
+
+
+def draw(name, sticks, columns, ports, phase=0, template=EP12):
+    geometry = Geometry(name, sticks, columns, ports, phase, template)
+    geometry.place()
+    t = template
+    cell, width = frame.new_cell(name, round(geometry.width / t.site_width), t)
+    frame.draw_rails(cell, width, t)
+    frame.draw_nwell(cell, width, t)
+    frame.draw_implants(cell, width, template=t)
+    frame.label_wells(cell, width, t)
+
+    router = Router(name, width, t)
+    terminals = {}
+    gate_area, diff_area = {}, {}
+    half_licon = t.licon_size / 2
+
+    # Diffusion and the contacts on it
+    for row in ROWS:
+        for column in range(geometry.count):
+            finger_width = geometry.finger_width(row, column)
+            if finger_width is None:
+                continue
+            bottom, top = geometry.band(row, finger_width)
+            x0, x1 = geometry.diffusion_x(row, column)
+            frame.box(cell, t, "diff", x0, bottom, x1, top)
+            gate = sticks.gates[row][column]
+            gate_area[gate] = gate_area.get(gate, 0.0) + finger_width * t.gate_length
+            left_net = sticks.slots[row][column][1]
+            right_net = sticks.slots[row][column + 1][0]
+            gate_left = geometry.left[column]
+            gate_right = gate_left + t.gate_length
+            diff_area[left_net] = diff_area.get(left_net, 0.0) + (gate_left - x0) * finger_width
+            diff_area[right_net] = diff_area.get(right_net, 0.0) + (x1 - gate_right) * finger_width
+
+        for index, slot in enumerate(sticks.slots[row]):
+            if slot is None:
+                continue
+            sides = [("only", slot[0])] if shared(slot) else [("left", slot[0]), ("right", slot[1])]
+            for side, net in sides:
+                if net is None or net not in geometry.contacted:
+                    continue
+                widths = [geometry.finger_width(row, column)
+                          for column in (index - 1, index) if 0 <= column < geometry.count]
+                widths = [w for w in widths if w is not None]
+                if side == "left":
+                    widths = [geometry.finger_width(row, index - 1)]
+                elif side == "right":
+                    widths = [geometry.finger_width(row, index)]
+                x = geometry.contact_x(row, index, side if side != "only" else "left")
+                tracks = geometry.contact_tracks(row, min(widths))
+                for y in tracks:
+                    frame.box(cell, t, "licon", x - half_licon, y - half_licon,
+                              x + half_licon, y + half_licon)
+                low = tracks[0] - half_licon - t.li_licon_enclosure_end
+                high = tracks[-1] + half_licon + t.li_licon_enclosure_end
+                if net == RAILS[row]:
+                    if row == "N":
+                        low = 0.0
+                    else:
+                        high = t.row_height
+                strip = rect(x - t.li_width / 2, low, x + t.li_width / 2, high, net)
+                router.add(strip)
+                terminals.setdefault(net, []).append(strip)
+
+    # Poly, pads and their contacts
+    for column in range(geometry.count):
+        x = geometry.gate_x(column)
+        pads = geometry.pads(column)
+        half_gate = t.gate_length / 2
+        pad_half_x = geometry.pad_width() / 2
+        pad_half_y = half_licon + t.pad_enclosure_end
+        p_width = geometry.finger_width("P", column)
+        n_width = geometry.finger_width("N", column)
+        bottom = (t.ndiff_bottom - t.poly_past_diff if n_width is not None
+                  else min(track for track, _ in pads) - pad_half_y)
+        top = (t.pdiff_top + t.poly_past_diff if p_width is not None
+               else max(track for track, _ in pads) + pad_half_y)
+        if len(pads) == 2:
+            frame.box(cell, t, "poly", x - half_gate, bottom, x + half_gate, pads[0][0] + pad_half_y)
+            frame.box(cell, t, "poly", x - half_gate, pads[1][0] - pad_half_y, x + half_gate, top)
+        else:
+            frame.box(cell, t, "poly", x - half_gate, bottom, x + half_gate, top)
+        for track, net in pads:
+            frame.box(cell, t, "poly", x - pad_half_x, track - pad_half_y,
+                      x + pad_half_x, track + pad_half_y)
+            frame.box(cell, t, "licon", x - half_licon, track - half_licon,
+                      x + half_licon, track + half_licon)
+            npc = half_licon + t.npc_enclosure
+            frame.box(cell, t, "npc", x - npc, track - npc, x + npc, track + npc)
+            pad = rect(x - t.li_width / 2, track - pad_half_y, x + t.li_width / 2,
+                       track + pad_half_y, net)
+            router.add(pad)
+            terminals.setdefault(net, []).append(pad)
+
+    merge_npc(cell, t)
+
+    # Nets across the cell, then a crossing for every signal pin
+    signal_nets = [net for net in terminals if net not in RAILS.values()]
+    signal_nets.sort(key=lambda net: (-len(terminals[net]), net))
+    for net in signal_nets:
+        if len(terminals[net]) > 1:
+            router.route(net, terminals[net])
+    pins = {}
+    for port in ports:
+        if port in RAILS.values() or port in ("VPB", "VNB"):
+            continue
+        if port not in terminals:
+            raise LayoutError(f"{name}: port {port} touches no device")
+        pins[port] = router.pin(port)
+
+    for shape in router.shapes:
+        frame.box(cell, t, "li1", shape.x0, shape.y0, shape.x1, shape.y1)
+    for port, (x, y) in pins.items():
+        half = t.pin_square / 2
+        frame.box(cell, t, "li1.pin", x - half, y - half, x + half, y + half)
+        frame.label(cell, t, "li1.label", port, x, y)
+
+    return Drawn(cell, width, pins, gate_area, diff_area, list(router.shapes))
+
+
+def merge_npc(cell, template):
+    # Join npc boxes closer than npc.2 so that no narrow gap is left
+    number, datatype = template.layers["npc"]
+    boxes = [p for p in cell.polygons if (p.layer, p.datatype) == (number, datatype)]
+    if not boxes:
+        return
+    grown = gdstk.offset(boxes, 0.27 / 2, join="miter")
+    merged = gdstk.offset(grown, -0.27 / 2, join="miter", layer=number, datatype=datatype)
+    cell.remove(*boxes)
+    for polygon in merged:
+        cell.add(polygon)

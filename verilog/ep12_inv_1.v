@@ -1,0 +1,13 @@
+// ep12_inv_1 model, written by epstick.verilog
+`timescale 1ns / 1ps
+`celldefine
+module ep12_inv_1 (A, Y, VDD, VSS, VPB, VNB);
+  input A;
+  output Y;
+  inout VDD;
+  inout VSS;
+  inout VPB;
+  inout VNB;
+  assign Y = ~A;
+endmodule
+`endcelldefine
