@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time of $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout views venv test test-netlist signoff check clean
+.PHONY: all layout views venv test test-netlist tie-powerup signoff check clean
 
 # Every cell and view, under build/
 all:
@@ -36,6 +36,11 @@ test:
 # The schematic writer's tests alone, for the planted fault
 test-netlist:
 	$(PYTHON) -m pytest -q tests/test_netlist.py
+
+# The tie's outputs during a supply ramp, on its extracted netlist
+tie-powerup: all
+	$(SIGNOFF) extract signoff/ep12.toml ep12_tie
+	$(PYTHON) -m epstick.powerup ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95
 
 signoff: all
 	$(SIGNOFF) run signoff/ep12.toml

@@ -176,6 +176,7 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12):
     frame.label_wells(cell, width, t)
 
     router = Router(name, width, t)
+    router.extra_x = [geometry.gate_x(column) for column in range(geometry.count)]
     terminals = {}
     gate_area, diff_area = {}, {}
     half_licon = t.licon_size / 2
@@ -253,8 +254,10 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12):
                       x + half_licon, track + half_licon)
             npc = half_licon + t.npc_enclosure
             frame.box(cell, t, "npc", x - npc, track - npc, x + npc, track + npc)
-            pad = rect(x - t.li_width / 2, track - pad_half_y, x + t.li_width / 2,
-                       track + pad_half_y, net)
+            # li1 takes its li.5 end enclosure across the gate, so that the
+            # pads leave the 1.19, 1.87 and 2.55 tracks free
+            reach = half_licon + t.li_licon_enclosure_end
+            pad = rect(x - reach, track - half_licon, x + reach, track + half_licon, net)
             router.add(pad)
             terminals.setdefault(net, []).append(pad)
 

@@ -1,6 +1,7 @@
 # li1 routing inside a cell
 
-import itertools
+import heapq
+import math
 from dataclasses import dataclass
 
 import gdstk
@@ -8,6 +9,7 @@ import gdstk
 from epstick.template import EP12
 
 EPS = 1e-6
+BEND = 0.2
 
 
 class RouteError(Exception):
@@ -55,6 +57,7 @@ class Router:
         self.columns = [x for x in (template.column_x(index) for index in range(64))
                         if x + self.half <= width - template.li_space / 2 + EPS]
         self.rows = list(template.signal_tracks)
+        self.extra_x = []
 
     # Shapes and rules
 
@@ -104,91 +107,131 @@ class Router:
                 added.append(fill)
         return added
 
-    # Wires
+    # Grid of wire centres: tracks, contacts and gates
 
-    def vertical(self, x, start, stop, net):
-        low, high = min(start, stop), max(start, stop)
-        return rect(x - self.half, low - self.half, x + self.half, high + self.half, net)
+    def grid(self):
+        xs = set(self.columns) | set(self.extra_x)
+        for shape in self.shapes:
+            if abs((shape.x1 - shape.x0) - self.template.li_width) < EPS:
+                xs.add(round((shape.x0 + shape.x1) / 2, 6))
+        ys = set(self.rows)
+        return sorted(xs), sorted(ys)
 
-    def horizontal(self, y, start, stop, net):
-        low, high = min(start, stop), max(start, stop)
-        return rect(low - self.half, y - self.half, high + self.half, y + self.half, net)
+    def square(self, x, y, net):
+        return rect(x - self.half, y - self.half, x + self.half, y + self.half, net)
 
-    def access_x(self, shape, choices):
-        return [x for x in choices
-                if shape.x0 - EPS <= x - self.half and x + self.half <= shape.x1 + EPS]
+    def search(self, net, sources, targets):
+        # Cheapest clean path of li1 from any source node to any target node
+        xs, ys = self.grid()
+        node_ok, edge_ok = {}, {}
 
-    def access_y(self, shape, choices):
-        return [y for y in choices
-                if shape.y0 - EPS <= y - self.half and y + self.half <= shape.y1 + EPS]
+        def usable(i, j):
+            if (i, j) not in node_ok:
+                node_ok[(i, j)] = self.clean([self.square(xs[i], ys[j], net)], net)
+            return node_ok[(i, j)]
 
-    def clamp_y(self, shape, y):
-        return min(max(y, shape.y0 + self.half), shape.y1 - self.half)
+        def joinable(a, b):
+            key = (a, b) if a < b else (b, a)
+            if key not in edge_ok:
+                (i0, j0), (i1, j1) = key
+                wire = rect(xs[i0] - self.half, ys[j0] - self.half,
+                            xs[i1] + self.half, ys[j1] + self.half, net)
+                edge_ok[key] = self.clean([wire], net)
+            return edge_ok[key]
 
-    def clamp_x(self, shape, x):
-        return min(max(x, shape.x0 + self.half), shape.x1 - self.half)
+        def inside(i, j, shapes):
+            square = self.square(xs[i], ys[j], net)
+            return any(shape.contains(square) for shape in shapes)
 
-    def paths(self, source, target, net, xs, ys):
-        # Vertical, horizontal, vertical through a track, and the reverse
-        for xa, xb in itertools.product(self.access_x(source, xs), self.access_x(target, xs)):
-            for y in ys:
-                wires = [self.vertical(xa, self.clamp_y(source, y), y, net),
-                         self.horizontal(y, xa, xb, net),
-                         self.vertical(xb, y, self.clamp_y(target, y), net)]
-                yield wires
-        for ya, yb in itertools.product(self.access_y(source, ys), self.access_y(target, ys)):
-            for x in xs:
-                wires = [self.horizontal(ya, self.clamp_x(source, x), x, net),
-                         self.vertical(x, ya, yb, net),
-                         self.horizontal(yb, x, self.clamp_x(target, x), net)]
-                yield wires
-
-    def connect(self, sources, target, net, xs, ys):
-        best = None
-        for source in sources:
-            if source.touches(target):
-                return []
-            for wires in self.paths(source, target, net, xs, ys):
-                cost = sum(wire.length() for wire in wires)
-                if best is not None and cost >= best[0] - EPS:
+        nodes = [(i, j) for i in range(len(xs)) for j in range(len(ys))]
+        starts = [node for node in nodes if inside(*node, sources)]
+        goals = {node for node in nodes if inside(*node, targets)}
+        if not starts or not goals:
+            return None
+        queue = [(0.0, node, None) for node in starts]
+        heapq.heapify(queue)
+        best, came = {}, {}
+        for node in starts:
+            best[(node, None)] = 0.0
+        while queue:
+            cost, node, heading = heapq.heappop(queue)
+            if cost > best.get((node, heading), math.inf) + EPS:
+                continue
+            if node in goals:
+                path = [node]
+                state = (node, heading)
+                while state in came:
+                    state = came[state]
+                    path.append(state[0])
+                return [(xs[i], ys[j]) for i, j in reversed(path)]
+            i, j = node
+            for step in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                other = (i + step[0], j + step[1])
+                if not (0 <= other[0] < len(xs) and 0 <= other[1] < len(ys)):
                     continue
-                if not self.clean(wires, net):
+                if not usable(*other) or not joinable(node, other):
                     continue
-                extra = self.fills(wires, net)
-                if extra is None or not self.clean(extra, net):
+                length = abs(xs[other[0]] - xs[i]) + abs(ys[other[1]] - ys[j])
+                bend = BEND if heading is not None and heading != step else 0.0
+                total = cost + length + bend
+                if total < best.get((other, step), math.inf) - EPS:
+                    best[(other, step)] = total
+                    came[(other, step)] = (node, heading)
+                    heapq.heappush(queue, (total, other, step))
+        return None
+
+    def wires(self, points, net):
+        # Straight runs of a path as rectangles
+        shapes = []
+        start = points[0]
+        for index in range(1, len(points) + 1):
+            end = points[index - 1]
+            if index < len(points):
+                after = points[index]
+                straight = (after[0] == start[0]) or (after[1] == start[1])
+                if straight:
                     continue
-                best = (cost, wires + extra)
-        return None if best is None else best[1]
+            shapes.append(rect(min(start[0], end[0]) - self.half, min(start[1], end[1]) - self.half,
+                               max(start[0], end[0]) + self.half, max(start[1], end[1]) + self.half,
+                               net))
+            start = end
+        if len(points) == 1:
+            shapes = [self.square(*points[0], net)]
+        return shapes
+
+    def lay(self, net, points):
+        shapes = self.wires(points, net)
+        extra = self.fills(shapes, net)
+        if extra is None or not self.clean(extra, net):
+            return False
+        for shape in shapes + extra:
+            self.add(shape)
+        return True
 
     def route(self, net, terminals):
-        # Grow a tree from the first terminal, nearest terminal first
-        xs = sorted(set(self.columns) | {round((t.x0 + t.x1) / 2, 6) for t in self.shapes})
-        ys = self.rows
+        # Grow a tree from the first terminal, reaching the nearest terminal each time
         tree = [terminals[0]]
-        waiting = list(terminals[1:])
+        waiting = [t for t in terminals[1:]]
         while waiting:
-            waiting.sort(key=lambda t: min(t.distance(s) for s in tree))
-            for target in waiting:
-                wires = self.connect(tree, target, net, xs, ys)
-                if wires is not None:
-                    break
-            else:
+            waiting = [t for t in waiting if not any(t.touches(s) for s in tree)]
+            if not waiting:
+                break
+            points = self.search(net, tree, waiting)
+            if points is None or not self.lay(net, points):
                 raise RouteError(f"{self.cell}: net {net} cannot be routed on li1")
-            for wire in wires:
-                self.add(wire)
-            tree += wires + [target]
-            waiting.remove(target)
+            end = self.square(*points[-1], net)
+            reached = [t for t in waiting if t.contains(end)]
+            tree = self.net_shapes(net)
+            waiting = [t for t in waiting if t not in reached]
+            tree += reached
 
     # Pins
 
     def crossings(self):
         return [(x, y) for y in self.rows for x in self.columns]
 
-    def square(self, x, y, net):
-        return rect(x - self.half, y - self.half, x + self.half, y + self.half, net)
-
     def covered(self, square, net):
-        # A pin square lies inside one piece of its net, or a union of touching pieces
+        # A pin square lies inside the union of its net's li1
         pieces = [shape for shape in self.net_shapes(net) if shape.touches(square)]
         if any(piece.contains(square) for piece in pieces):
             return True
@@ -198,33 +241,12 @@ class Router:
         return sum(polygon.area() for polygon in rest) < 1e-9
 
     def pin(self, net):
-        # A track crossing with a pin square in the net, adding a stub if none is
+        # A track crossing with a pin square in the net, with a stub to one if none is
         for x, y in self.crossings():
             if self.covered(self.square(x, y, net), net):
                 return x, y
-        pieces = self.net_shapes(net)
-        options = []
-        for x, y in self.crossings():
-            square = self.square(x, y, net)
-            for piece in pieces:
-                for wires in self.stubs(piece, square, net):
-                    options.append((sum(w.length() for w in wires), x, y, wires))
-        options.sort(key=lambda option: option[:3])
-        for _, x, y, wires in options:
-            if not self.clean(wires, net):
-                continue
-            extra = self.fills(wires, net)
-            if extra is None or not self.clean(extra, net):
-                continue
-            for wire in wires + extra:
-                self.add(wire)
-            return x, y
-        raise RouteError(f"{self.cell}: pin {net} reaches no track crossing on li1")
-
-    def stubs(self, piece, square, net):
-        x = (square.x0 + square.x1) / 2
-        y = (square.y0 + square.y1) / 2
-        if piece.y0 - EPS <= y - self.half and y + self.half <= piece.y1 + EPS:
-            yield [square, self.horizontal(y, self.clamp_x(piece, x), x, net)]
-        if piece.x0 - EPS <= x - self.half and x + self.half <= piece.x1 + EPS:
-            yield [square, self.vertical(x, self.clamp_y(piece, y), y, net)]
+        targets = [self.square(x, y, net) for x, y in self.crossings()]
+        points = self.search(net, self.net_shapes(net), targets)
+        if points is None or not self.lay(net, points):
+            raise RouteError(f"{self.cell}: pin {net} reaches no track crossing on li1")
+        return points[-1]

@@ -15,7 +15,7 @@ MACRO ep12_inv_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.365 0.775 1.695 ;
+        RECT 0.525 1.445 0.855 1.615 ;
     END
   END A
   PIN Y

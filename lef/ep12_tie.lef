@@ -25,7 +25,7 @@ MACRO ep12_tie
     ANTENNADIFFAREA 0.172250 ;
     PORT
       LAYER li1 ;
-        POLYGON 0.820 2.375 0.820 0.675 0.605 0.675 0.605 0.345 0.775 0.345 0.775 0.425 0.990 0.425 0.990 2.375 ;
+        POLYGON 1.070 2.125 1.070 2.295 0.740 2.295 0.740 2.125 0.820 2.125 0.820 0.675 0.605 0.675 0.605 0.345 0.775 0.345 0.775 0.425 0.990 0.425 0.990 2.125 ;
     END
   END LO
   PIN VDD
@@ -65,7 +65,7 @@ MACRO ep12_tie
   OBS
       LAYER li1 ;
         POLYGON 0.775 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.605 3.995 0.605 3.065 0.775 3.065 ;
-        POLYGON 0.560 2.295 0.345 2.295 0.345 3.735 0.175 3.735 0.175 2.125 0.390 2.125 0.390 1.365 0.560 1.365 ;
+        POLYGON 0.640 1.615 0.345 1.615 0.345 3.735 0.175 3.735 0.175 1.445 0.640 1.445 ;
         POLYGON 1.380 0.085 0.345 0.085 0.345 0.675 0.175 0.675 0.175 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
   END
 END ep12_tie
