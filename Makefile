@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time of $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout views venv test test-netlist tie-powerup signoff check clean
+.PHONY: all layout views venv test test-netlist pins tie-powerup signoff check clean
 
 # Every cell and view, under build/
 all:
@@ -37,6 +37,10 @@ test:
 test-netlist:
 	$(PYTHON) -m pytest -q tests/test_netlist.py
 
+# Every signal pin holds a track crossing with a pin square of li1
+pins: all
+	$(PYTHON) -m epstick.pins build/lef/ep12_*.lef
+
 # The tie's outputs during a supply ramp, on its extracted netlist
 tie-powerup: all
 	$(SIGNOFF) extract signoff/ep12.toml ep12_tie
@@ -49,6 +53,8 @@ signoff: all
 check:
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,cells and views,$(MAKE) --no-print-directory all)
+	@$(call timed,pin check,$(MAKE) --no-print-directory pins)
+	@$(call timed,tie power-up,$(MAKE) --no-print-directory tie-powerup)
 	@$(call timed,signoff run,$(SIGNOFF) run signoff/ep12.toml)
 
 clean:

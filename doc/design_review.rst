@@ -37,9 +37,10 @@ the key given there, and CI prints that list at the end of every run.
        neighbouring gates. The compaction keeps the pad spacing.
        ``epstick.template`` checks the contact clearances of both tracks on
        every build.
-     - Not yet run: needs ``epstick.layout`` for a slice with contacts on both
-       tracks and a cut column under Magic's full DRC, and ep12_tie and
-       ep12_a21oi_1 for ``signoff`` drc. Pending as ``epstick:review:1``.
+     - The slice ``tests/cases/slices/ep12_slice.py``, with contacts on both
+       tracks and a cut column, runs clean under Magic's full DRC between two
+       taps in both pad phases (``tests/test_layout.py``). ``signoff`` drc
+       passes on ep12_tie; ep12_a21oi_1 is not built yet.
    * - 2
      - A cut column had no legal pair of contact tracks.
      - A column whose p and n gates differ needs two contacts in the channel.
@@ -49,9 +50,8 @@ the key given there, and CI prints that list at the end of every run.
      - A cut column contacts its n half on 1.53 and its p half on 2.21, which
        is legal after fix 1. The tie as drawn uses a p-only column instead, and
        the layout code must handle both kinds.
-     - Not yet run: needs ``epstick.layout`` for the cut-column slice, and
-       ep12_tie for ``signoff`` drc and lvs. Pending as
-       ``epstick:review:2``.
+     - The same slice covers the cut column. ``signoff`` drc and lvs pass on
+       ep12_tie, whose LO pull-up column holds a p finger only.
    * - 3
      - ep12_tap cannot have four ports.
      - The ntap joins VPB to VDD and the ptap joins VNB to VSS. The layout then
@@ -168,6 +168,45 @@ The review did not look at the time of the sign-off run on two cores, the ORFS
 time, the side-state choice for the arcs of a21oi, VPB and VNB labels in the
 GDS, a full li1 route of a21oi, LEF antenna areas or the fallback install of
 hdl21. The issues that build each of these parts must cover them.
+
+Found in the first cells
+------------------------
+
+Two faults of the plan showed up when the first cells went through sign-off and
+the first router. Both are fixed in the cells and the user guide.
+
+.. list-table:: Findings from building the first cells
+   :header-rows: 1
+   :widths: 3 14 24 6 24 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A filler with rails and wells only breaks the implant bands.
+     - With ep12_fill_1 between two inverters and an inverter in the flipped
+       row below, two nsdm regions meet at one corner. Signoff's abutment
+       check reported nsdm.1 and nsdm.2, and psdm.1 and psdm.2 where the tap's
+       implants met its neighbours' at y = 2.405.
+     - high
+     - Every row cell but the tap draws nsdm, psdm and hvtp across its width.
+       The tap's psdm ends 0.38 um below the nwell edge and its nsdm starts
+       0.38 um above it.
+     - ``signoff`` abutment and drc on all four cells.
+   * - 13
+     - Poly-contact li1 drawn along the gate closes the channel.
+     - li1 of 0.17 by 0.33 um over each poly contact leaves 0.09 um to a wire
+       on 1.19, 1.87 or 2.55, so no net can cross between the rows inside the
+       gate array. No zero-break order of ep12_a21oi_1 routed.
+     - high
+     - The li1 of a poly contact takes its li.5 enclosure across the gate
+       (0.33 by 0.17 um). Neighbouring columns whose pads share a track are
+       placed 0.50 um apart for li.3.
+     - The cut-column slice under Magic's full DRC, and every cell's
+       ``signoff`` drc.
 
 Second review
 -------------

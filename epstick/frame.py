@@ -24,7 +24,7 @@ def new_cell(name, sites, template=EP12):
     if sites < 1:
         raise ValueError(f"{name}: a cell needs at least one site, got {sites}")
     cell = gdstk.Cell(name)
-    width = sites * template.site_width
+    width = round(sites * template.site_width, 6)
     box(cell, template, "areaid.standardc", 0, 0, width, template.row_height)
     return cell, width
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from epstick import frame
-from epstick.route import Router, rect
+from epstick.route import RouteError, Router, rect
 from epstick.sticks import ROWS, shared
 from epstick.template import EP12
 
@@ -92,7 +92,11 @@ class Geometry:
         left_tracks = {track for track, _ in self.pads(index - 1)}
         right_tracks = {track for track, _ in self.pads(index)}
         if left_tracks & right_tracks:
-            need = max(need, self.pad_width() + t.poly_space - t.gate_length)
+            # Pads side by side on one track: poly.2 between the poly pads and
+            # li.3 between their li1, which reaches li.5 past each licon
+            li_pad = t.licon_size + 2 * t.li_licon_enclosure_end
+            need = max(need, self.pad_width() + t.poly_space - t.gate_length,
+                       li_pad + t.li_space - t.gate_length)
         for row in ROWS:
             slot = self.sticks.slots[row][index]
             if slot is None or slot[0] is None or slot[1] is None:
@@ -277,6 +281,7 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12):
             raise LayoutError(f"{name}: port {port} touches no device")
         pins[port] = router.pin(port)
 
+    check_spacing(name, router.shapes, t)
     for shape in router.shapes:
         frame.box(cell, t, "li1", shape.x0, shape.y0, shape.x1, shape.y1)
     for port, (x, y) in pins.items():
@@ -285,6 +290,15 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12):
         frame.label(cell, t, "li1.label", port, x, y)
 
     return Drawn(cell, width, pins, gate_area, diff_area, list(router.shapes))
+
+
+def check_spacing(name, shapes, template):
+    # li.3 between every two nets, fixed shapes included
+    for index, shape in enumerate(shapes):
+        for other in shapes[index + 1:]:
+            if other.net != shape.net and shape.distance(other) < template.li_space - 1e-6:
+                raise RouteError(f"{name}: li1 of {shape.net} and {other.net} are "
+                                 f"{shape.distance(other):.3f} um apart")
 
 
 def merge_npc(cell, template):

@@ -81,27 +81,29 @@ def write(sticks, generator="epstick.sticks"):
 
 
 def parse_row(words, where):
-    # Alternating slot and gate; a slot may be 'a | b'
+    # Alternating slot and gate, ending on a slot; a slot may be 'a | b'
     slots, gates, index = [], [], 0
-    expect_slot = True
-    while index < len(words):
+    while True:
+        if index >= len(words):
+            raise SticksError(f"{where}: a row must hold slot, gate, slot, ... and end on a slot")
         word = words[index]
-        if word == "|":
+        if index + 1 < len(words) and words[index + 1] == "|":
+            if word in ("|", ".") or index + 2 >= len(words) or words[index + 2] in ("|", "."):
+                raise SticksError(f"{where}: '|' must stand between two diffusion nets")
+            slots.append(("break", word, words[index + 2]))
+            index += 3
+        elif word == "|":
             raise SticksError(f"{where}: '|' must stand between two diffusion nets")
-        if expect_slot:
-            if index + 2 < len(words) + 1 and index + 1 < len(words) and words[index + 1] == "|":
-                if index + 2 >= len(words) or words[index + 2] in ("|", "."):
-                    raise SticksError(f"{where}: '|' must stand between two diffusion nets")
-                slots.append(("break", word, words[index + 2]))
-                index += 3
-            else:
-                slots.append(("net", word))
-                index += 1
         else:
-            gates.append(None if word == "." else word)
+            slots.append(("net", word))
             index += 1
-        expect_slot = not expect_slot
-    if expect_slot or not gates:
+        if index == len(words):
+            break
+        if words[index] == "|":
+            raise SticksError(f"{where}: '|' must stand between two diffusion nets")
+        gates.append(None if words[index] == "." else words[index])
+        index += 1
+    if not gates:
         raise SticksError(f"{where}: a row must hold slot, gate, slot, ... and end on a slot")
     return slots, gates
 

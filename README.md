@@ -27,17 +27,20 @@ The build calls Magic with the kit's tech file, and the sign-off calls `signoff`
 | Cell | Function | Status |
 |---|---|---|
 | ep12_tap | ntap to VDD, ptap to VSS (ports VDD, VSS) | built |
-| ep12_fill_1 | rails and wells only | built |
-| ep12_tie, ep12_inv_1, ep12_a21oi_1, ep12_nand2_1, ep12_nor2_1, ep12_buf_2 | logic | not built yet |
+| ep12_fill_1 | rails, wells and implants | built |
+| ep12_tie | HI = 1, LO = 0 | built |
+| ep12_inv_1 | Y = !A | built |
+| ep12_a21oi_1, ep12_nand2_1, ep12_nor2_1, ep12_buf_2 | logic | not built yet |
 | ep12_decap_4, ep12_decap_8, ep12_fill_4, ep12_diode_2 | no logic | not built yet |
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `epstick/` | the package: template, platform files, drawing, Magic view, LEF, Verilog, schematic writer |
+| `epstick/` | the package: template, platform files, devices, fold, order, sticks, layout, route, Magic view, LEF, Verilog, schematic writer, pin check, tie bench |
 | `cells/` | Hdl21 sources and the schematics written from them |
-| `lef/`, `verilog/` | committed views |
+| `sticks/`, `lef/`, `verilog/` | committed views |
+| `benches/` | ngspice decks of the project's own benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs they use |
 | `doc/` | user guide and design review |
