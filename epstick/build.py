@@ -82,8 +82,9 @@ def draw_logic(source, template):
     # The first order, fewest breaks first, whose layout routes
     fingers = fold.fold_all(devices.read_devices(source.module, template), template)
     first_error = None
-    for _, columns, diagram in order.candidates(source.name, fingers):
-        text = sticks.write(diagram)
+    for candidate in order.search(source.name, fingers):
+        columns = candidate.columns
+        text = sticks.write(candidate.sticks)
         diagram = sticks.read(text, f"{source.name}.stk")
         for phase in (0, 1):
             try:

@@ -38,12 +38,11 @@ class Sticks:
         return runs
 
     def breaks(self):
-        # Slots where a row ends one chain and starts another further right
+        # Columns where a row starts a new chain after an earlier one
         places = set()
         for row in ROWS:
-            runs = self.islands(row)
-            for first, last in runs[:-1]:
-                places.add(last + 1)
+            for first, _ in self.islands(row)[1:]:
+                places.add(first)
         return sorted(places)
 
     def nets(self, row):

@@ -29,8 +29,8 @@ MACRO ep12_tap
   END VSS
   OBS
       LAYER li1 ;
-        POLYGON 0.315 3.995 0.460 3.995 0.460 4.165 0.000 4.165 0.000 3.995 0.145 3.995 0.145 3.065 0.315 3.065 ;
-        POLYGON 0.460 0.085 0.315 0.085 0.315 1.015 0.145 1.015 0.145 0.085 0.000 0.085 0.000 -0.085 0.460 -0.085 ;
+        POLYGON 0.315 3.995 0.460 3.995 0.460 4.165 0.000 4.165 0.000 3.995 0.145 3.995 0.145 3.205 0.315 3.205 ;
+        POLYGON 0.460 0.085 0.315 0.085 0.315 1.555 0.145 1.555 0.145 0.085 0.000 0.085 0.000 -0.085 0.460 -0.085 ;
   END
 END ep12_tap
 END LIBRARY

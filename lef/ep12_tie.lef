@@ -15,7 +15,7 @@ MACRO ep12_tie
     ANTENNADIFFAREA 0.265000 ;
     PORT
       LAYER li1 ;
-        POLYGON 1.205 3.145 1.235 3.145 1.235 3.315 1.205 3.315 1.205 3.735 1.035 3.735 1.035 3.065 1.205 3.065 ;
+        POLYGON 0.175 3.735 0.175 3.315 0.145 3.315 0.145 3.145 0.175 3.145 0.175 3.065 0.345 3.065 0.345 3.735 ;
     END
   END HI
   PIN LO
@@ -25,7 +25,7 @@ MACRO ep12_tie
     ANTENNADIFFAREA 0.172250 ;
     PORT
       LAYER li1 ;
-        POLYGON 1.070 2.125 1.070 2.295 0.740 2.295 0.740 2.125 0.820 2.125 0.820 0.675 0.605 0.675 0.605 0.345 0.775 0.345 0.775 0.425 0.990 0.425 0.990 2.125 ;
+        POLYGON 0.310 1.615 0.310 1.445 1.035 1.445 1.035 0.345 1.205 0.345 1.205 1.615 ;
     END
   END LO
   PIN VDD
@@ -65,8 +65,8 @@ MACRO ep12_tie
   OBS
       LAYER li1 ;
         POLYGON 0.775 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.605 3.995 0.605 3.065 0.775 3.065 ;
-        POLYGON 0.640 1.615 0.345 1.615 0.345 3.735 0.175 3.735 0.175 1.445 0.640 1.445 ;
-        POLYGON 1.380 0.085 0.345 0.085 0.345 0.675 0.175 0.675 0.175 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
+        POLYGON 1.205 3.735 1.035 3.735 1.035 2.295 0.740 2.295 0.740 2.125 1.205 2.125 ;
+        POLYGON 1.380 0.085 0.775 0.085 0.775 0.675 0.605 0.675 0.605 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
   END
 END ep12_tie
 END LIBRARY

@@ -46,7 +46,7 @@ def test_gap_in_one_row_is_a_break():
 P  a X b Y c Z d
 N  e X f . g Z h
 """
-    assert sticks.read(text).breaks() == [1]
+    assert sticks.read(text).breaks() == [2]
 
 
 @pytest.mark.parametrize("text, message", [
