@@ -13,6 +13,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 # Every cell and view, under build/
 all:
 	$(PYTHON) -m epstick --to all
+	$(PYTHON) -m epstick.breaks
 
 # Sticks, GDS, .mag and LEF only; never runs signoff extract
 layout:
@@ -22,6 +23,7 @@ layout:
 views: all
 	cp build/spice/ep12_*.spice cells/
 	mkdir -p sticks && cp build/sticks/ep12_*.stk sticks/
+	mkdir -p reports && cp build/reports/breaks.md reports/
 	cp build/lef/*.lef lef/
 	cp build/verilog/ep12_*.v verilog/
 

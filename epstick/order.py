@@ -11,7 +11,7 @@
 import itertools
 from dataclasses import dataclass
 
-from epstick.sticks import Sticks
+from epstick.sticks import Sticks, ends, sticks_of
 
 MOST_COLUMNS = 8
 
@@ -39,28 +39,6 @@ class Candidate:
     breaks: int
     columns: tuple
     sticks: Sticks
-
-
-def ends(finger, flip):
-    # Left and right diffusion nets of a finger
-    if finger is None:
-        return None, None
-    device = finger.device
-    return (device.drain, device.source) if flip else (device.source, device.drain)
-
-
-def sticks_of(cell, columns):
-    gates, slots = {}, {}
-    for row in ("P", "N"):
-        fingers = [(column.finger(row), column.flip(row)) for column in columns]
-        gates[row] = [finger.gate if finger else None for finger, _ in fingers]
-        row_slots = []
-        for index in range(len(fingers) + 1):
-            left = ends(*fingers[index - 1])[1] if index > 0 else None
-            right = ends(*fingers[index])[0] if index < len(fingers) else None
-            row_slots.append(None if left is None and right is None else (left, right))
-        slots[row] = row_slots
-    return Sticks(cell, gates, slots)
 
 
 def pairings(p_fingers, n_fingers):
@@ -147,8 +125,12 @@ def search(cell, fingers):
                 found[key] = (rank, columns, diagram)
     if not found:
         raise OrderError(f"{cell}: no order keeps each device's fingers together")
-    ranked = sorted(found.values(), key=lambda entry: (entry[0], sticks_key(entry[2])))
-    return [Candidate(rank[0], columns, diagram) for rank, columns, diagram in ranked]
+    return [Candidate(rank[0], columns, diagram) for rank, columns, diagram in ranked(found.values())]
+
+
+def ranked(entries):
+    # Fewest breaks, then fewest columns, then fewest cut columns; ties by the sticks
+    return sorted(entries, key=lambda entry: (entry[0], sticks_key(entry[2])))
 
 
 def sticks_key(diagram):

@@ -49,6 +49,29 @@ class Sticks:
         return [slot for slot in self.slots[row]]
 
 
+def ends(finger, flip):
+    # Left and right diffusion nets of a finger
+    if finger is None:
+        return None, None
+    device = finger.device
+    return (device.drain, device.source) if flip else (device.source, device.drain)
+
+
+def sticks_of(cell, columns):
+    # Diffusion nets of each slot from the fingers and flips of the columns
+    gates, slots = {}, {}
+    for row in ("P", "N"):
+        fingers = [(column.finger(row), column.flip(row)) for column in columns]
+        gates[row] = [finger.gate if finger else None for finger, _ in fingers]
+        row_slots = []
+        for index in range(len(fingers) + 1):
+            left = ends(*fingers[index - 1])[1] if index > 0 else None
+            right = ends(*fingers[index])[0] if index < len(fingers) else None
+            row_slots.append(None if left is None and right is None else (left, right))
+        slots[row] = row_slots
+    return Sticks(cell, gates, slots)
+
+
 def shared(slot):
     return slot is not None and slot[0] is not None and slot[0] == slot[1]
 

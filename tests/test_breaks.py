@@ -1,0 +1,93 @@
+# Break counts: epstick.order against the independent enumeration
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from epstick import breaks, devices, fold, order, sticks
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "breaks"
+
+
+def fingers_of(path):
+    spec = importlib.util.spec_from_file_location(f"breaks_case_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return fold.fold_all(devices.read_devices(getattr(module, path.stem)))
+
+
+CELLS = sorted(CASES.glob("ep12_*.py")) + sorted(
+    path for path in (ROOT / "cells").glob("ep12_*.py")
+    if "LAYOUT = \"logic\"" in path.read_text())
+
+
+@pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
+def test_both_counters_agree(path):
+    fingers = fingers_of(path)
+    least, bound = breaks.least_breaks(fingers)
+    searched = order.search(path.stem, fingers)
+    print(f"{path.stem}: order {searched[0].breaks}, enumeration {least}, Euler bound {bound}")
+    assert searched[0].breaks == least
+    assert len(searched[0].sticks.breaks()) == least
+
+
+def test_no_common_euler_trail():
+    fingers = fingers_of(CASES / "ep12_star.py")
+    assert breaks.least_breaks(fingers) == (1, 1)
+    best = order.search("ep12_star", fingers)[0]
+    assert best.breaks == 1 and len(best.sticks.breaks()) == 1
+
+
+def test_unequal_counts_in_both_orders():
+    fingers = fingers_of(CASES / "ep12_star.py")
+    found = order.search("ep12_star", fingers)
+    worse = next(candidate for candidate in found if candidate.breaks > found[0].breaks)
+    entries = [((candidate.breaks, len(candidate.columns), 0), candidate.columns, candidate.sticks)
+               for candidate in (found[0], worse)]
+    assert order.ranked(entries)[0][0][0] == found[0].breaks
+    assert order.ranked(list(reversed(entries)))[0][0][0] == found[0].breaks
+    assert breaks.least([worse.breaks, found[0].breaks]) == found[0].breaks
+    assert breaks.least([found[0].breaks, worse.breaks]) == found[0].breaks
+
+
+def test_device_order_in_the_source_does_not_matter():
+    fingers = fingers_of(CASES / "ep12_chain_swapped.py")
+    assert order.search("ep12_chain_swapped", fingers)[0].breaks == 0
+    assert order.search("ep12_chain_swapped", list(reversed(fingers)))[0].breaks == 0
+
+
+def test_nothing_to_count_fails():
+    with pytest.raises(breaks.BreaksError):
+        breaks.least([])
+
+
+@pytest.mark.parametrize("text, count", [
+    ("* x\nP  a X b Y c\nN  d X e Y f\n", 0),
+    ("* x\nP  a X b | c Y d\nN  e X f Y g\n", 1),
+    ("* x\nP  a X b | c Y d\nN  e X f | g Y h\n", 1),
+    ("* x\nP  a X b Y c Z d\nN  e X f . g Z h\n", 1),
+    ("* x\nP  a X b | c Y d Z q\nN  e X f Y g | r Z h\n", 2),
+])
+def test_sticks_counts_agree(text, count):
+    assert breaks.sticks_breaks(text) == count
+    assert len(sticks.read(text).breaks()) == count
+
+
+def test_garbled_sticks_fail():
+    with pytest.raises(breaks.BreaksError):
+        breaks.sticks_breaks("* x\nP  a X b\n")
+
+
+def test_every_miss_has_a_pending_row(built):
+    # Review finding 8: misses under epstick:breaks:CELL, the share under epstick:breaks:share
+    rows = breaks.study(ROOT / "cells", built / "sticks")
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    keys = {line.split()[0] for line in pending if line.strip() and not line.startswith("#")}
+    listed = {key.split(":")[2] for key in keys if key.startswith("epstick:breaks:")}
+    missed = set(breaks.misses(rows))
+    assert missed <= listed, f"misses without a row: {missed - listed}"
+    at_least = {row["cell"] for row in rows} - missed
+    assert not (listed & at_least), f"rows for cells at the least: {listed & at_least}"
+    assert ("share" in listed) == (breaks.share(rows) < breaks.SHARE_GOAL)
