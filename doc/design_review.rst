@@ -40,7 +40,7 @@ the key given there, and CI prints that list at the end of every run.
      - The slice ``tests/cases/slices/ep12_slice.py``, with contacts on both
        tracks and a cut column, runs clean under Magic's full DRC between two
        taps in both pad phases (``tests/test_layout.py``). ``signoff`` drc
-       passes on ep12_tie; ep12_a21oi_1 is not built yet.
+       passes on ep12_tie and ep12_a21oi_1.
    * - 2
      - A cut column had no legal pair of contact tracks.
      - A column whose p and n gates differ needs two contacts in the channel.
@@ -72,9 +72,8 @@ the key given there, and CI prints that list at the end of every run.
        views into the committed folders. Each ``[[rebuilt]]`` entry pairs a
        committed glob with its build glob.
      - Covered in part: ``signoff`` rebuilt has entries for the schematic,
-       LEF and Verilog. The sticks and Liberty entries wait for
-       ``epstick.sticks`` and ``epstick.characterize`` (pending as
-       ``epstick:view:sticks`` and ``epstick:view:liberty``).
+       sticks, LEF, Verilog and the breaks report. The Liberty entry waits
+       for ``epstick.characterize`` (pending as ``epstick:view:liberty``).
    * - 5
      - Characterisation did not fit its time budget.
      - Loading the combined models takes one ngspice process 8.6 s at tt and
@@ -109,10 +108,9 @@ the key given there, and CI prints that list at the end of every run.
      - high
      - The fault builds with ``make layout``, which stops after the LEF. The
        patch swaps the A1 p finger of ep12_a21oi_1, which still routes.
-     - Not yet run: needs ``epstick.sticks``, ``epstick.route`` and
-       ep12_a21oi_1, for ``signoff`` faults (must fail in lvs) and a test that
-       the patched ``make layout`` completes. Pending as
-       ``epstick:fault:swap_source_drain`` and ``epstick:review:7``.
+     - Covered now: ``signoff`` faults catches the patch in lvs, and
+       ``tests/test_faults.py`` checks that the patched layout build
+       completes.
    * - 8
      - A break-count miss could stop every sign-off run.
      - A pending row ``ep12:breaks:CELL`` names no check of the
@@ -123,9 +121,9 @@ the key given there, and CI prints that list at the end of every run.
      - Misses are kept under the project's keys ``epstick:breaks:CELL`` and
        ``epstick:breaks:share``. The tie's cut column is counted the same way
        by ``epstick.order`` and ``epstick.breaks``.
-     - Not yet run: needs ``epstick.order`` and ``epstick.breaks``, for the
-       test that every miss has a pending row and no row names a cell at the
-       minimum. Pending as ``epstick:review:8``.
+     - Covered now: ``tests/test_breaks.py`` checks that every miss has a
+       pending row and that no row names a cell at the least. No logic cell
+       built so far is a miss.
    * - 9
      - Track numbers were typed outside the template.
      - ``flow/platform/make_tracks.tcl`` held 0.34 and 0.17 by hand, so a

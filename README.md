@@ -30,7 +30,8 @@ The build calls Magic with the kit's tech file, and the sign-off calls `signoff`
 | ep12_fill_1 | rails, wells and implants | built |
 | ep12_tie | HI = 1, LO = 0 | built |
 | ep12_inv_1 | Y = !A | built |
-| ep12_a21oi_1, ep12_nand2_1, ep12_nor2_1, ep12_buf_2 | logic | not built yet |
+| ep12_a21oi_1 | Y = !((A1 & A2) \| B1) | built |
+| ep12_nand2_1, ep12_nor2_1, ep12_buf_2 | logic | not built yet |
 | ep12_decap_4, ep12_decap_8, ep12_fill_4, ep12_diode_2 | no logic | not built yet |
 
 ## Folders
@@ -42,5 +43,6 @@ The build calls Magic with the kit's tech file, and the sign-off calls `signoff`
 | `sticks/`, `lef/`, `verilog/` | committed views |
 | `benches/` | ngspice decks of the project's own benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests; `tests/cases/` holds the inputs they use |
+| `reports/` | the generated breaks report |
+| `tests/` | pytest tests; `tests/cases/` holds the inputs they use, `tests/faults/` the planted bugs |
 | `doc/` | user guide and design review |
