@@ -3,21 +3,51 @@
 VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 SIGNOFF ?= signoff
+CORNERS ?= tt_025C_1v80 ss_100C_1v60
+MORE_CORNERS ?= ff_n40C_1v95
+CELLS = $(basename $(notdir $(wildcard cells/ep12_*.py)))
+
+# Each step's command, shared by its target and by check
+BUILD_CELLS = $(PYTHON) -m epstick --to all && $(PYTHON) -m epstick.breaks
+CHECK_PINS = $(PYTHON) -m epstick.pins build/lef/ep12_*.lef
+EXTRACT = $(SIGNOFF) extract signoff/ep12.toml $(CELLS)
+CHARACTERIZE = $(PYTHON) -m epstick.characterize
+WRITE_VERILOG = $(PYTHON) -m epstick.verilog
+TIE_POWERUP = $(PYTHON) -m epstick.powerup ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95
+SIGNOFF_RUN = $(SIGNOFF) run signoff/ep12.toml
 
 # Run a command and print its time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time of $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all layout views venv test test-netlist pins tie-powerup signoff check clean
+.PHONY: all cells extract lib lib-corners verilog layout views venv test test-netlist pins \
+	tie-powerup signoff check clean
 
 # Every cell and view, under build/
-all:
-	$(PYTHON) -m epstick --to all
-	$(PYTHON) -m epstick.breaks
+all: verilog
+
+# Schematics, sticks, GDS, .mag and LEF of every cell, and the breaks report
+cells:
+	$(BUILD_CELLS)
 
 # Sticks, GDS, .mag and LEF only; never runs signoff extract
 layout:
 	$(PYTHON) -m epstick --to layout
+
+# The extracted netlists that the characteriser and the benches simulate
+extract: cells
+	$(EXTRACT)
+
+# Liberty at the signed-off corners, and at any others on request
+lib: extract
+	$(CHARACTERIZE) $(CORNERS)
+
+lib-corners: extract
+	$(CHARACTERIZE) $(MORE_CORNERS)
+
+# Verilog models with specify delays from the tt Liberty
+verilog: lib
+	$(WRITE_VERILOG)
 
 # Copy the built views into the committed folders
 views: all
@@ -26,6 +56,7 @@ views: all
 	mkdir -p reports && cp build/reports/breaks.md reports/
 	cp build/lef/*.lef lef/
 	cp build/verilog/ep12_*.v verilog/
+	mkdir -p lib && cp build/lib/ep12__*.lib lib/
 
 # hdl21 and sky130-hdl21 7.0.0 with the rest, in a venv of their own
 venv:
@@ -40,24 +71,26 @@ test-netlist:
 	$(PYTHON) -m pytest -q tests/test_netlist.py
 
 # Every signal pin holds a track crossing with a pin square of li1
-pins: all
-	$(PYTHON) -m epstick.pins build/lef/ep12_*.lef
+pins: cells
+	$(CHECK_PINS)
 
 # The tie's outputs during a supply ramp, on its extracted netlist
-tie-powerup: all
-	$(SIGNOFF) extract signoff/ep12.toml ep12_tie
-	$(PYTHON) -m epstick.powerup ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95
+tie-powerup: extract
+	$(TIE_POWERUP)
 
 signoff: all
-	$(SIGNOFF) run signoff/ep12.toml
+	$(SIGNOFF_RUN)
 
 # Tests, a rebuild from source, then the whole sign-off
 check:
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
-	@$(call timed,cells and views,$(MAKE) --no-print-directory all)
-	@$(call timed,pin check,$(MAKE) --no-print-directory pins)
-	@$(call timed,tie power-up,$(MAKE) --no-print-directory tie-powerup)
-	@$(call timed,signoff run,$(SIGNOFF) run signoff/ep12.toml)
+	@$(call timed,cells to GDS and LEF,$(BUILD_CELLS))
+	@$(call timed,pin check,$(CHECK_PINS))
+	@$(call timed,signoff extract,$(EXTRACT))
+	@$(call timed,characterisation,$(CHARACTERIZE) $(CORNERS))
+	@$(call timed,Verilog,$(WRITE_VERILOG))
+	@$(call timed,tie power-up,$(TIE_POWERUP))
+	@$(call timed,signoff run,$(SIGNOFF_RUN))
 
 clean:
 	rm -rf build

@@ -10,7 +10,6 @@ import gdstk
 import hdl21 as h
 
 from epstick import devices, fold, layout, lef, magview, netlist, order, platform, special, sticks
-from epstick import verilog
 from epstick.route import RouteError
 from epstick.template import EP12
 
@@ -109,9 +108,6 @@ def build_cell(source, out, stop, template):
     else:
         kind = special.KINDS[source.layout]
         cell, lef_class, antenna = kind["draw"](name, template), kind["lef_class"], {}
-    if stop != "layout":
-        views[out / "verilog" / f"{name}.v"] = verilog.write_model(source.module,
-                                                                   source.function)
 
     pins = [(port, source.directions[port]) for port in source.ports]
     views[out / "lef" / f"{name}.lef"] = lef.write_lef(cell, lef_class, pins, antenna, template)

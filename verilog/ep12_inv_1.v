@@ -9,5 +9,8 @@ module ep12_inv_1 (A, Y, VDD, VSS, VPB, VNB);
   inout VPB;
   inout VNB;
   assign Y = ~A;
+  specify
+    (A => Y) = (0.0680, 0.0399);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,489 @@
+# Liberty from ngspice on the extracted netlists
+
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from epstick import logic, spice
+from epstick.build import find_cells
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = "ep12"
+
+# Table axes: input slew (ns, 20% to 80%) by output load (pF)
+SLEWS = (0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5)
+LOADS = (0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813)
+
+# The kit's thresholds, with a straight input ramp
+DELAY_SHARE = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+
+# Pin capacitance is taken on this slew and load
+CAP_SLEW, CAP_LOAD = SLEWS[2], LOADS[0]
+
+
+class CharacterizeError(Exception):
+    pass
+
+
+@dataclass
+class Arc:
+    pin: str
+    output: str
+    sense: str                 # negative_unate or positive_unate
+    sides: list                # side states that let the pin switch the output
+
+
+@dataclass
+class CellModel:
+    name: str
+    ports: list
+    directions: dict
+    function: dict
+    area: float
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    arcs: list = field(default_factory=list)
+
+
+def arcs_of(inputs, function):
+    # Every input that can switch an output, with the side states that let it
+    arcs = []
+    for output, text in function.items():
+        tree = logic.parse(text)
+        unknown = logic.pins(tree) - set(inputs)
+        if unknown:
+            raise CharacterizeError(f"the function of {output} reads {', '.join(sorted(unknown))}, "
+                                    f"which is no input")
+        for pin in inputs:
+            others = [name for name in inputs if name != pin]
+            sides, senses = [], set()
+            for side in logic.states(others):
+                low = logic.evaluate(tree, dict(side, **{pin: False}))
+                high = logic.evaluate(tree, dict(side, **{pin: True}))
+                if low != high:
+                    sides.append(side)
+                    senses.add("positive_unate" if high else "negative_unate")
+            if len(senses) > 1:
+                raise CharacterizeError(f"{pin} to {output} is not unate; such arcs are not "
+                                        f"characterised")
+            if sides:
+                arcs.append(Arc(pin, output, senses.pop(), sides))
+    return arcs
+
+
+def model_of(source, area):
+    inputs = [name for name in source.ports if source.directions[name] == "INPUT"]
+    outputs = [name for name in source.ports if source.directions[name] == "OUTPUT"]
+    cell = CellModel(source.name, list(source.ports), dict(source.directions),
+                     dict(source.function), area, inputs, outputs)
+    cell.arcs = arcs_of(inputs, source.function) if outputs else []
+    return cell
+
+
+# Decks
+
+def check_netlist(path, cell):
+    # The extracted subcircuit must exist with the schematic's ports in order
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterizeError(f"{path}: no extracted netlist for {cell.name}; "
+                                f"run signoff extract first")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    match = re.search(rf"^\.subckt\s+{cell.name}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise CharacterizeError(f"{path}: no .subckt {cell.name}")
+    ports = match.group(1).split()
+    if ports != cell.ports:
+        raise CharacterizeError(f"{path}: ports {' '.join(ports)} differ from "
+                                f"{' '.join(cell.ports)}")
+    if not re.search(rf"^\.ends", text, re.M | re.I):
+        raise CharacterizeError(f"{path}: the subcircuit never ends")
+
+
+def window(slew, load):
+    # Time for the output to settle after one edge, in ns
+    return 2.0 + 50.0 * load + 2.0 * slew
+
+
+def source_line(pin):
+    return (f"v{pin.lower()} {pin.lower()} 0 pwl(0 {{{pin}_lo}} {{t1}} {{{pin}_lo}} "
+            f"{{t1+tr}} {{{pin}_hi}} {{t2}} {{{pin}_hi}} {{t2+tr}} {{{pin}_lo}})")
+
+
+class Deck:
+    def __init__(self, cell, corner, netlist):
+        self.cell = cell
+        self.corner = corner
+        self.netlist = Path(netlist).resolve()
+        self.lines = []
+        self.expected = []
+
+    def levels(self, values):
+        # Steady levels of every input, as .param changes
+        vdd = self.corner.vdd
+        lines = []
+        for pin, level in values.items():
+            lines += [f"alterparam {pin}_lo={vdd if level else 0}",
+                      f"alterparam {pin}_hi={vdd if level else 0}"]
+        return lines
+
+    def expect(self, name, expression):
+        self.expected.append(name)
+        self.lines.append(f'echo "{name} = $&{expression}"')
+
+    def header(self):
+        cell, vdd = self.cell, self.corner.vdd
+        params = ["t1=0.05n", "t2=2n", "tr=0.1n", "cl=1f"]
+        for pin in cell.inputs:
+            params += [f"{pin}_lo=0", f"{pin}_hi=0"]
+        nodes = " ".join(name.lower() for name in cell.ports)
+        lines = [f"* {cell.name} characterisation at {self.corner.name}"]
+        lines += spice.model_lines(self.corner)
+        lines += [f".include {self.netlist}",
+                  f".param {' '.join(params)}",
+                  f"xdut {nodes} {cell.name}",
+                  f"vvdd vdd 0 {vdd:g}", f"vvpb vpb 0 {vdd:g}" if "VPB" in cell.ports else "",
+                  "vvss vss 0 0", "vvnb vnb 0 0" if "VNB" in cell.ports else ""]
+        lines += [source_line(pin) for pin in cell.inputs]
+        lines += [f"cload_{out.lower()} {out.lower()} 0 {{cl}}" for out in cell.outputs]
+        return [line for line in lines if line]
+
+    def supply_current(self):
+        names = ["i(vvdd)"] + (["i(vvpb)"] if "VPB" in self.cell.ports else [])
+        return " + ".join(names)
+
+    def leakage(self):
+        # Supply power in each input state, in nW
+        for index, state in enumerate(logic.states(self.cell.inputs)):
+            self.lines += self.levels(state) + ["reset", "op",
+                                                f"let leak{index} = -({self.supply_current()}) "
+                                                f"* {self.corner.vdd:g} * 1e9"]
+            self.expect(f"leak{index}", f"leak{index}")
+
+    def timing(self, arc_index, arc, side_index, side, slew, load, point):
+        vdd = self.corner.vdd
+        ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        settle = window(slew, load)
+        t1, t2 = 0.05, 0.05 + ramp + settle
+        stop = t2 + ramp + settle
+        step = min(slew / 20, 0.005)
+        out, pin = arc.output.lower(), arc.pin.lower()
+        first = "fall" if arc.sense == "negative_unate" else "rise"
+        second = "rise" if first == "fall" else "fall"
+        mid, low, high = DELAY_SHARE * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+        tag = f"a{arc_index}s{side_index}p{point}"
+        self.lines += self.levels(side) + [
+            f"alterparam {arc.pin}_lo=0", f"alterparam {arc.pin}_hi={vdd:g}",
+            f"alterparam tr={ramp:.6g}n", f"alterparam t2={t2:.6g}n",
+            f"alterparam cl={load:g}p", "reset",
+            f"tran {step:.4g}n {stop:.6g}n",
+            f"meas tran d{first}_{tag} trig v({pin}) val={mid:g} rise=1 "
+            f"targ v({out}) val={mid:g} {first}=1",
+            f"meas tran d{second}_{tag} trig v({pin}) val={mid:g} fall=1 "
+            f"targ v({out}) val={mid:g} {second}=1",
+            f"meas tran sfall_{tag} trig v({out}) val={high:g} fall=1 targ v({out}) val={low:g} fall=1",
+            f"meas tran srise_{tag} trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1",
+            f"let supply = {self.supply_current()}",
+            f"meas tran qa_{tag} integ supply from={t1}n to={t2:.6g}n",
+            f"meas tran qb_{tag} integ supply from={t2:.6g}n to={stop:.6g}n",
+        ]
+        for name in (f"dfall_{tag}", f"drise_{tag}", f"sfall_{tag}", f"srise_{tag}",
+                     f"qa_{tag}", f"qb_{tag}"):
+            self.expect(name, name)
+
+    def capacitance(self, pin_index, pin, side_index, side):
+        vdd = self.corner.vdd
+        ramp = CAP_SLEW / (SLEW_HIGH - SLEW_LOW)
+        settle = window(CAP_SLEW, CAP_LOAD)
+        t2 = 0.05 + ramp + settle
+        stop = t2 + ramp + settle
+        tag = f"c{pin_index}s{side_index}"
+        self.lines += self.levels(side) + [
+            f"alterparam {pin}_lo=0", f"alterparam {pin}_hi={vdd:g}",
+            f"alterparam tr={ramp:.6g}n", f"alterparam t2={t2:.6g}n",
+            f"alterparam cl={CAP_LOAD:g}p", "reset",
+            f"tran {min(CAP_SLEW / 20, 0.005):.4g}n {stop:.6g}n",
+            f"meas tran qrise_{tag} integ i(v{pin.lower()}) from=0.05n to={t2:.6g}n",
+            f"meas tran qfall_{tag} integ i(v{pin.lower()}) from={t2:.6g}n to={stop:.6g}n",
+        ]
+        self.expect(f"qrise_{tag}", f"qrise_{tag}")
+        self.expect(f"qfall_{tag}", f"qfall_{tag}")
+
+    def text(self):
+        cell = self.cell
+        self.lines = []
+        self.expected = []
+        self.leakage()
+        for pin_index, pin in enumerate(cell.inputs):
+            sides = next((arc.sides for arc in cell.arcs if arc.pin == pin), None)
+            for side_index, side in enumerate(sides or [{}]):
+                self.capacitance(pin_index, pin, side_index, side)
+        for arc_index, arc in enumerate(cell.arcs):
+            for side_index, side in enumerate(arc.sides):
+                point = 0
+                for slew in SLEWS:
+                    for load in LOADS:
+                        self.timing(arc_index, arc, side_index, side, slew, load, point)
+                        point += 1
+        body = [".control", "set noaskquit"] + self.lines + ["quit", ".endc", ".end"]
+        return "\n".join(self.header() + body) + "\n"
+
+
+# Results
+
+def slowest(values):
+    # The largest of the side states' values; both orders give the same
+    if not values:
+        raise CharacterizeError("no side state to choose from")
+    return max(values)
+
+
+def tables(cell, corner, results):
+    vdd = corner.vdd
+    leakage = [results[f"leak{index}"] for index in range(2 ** len(cell.inputs))]
+    capacitance = {}
+    for pin_index, pin in enumerate(cell.inputs):
+        rises, falls = [], []
+        for key, value in results.items():
+            if key.startswith(f"qrise_c{pin_index}s"):
+                rises.append(abs(value) / vdd * 1e12)
+            if key.startswith(f"qfall_c{pin_index}s"):
+                falls.append(abs(value) / vdd * 1e12)
+        capacitance[pin] = (slowest(rises), slowest(falls))
+
+    timing = []
+    for arc_index, arc in enumerate(cell.arcs):
+        first = "fall" if arc.sense == "negative_unate" else "rise"
+        table = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition",
+                                       "fall_transition", "rise_power", "fall_power")}
+        for point in range(len(SLEWS) * len(LOADS)):
+            load = LOADS[point % len(LOADS)]
+            values = {name: [] for name in table}
+            for side_index in range(len(arc.sides)):
+                tag = f"a{arc_index}s{side_index}p{point}"
+                values["cell_rise"].append(results[f"drise_{tag}"] * 1e9)
+                values["cell_fall"].append(results[f"dfall_{tag}"] * 1e9)
+                values["rise_transition"].append(results[f"srise_{tag}"] * 1e9)
+                values["fall_transition"].append(results[f"sfall_{tag}"] * 1e9)
+                first_energy = -results[f"qa_{tag}"] * vdd * 1e12
+                second_energy = -results[f"qb_{tag}"] * vdd * 1e12
+                # The supply charges the load on the output's rising edge
+                rise_energy, fall_energy = ((second_energy, first_energy) if first == "fall"
+                                            else (first_energy, second_energy))
+                values["rise_power"].append(rise_energy - load * vdd * vdd)
+                values["fall_power"].append(fall_energy)
+            for name in table:
+                table[name].append(slowest(values[name]))
+        timing.append((arc, table))
+    return leakage, capacitance, timing
+
+
+def run_cell(cell, corner, netlist, work_dir):
+    check_netlist(netlist, cell)
+    deck = Deck(cell, corner, netlist)
+    text = deck.text()
+    started = time.monotonic()
+    results = spice.run(text, work_dir, [name.lower() for name in deck.expected])
+    return tables(cell, corner, results), time.monotonic() - started
+
+
+# Liberty
+
+def number(value):
+    return f"{value:.10f}"
+
+
+def row_text(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def table_text(kind, template, values, indent):
+    pad = " " * indent
+    rows = [values[index * len(LOADS):(index + 1) * len(LOADS)] for index in range(len(SLEWS))]
+    lines = [f"{pad}{kind} (\"{template}\") {{",
+             f"{pad}    index_1({row_text(SLEWS)});",
+             f"{pad}    index_2({row_text(LOADS)});",
+             f"{pad}    values(" + (", \\\n" + pad + "        ").join(row_text(row) for row in rows)
+             + ");",
+             f"{pad}}}"]
+    return lines
+
+
+def pg_pins(cell):
+    kinds = {"VDD": ("primary_power", "VPB"), "VSS": ("primary_ground", "VNB"),
+             "VPB": ("nwell", None), "VNB": ("pwell", None)}
+    lines = []
+    for name in cell.ports:
+        if name not in kinds:
+            continue
+        kind, bias = kinds[name]
+        lines += [f"        pg_pin (\"{name}\") {{", f"            pg_type : \"{kind}\";",
+                  f"            voltage_name : \"{name}\";"]
+        if bias and bias in cell.ports:
+            lines.append(f"            related_bias_pin : \"{bias}\";")
+        if kind in ("nwell", "pwell"):
+            lines.append("            physical_connection : \"device_layer\";")
+        lines.append("        }")
+    return lines
+
+
+def when_text(state):
+    return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def cell_text(cell, results):
+    leakage, capacitance, timing = results if results else ([0.0], {}, [])
+    lines = [f"    cell (\"{cell.name}\") {{", f"        area : {cell.area:.4f};",
+             f"        cell_leakage_power : {number(sum(leakage) / len(leakage))};"]
+    if cell.inputs:
+        for index, state in enumerate(logic.states(cell.inputs)):
+            lines += ["        leakage_power () {", f"            value : {number(leakage[index])};",
+                      f"            when : \"{when_text(state)}\";", "        }"]
+    lines += pg_pins(cell)
+    power = "VDD" if "VDD" in cell.ports else None
+    ground = "VSS" if "VSS" in cell.ports else None
+    related = ([f"            related_power_pin : \"{power}\";",
+                f"            related_ground_pin : \"{ground}\";"] if power and ground else [])
+    for pin in cell.inputs:
+        rise, fall = capacitance[pin]
+        lines += [f"        pin (\"{pin}\") {{", "            direction : \"input\";",
+                  f"            capacitance : {number((rise + fall) / 2)};",
+                  f"            rise_capacitance : {number(rise)};",
+                  f"            fall_capacitance : {number(fall)};",
+                  f"            max_transition : {number(SLEWS[-1])};"] + related + ["        }"]
+    for output in cell.outputs:
+        lines += [f"        pin (\"{output}\") {{", "            direction : \"output\";",
+                  f"            function : \"{cell.function[output]}\";"] + related
+        arcs = [(arc, table) for arc, table in timing if arc.output == output]
+        if arcs:
+            lines.append(f"            max_capacitance : {number(LOADS[-1])};")
+        for arc, table in arcs:
+            lines += ["            internal_power () {",
+                      f"                related_pin : \"{arc.pin}\";"]
+            for name in ("rise_power", "fall_power"):
+                lines += table_text(name, "power_7_7", table[name], 16)
+            lines += ["            }", "            timing () {",
+                      f"                related_pin : \"{arc.pin}\";",
+                      f"                timing_sense : \"{arc.sense}\";",
+                      "                timing_type : \"combinational\";"]
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table_text(name, "delay_7_7", table[name], 16)
+            lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def liberty(corner, cells, results):
+    name = f"{LIBRARY}__{corner.name}"
+    axes = [f"        variable_1 : \"input_net_transition\";",
+            f"        variable_2 : \"total_output_net_capacitance\";",
+            f"        index_1({row_text(SLEWS)});", f"        index_2({row_text(LOADS)});"]
+    power_axes = [axes[0].replace("input_net_transition", "input_transition_time")] + axes[1:]
+    lines = [f"/* {name}: written by epstick.characterize from ngspice runs on the netlists",
+             "   of signoff extract, with the kit's combined models */",
+             f"library (\"{name}\") {{",
+             "    technology (\"cmos\");",
+             "    delay_model : \"table_lookup\";",
+             "    time_unit : \"1ns\";",
+             "    voltage_unit : \"1V\";",
+             "    current_unit : \"1mA\";",
+             "    pulling_resistance_unit : \"1kohm\";",
+             "    leakage_power_unit : \"1nW\";",
+             "    capacitive_load_unit (1, pf);",
+             f"    nom_process : 1;",
+             f"    nom_voltage : {corner.vdd:g};",
+             f"    nom_temperature : {corner.temp:g};",
+             f"    operating_conditions (\"{corner.name}\") {{",
+             f"        process : 1;", f"        voltage : {corner.vdd:g};",
+             f"        temperature : {corner.temp:g};", "    }",
+             f"    default_operating_conditions : \"{corner.name}\";",
+             f"    voltage_map (\"VDD\", {corner.vdd:g});", "    voltage_map (\"VSS\", 0);",
+             f"    voltage_map (\"VPB\", {corner.vdd:g});", "    voltage_map (\"VNB\", 0);",
+             f"    input_threshold_pct_rise : {DELAY_SHARE * 100:g};",
+             f"    input_threshold_pct_fall : {DELAY_SHARE * 100:g};",
+             f"    output_threshold_pct_rise : {DELAY_SHARE * 100:g};",
+             f"    output_threshold_pct_fall : {DELAY_SHARE * 100:g};",
+             f"    slew_lower_threshold_pct_rise : {SLEW_LOW * 100:g};",
+             f"    slew_lower_threshold_pct_fall : {SLEW_LOW * 100:g};",
+             f"    slew_upper_threshold_pct_rise : {SLEW_HIGH * 100:g};",
+             f"    slew_upper_threshold_pct_fall : {SLEW_HIGH * 100:g};",
+             "    slew_derate_from_library : 1;",
+             "    default_max_transition : 1.5;",
+             "    lu_table_template (\"delay_7_7\") {"] + axes + ["    }",
+             "    power_lut_template (\"power_7_7\") {"] + power_axes + ["    }"]
+    for cell in cells:
+        lines += cell_text(cell, results.get(cell.name))
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# Runs
+
+def lef_area(name, lef_dir):
+    text = (Path(lef_dir) / f"{name}.lef").read_text()
+    match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
+    if not match:
+        raise CharacterizeError(f"{lef_dir}/{name}.lef: no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def work_item(cell, corner, netlist, work_dir):
+    return cell.name, corner.name, *run_cell(cell, corner, netlist, work_dir)
+
+
+def characterize(corner_names, out_dir, extracted_dir, lef_dir, work_root, workers=None):
+    cells = [model_of(source, lef_area(source.name, lef_dir))
+             for source in find_cells(ROOT / "cells")]
+    corners = []
+    for name in corner_names:
+        if name not in spice.CORNERS:
+            raise CharacterizeError(f"unknown corner {name}")
+        corners.append(spice.CORNERS[name])
+    jobs = [(cell, corner) for corner in corners for cell in cells if cell.outputs]
+    workers = workers or min(len(jobs), os.cpu_count() or 1) or 1
+    print(f"characterising {len(jobs)} cell corners with {workers} workers", flush=True)
+    results = {corner.name: {} for corner in corners}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(work_item, cell, corner, Path(extracted_dir) / f"{cell.name}.spice",
+                               Path(work_root) / cell.name / corner.name)
+                   for cell, corner in jobs]
+        for done, future in enumerate(as_completed(futures), 1):
+            name, corner_name, result, seconds = future.result()
+            results[corner_name][name] = result
+            print(f"[{done}/{len(jobs)}] {name} at {corner_name}: {seconds:.1f} s", flush=True)
+    paths = []
+    for corner in corners:
+        path = Path(out_dir) / f"{LIBRARY}__{corner.name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty(corner, cells, results[corner.name]))
+        paths.append(path)
+        print(f"wrote {path}", flush=True)
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m epstick.characterize")
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
+    parser.add_argument("--work", default=str(ROOT / "build" / "char"))
+    parser.add_argument("--workers", type=int, default=None)
+    args = parser.parse_args(argv)
+    try:
+        characterize(args.corners, args.out, args.extracted, args.lef, args.work, args.workers)
+    except (CharacterizeError, spice.SpiceError, logic.FunctionError) as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
