@@ -6,13 +6,15 @@ SIGNOFF ?= signoff
 CORNERS ?= tt_025C_1v80 ss_100C_1v60
 MORE_CORNERS ?= ff_n40C_1v95
 CELLS = $(basename $(notdir $(wildcard cells/ep12_*.py)))
+KIT_CELLS = $(shell $(PYTHON) -m epstick.datasheet --partners)
 
 # Each step's command, shared by its target and by check
 BUILD_CELLS = $(PYTHON) -m epstick --to all && $(PYTHON) -m epstick.breaks
 CHECK_PINS = $(PYTHON) -m epstick.pins build/lef/ep12_*.lef
-EXTRACT = $(SIGNOFF) extract signoff/ep12.toml $(CELLS)
+EXTRACT = $(SIGNOFF) extract signoff/ep12.toml $(CELLS) $(KIT_CELLS)
 CHARACTERIZE = $(PYTHON) -m epstick.characterize
 WRITE_VERILOG = $(PYTHON) -m epstick.verilog
+DATASHEETS = $(PYTHON) -m epstick.datasheet
 TIE_POWERUP = $(PYTHON) -m epstick.powerup ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95
 SIGNOFF_RUN = $(SIGNOFF) run signoff/ep12.toml
 
@@ -20,11 +22,11 @@ SIGNOFF_RUN = $(SIGNOFF) run signoff/ep12.toml
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time of $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells extract lib lib-corners verilog layout views venv test test-netlist pins \
+.PHONY: all cells extract lib lib-corners verilog datasheets layout views venv test test-netlist pins \
 	tie-powerup signoff check clean
 
 # Every cell and view, under build/
-all: verilog
+all: verilog datasheets
 
 # Schematics, sticks, GDS, .mag and LEF of every cell, and the breaks report
 cells:
@@ -49,6 +51,10 @@ lib-corners: extract
 verilog: lib
 	$(WRITE_VERILOG)
 
+# Each cell beside its nearest kit cell, from the same benches
+datasheets: lib
+	$(DATASHEETS)
+
 # Copy the built views into the committed folders
 views: all
 	cp build/spice/ep12_*.spice cells/
@@ -57,6 +63,7 @@ views: all
 	cp build/lef/*.lef lef/
 	cp build/verilog/ep12_*.v verilog/
 	mkdir -p lib && cp build/lib/ep12__*.lib lib/
+	mkdir -p doc/datasheets && cp build/datasheets/pages/* doc/datasheets/
 
 # hdl21 and sky130-hdl21 7.0.0 with the rest, in a venv of their own
 venv:
@@ -89,6 +96,7 @@ check:
 	@$(call timed,signoff extract,$(EXTRACT))
 	@$(call timed,characterisation,$(CHARACTERIZE) $(CORNERS))
 	@$(call timed,Verilog,$(WRITE_VERILOG))
+	@$(call timed,datasheet benches,$(DATASHEETS))
 	@$(call timed,tie power-up,$(TIE_POWERUP))
 	@$(call timed,signoff run,$(SIGNOFF_RUN))
 

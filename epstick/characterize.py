@@ -39,6 +39,10 @@ class Arc:
     sides: list                # side states that let the pin switch the output
 
 
+POWERS = ("VDD", "VPWR", "VPB")
+GROUNDS = ("VSS", "VGND", "VNB")
+
+
 @dataclass
 class CellModel:
     name: str
@@ -49,6 +53,14 @@ class CellModel:
     inputs: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
     arcs: list = field(default_factory=list)
+
+    @property
+    def powers(self):
+        return [name for name in self.ports if name in POWERS]
+
+    @property
+    def grounds(self):
+        return [name for name in self.ports if name in GROUNDS]
 
 
 def arcs_of(inputs, function):
@@ -78,11 +90,15 @@ def arcs_of(inputs, function):
 
 
 def model_of(source, area):
-    inputs = [name for name in source.ports if source.directions[name] == "INPUT"]
-    outputs = [name for name in source.ports if source.directions[name] == "OUTPUT"]
-    cell = CellModel(source.name, list(source.ports), dict(source.directions),
-                     dict(source.function), area, inputs, outputs)
-    cell.arcs = arcs_of(inputs, source.function) if outputs else []
+    return model(source.name, list(source.ports), dict(source.directions),
+                 dict(source.function), area)
+
+
+def model(name, ports, directions, function, area):
+    inputs = [pin for pin in ports if directions[pin] == "INPUT"]
+    outputs = [pin for pin in ports if directions[pin] == "OUTPUT"]
+    cell = CellModel(name, ports, directions, function, area, inputs, outputs)
+    cell.arcs = arcs_of(inputs, function) if outputs else []
     return cell
 
 
@@ -147,16 +163,17 @@ class Deck:
         lines += spice.model_lines(self.corner)
         lines += [f".include {self.netlist}",
                   f".param {' '.join(params)}",
-                  f"xdut {nodes} {cell.name}",
-                  f"vvdd vdd 0 {vdd:g}", f"vvpb vpb 0 {vdd:g}" if "VPB" in cell.ports else "",
-                  "vvss vss 0 0", "vvnb vnb 0 0" if "VNB" in cell.ports else ""]
+                  f"xdut {nodes} {cell.name}"]
+        lines += [f"vsup_{name.lower()} {name.lower()} 0 {vdd:g}" for name in cell.powers]
+        lines += [f"vsup_{name.lower()} {name.lower()} 0 0" for name in cell.grounds]
         lines += [source_line(pin) for pin in cell.inputs]
         lines += [f"cload_{out.lower()} {out.lower()} 0 {{cl}}" for out in cell.outputs]
-        return [line for line in lines if line]
+        return lines
 
     def supply_current(self):
-        names = ["i(vvdd)"] + (["i(vvpb)"] if "VPB" in self.cell.ports else [])
-        return " + ".join(names)
+        if not self.cell.powers:
+            raise CharacterizeError(f"{self.cell.name}: no supply port among {', '.join(POWERS)}")
+        return " + ".join(f"i(vsup_{name.lower()})" for name in self.cell.powers)
 
     def leakage(self):
         # Supply power in each input state, in nW

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import hdl21 as h
 
+from epstick.liberty import LibertyError, delays as liberty_delays
+
 ROOT = Path(__file__).resolve().parent.parent
 DIRECTIONS = {
     h.PortDir.INPUT: "input",
@@ -14,9 +16,6 @@ DIRECTIONS = {
     h.PortDir.INOUT: "inout",
 }
 
-# Specify delays are read from the Liberty tables at this point, the third
-# slew (53 ps) and the third load (3.6 fF), near a fanout of one
-SPECIFY_POINT = (2, 2)
 
 
 class VerilogError(Exception):
@@ -56,67 +55,6 @@ def write_model(module, function=None, delays=None):
     return "\n".join(lines)
 
 
-# Liberty reading
-
-def block(text, head, where):
-    # The body of the first group that starts with head, braces matched
-    start = text.find(head)
-    if start < 0:
-        raise VerilogError(f"{where}: no {head.strip()}")
-    opening = text.find("{", start)
-    depth = 0
-    for index in range(opening, len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[opening + 1:index]
-    raise VerilogError(f"{where}: {head.strip()} is never closed")
-
-
-def groups(text, head):
-    found, position = [], 0
-    while True:
-        start = text.find(head, position)
-        if start < 0:
-            return found
-        body = block(text[start:], head, head)
-        found.append(body)
-        position = start + len(head) + len(body)
-
-
-def table_value(body, name, point, where):
-    match = re.search(rf"{name}\s*\(\s*\"[^\"]*\"\s*\)\s*{{(.*?)}}", body, re.S)
-    if not match:
-        raise VerilogError(f"{where}: no {name} table")
-    values = re.search(r"values\s*\((.*?)\)\s*;", match.group(1), re.S)
-    if not values:
-        raise VerilogError(f"{where}: the {name} table has no values")
-    rows = re.findall(r"\"([^\"]*)\"", values.group(1))
-    try:
-        table = [[float(value) for value in row.split(",")] for row in rows]
-        return table[point[0]][point[1]]
-    except (ValueError, IndexError) as error:
-        raise VerilogError(f"{where}: cannot read the {name} table") from error
-
-
-def liberty_delays(text, cell, point=SPECIFY_POINT):
-    # (pin, output) -> (rise, fall) in ns
-    body = block(text, f"cell (\"{cell}\")", cell)
-    delays = {}
-    for pin_body, output in ((block(body[match.start():], match.group(0), cell), match.group(1))
-                             for match in re.finditer(r"(?<!\w)pin \(\"(\w+)\"\)", body)):
-        for timing in groups(pin_body, "timing ()"):
-            related = re.search(r"related_pin\s*:\s*\"(\w+)\"", timing)
-            if not related:
-                raise VerilogError(f"{cell}: a timing group of {output} has no related_pin")
-            where = f"{cell} {related.group(1)} to {output}"
-            delays[(related.group(1), output)] = (table_value(timing, "cell_rise", point, where),
-                                                  table_value(timing, "cell_fall", point, where))
-    return delays
-
-
 def main(argv=None):
     from epstick.build import BuildError, find_cells
 
@@ -136,7 +74,7 @@ def main(argv=None):
             (out / f"{source.name}.v").write_text(
                 write_model(source.module, source.function, delays))
             print(f"{source.name}: {len(delays)} specify delays", flush=True)
-    except (VerilogError, BuildError) as error:
+    except (VerilogError, LibertyError, BuildError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     return 0

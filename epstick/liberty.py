@@ -1,0 +1,106 @@
+# Reading Liberty files
+
+import re
+
+# Specify delays and datasheet figures are read at this table point, the third
+# slew (53 ps) and the third load (3.6 fF), near a fanout of one
+SPECIFY_POINT = (2, 2)
+
+
+class LibertyError(Exception):
+    pass
+
+
+def block(text, head, where):
+    # The body of the first group that starts with head, braces matched
+    start = text.find(head)
+    if start < 0:
+        raise LibertyError(f"{where}: no {head.strip()}")
+    opening = text.find("{", start)
+    depth = 0
+    for index in range(opening, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[opening + 1:index]
+    raise LibertyError(f"{where}: {head.strip()} is never closed")
+
+
+def groups(text, head):
+    found, position = [], 0
+    while True:
+        start = text.find(head, position)
+        if start < 0:
+            return found
+        body = block(text[start:], head, head)
+        found.append(body)
+        position = start + len(head) + len(body)
+
+
+def table_value(body, name, point, where):
+    match = re.search(rf"{name}\s*\(\s*\"[^\"]*\"\s*\)\s*{{(.*?)}}", body, re.S)
+    if not match:
+        raise LibertyError(f"{where}: no {name} table")
+    values = re.search(r"values\s*\((.*?)\)\s*;", match.group(1), re.S)
+    if not values:
+        raise LibertyError(f"{where}: the {name} table has no values")
+    rows = re.findall(r"\"([^\"]*)\"", values.group(1))
+    try:
+        table = [[float(value) for value in row.split(",")] for row in rows]
+        return table[point[0]][point[1]]
+    except (ValueError, IndexError) as error:
+        raise LibertyError(f"{where}: cannot read the {name} table") from error
+
+
+def delays(text, cell, point=SPECIFY_POINT):
+    # (pin, output) -> (rise, fall) in ns
+    body = block(text, f"cell (\"{cell}\")", cell)
+    found = {}
+    for pin_body, output in ((block(body[match.start():], match.group(0), cell), match.group(1))
+                             for match in re.finditer(r"(?<!\w)pin \(\"(\w+)\"\)", body)):
+        for timing in groups(pin_body, "timing ()"):
+            related = re.search(r"related_pin\s*:\s*\"(\w+)\"", timing)
+            if not related:
+                raise LibertyError(f"{cell}: a timing group of {output} has no related_pin")
+            where = f"{cell} {related.group(1)} to {output}"
+            found[(related.group(1), output)] = (table_value(timing, "cell_rise", point, where),
+                                                 table_value(timing, "cell_fall", point, where))
+    return found
+
+
+def cell_pins(text, cell):
+    # (pin, direction, function or None) of a cell's signal pins, in file order
+    body = block(text, f"cell (\"{cell}\")", cell)
+    pins = []
+    for match in re.finditer(r"(?<!\w)pin \(\"(\w+)\"\)", body):
+        pin_body = block(body[match.start():], match.group(0), cell)
+        direction = re.search(r"direction\s*:\s*\"?(\w+)\"?", pin_body)
+        function = re.search(r"function\s*:\s*\"([^\"]*)\"", pin_body)
+        if not direction:
+            raise LibertyError(f"{cell}: pin {match.group(1)} has no direction")
+        pins.append((match.group(1), direction.group(1),
+                     function.group(1) if function else None))
+    return pins
+
+
+def number(text, cell, name):
+    # A simple attribute of a cell, such as area or cell_leakage_power
+    body = block(text, f"cell (\"{cell}\")", cell)
+    match = re.search(rf"(?<!\w){name}\s*:\s*([-\d.eE+]+)", body)
+    if not match:
+        raise LibertyError(f"{cell}: no {name}")
+    return float(match.group(1))
+
+
+def pin_number(text, cell, pin, name):
+    body = block(text, f"cell (\"{cell}\")", cell)
+    match = re.search(rf"(?<!\w)pin \(\"{pin}\"\)", body)
+    if not match:
+        raise LibertyError(f"{cell}: no pin {pin}")
+    pin_body = block(body[match.start():], match.group(0), cell)
+    value = re.search(rf"(?<!\w){name}\s*:\s*([-\d.eE+]+)", pin_body)
+    if not value:
+        raise LibertyError(f"{cell}: pin {pin} has no {name}")
+    return float(value.group(1))
