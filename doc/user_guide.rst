@@ -293,6 +293,59 @@ Magic keeps areaid.standardc of a cell with no transistor only as a mask hint,
 so the Magic view is read with ``gds maskhints yes``. Without it the marker is
 lost on the way back to GDS.
 
+Characterisation
+----------------
+
+``make lib`` runs ``signoff extract`` on every cell and characterises the
+netlists it writes, which are the netlists that sign-off simulates again.
+``epstick.characterize`` writes one ngspice deck for each cell and corner that
+holds every arc, table point, capacitance, leakage and energy bench, and runs
+the decks in a pool of workers, each in a folder of its own under
+``build/char/`` with one ngspice thread. The decks include the kit's
+continuous model files directly, as sign-off's own decks do, which loads the
+same models as ``.lib sky130.lib.spice`` in under a second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Corners
+     - tt_025C_1v80 and ss_100C_1v60 (``make lib``); ff_n40C_1v95 by ``make
+       lib-corners``
+   * - Input slew, 20% to 80%
+     - 10, 23, 53, 122, 282, 651 and 1500 ps, as a straight ramp
+   * - Output load
+     - 0.5, 1.3, 3.6, 9.5, 25.4, 67.9 and 181.3 fF
+   * - Thresholds
+     - 50% for delay, 20% and 80% for slew, slew_derate_from_library 1
+   * - Pin capacitance
+     - charge into the pin over the swing, at 53 ps and 0.5 fF, the largest
+       over the side states that let the pin switch an output
+   * - Leakage
+     - supply power at the operating point of every input state
+   * - Internal power
+     - supply energy of each output edge, less the load's CV\ :sup:`2` on
+       the rising edge
+
+An arc is characterised in every side state that lets its input switch the
+output, and each table entry is the slowest of them. The B1 arc of
+ep12_a21oi_1 has three such states (A1 A2 = 00, 01 and 10). Liberty files are
+written to ``build/lib/`` and copied to ``lib/`` by ``make views``.
+
+``epstick.verilog`` writes the functional models with a ``specify`` block whose
+delays are the tt Liberty's cell_rise and cell_fall at the third slew (53 ps)
+and the third load (3.6 fF).
+
+``make datasheets`` takes the nearest sky130_fd_sc_hd cells through ``signoff
+extract`` too, runs the same benches on them at tt, and writes a page for every
+ep12 cell with a plot of delay against load. Two figures guard what sign-off
+does not simulate again. The bench's delays on the kit cells must lie within
+0.75 and 4/3 of the kit's own tt tables at the page's table point, with rise
+and fall not exchanged, and the inverter's input capacitance must lie between
+1.0 and 1.5 times the gate oxide over its channels, eps_ox / tox W L with the
+kit's tox of the 1.8 V devices. Either failing stops ``make datasheets``.
+
 Planted faults
 --------------
 
