@@ -82,6 +82,11 @@ ep12_tap and ep12_fill_1 are drawn by ``epstick.special`` from the row frame of
      - VDD, VSS, VPB, VNB
      - one site of rails and nwell; VPB is labelled on the nwell and VNB on
        the substrate
+   * - ep12_decap_4
+     - VDD, VSS, VPB, VNB
+     - four sites; one nfet (W 1.00 um) with its gate on VDD and one pfet
+       (W 1.24 um) with its gate on VSS, each 1.04 um long. The gate length
+       and its reason are in ``doc/spec.rst``
 
 The tap has no VPB or VNB because its taps join the nwell to VDD and the
 substrate to VSS, as in the kit's tapvpwrvgnd_1.
@@ -372,6 +377,10 @@ a copy of the project, runs its build, and expects the named check to fail.
 ``make layout`` stops after the LEF and never runs ``signoff extract``, which
 exits non-zero on a layout that does not match its schematic. A test applies
 the swap to a copy and checks that its layout build completes.
+
+Cells with no logic stand on a bench of their own in ``benches/``, named in
+``signoff/ep12.toml`` with the reason that they have no logic. The rows that
+bind those benches, and their reasons, are in ``doc/spec.rst``.
 
 Sign-off
 --------

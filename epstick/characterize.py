@@ -463,7 +463,7 @@ def characterize(corner_names, out_dir, extracted_dir, lef_dir, work_root, worke
         if name not in spice.CORNERS:
             raise CharacterizeError(f"unknown corner {name}")
         corners.append(spice.CORNERS[name])
-    jobs = [(cell, corner) for corner in corners for cell in cells if cell.outputs]
+    jobs = [(cell, corner) for corner in corners for cell in cells]
     workers = workers or min(len(jobs), os.cpu_count() or 1) or 1
     print(f"characterising {len(jobs)} cell corners with {workers} workers", flush=True)
     results = {corner.name: {} for corner in corners}

@@ -16,6 +16,7 @@ PARTNERS = {
     "ep12_inv_1": f"{KIT}__inv_1",
     "ep12_a21oi_1": f"{KIT}__a21oi_1",
     "ep12_tie": f"{KIT}__conb_1",
+    "ep12_decap_4": f"{KIT}__decap_4",
     "ep12_tap": f"{KIT}__tapvpwrvgnd_1",
     "ep12_fill_1": f"{KIT}__fill_1",
 }

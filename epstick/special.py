@@ -72,10 +72,84 @@ def draw_fill(name, sites, template=EP12):
     return cell
 
 
+def decap_devices(sites, template=EP12):
+    # One gate a row, as long as the cell allows with a contact at each end;
+    # the widths fill the rows. Returns (n width, p width, gate length).
+    width = round(sites * template.site_width, 6)
+    end = template.contact_to_gate + template.licon_size + template.licon_diff_enclosure
+    length = round(width - template.diff_space - 2 * end, 6)
+    if length < template.gate_length:
+        raise ValueError(f"a decap of {sites} sites has no room for a gate")
+    return template.max_finger_n, template.max_finger_p, length
+
+
+def draw_decap(name, sites, template=EP12):
+    # nfet with its gate on VDD over VSS, pfet with its gate on VSS over VDD
+    cell, width = frame.new_cell(name, sites, template)
+    frame.draw_rails(cell, width, template)
+    frame.draw_nwell(cell, width, template)
+    frame.draw_implants(cell, width, template)
+    frame.label_wells(cell, width, template)
+    n_width, p_width, length = decap_devices(sites, template)
+    t = template
+    end = t.contact_to_gate + t.licon_size + t.licon_diff_enclosure
+    edge = t.diff_space / 2
+    gate_left, gate_right = edge + end, width - edge - end
+    half = t.licon_size / 2
+    rows = {"N": (t.ndiff_bottom, t.ndiff_bottom + n_width, "VSS", "VDD"),
+            "P": (t.pdiff_top - p_width, t.pdiff_top, "VDD", "VSS")}
+    contacts = [edge + t.licon_diff_enclosure + half,
+                width - edge - t.licon_diff_enclosure - half]
+
+    for row, (bottom, top, rail, gate_net) in rows.items():
+        frame.box(cell, t, "diff", edge, bottom, width - edge, top)
+
+        # Source and drain contacts at both ends, tied to the row's rail
+        reach = half + t.licon_diff_enclosure_end
+        ys = [y for y in (t.track_y(index) for index in range(t.tracks))
+              if y - reach >= bottom - 1e-9 and y + reach <= top + 1e-9]
+        low = min(ys) - half - t.li_licon_enclosure_end
+        high = max(ys) + half + t.li_licon_enclosure_end
+        for x in contacts:
+            for y in ys:
+                frame.box(cell, t, "licon", x - half, y - half, x + half, y + half)
+            frame.box(cell, t, "li1", x - half, 0 if row == "N" else low,
+                      x + half, high if row == "N" else t.row_height)
+
+        # Gate, its pad in the channel beside the contact column of the other rail
+        track = t.contact_track_n if row == "N" else t.contact_track_p
+        pad_half_y = half + t.pad_enclosure_end
+        # npc keeps half of npc.2 from the cell edge, for a neighbour's npc
+        npc = half + t.npc_enclosure
+        inset = 0.27 / 2 + npc
+        pad_x = max(contacts[0], inset) if row == "N" else min(contacts[1], width - inset)
+        poly_low = bottom - t.poly_past_diff if row == "N" else track - pad_half_y
+        poly_high = track + pad_half_y if row == "N" else top + t.poly_past_diff
+        frame.box(cell, t, "poly", gate_left, poly_low, gate_right, poly_high)
+        pad_half_x = half + t.pad_enclosure_side
+        frame.box(cell, t, "poly", min(pad_x - pad_half_x, gate_left), track - pad_half_y,
+                  max(pad_x + pad_half_x, gate_right), track + pad_half_y)
+        frame.box(cell, t, "licon", pad_x - half, track - half, pad_x + half, track + half)
+        frame.box(cell, t, "npc", pad_x - npc, track - npc, pad_x + npc, track + npc)
+
+        # li1 from the pad to the other row's contact column, which runs to the gate's rail
+        other_bottom, other_top = (rows["P"][0], rows["P"][1]) if row == "N" else rows["N"][:2]
+        other_ys = [y for y in (t.track_y(index) for index in range(t.tracks))
+                    if y - reach >= other_bottom - 1e-9 and y + reach <= other_top + 1e-9]
+        if row == "N":
+            span = (track - half - t.li_licon_enclosure_end, min(other_ys))
+        else:
+            span = (max(other_ys), track + half + t.li_licon_enclosure_end)
+        frame.box(cell, t, "li1", pad_x - half, span[0], pad_x + half, span[1])
+    return cell
+
+
 # Special cells by kind: drawing and LEF class
 KINDS = {
     "tap": {"draw": lambda name, template: draw_tap(name, template),
             "lef_class": "CORE WELLTAP"},
     "fill_1": {"draw": lambda name, template: draw_fill(name, 1, template),
                "lef_class": "CORE SPACER"},
+    "decap_4": {"draw": lambda name, template: draw_decap(name, 4, template),
+                "lef_class": "CORE SPACER"},
 }

@@ -67,9 +67,13 @@ def model_lines(corner):
         if not path.is_file():
             raise SpiceError(f"{path}: missing model file")
         lines.append(f".include {path}")
-    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".option {OPTIONS}"]
     return lines
 
+
+# A gmin of 1e-12 S would pass 2 pA through every junction node, more than the
+# leakage of a small cell, so every run here and in sign-off uses 1e-15 S
+OPTIONS = "gmin=1e-15"
 
 SPICEINIT = "\n".join([
     "set num_threads=1",

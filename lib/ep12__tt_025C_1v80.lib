@@ -46,37 +46,37 @@ library ("ep12__tt_025C_1v80") {
     }
     cell ("ep12_a21oi_1") {
         area : 7.5072;
-        cell_leakage_power : 0.0074704500;
+        cell_leakage_power : 0.0015101216;
         leakage_power () {
-            value : 0.0067776800;
+            value : 0.0002277990;
             when : "!A1&!A2&!B1";
         }
         leakage_power () {
-            value : 0.0059479400;
+            value : 0.0027110800;
             when : "!A1&!A2&B1";
         }
         leakage_power () {
-            value : 0.0119002000;
+            value : 0.0003723400;
             when : "!A1&A2&!B1";
         }
         leakage_power () {
-            value : 0.0059479400;
+            value : 0.0027110800;
             when : "!A1&A2&B1";
         }
         leakage_power () {
-            value : 0.0068884200;
+            value : 0.0004149020;
             when : "A1&!A2&!B1";
         }
         leakage_power () {
-            value : 0.0059479500;
+            value : 0.0027110800;
             when : "A1&!A2&B1";
         }
         leakage_power () {
-            value : 0.0104061000;
+            value : 0.0002272920;
             when : "A1&A2&!B1";
         }
         leakage_power () {
-            value : 0.0059473700;
+            value : 0.0027054000;
             when : "A1&A2&B1";
         }
         pg_pin ("VDD") {
@@ -101,8 +101,8 @@ library ("ep12__tt_025C_1v80") {
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0025295389;
-            rise_capacitance : 0.0025432333;
+            capacitance : 0.0025338917;
+            rise_capacitance : 0.0025519389;
             fall_capacitance : 0.0025158444;
             max_transition : 1.5000000000;
             related_power_pin : "VDD";
@@ -137,24 +137,24 @@ library ("ep12__tt_025C_1v80") {
                 rise_power ("power_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0137995920, 0.0138159000, 0.0138490200, 0.0138801600, 0.0139066200, 0.0137988000, 0.0113364000", \
-                        "0.0136600020, 0.0136889100, 0.0137424600, 0.0138040200, 0.0138623400, 0.0137682000, 0.0113634000", \
-                        "0.0135129960, 0.0135436860, 0.0136110600, 0.0137071800, 0.0138036600, 0.0137538000, 0.0114552000", \
-                        "0.0134091360, 0.0134317260, 0.0134866800, 0.0135865800, 0.0137206800, 0.0137484000, 0.0116928000", \
-                        "0.0133547400, 0.0133704540, 0.0134085600, 0.0134829000, 0.0136125000, 0.0137196000, 0.0121626000", \
-                        "0.0133755840, 0.0133816320, 0.0134011800, 0.0134431200, 0.0135289800, 0.0136638000, 0.0128718000", \
-                        "0.0138000420, 0.0137710620, 0.0137167200, 0.0136571400, 0.0136233000, 0.0136566000, 0.0135288000");
+                    values("0.0137995740, 0.0138157200, 0.0138490200, 0.0138801600, 0.0139066200, 0.0137988000, 0.0113364000", \
+                        "0.0136599660, 0.0136888740, 0.0137422800, 0.0138040200, 0.0138621600, 0.0137682000, 0.0113634000", \
+                        "0.0135129780, 0.0135436680, 0.0136110600, 0.0137070000, 0.0138036600, 0.0137538000, 0.0114552000", \
+                        "0.0134091000, 0.0134317080, 0.0134865000, 0.0135865800, 0.0137206800, 0.0137484000, 0.0116928000", \
+                        "0.0133547040, 0.0133704360, 0.0134085600, 0.0134829000, 0.0136125000, 0.0137196000, 0.0121626000", \
+                        "0.0133755480, 0.0133816140, 0.0134011800, 0.0134431200, 0.0135289800, 0.0136638000, 0.0128718000", \
+                        "0.0137999880, 0.0137710080, 0.0137165400, 0.0136569600, 0.0136233000, 0.0136566000, 0.0135288000");
                 }
                 fall_power ("power_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0022546800, 0.0022574700, 0.0022643460, 0.0022786560, 0.0023106600, 0.0023607360, 0.0024296760", \
-                        "0.0021416940, 0.0021489300, 0.0021626820, 0.0021831120, 0.0022162680, 0.0022709880, 0.0023402520", \
-                        "0.0019859580, 0.0020043000, 0.0020395980, 0.0020824380, 0.0021311460, 0.0021908340, 0.0022656060", \
-                        "0.0018019620, 0.0018343620, 0.0018940860, 0.0019743480, 0.0020576700, 0.0021365820, 0.0022175100", \
-                        "0.0016381098, 0.0016631316, 0.0017291214, 0.0018380520, 0.0019715580, 0.0020876400, 0.0021857760", \
-                        "0.0016571178, 0.0016657830, 0.0016935606, 0.0017640954, 0.0018943740, 0.0020399580, 0.0021610980", \
-                        "0.0022605840, 0.0022272120, 0.0021602700, 0.0020785860, 0.0020395440, 0.0020901600, 0.0021802320");
+                    values("0.0022548060, 0.0022575780, 0.0022644000, 0.0022786740, 0.0023106420, 0.0023607000, 0.0024296040", \
+                        "0.0021419100, 0.0021490560, 0.0021627540, 0.0021831120, 0.0022162680, 0.0022709520, 0.0023401800", \
+                        "0.0019855440, 0.0020041380, 0.0020395800, 0.0020824200, 0.0021311460, 0.0021907980, 0.0022655160", \
+                        "0.0018020340, 0.0018345420, 0.0018940860, 0.0019738800, 0.0020574540, 0.0021365280, 0.0022174020", \
+                        "0.0016355286, 0.0016606872, 0.0017266662, 0.0018372420, 0.0019706040, 0.0020872260, 0.0021854880", \
+                        "0.0016478226, 0.0016572564, 0.0016867494, 0.0017592714, 0.0018915480, 0.0020385540, 0.0021604320", \
+                        "0.0022311000, 0.0021998700, 0.0021367800, 0.0020612520, 0.0020292300, 0.0020846700, 0.0021776940");
                 }
             }
             timing () {
@@ -165,45 +165,45 @@ library ("ep12__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
                     values("0.0910804000, 0.1036110000, 0.1391250000, 0.2291310000, 0.4702670000, 1.1135800000, 2.8290500000", \
-                        "0.0961150000, 0.1087520000, 0.1444820000, 0.2347520000, 0.4761250000, 1.1195500000, 2.8350500000", \
-                        "0.1088310000, 0.1214770000, 0.1573280000, 0.2479030000, 0.4896310000, 1.1333300000, 2.8489800000", \
-                        "0.1370660000, 0.1496770000, 0.1854140000, 0.2760310000, 0.5181160000, 1.1622400000, 2.8782100000", \
+                        "0.0961149000, 0.1087520000, 0.1444820000, 0.2347520000, 0.4761250000, 1.1195500000, 2.8350500000", \
+                        "0.1088310000, 0.1214770000, 0.1573280000, 0.2479020000, 0.4896310000, 1.1333300000, 2.8489800000", \
+                        "0.1370650000, 0.1496770000, 0.1854140000, 0.2760310000, 0.5181160000, 1.1622400000, 2.8782100000", \
                         "0.1946490000, 0.2092300000, 0.2475330000, 0.3381590000, 0.5803210000, 1.2248500000, 2.9412400000", \
                         "0.2943620000, 0.3148500000, 0.3662920000, 0.4750620000, 0.7219430000, 1.3669400000, 3.0838700000", \
-                        "0.4583650000, 0.4904110000, 0.5693100000, 0.7252460000, 1.0332400000, 1.6928400000, 3.4110000000");
+                        "0.4583650000, 0.4904110000, 0.5693110000, 0.7252470000, 1.0332400000, 1.6928400000, 3.4110000000");
                 }
                 rise_transition ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
                     values("0.0704675000, 0.0873132000, 0.1355340000, 0.2586220000, 0.5893600000, 1.4723500000, 3.8273800000", \
-                        "0.0704794000, 0.0873240000, 0.1355340000, 0.2586180000, 0.5893640000, 1.4723500000, 3.8273800000", \
+                        "0.0704793000, 0.0873240000, 0.1355340000, 0.2586180000, 0.5893640000, 1.4723500000, 3.8273800000", \
                         "0.0705305000, 0.0873466000, 0.1355480000, 0.2586250000, 0.5893620000, 1.4723600000, 3.8273800000", \
                         "0.0714342000, 0.0878539000, 0.1356550000, 0.2586440000, 0.5893690000, 1.4723500000, 3.8273800000", \
                         "0.0867632000, 0.1011620000, 0.1439980000, 0.2603480000, 0.5893660000, 1.4723500000, 3.8273800000", \
                         "0.1277750000, 0.1441140000, 0.1878780000, 0.2919340000, 0.5961220000, 1.4723500000, 3.8273800000", \
-                        "0.2116590000, 0.2328570000, 0.2865190000, 0.4023440000, 0.6777570000, 1.4861100000, 3.8273800000");
+                        "0.2116590000, 0.2328570000, 0.2865190000, 0.4023430000, 0.6777570000, 1.4861100000, 3.8273800000");
                 }
                 cell_fall ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0346104000, 0.0396930000, 0.0534193000, 0.0865755000, 0.1729970000, 0.4012980000, 1.0085900000", \
-                        "0.0388530000, 0.0439342000, 0.0576653000, 0.0908337000, 0.1772560000, 0.4055750000, 1.0128600000", \
-                        "0.0480445000, 0.0530223000, 0.0666991000, 0.0999154000, 0.1863940000, 0.4147320000, 1.0220400000", \
-                        "0.0650468000, 0.0711029000, 0.0864540000, 0.1204900000, 0.2072010000, 0.4356750000, 1.0430400000", \
-                        "0.0889822000, 0.0977485000, 0.1191410000, 0.1624140000, 0.2549540000, 0.4840830000, 1.0917400000", \
-                        "0.1117760000, 0.1254920000, 0.1589360000, 0.2243300000, 0.3481740000, 0.5944730000, 1.2035700000", \
-                        "0.1101910000, 0.1321120000, 0.1857060000, 0.2899970000, 0.4812330000, 0.8123370000, 1.4582300000");
+                    values("0.0348080000, 0.0398908000, 0.0536170000, 0.0867734000, 0.1731940000, 0.4014960000, 1.0087800000", \
+                        "0.0390811000, 0.0441622000, 0.0578946000, 0.0910641000, 0.1774870000, 0.4058050000, 1.0131000000", \
+                        "0.0482785000, 0.0532604000, 0.0669398000, 0.1001580000, 0.1866350000, 0.4149730000, 1.0222900000", \
+                        "0.0653514000, 0.0713767000, 0.0867091000, 0.1207300000, 0.2074390000, 0.4359120000, 1.0432800000", \
+                        "0.0894016000, 0.0981368000, 0.1194800000, 0.1626910000, 0.2551890000, 0.4843160000, 1.0919700000", \
+                        "0.1123970000, 0.1260670000, 0.1594400000, 0.2247180000, 0.3484540000, 0.5947030000, 1.2038000000", \
+                        "0.1109120000, 0.1328050000, 0.1863270000, 0.2905050000, 0.4816090000, 0.8126050000, 1.4584600000");
                 }
                 fall_transition ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0271636000, 0.0329758000, 0.0494667000, 0.0915156000, 0.2051090000, 0.5092350000, 1.3207100000", \
-                        "0.0270102000, 0.0328702000, 0.0494164000, 0.0915061000, 0.2051050000, 0.5092370000, 1.3207100000", \
-                        "0.0276689000, 0.0332507000, 0.0494095000, 0.0914908000, 0.2051120000, 0.5092360000, 1.3207100000", \
-                        "0.0350304000, 0.0403424000, 0.0547045000, 0.0934899000, 0.2051370000, 0.5092370000, 1.3207100000", \
-                        "0.0533600000, 0.0594937000, 0.0754394000, 0.1122030000, 0.2123110000, 0.5092440000, 1.3207100000", \
-                        "0.0890598000, 0.0978040000, 0.1193760000, 0.1635090000, 0.2615170000, 0.5259360000, 1.3207100000", \
-                        "0.1547890000, 0.1682620000, 0.2007190000, 0.2633880000, 0.3845160000, 0.6408980000, 1.3519100000");
+                    values("0.0271632000, 0.0329751000, 0.0494643000, 0.0915146000, 0.2051090000, 0.5092350000, 1.3207100000", \
+                        "0.0270118000, 0.0328704000, 0.0494203000, 0.0915062000, 0.2051040000, 0.5092370000, 1.3207100000", \
+                        "0.0276609000, 0.0332401000, 0.0493980000, 0.0914908000, 0.2051120000, 0.5092350000, 1.3207100000", \
+                        "0.0349609000, 0.0401990000, 0.0546100000, 0.0934408000, 0.2051380000, 0.5092390000, 1.3207100000", \
+                        "0.0530929000, 0.0592738000, 0.0751964000, 0.1120570000, 0.2122540000, 0.5092460000, 1.3207100000", \
+                        "0.0885704000, 0.0973649000, 0.1189700000, 0.1632120000, 0.2613330000, 0.5258800000, 1.3207100000", \
+                        "0.1541540000, 0.1676240000, 0.2001410000, 0.2629300000, 0.3841910000, 0.6407220000, 1.3518600000");
                 }
             }
             internal_power () {
@@ -211,24 +211,24 @@ library ("ep12__tt_025C_1v80") {
                 rise_power ("power_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0112460220, 0.0113450400, 0.0114958800, 0.0116206200, 0.0116983800, 0.0116100000, 0.0091692000", \
-                        "0.0109855980, 0.0110972340, 0.0112989600, 0.0115086600, 0.0116604000, 0.0116100000, 0.0092358000", \
-                        "0.0107428680, 0.0108277200, 0.0110181600, 0.0112919400, 0.0115452000, 0.0115812000, 0.0093330000", \
-                        "0.0105934680, 0.0106443180, 0.0107679600, 0.0110050200, 0.0113326200, 0.0115092000, 0.0095436000", \
-                        "0.0105186780, 0.0105488820, 0.0106209000, 0.0107667000, 0.0110464200, 0.0113490000, 0.0099450000", \
-                        "0.0105388200, 0.0105487560, 0.0105805800, 0.0106531200, 0.0108140400, 0.0111096000, 0.0105192000", \
-                        "0.0110399760, 0.0109865340, 0.0109042200, 0.0108360000, 0.0108250200, 0.0109386000, 0.0109818000");
+                    values("0.0112460040, 0.0113450400, 0.0114958800, 0.0116206200, 0.0116983800, 0.0116100000, 0.0091692000", \
+                        "0.0109855980, 0.0110972160, 0.0112989600, 0.0115086600, 0.0116604000, 0.0116100000, 0.0092358000", \
+                        "0.0107428500, 0.0108277020, 0.0110181600, 0.0112917600, 0.0115452000, 0.0115812000, 0.0093330000", \
+                        "0.0105934500, 0.0106443000, 0.0107679600, 0.0110050200, 0.0113326200, 0.0115092000, 0.0095436000", \
+                        "0.0105186600, 0.0105488640, 0.0106209000, 0.0107667000, 0.0110464200, 0.0113490000, 0.0099450000", \
+                        "0.0105388020, 0.0105487380, 0.0105805800, 0.0106531200, 0.0108140400, 0.0111096000, 0.0105192000", \
+                        "0.0110399400, 0.0109864980, 0.0109042200, 0.0108360000, 0.0108250200, 0.0109386000, 0.0109818000");
                 }
                 fall_power ("power_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0022512600, 0.0022558500, 0.0022653180, 0.0022817160, 0.0023149620, 0.0023655600, 0.0024346980", \
-                        "0.0021129660, 0.0021261420, 0.0021493080, 0.0021780360, 0.0022164300, 0.0022735800, 0.0023437080", \
-                        "0.0019071720, 0.0019371600, 0.0019925820, 0.0020578680, 0.0021214800, 0.0021887640, 0.0022668120", \
-                        "0.0016612542, 0.0017068410, 0.0017941932, 0.0019108980, 0.0020281860, 0.0021254940, 0.0022150800", \
-                        "0.0015132222, 0.0015392556, 0.0016133040, 0.0017488368, 0.0019187820, 0.0020641320, 0.0021779460", \
-                        "0.0017080740, 0.0016974486, 0.0016897140, 0.0017253612, 0.0018495720, 0.0020127060, 0.0021497400", \
-                        "0.0027532260, 0.0026832600, 0.0025314840, 0.0023177880, 0.0021430260, 0.0021205800, 0.0021893760");
+                    values("0.0022512420, 0.0022558320, 0.0022653000, 0.0022816980, 0.0023149440, 0.0023655240, 0.0024346260", \
+                        "0.0021129480, 0.0021261420, 0.0021492900, 0.0021780360, 0.0022164120, 0.0022735440, 0.0023436360", \
+                        "0.0019071540, 0.0019371420, 0.0019925640, 0.0020578500, 0.0021214620, 0.0021887280, 0.0022667400", \
+                        "0.0016612380, 0.0017068248, 0.0017941752, 0.0019108800, 0.0020281680, 0.0021254580, 0.0022150080", \
+                        "0.0015132024, 0.0015392358, 0.0016132842, 0.0017488152, 0.0019187460, 0.0020640780, 0.0021778740", \
+                        "0.0017080452, 0.0016974198, 0.0016896834, 0.0017253306, 0.0018495360, 0.0020126520, 0.0021496680", \
+                        "0.0027531900, 0.0026832060, 0.0025314300, 0.0023177340, 0.0021429720, 0.0021205080, 0.0021892680");
                 }
             }
             timing () {
@@ -238,13 +238,13 @@ library ("ep12__tt_025C_1v80") {
                 cell_rise ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0730314000, 0.0861130000, 0.1223570000, 0.2128530000, 0.4541920000, 1.0975400000, 2.8129900000", \
-                        "0.0770699000, 0.0902456000, 0.1269470000, 0.2181750000, 0.4601120000, 1.1037700000, 2.8193600000", \
+                    values("0.0730315000, 0.0861130000, 0.1223570000, 0.2128530000, 0.4541920000, 1.0975400000, 2.8129900000", \
+                        "0.0770700000, 0.0902456000, 0.1269470000, 0.2181750000, 0.4601120000, 1.1037700000, 2.8193600000", \
                         "0.0890543000, 0.1019840000, 0.1385610000, 0.2303300000, 0.4731690000, 1.1174700000, 2.8333800000", \
                         "0.1169710000, 0.1296920000, 0.1656890000, 0.2571150000, 0.5006140000, 1.1459100000, 2.8624800000", \
                         "0.1685190000, 0.1848760000, 0.2262660000, 0.3181630000, 0.5613600000, 1.2074700000, 2.9250200000", \
                         "0.2540690000, 0.2786660000, 0.3367450000, 0.4517850000, 0.7017660000, 1.3480600000, 3.0666500000", \
-                        "0.3928120000, 0.4318620000, 0.5229180000, 0.6919250000, 1.0094600000, 1.6726400000, 3.3922900000");
+                        "0.3928130000, 0.4318620000, 0.5229180000, 0.6919250000, 1.0094600000, 1.6726400000, 3.3922900000");
                 }
                 rise_transition ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
@@ -252,21 +252,21 @@ library ("ep12__tt_025C_1v80") {
                     values("0.0545687000, 0.0712796000, 0.1192430000, 0.2419800000, 0.5722650000, 1.4547700000, 3.8093100000", \
                         "0.0546210000, 0.0713059000, 0.1192540000, 0.2419880000, 0.5722670000, 1.4547600000, 3.8093100000", \
                         "0.0547408000, 0.0713652000, 0.1192650000, 0.2419940000, 0.5722760000, 1.4547600000, 3.8093000000", \
-                        "0.0573796000, 0.0728877000, 0.1194740000, 0.2420050000, 0.5722780000, 1.4547700000, 3.8093000000", \
+                        "0.0573796000, 0.0728877000, 0.1194740000, 0.2420050000, 0.5722770000, 1.4547700000, 3.8093000000", \
                         "0.0759314000, 0.0906106000, 0.1309550000, 0.2447300000, 0.5722840000, 1.4547700000, 3.8093000000", \
-                        "0.1179380000, 0.1343630000, 0.1778910000, 0.2803420000, 0.5803210000, 1.4547700000, 3.8093000000", \
-                        "0.2016500000, 0.2229880000, 0.2770900000, 0.3928470000, 0.6662490000, 1.4696800000, 3.8093000000");
+                        "0.1179370000, 0.1343630000, 0.1778910000, 0.2803420000, 0.5803210000, 1.4547700000, 3.8093000000", \
+                        "0.2016500000, 0.2229870000, 0.2770900000, 0.3928470000, 0.6662490000, 1.4696800000, 3.8093000000");
                 }
                 cell_fall ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0311714000, 0.0362771000, 0.0500337000, 0.0832084000, 0.1696360000, 0.3979400000, 1.0052300000", \
+                    values("0.0311714000, 0.0362771000, 0.0500338000, 0.0832084000, 0.1696360000, 0.3979400000, 1.0052300000", \
                         "0.0353667000, 0.0404670000, 0.0542353000, 0.0874395000, 0.1738840000, 0.4022130000, 1.0095100000", \
                         "0.0459992000, 0.0508626000, 0.0644691000, 0.0977013000, 0.1842070000, 0.4125600000, 1.0198800000", \
                         "0.0649073000, 0.0717439000, 0.0882546000, 0.1219930000, 0.2084760000, 0.4368540000, 1.0441800000", \
                         "0.0875348000, 0.0978603000, 0.1229930000, 0.1720160000, 0.2656070000, 0.4936910000, 1.1009100000", \
                         "0.1060470000, 0.1218450000, 0.1605210000, 0.2361350000, 0.3766380000, 0.6260710000, 1.2323200000", \
-                        "0.0971704000, 0.1212890000, 0.1806920000, 0.2977630000, 0.5153980000, 0.8880100000, 1.5371200000");
+                        "0.0971704000, 0.1212890000, 0.1806920000, 0.2977630000, 0.5153980000, 0.8880110000, 1.5371200000");
                 }
                 fall_transition ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
@@ -285,24 +285,24 @@ library ("ep12__tt_025C_1v80") {
                 rise_power ("power_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0115235640, 0.0115854660, 0.0117010800, 0.0118173600, 0.0118949400, 0.0117972000, 0.0093402000", \
-                        "0.0112863600, 0.0113527260, 0.0114894000, 0.0116652600, 0.0118184400, 0.0117666000, 0.0093798000", \
-                        "0.0110613060, 0.0111129120, 0.0112352400, 0.0114384600, 0.0116703000, 0.0117126000, 0.0094644000", \
-                        "0.0109371420, 0.0109656900, 0.0110403000, 0.0111947400, 0.0114483600, 0.0116136000, 0.0096570000", \
-                        "0.0109845900, 0.0109883340, 0.0110062800, 0.0110698200, 0.0112329000, 0.0114534000, 0.0100350000", \
-                        "0.0113725440, 0.0113446620, 0.0112908600, 0.0112276800, 0.0112136400, 0.0113238000, 0.0106200000", \
-                        "0.0125882280, 0.0125090820, 0.0123395400, 0.0120774600, 0.0117563400, 0.0115218000, 0.0112626000");
+                    values("0.0115235460, 0.0115854660, 0.0117010800, 0.0118173600, 0.0118949400, 0.0117972000, 0.0093402000", \
+                        "0.0112863420, 0.0113527080, 0.0114894000, 0.0116652600, 0.0118184400, 0.0117666000, 0.0093798000", \
+                        "0.0110612880, 0.0111128940, 0.0112352400, 0.0114382800, 0.0116703000, 0.0117126000, 0.0094644000", \
+                        "0.0109371240, 0.0109656720, 0.0110403000, 0.0111947400, 0.0114483600, 0.0116136000, 0.0096570000", \
+                        "0.0109845720, 0.0109883160, 0.0110062800, 0.0110698200, 0.0112327200, 0.0114534000, 0.0100350000", \
+                        "0.0113725080, 0.0113446440, 0.0112908600, 0.0112276800, 0.0112134600, 0.0113238000, 0.0106200000", \
+                        "0.0125881740, 0.0125090280, 0.0123395400, 0.0120772800, 0.0117561600, 0.0115218000, 0.0112626000");
                 }
                 fall_power ("power_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("-0.0003683772, -0.0002969568, -0.0002103354, -0.0001484910, -0.0001156480, -0.0001020546, -0.0000967979", \
-                        "-0.0005138352, -0.0004058244, -0.0002508696, -0.0001300738, -0.0000599333, -0.0000289789, -0.0000164624", \
-                        "-0.0007399458, -0.0006127704, -0.0003949956, -0.0001860588, -0.0000487273, 0.0000168012, 0.0000436826", \
-                        "-0.0009752670, -0.0008783838, -0.0006600294, -0.0003619080, -0.0001214435, 0.0000072326, 0.0000635634", \
-                        "-0.0010647000, -0.0010245690, -0.0008916876, -0.0006215040, -0.0002936340, -0.0000670307, 0.0000436142", \
-                        "-0.0007108344, -0.0007505046, -0.0007878582, -0.0007266114, -0.0004826520, -0.0001925154, -0.0000106397", \
-                        "0.0007724772, 0.0006039666, 0.0002864556, -0.0000868442, -0.0002839320, -0.0002017152, -0.0000359831");
+                    values("-0.0003683916, -0.0002969712, -0.0002103300, -0.0001485034, -0.0001157211, -0.0001020838, -0.0000968265", \
+                        "-0.0005136750, -0.0004057128, -0.0002508444, -0.0001300723, -0.0000599402, -0.0000289957, -0.0000165027", \
+                        "-0.0007399530, -0.0006125796, -0.0003949020, -0.0001860660, -0.0000487375, 0.0000167830, 0.0000436480", \
+                        "-0.0009752760, -0.0008797086, -0.0006600384, -0.0003617226, -0.0001214023, 0.0000072219, 0.0000635283", \
+                        "-0.0010647108, -0.0010245798, -0.0008914068, -0.0006215220, -0.0002936538, -0.0000670498, 0.0000435764", \
+                        "-0.0007108470, -0.0007505190, -0.0007878744, -0.0007266276, -0.0004826664, -0.0001925388, -0.0000106825", \
+                        "0.0007724502, 0.0006039396, 0.0002864250, -0.0000868712, -0.0002839608, -0.0002017512, -0.0000360396");
                 }
             }
             timing () {
@@ -327,33 +327,57 @@ library ("ep12__tt_025C_1v80") {
                         "0.0702706000, 0.0872135000, 0.1355140000, 0.2586180000, 0.5893640000, 1.4723500000, 3.8273800000", \
                         "0.0700240000, 0.0870740000, 0.1355000000, 0.2586240000, 0.5893620000, 1.4723600000, 3.8273800000", \
                         "0.0727321000, 0.0881618000, 0.1349460000, 0.2586300000, 0.5893690000, 1.4723500000, 3.8273800000", \
-                        "0.0993163000, 0.1132440000, 0.1509200000, 0.2610670000, 0.5893630000, 1.4723500000, 3.8273800000", \
-                        "0.1493380000, 0.1692840000, 0.2171510000, 0.3131360000, 0.5984360000, 1.4723500000, 3.8273800000", \
+                        "0.0993163000, 0.1132440000, 0.1509200000, 0.2610660000, 0.5893630000, 1.4723500000, 3.8273800000", \
+                        "0.1493380000, 0.1692840000, 0.2171510000, 0.3131360000, 0.5984350000, 1.4723500000, 3.8273800000", \
                         "0.2316930000, 0.2620560000, 0.3334270000, 0.4670280000, 0.7247860000, 1.4889500000, 3.8273800000");
                 }
                 cell_fall ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0158679000, 0.0186011000, 0.0262063000, 0.0453319000, 0.0965310000, 0.2331730000, 0.5976360000", \
-                        "0.0206254000, 0.0234018000, 0.0311002000, 0.0503238000, 0.1015860000, 0.2382590000, 0.6027350000", \
-                        "0.0286750000, 0.0328624000, 0.0423469000, 0.0617339000, 0.1130640000, 0.2497760000, 0.6142710000", \
-                        "0.0379672000, 0.0446068000, 0.0597355000, 0.0869003000, 0.1394310000, 0.2761220000, 0.6406110000", \
-                        "0.0451795000, 0.0558527000, 0.0801167000, 0.1234450000, 0.1981530000, 0.3374330000, 0.7017090000", \
-                        "0.0400781000, 0.0572121000, 0.0959641000, 0.1652150000, 0.2836900000, 0.4762000000, 0.8432120000", \
-                        "-0.0049707000, 0.0220215000, 0.0836931000, 0.1941730000, 0.3830190000, 0.6865670000, 1.1694300000");
+                    values("0.0158711000, 0.0186046000, 0.0262108000, 0.0453389000, 0.0965447000, 0.2332040000, 0.5977050000", \
+                        "0.0206288000, 0.0234056000, 0.0311047000, 0.0503309000, 0.1016000000, 0.2382900000, 0.6028040000", \
+                        "0.0286826000, 0.0328702000, 0.0423529000, 0.0617414000, 0.1130780000, 0.2498070000, 0.6143400000", \
+                        "0.0379894000, 0.0446250000, 0.0597502000, 0.0869119000, 0.1394460000, 0.2761530000, 0.6406810000", \
+                        "0.0452242000, 0.0558914000, 0.0801485000, 0.1234700000, 0.1981730000, 0.3374640000, 0.7017780000", \
+                        "0.0401923000, 0.0573104000, 0.0960430000, 0.1652760000, 0.2837390000, 0.4762420000, 0.8432820000", \
+                        "-0.0046324100, 0.0222988000, 0.0839164000, 0.1943380000, 0.3831430000, 0.6866650000, 1.1695100000");
                 }
                 fall_transition ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0135701000, 0.0173889000, 0.0276558000, 0.0528376000, 0.1200550000, 0.2995900000, 0.7785990000", \
-                        "0.0143536000, 0.0177571000, 0.0276657000, 0.0528414000, 0.1200580000, 0.2995920000, 0.7786000000", \
-                        "0.0217267000, 0.0239025000, 0.0312078000, 0.0534252000, 0.1200700000, 0.2995950000, 0.7786020000", \
-                        "0.0369459000, 0.0399115000, 0.0477090000, 0.0648727000, 0.1219830000, 0.2996080000, 0.7786090000", \
-                        "0.0638427000, 0.0680577000, 0.0791141000, 0.1022440000, 0.1497300000, 0.3030060000, 0.7786080000", \
-                        "0.1117720000, 0.1181010000, 0.1347080000, 0.1690370000, 0.2357100000, 0.3634880000, 0.7825770000", \
-                        "0.1983560000, 0.2079760000, 0.2335210000, 0.2863590000, 0.3869050000, 0.5638310000, 0.9053340000");
+                    values("0.0137139000, 0.0175817000, 0.0279113000, 0.0531034000, 0.1203110000, 0.2998390000, 0.7788440000", \
+                        "0.0145002000, 0.0179462000, 0.0279195000, 0.0531103000, 0.1203120000, 0.2998400000, 0.7788460000", \
+                        "0.0219617000, 0.0241169000, 0.0314579000, 0.0536883000, 0.1203250000, 0.2998450000, 0.7788480000", \
+                        "0.0373833000, 0.0403314000, 0.0480217000, 0.0651253000, 0.1222410000, 0.2998560000, 0.7788540000", \
+                        "0.0645720000, 0.0687239000, 0.0796235000, 0.1025910000, 0.1499920000, 0.3032560000, 0.7788540000", \
+                        "0.1129590000, 0.1191550000, 0.1355220000, 0.1695930000, 0.2360570000, 0.3637360000, 0.7828230000", \
+                        "0.2002610000, 0.2096660000, 0.2348360000, 0.2872530000, 0.3874570000, 0.5641630000, 0.9055780000");
                 }
             }
+        }
+    }
+    cell ("ep12_decap_4") {
+        area : 7.5072;
+        cell_leakage_power : 0.0000000031;
+        pg_pin ("VDD") {
+            pg_type : "primary_power";
+            voltage_name : "VDD";
+            related_bias_pin : "VPB";
+        }
+        pg_pin ("VSS") {
+            pg_type : "primary_ground";
+            voltage_name : "VSS";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
         }
     }
     cell ("ep12_fill_1") {
@@ -382,13 +406,13 @@ library ("ep12__tt_025C_1v80") {
     }
     cell ("ep12_inv_1") {
         area : 5.6304;
-        cell_leakage_power : 0.0046963050;
+        cell_leakage_power : 0.0014595490;
         leakage_power () {
-            value : 0.0034448700;
+            value : 0.0002080980;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0059477400;
+            value : 0.0027110000;
             when : "A";
         }
         pg_pin ("VDD") {
@@ -431,24 +455,24 @@ library ("ep12__tt_025C_1v80") {
                 rise_power ("power_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("0.0071062920, 0.0072317340, 0.0074212200, 0.0075715200, 0.0076527000, 0.0076950000, 0.0077076000", \
-                        "0.0068846220, 0.0069888780, 0.0071881200, 0.0074122200, 0.0075754800, 0.0076572000, 0.0076950000", \
-                        "0.0067443300, 0.0068082660, 0.0069534000, 0.0071847000, 0.0074300400, 0.0075870000, 0.0076608000", \
+                    values("0.0071062740, 0.0072317160, 0.0074212200, 0.0075715200, 0.0076527000, 0.0076950000, 0.0077076000", \
+                        "0.0068846220, 0.0069888600, 0.0071881200, 0.0074122200, 0.0075754800, 0.0076572000, 0.0076950000", \
+                        "0.0067443120, 0.0068082660, 0.0069534000, 0.0071847000, 0.0074300400, 0.0075870000, 0.0076608000", \
                         "0.0067221000, 0.0067469040, 0.0068140800, 0.0069667200, 0.0072167400, 0.0074628000, 0.0076014000", \
-                        "0.0068718420, 0.0068598000, 0.0068542200, 0.0068891400, 0.0070277400, 0.0072720000, 0.0074970000", \
-                        "0.0074339460, 0.0073654380, 0.0072505800, 0.0071256600, 0.0070567200, 0.0071334000, 0.0073422000", \
-                        "0.0090611280, 0.0088801380, 0.0085609800, 0.0081577800, 0.0077178600, 0.0073908000, 0.0073134000");
+                        "0.0068718240, 0.0068597820, 0.0068542200, 0.0068891400, 0.0070277400, 0.0072720000, 0.0074970000", \
+                        "0.0074339460, 0.0073654200, 0.0072505800, 0.0071256600, 0.0070567200, 0.0071334000, 0.0073422000", \
+                        "0.0090610920, 0.0088801200, 0.0085609800, 0.0081576000, 0.0077178600, 0.0073908000, 0.0073134000");
                 }
                 fall_power ("power_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0013000000, 0.0036000000, 0.0095000000, 0.0254000000, 0.0679000000, 0.1813000000");
-                    values("-0.0006329484, -0.0005494536, -0.0004494762, -0.0003852612, -0.0003533922, -0.0003406446, -0.0003360276", \
-                        "-0.0008616384, -0.0007483032, -0.0005815782, -0.0004527234, -0.0003827088, -0.0003522060, -0.0003401946", \
-                        "-0.0011078370, -0.0009928440, -0.0007929108, -0.0005834430, -0.0004439250, -0.0003775572, -0.0003500442", \
-                        "-0.0012556530, -0.0011893194, -0.0010310760, -0.0007873794, -0.0005590188, -0.0004288572, -0.0003709890", \
-                        "-0.0011995956, -0.0011911806, -0.0011393460, -0.0009830466, -0.0007324524, -0.0005232240, -0.0004120182", \
-                        "-0.0006879366, -0.0007626672, -0.0008683236, -0.0009245808, -0.0008381286, -0.0006369102, -0.0004737114", \
-                        "0.0009710766, 0.0007605180, 0.0003755646, -0.0000747949, -0.0004331340, -0.0005456862, -0.0004765338");
+                    values("-0.0006329538, -0.0005494608, -0.0004494834, -0.0003852684, -0.0003534012, -0.0003406608, -0.0003360618", \
+                        "-0.0008616456, -0.0007483104, -0.0005815854, -0.0004527306, -0.0003827196, -0.0003522222, -0.0003402288", \
+                        "-0.0011078442, -0.0009928512, -0.0007929180, -0.0005834520, -0.0004439358, -0.0003775734, -0.0003500784", \
+                        "-0.0012556602, -0.0011893266, -0.0010310832, -0.0007873884, -0.0005590314, -0.0004288752, -0.0003710232", \
+                        "-0.0011996046, -0.0011911896, -0.0011393568, -0.0009830574, -0.0007324650, -0.0005232438, -0.0004120542", \
+                        "-0.0006879510, -0.0007626816, -0.0008683380, -0.0009245952, -0.0008381448, -0.0006369336, -0.0004737510", \
+                        "0.0009710532, 0.0007604946, 0.0003755394, -0.0000748193, -0.0004331592, -0.0005457168, -0.0004765824");
                 }
             }
             timing () {
@@ -486,7 +510,7 @@ library ("ep12__tt_025C_1v80") {
                         "0.0326538000, 0.0399760000, 0.0560700000, 0.0841961000, 0.1370980000, 0.2736380000, 0.6378200000", \
                         "0.0375611000, 0.0492018000, 0.0748295000, 0.1194640000, 0.1953740000, 0.3349320000, 0.6988840000", \
                         "0.0290900000, 0.0476533000, 0.0885296000, 0.1596460000, 0.2796010000, 0.4733700000, 0.8403840000", \
-                        "-0.0198034000, 0.0092271400, 0.0736370000, 0.1865830000, 0.3773180000, 0.6823130000, 1.1664300000");
+                        "-0.0198034000, 0.0092271400, 0.0736371000, 0.1865830000, 0.3773180000, 0.6823130000, 1.1664300000");
                 }
                 fall_transition ("delay_7_7") {
                     index_1("0.0100000000, 0.0230000000, 0.0530000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
@@ -516,7 +540,7 @@ library ("ep12__tt_025C_1v80") {
     }
     cell ("ep12_tie") {
         area : 5.6304;
-        cell_leakage_power : -0.0000000375;
+        cell_leakage_power : -0.0000000703;
         pg_pin ("VDD") {
             pg_type : "primary_power";
             voltage_name : "VDD";

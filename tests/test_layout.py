@@ -109,3 +109,12 @@ def test_same_track_pads_keep_li_spacing(slice_cell):
     shifted = type(pad)(near.x1 + 0.165, pad.y0, near.x1 + 0.165 + (pad.x1 - pad.x0), pad.y1, "C")
     with pytest.raises(RouteError, match="apart"):
         layout.check_spacing("ep12_slice", moved + [shifted], EP12)
+
+
+def test_decap_gate_fills_its_sites():
+    from epstick.special import decap_devices
+    n_width, p_width, length = decap_devices(4)
+    assert (n_width, p_width) == (1.00, 1.24)
+    assert length == pytest.approx(4 * 0.46 - 0.27 - 2 * (0.055 + 0.17 + 0.04))
+    with pytest.raises(ValueError, match="no room"):
+        decap_devices(1)

@@ -12,9 +12,9 @@ module ep12_a21oi_1 (A1, A2, B1, Y, VDD, VSS, VPB, VNB);
   inout VNB;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 => Y) = (0.1573, 0.0667);
+    (A1 => Y) = (0.1573, 0.0669);
     (A2 => Y) = (0.1386, 0.0645);
-    (B1 => Y) = (0.1364, 0.0423);
+    (B1 => Y) = (0.1364, 0.0424);
   endspecify
 endmodule
 `endcelldefine

@@ -32,7 +32,8 @@ The build calls Magic with the kit's tech file, and the sign-off calls `signoff`
 | ep12_inv_1 | Y = !A | built |
 | ep12_a21oi_1 | Y = !((A1 & A2) \| B1) | built |
 | ep12_nand2_1, ep12_nor2_1, ep12_buf_2 | logic | not built yet |
-| ep12_decap_4, ep12_decap_8, ep12_fill_4, ep12_diode_2 | no logic | not built yet |
+| ep12_decap_4 | decoupling capacitor, four sites | built |
+| ep12_decap_8, ep12_fill_4, ep12_diode_2 | no logic | not built yet |
 
 ## Folders
 
@@ -41,7 +42,8 @@ The build calls Magic with the kit's tech file, and the sign-off calls `signoff`
 | `epstick/` | the package: template, platform files, devices, fold, order, sticks, layout, route, Magic view, LEF, Verilog, schematic writer, pin check, tie bench |
 | `cells/` | Hdl21 sources and the schematics written from them |
 | `sticks/`, `lef/`, `verilog/` | committed views |
-| `benches/` | ngspice decks of the project's own benches |
+| `benches/` | ngspice decks of the project's own benches and the stated benches of the cells with no logic |
+| `lib/` | Liberty at tt_025C_1v80 and ss_100C_1v60 |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `reports/` | the generated breaks report |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs they use, `tests/faults/` the planted bugs |
