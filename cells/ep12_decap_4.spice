@@ -2,8 +2,8 @@
 * Top cell: ep12_decap_4
 
 .subckt ep12_decap_4 VDD VSS VPB VNB
-Xhold_down VSS VDD VSS VNB sky130_fd_pr__nfet_01v8 w=1 l=1.04 nf=1 sa=0 sb=0
+Xhold_down VSS VDD VSS VNB sky130_fd_pr__nfet_01v8 w=1 l=1.05 nf=1 sa=0 sb=0
 + sd=0 mult=1 m=1
-Xhold_up VDD VSS VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1.24 l=1.04 nf=1 sa=0
+Xhold_up VDD VSS VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1.24 l=1.05 nf=1 sa=0
 + sb=0 sd=0 mult=1 m=1
 .ends ep12_decap_4

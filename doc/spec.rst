@@ -70,7 +70,7 @@ Choice of the decap's gate
 Each row of ep12_decap_4 holds one gate: an nfet_01v8 with its gate on VDD over
 diffusion on VSS, and a pfet_01v8_hvt with its gate on VSS over diffusion on VDD.
 The widths fill the rows (1.00 and 1.24 um). The gate is as long as four sites
-allow with a contact at each end, 1.04 um, because the channel area is what
+allow with a contact at each end, 1.05 um, because the channel area is what
 holds the charge and the contacts at the ends cost the same at any length.
 Gate leakage does not shorten it, since the kit's models carry none. The gate
 pads sit beside the contact column of the opposite rail, so that the nfet's gate

@@ -85,7 +85,7 @@ ep12_tap and ep12_fill_1 are drawn by ``epstick.special`` from the row frame of
    * - ep12_decap_4
      - VDD, VSS, VPB, VNB
      - four sites; one nfet (W 1.00 um) with its gate on VDD and one pfet
-       (W 1.24 um) with its gate on VSS, each 1.04 um long. The gate length
+       (W 1.24 um) with its gate on VSS, each 1.05 um long. The gate length
        and its reason are in ``doc/spec.rst``
 
 The tap has no VPB or VNB because its taps join the nwell to VDD and the
@@ -187,10 +187,14 @@ names a cell at the least.
 
 A slot is contacted when its net is a rail, a port, or used anywhere else in
 the cell, and left bare when it only joins two fingers in series. Columns are
-placed at the kit's spacings: 0.43 um between gates across a contacted slot,
-0.42 um across a bare one (the poly pads need it), 0.50 um where two
-neighbouring pads share a track, and a diffusion break keeps difftap.3 between
-the two ends. The cell width is rounded up to whole sites and the columns are
+placed at the kit's spacings: 0.42 um between gates across a contacted slot
+(licon.11 is 0.05 um for standard-cell gates in Magic's rules) and across a bare
+one (the poly pads need it), 0.50 um where two neighbouring pads share a
+track, 0.475 um where the fingers on either side of a slot differ in width,
+and a diffusion break keeps difftap.3 between the two ends. Where two fingers
+of different widths share a slot, the diffusion steps poly.4 (0.075 um) past
+the narrow gate, which leaves the wide finger its full width poly.7 (0.25 um)
+past its own gate. The cell width is rounded up to whole sites and the columns are
 centred in it.
 
 Each gate has one poly contact in the channel, on the 1.53 or the 2.21 track,

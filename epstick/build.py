@@ -2,6 +2,7 @@
 
 import argparse
 import importlib.util
+import itertools
 import sys
 import time
 from pathlib import Path
@@ -85,9 +86,10 @@ def draw_logic(source, template):
         columns = candidate.columns
         text = sticks.write(candidate.sticks)
         diagram = sticks.read(text, f"{source.name}.stk")
-        for phase in (0, 1):
+        for sparse, contact_last, phase in itertools.product((False, True), repeat=3):
             try:
-                drawn = layout.draw(source.name, diagram, columns, source.ports, phase, template)
+                drawn = layout.draw(source.name, diagram, columns, source.ports, int(phase),
+                                    template, contact_last, sparse)
             except RouteError as error:
                 first_error = first_error or error
                 continue

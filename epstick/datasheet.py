@@ -15,6 +15,7 @@ KIT = "sky130_fd_sc_hd"
 PARTNERS = {
     "ep12_inv_1": f"{KIT}__inv_1",
     "ep12_a21oi_1": f"{KIT}__a21oi_1",
+    "ep12_buf_2": f"{KIT}__buf_2",
     "ep12_tie": f"{KIT}__conb_1",
     "ep12_decap_4": f"{KIT}__decap_4",
     "ep12_tap": f"{KIT}__tapvpwrvgnd_1",

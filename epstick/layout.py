@@ -1,5 +1,6 @@
 # Transistor-cell layout from sticks
 
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -44,7 +45,10 @@ def contacted_nets(sticks, ports):
 
 
 class Geometry:
-    def __init__(self, name, sticks, columns, ports, phase, template):
+    def __init__(self, name, sticks, columns, ports, phase, template, contact_last=False,
+                 sparse=False):
+        self.contact_last = contact_last
+        self.sparse = sparse
         self.name = name
         self.sticks = sticks
         self.columns = columns
@@ -65,14 +69,39 @@ class Geometry:
             return self.t.ndiff_bottom, self.t.ndiff_bottom + width
         return self.t.pdiff_top - width, self.t.pdiff_top
 
+    def gate_of(self, column):
+        # The one gate net of a column, or None for a cut column
+        gates = {gate for gate in (self.sticks.gates["P"][column], self.sticks.gates["N"][column])
+                 if gate is not None}
+        return gates.pop() if len(gates) == 1 else None
+
+    def groups(self):
+        # Runs of neighbouring columns on one gate net, joined in poly in the channel
+        runs = []
+        for column in range(self.count):
+            gate = self.gate_of(column)
+            if runs and gate is not None and self.gate_of(runs[-1][-1]) == gate:
+                runs[-1].append(column)
+            else:
+                runs.append([column])
+        return runs
+
+    def group_of(self, column):
+        return next(index for index, run in enumerate(self.groups()) if column in run)
+
     def pads(self, column):
-        # Contact tracks of a column: a cut column uses both, others alternate
+        # Contact tracks of a column: a cut column uses both, groups alternate
         p_gate, n_gate = self.sticks.gates["P"][column], self.sticks.gates["N"][column]
         if p_gate and n_gate and p_gate != n_gate:
             return [(self.t.contact_track_n, n_gate), (self.t.contact_track_p, p_gate)]
-        track = (self.t.contact_track_n if (column + self.phase) % 2 == 0
+        track = (self.t.contact_track_n if (self.group_of(column) + self.phase) % 2 == 0
                  else self.t.contact_track_p)
         return [(track, p_gate or n_gate)]
+
+    def contact_column(self, column):
+        # The column of a group that carries its poly contact
+        run = self.groups()[self.group_of(column)]
+        return run[-1] if self.contact_last else run[0]
 
     # Horizontal compaction
 
@@ -91,7 +120,7 @@ class Geometry:
         need = self.pad_width() / 2 + t.poly_space - t.gate_length / 2
         left_tracks = {track for track, _ in self.pads(index - 1)}
         right_tracks = {track for track, _ in self.pads(index)}
-        if left_tracks & right_tracks:
+        if left_tracks & right_tracks and self.group_of(index - 1) != self.group_of(index):
             # Pads side by side on one track: poly.2 between the poly pads and
             # li.3 between their li1, which reaches li.5 past each licon
             li_pad = t.licon_size + 2 * t.li_licon_enclosure_end
@@ -104,6 +133,11 @@ class Geometry:
             if shared(slot):
                 if slot[0] in self.contacted:
                     need = max(need, 2 * t.contact_to_gate + t.licon_size)
+                widths = {self.finger_width(row, index - 1), self.finger_width(row, index)}
+                if len(widths) > 1:
+                    # The diffusion steps poly.4 past the narrow gate and keeps
+                    # the wide finger's full width poly.7 past its own gate
+                    need = max(need, t.poly_diff_space + t.diff_past_gate)
             else:
                 need = max(need, self.end_length(slot[0]) + t.diff_space
                            + self.end_length(slot[1]))
@@ -140,9 +174,17 @@ class Geometry:
             slot = self.sticks.slots[row][slot_index]
             near = self.left[column] if side < 0 else self.left[column] + t.gate_length
             if shared(slot):
-                other = (self.left[column - 1] + t.gate_length if side < 0
-                         else self.left[column + 1])
-                edges.append((near + other) / 2)
+                neighbour = column - 1 if side < 0 else column + 1
+                other = (self.left[neighbour] + t.gate_length if side < 0
+                         else self.left[neighbour])
+                mine = self.finger_width(row, column)
+                theirs = self.finger_width(row, neighbour)
+                if mine > theirs + 1e-9:
+                    edges.append(other - side * t.poly_diff_space)
+                elif mine < theirs - 1e-9:
+                    edges.append(near + side * t.poly_diff_space)
+                else:
+                    edges.append((near + other) / 2)
             else:
                 net = slot[0] if side > 0 else slot[1]
                 edges.append(near + side * self.end_length(net))
@@ -166,11 +208,17 @@ class Geometry:
         edge = t.licon_diff_enclosure_end
         tracks = [y for y in (t.track_y(index) for index in range(t.tracks))
                   if y - half - edge >= bottom - 1e-9 and y + half + edge <= top + 1e-9]
-        return tracks or [round((bottom + top) / 2, 6)]
+        if not tracks:
+            return [round((bottom + top) / 2, 6)]
+        if self.sparse:
+            # One licon, the one farthest from the channel, frees the tracks near it
+            return [tracks[0]] if row == "N" else [tracks[-1]]
+        return tracks
 
 
-def draw(name, sticks, columns, ports, phase=0, template=EP12):
-    geometry = Geometry(name, sticks, columns, ports, phase, template)
+def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=False,
+         sparse=False):
+    geometry = Geometry(name, sticks, columns, ports, phase, template, contact_last, sparse)
     geometry.place()
     t = template
     cell, width = frame.new_cell(name, round(geometry.width / t.site_width), t)
@@ -251,6 +299,16 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12):
             frame.box(cell, t, "poly", x - half_gate, pads[1][0] - pad_half_y, x + half_gate, top)
         else:
             frame.box(cell, t, "poly", x - half_gate, bottom, x + half_gate, top)
+        run = geometry.groups()[geometry.group_of(column)]
+        if len(pads) == 1 and len(run) > 1:
+            # One poly bar joins the gates of a group along its pad track
+            if column == run[0]:
+                last = geometry.gate_x(run[-1])
+                track = pads[0][0]
+                frame.box(cell, t, "poly", x - pad_half_x, track - pad_half_y,
+                          last + pad_half_x, track + pad_half_y)
+            if column != geometry.contact_column(column):
+                continue
         for track, net in pads:
             frame.box(cell, t, "poly", x - pad_half_x, track - pad_half_y,
                       x + pad_half_x, track + pad_half_y)
@@ -268,28 +326,46 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12):
     merge_npc(cell, t)
 
     # Nets across the cell, then a crossing for every signal pin
-    signal_nets = [net for net in terminals if net not in RAILS.values()]
-    signal_nets.sort(key=lambda net: (-len(terminals[net]), net))
-    for net in signal_nets:
-        if len(terminals[net]) > 1:
-            router.route(net, terminals[net])
-    pins = {}
-    for port in ports:
-        if port in RAILS.values() or port in ("VPB", "VNB"):
-            continue
-        if port not in terminals:
-            raise LayoutError(f"{name}: port {port} touches no device")
-        pins[port] = router.pin(port)
-
+    router = wire(name, router, terminals, ports)
     check_spacing(name, router.shapes, t)
     for shape in router.shapes:
         frame.box(cell, t, "li1", shape.x0, shape.y0, shape.x1, shape.y1)
-    for port, (x, y) in pins.items():
+    for port, (x, y) in router.pins.items():
         half = t.pin_square / 2
         frame.box(cell, t, "li1.pin", x - half, y - half, x + half, y + half)
         frame.label(cell, t, "li1.label", port, x, y)
 
-    return Drawn(cell, width, pins, gate_area, diff_area, list(router.shapes))
+    return Drawn(cell, width, router.pins, gate_area, diff_area, list(router.shapes))
+
+
+def wire(name, fixed, terminals, ports):
+    # Route nets with more terminals first; a net that fails goes first next time
+    signal_nets = [net for net in terminals if net not in RAILS.values()]
+    signal_nets.sort(key=lambda net: (-len(terminals[net]), net))
+    first_error = None
+    for _ in range(len(signal_nets) + 1):
+        router = copy.deepcopy(fixed)
+        try:
+            for net in signal_nets:
+                if len(terminals[net]) > 1:
+                    failing = net
+                    router.route(net, terminals[net])
+            router.pins = {}
+            for port in ports:
+                if port in RAILS.values() or port in ("VPB", "VNB"):
+                    continue
+                if port not in terminals:
+                    raise LayoutError(f"{name}: port {port} touches no device")
+                failing = port
+                router.pins[port] = router.pin(port)
+            return router
+        except RouteError as error:
+            first_error = first_error or error
+            if signal_nets[0] == failing:
+                break
+            signal_nets.remove(failing)
+            signal_nets.insert(0, failing)
+    raise first_error
 
 
 def check_spacing(name, shapes, template):

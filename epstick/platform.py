@@ -1,6 +1,8 @@
 # OpenROAD platform files from the template
 
 import os
+import re
+import shutil
 from pathlib import Path
 
 from epstick.template import EP12
@@ -85,3 +87,97 @@ def write_platform(out_dir, template=EP12, flow_home=None):
     for name, text in files.items():
         (out / name).write_text(text)
     return sorted(out / name for name in files)
+
+
+# Files the flow takes from the kit's sky130hd platform at build time
+KIT_FILES = {"setRC.tcl": "setRC.tcl", "fastroute.tcl": "fastroute.tcl",
+             "rcx_patterns.rules": "rcx_patterns.rules", "sky130hd.lyt": "ep12.lyt",
+             "sky130hd.lyp": "sky130hd.lyp"}
+
+
+def kit_platform(flow_home=None):
+    flow_home = flow_home or os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise PlatformError("FLOW_HOME is not set")
+    path = Path(flow_home) / "platforms" / "sky130hd"
+    if not path.is_dir():
+        raise PlatformError(f"{path}: the sky130hd platform is missing")
+    return path
+
+
+def technology_lef(kit_tlef, template=EP12):
+    # The kit's technology LEF with the ep12 site added before its first site
+    text = Path(kit_tlef).read_text()
+    match = re.search(r"^SITE ", text, re.M)
+    if not match:
+        raise PlatformError(f"{kit_tlef}: no SITE to put {template.site} beside")
+    site = "\n".join(line for line in site_lef(template).splitlines()
+                     if not line.startswith(("#", "VERSION", "END LIBRARY")))
+    return text[:match.start()] + site + "\n\n" + text[match.start():]
+
+
+def merged_lef(lef_paths):
+    # One LEF of every cell, for the flow's SC_LEF
+    body = []
+    for path in sorted(lef_paths):
+        text = Path(path).read_text()
+        macro = re.search(r"^MACRO .*?^END LIBRARY", text, re.M | re.S)
+        if not macro:
+            raise PlatformError(f"{path}: no MACRO")
+        body.append(macro.group(0)[:-len("END LIBRARY")].rstrip())
+    if not body:
+        raise PlatformError("no cell LEF to merge")
+    header = ["# written by epstick.platform from the cell LEFs", "VERSION 5.7 ;",
+              'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
+    return "\n".join(header + body + ["END LIBRARY", ""])
+
+
+def write_flow_platform(out_dir, build_dir, source_dir, template=EP12, flow_home=None):
+    # The whole ep12 platform for OpenROAD-flow-scripts
+    out = Path(out_dir)
+    build_dir = Path(build_dir)
+    write_platform(out, template, flow_home)
+    kit = kit_platform(flow_home)
+    for name, target in KIT_FILES.items():
+        if not (kit / name).is_file():
+            raise PlatformError(f"{kit / name}: missing from the sky130hd platform")
+        shutil.copy(kit / name, out / target)
+    for path in sorted(Path(source_dir).iterdir()):
+        shutil.copy(path, out / path.name)
+    (out / "ep12.tlef").write_text(technology_lef(kit / "lef" / "sky130_fd_sc_hd.tlef", template))
+    cells = [path for path in (build_dir / "lef").glob("*.lef")
+             if not path.name.endswith("_site.lef")]
+    (out / "ep12_merged.lef").write_text(merged_lef(cells))
+    library = build_dir / "lib" / f"{template.name}__tt_025C_1v80.lib"
+    if not library.is_file():
+        raise PlatformError(f"{library}: no tt Liberty for the flow")
+    shutil.copy(library, out / library.name)
+    gds = out / "gds"
+    gds.mkdir(exist_ok=True)
+    for path in (build_dir / "gds").glob("*.gds"):
+        shutil.copy(path, gds / path.name)
+    return out
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    root = Path(__file__).resolve().parent.parent
+    parser = argparse.ArgumentParser(prog="python -m epstick.platform")
+    parser.add_argument("--build", default=str(root / "build"))
+    parser.add_argument("--source", default=str(root / "flow" / "platform"))
+    args = parser.parse_args(argv)
+    try:
+        out = write_flow_platform(Path(args.build) / "platform" / EP12.name, args.build,
+                                  args.source)
+    except PlatformError as error:
+        print(f"platform: {error}", file=sys.stderr)
+        return 1
+    print(f"platform written to {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

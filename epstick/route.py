@@ -200,30 +200,35 @@ class Router:
         return shapes
 
     def lay(self, net, points):
+        # The path's rectangles and the fills they need, or None where a fill is unclean
         shapes = self.wires(points, net)
         extra = self.fills(shapes, net)
         if extra is None or not self.clean(extra, net):
-            return False
+            return None
         for shape in shapes + extra:
             self.add(shape)
-        return True
+        return shapes + extra
 
     def route(self, net, terminals):
-        # Grow a tree from the first terminal, reaching the nearest terminal each time
+        # Grow a tree from the first terminal; a terminal joins it only by touching it
         tree = [terminals[0]]
-        waiting = [t for t in terminals[1:]]
-        while waiting:
-            waiting = [t for t in waiting if not any(t.touches(s) for s in tree)]
+        waiting = list(terminals[1:])
+        while True:
+            joined = True
+            while joined:
+                joined = False
+                for terminal in list(waiting):
+                    if any(terminal.touches(shape) for shape in tree):
+                        tree.append(terminal)
+                        waiting.remove(terminal)
+                        joined = True
             if not waiting:
-                break
+                return
             points = self.search(net, tree, waiting)
-            if points is None or not self.lay(net, points):
+            laid = None if points is None else self.lay(net, points)
+            if laid is None:
                 raise RouteError(f"{self.cell}: net {net} cannot be routed on li1")
-            end = self.square(*points[-1], net)
-            reached = [t for t in waiting if t.contains(end)]
-            tree = self.net_shapes(net)
-            waiting = [t for t in waiting if t not in reached]
-            tree += reached
+            tree += laid
 
     # Pins
 
@@ -247,6 +252,6 @@ class Router:
                 return x, y
         targets = [self.square(x, y, net) for x, y in self.crossings()]
         points = self.search(net, self.net_shapes(net), targets)
-        if points is None or not self.lay(net, points):
+        if points is None or self.lay(net, points) is None:
             raise RouteError(f"{self.cell}: pin {net} reaches no track crossing on li1")
         return points[-1]

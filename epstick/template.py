@@ -103,12 +103,15 @@ class Template:
     implant_space: float = 0.38
 
     # Gates: poly.1a length, poly.2 spacing, poly.7 diffusion past a gate,
-    # poly.8 poly past diffusion, licon.11 diffusion contact to gate
+    # poly.8 poly past diffusion, poly.4 poly beside diffusion, and licon.11
+    # diffusion contact to gate, which Magic relaxes to 0.05 for standard-cell
+    # gates inside areaid.standardc (0.055 elsewhere)
     gate_length: float = 0.15
     poly_space: float = 0.21
     diff_past_gate: float = 0.25
     poly_past_diff: float = 0.13
-    contact_to_gate: float = 0.055
+    poly_diff_space: float = 0.075
+    contact_to_gate: float = 0.05
 
     # Poly contact pads: licon.8 (0.05) across the gate, licon.8a (0.08)
     # along it, npc around the licon (licon.6 asks 0.045 in the core)

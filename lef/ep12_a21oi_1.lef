@@ -15,7 +15,7 @@ MACRO ep12_a21oi_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.445 0.655 1.615 ;
+        RECT 0.145 1.445 0.665 1.615 ;
     END
   END A1
   PIN A2
@@ -33,16 +33,16 @@ MACRO ep12_a21oi_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 1.185 1.445 1.695 1.615 ;
+        RECT 1.175 1.445 1.695 1.615 ;
     END
   END B1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.447000 ;
+    ANTENNADIFFAREA 0.435500 ;
     PORT
       LAYER li1 ;
-        POLYGON 1.005 0.675 1.005 1.785 1.650 1.785 1.650 3.735 1.480 3.735 1.480 1.955 0.835 1.955 0.835 0.425 1.050 0.425 1.050 0.345 1.220 0.345 1.220 0.675 ;
+        POLYGON 1.005 0.675 1.005 1.785 1.635 1.785 1.635 3.735 1.465 3.735 1.465 1.955 0.835 1.955 0.835 0.425 1.045 0.425 1.045 0.345 1.215 0.345 1.215 0.675 ;
     END
   END Y
   PIN VDD
@@ -81,9 +81,9 @@ MACRO ep12_a21oi_1
   END VNB
   OBS
       LAYER li1 ;
-        POLYGON 0.790 3.995 1.840 3.995 1.840 4.165 0.000 4.165 0.000 3.995 0.620 3.995 0.620 3.065 0.790 3.065 ;
-        POLYGON 1.220 3.735 1.050 3.735 1.050 2.635 0.360 2.635 0.360 3.735 0.190 3.735 0.190 2.465 1.220 2.465 ;
-        POLYGON 1.840 0.085 1.650 0.085 1.650 0.675 1.480 0.675 1.480 0.085 0.360 0.085 0.360 0.675 0.190 0.675 0.190 0.085 0.000 0.085 0.000 -0.085 1.840 -0.085 ;
+        POLYGON 0.795 3.995 1.840 3.995 1.840 4.165 0.000 4.165 0.000 3.995 0.625 3.995 0.625 3.065 0.795 3.065 ;
+        POLYGON 1.215 3.735 1.045 3.735 1.045 2.635 0.375 2.635 0.375 3.735 0.205 3.735 0.205 2.465 1.215 2.465 ;
+        POLYGON 1.840 0.085 1.635 0.085 1.635 0.675 1.465 0.675 1.465 0.085 0.375 0.085 0.375 0.675 0.205 0.675 0.205 0.085 0.000 0.085 0.000 -0.085 1.840 -0.085 ;
   END
 END ep12_a21oi_1
 END LIBRARY

@@ -21,10 +21,10 @@ MACRO ep12_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.437250 ;
+    ANTENNADIFFAREA 0.429000 ;
     PORT
       LAYER li1 ;
-        POLYGON 0.990 3.315 0.990 3.735 0.820 3.735 0.820 3.065 1.065 3.065 1.065 0.675 0.820 0.675 0.820 0.345 0.990 0.345 0.990 0.425 1.235 0.425 1.235 3.315 ;
+        POLYGON 0.985 3.315 0.985 3.735 0.815 3.735 0.815 3.065 1.065 3.065 1.065 0.675 0.815 0.675 0.815 0.345 0.985 0.345 0.985 0.425 1.235 0.425 1.235 3.315 ;
     END
   END Y
   PIN VDD
@@ -63,8 +63,8 @@ MACRO ep12_inv_1
   END VNB
   OBS
       LAYER li1 ;
-        POLYGON 0.560 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.390 3.995 0.390 3.065 0.560 3.065 ;
-        POLYGON 1.380 0.085 0.560 0.085 0.560 0.675 0.390 0.675 0.390 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
+        POLYGON 0.565 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.395 3.995 0.395 3.065 0.565 3.065 ;
+        POLYGON 1.380 0.085 0.565 0.085 0.565 0.675 0.395 0.675 0.395 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
   END
 END ep12_inv_1
 END LIBRARY

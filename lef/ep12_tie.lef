@@ -12,20 +12,20 @@ MACRO ep12_tie
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.265000 ;
+    ANTENNADIFFAREA 0.260000 ;
     PORT
       LAYER li1 ;
-        POLYGON 0.175 3.735 0.175 3.315 0.145 3.315 0.145 3.145 0.175 3.145 0.175 3.065 0.345 3.065 0.345 3.735 ;
+        POLYGON 0.185 3.735 0.185 3.315 0.145 3.315 0.145 3.145 0.185 3.145 0.185 3.065 0.355 3.065 0.355 3.735 ;
     END
   END HI
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.150000 ;
-    ANTENNADIFFAREA 0.172250 ;
+    ANTENNADIFFAREA 0.169000 ;
     PORT
       LAYER li1 ;
-        POLYGON 0.310 1.615 0.310 1.445 1.035 1.445 1.035 0.345 1.205 0.345 1.205 1.615 ;
+        POLYGON 0.315 1.615 0.315 1.445 1.025 1.445 1.025 0.345 1.195 0.345 1.195 1.615 ;
     END
   END LO
   PIN VDD
@@ -65,7 +65,7 @@ MACRO ep12_tie
   OBS
       LAYER li1 ;
         POLYGON 0.775 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.605 3.995 0.605 3.065 0.775 3.065 ;
-        POLYGON 1.205 3.735 1.035 3.735 1.035 2.295 0.740 2.295 0.740 2.125 1.205 2.125 ;
+        POLYGON 1.195 3.735 1.025 3.735 1.025 2.295 0.735 2.295 0.735 2.125 1.195 2.125 ;
         POLYGON 1.380 0.085 0.775 0.085 0.775 0.675 0.605 0.675 0.605 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
   END
 END ep12_tie

@@ -29,10 +29,10 @@ def antenna(lef_text, pin, kind):
 
 def test_inverter_antenna_areas_by_hand(built):
     # Gate: W times L of both devices. Drain: each finger's width times the
-    # contacted end, licon.11 (0.055) + licon (0.17) + licon.5a (0.04).
+    # contacted end, licon.11 in a standard cell (0.05) + licon (0.17) + licon.5a (0.04).
     text = (built / "lef" / "ep12_inv_1.lef").read_text()
     assert antenna(text, "A", "GATE") == pytest.approx(0.65 * 0.15 + 1.00 * 0.15, abs=1e-6)
-    assert antenna(text, "Y", "DIFF") == pytest.approx((0.055 + 0.17 + 0.04) * (0.65 + 1.00),
+    assert antenna(text, "Y", "DIFF") == pytest.approx((0.05 + 0.17 + 0.04) * (0.65 + 1.00),
                                                        abs=1e-6)
     assert antenna(text, "A", "DIFF") is None and antenna(text, "Y", "GATE") is None
 
@@ -41,8 +41,8 @@ def test_tie_antenna_areas_by_hand(built):
     # LO drives the HI pull-up's gate and sits on the pull-down's drain
     text = (built / "lef" / "ep12_tie.lef").read_text()
     assert antenna(text, "LO", "GATE") == pytest.approx(1.00 * 0.15, abs=1e-6)
-    assert antenna(text, "LO", "DIFF") == pytest.approx(0.265 * 0.65, abs=1e-6)
-    assert antenna(text, "HI", "DIFF") == pytest.approx(0.265 * 1.00, abs=1e-6)
+    assert antenna(text, "LO", "DIFF") == pytest.approx(0.26 * 0.65, abs=1e-6)
+    assert antenna(text, "HI", "DIFF") == pytest.approx(0.26 * 1.00, abs=1e-6)
 
 
 def test_cell_widths(built):
@@ -115,6 +115,6 @@ def test_decap_gate_fills_its_sites():
     from epstick.special import decap_devices
     n_width, p_width, length = decap_devices(4)
     assert (n_width, p_width) == (1.00, 1.24)
-    assert length == pytest.approx(4 * 0.46 - 0.27 - 2 * (0.055 + 0.17 + 0.04))
+    assert length == pytest.approx(4 * 0.46 - 0.27 - 2 * (0.05 + 0.17 + 0.04))
     with pytest.raises(ValueError, match="no room"):
         decap_devices(1)

@@ -1,0 +1,5 @@
+# parity_compare: a combinational block timed against a virtual clock
+create_clock -name vclk -period 10
+set_input_delay 2 -clock vclk [all_inputs]
+set_output_delay 2 -clock vclk [all_outputs]
+set_load 0.005 [all_outputs]
