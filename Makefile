@@ -17,12 +17,21 @@ WRITE_VERILOG = $(PYTHON) -m epstick.verilog
 DATASHEETS = $(PYTHON) -m epstick.datasheet
 TIE_POWERUP = $(PYTHON) -m epstick.powerup ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95
 SIGNOFF_RUN = $(SIGNOFF) run signoff/ep12.toml
+PLATFORM = $(PYTHON) -m epstick.platform
+BLOCK_SYNTH = mkdir -p build/block && yosys -q -l build/block/synth.log -s block/synth.ys
+BLOCK_FLOW = mkdir -p build/block/flow && rm -rf build/block/flow/results build/block/flow/logs \
+	build/block/flow/reports build/block/flow/objects && \
+	$(MAKE) --no-print-directory -C build/block/flow -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/config.mk EP12_ROOT=$(CURDIR) \
+	WORK_HOME=$(CURDIR)/build/block/flow NUM_CORES=$(shell nproc) > build/block/flow.log 2>&1 \
+	|| { tail -40 build/block/flow.log; exit 1; }
+BLOCK_CHECK = $(PYTHON) -m epstick.blockcheck
 
 # Run a command and print its time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time of $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells extract lib lib-corners verilog datasheets layout views venv test test-netlist pins \
+.PHONY: all cells extract lib lib-corners verilog datasheets block layout views venv test test-netlist pins \
 	tie-powerup signoff check clean
 
 # Every cell and view, under build/
@@ -55,6 +64,13 @@ verilog: lib
 datasheets: lib
 	$(DATASHEETS)
 
+# The proving block: platform, mapping, place and route, then its own checks
+block: all
+	$(PLATFORM)
+	$(BLOCK_SYNTH)
+	$(BLOCK_FLOW)
+	$(BLOCK_CHECK)
+
 # Copy the built views into the committed folders
 views: all
 	cp build/spice/ep12_*.spice cells/
@@ -85,7 +101,7 @@ pins: cells
 tie-powerup: extract
 	$(TIE_POWERUP)
 
-signoff: all
+signoff: block
 	$(SIGNOFF_RUN)
 
 # Tests, a rebuild from source, then the whole sign-off
@@ -98,6 +114,9 @@ check:
 	@$(call timed,Verilog,$(WRITE_VERILOG))
 	@$(call timed,datasheet benches,$(DATASHEETS))
 	@$(call timed,tie power-up,$(TIE_POWERUP))
+	@$(call timed,block platform and mapping,$(PLATFORM) && $(BLOCK_SYNTH))
+	@$(call timed,block through ORFS,$(BLOCK_FLOW))
+	@$(call timed,block instances and function,$(BLOCK_CHECK))
 	@$(call timed,signoff run,$(SIGNOFF_RUN))
 
 clean:

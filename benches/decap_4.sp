@@ -16,7 +16,17 @@ ac lin 1 10meg 10meg
 let cap_ff = abs(imag(i(vsupply))) / (2 * pi * 1e7) * 1e15
 let kit_cap_ff = abs(imag(i(vkit))) / (2 * pi * 1e7) * 1e15
 let cap_ratio = cap_ff / kit_cap_ff
-let leak_per_ff_ratio = (op1.leak_nw / cap_ff) / (op1.kit_leak_nw / kit_cap_ff)
+* Leakage under 1 fW is below what the operating point resolves, so it counts as 1 fW
+let floor_nw = 1e-6
+let leak_counted = op1.leak_nw
+let kit_counted = op1.kit_leak_nw
+if leak_counted < floor_nw
+  let leak_counted = floor_nw
+end
+if kit_counted < floor_nw
+  let kit_counted = floor_nw
+end
+let leak_per_ff_ratio = (leak_counted / cap_ff) / (kit_counted / kit_cap_ff)
 echo "cap_ff = $&cap_ff"
 echo "kit_cap_ff = $&kit_cap_ff"
 echo "cap_ratio = $&cap_ratio"

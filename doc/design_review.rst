@@ -95,10 +95,9 @@ the key given there, and CI prints that list at the end of every run.
      - A fixed instance is placed for each physical-only cell that the filler
        list leaves out. Any logic cell that ABC leaves out goes into a
        structural chain that drives a real output.
-     - Not yet run: needs the block and every row cell, for the test that
-       every library cell has an instance in the final netlist and for
-       ``signoff`` routed. Pending as ``epstick:block:instances`` and
-       ``ep12:routed``.
+     - Covered for the cells built so far: ``epstick.blockcheck`` fails
+       unless every library cell has an instance in the final DEF, and
+       ``signoff`` routed passes. The cells not built yet are pending.
    * - 7
      - The swap fault would count as no catch.
      - The only named build, ``make``, runs ``signoff extract``, which exits
@@ -158,9 +157,8 @@ the key given there, and CI prints that list at the end of every run.
        is an a21oi with B1 tied low by ep12_tie, and NOR2 is an a21oi with A1
        and A2 joined. The mapped netlist goes to the flow as
        SYNTH_NETLIST_FILES.
-     - Not yet run: needs the block's synthesis step in CI and ep12_inv_1,
-       ep12_a21oi_1 and ep12_tie, then ``signoff`` routed. Pending as
-       ``epstick:review:11``.
+     - Covered now: ``block/synth.ys`` runs in CI, and ``signoff`` routed
+       passes on the block it maps.
 
 The review did not look at the time of the sign-off run on two cores, the ORFS
 time, the side-state choice for the arcs of a21oi, VPB and VNB labels in the
@@ -235,5 +233,6 @@ here in the same columns.
        over all 65,536 pairs of a and b. Every output is compared with values
        computed apart from the RTL (parity of a, a == b, a > b unsigned,
        version = 01), and any difference or unknown value fails the run.
-     - Not yet run: needs the block. Pending as
-       ``epstick:block:function``.
+     - Covered now: ``make check`` runs ``epstick.blockcheck`` on the final
+       netlist, and its tests keep a block with swapped operands, a wrong
+       version and an undriven output.

@@ -12,9 +12,9 @@ module ep12_a21oi_1 (A1, A2, B1, Y, VDD, VSS, VPB, VNB);
   inout VNB;
   assign Y = ~((A1&A2)|B1);
   specify
-    (A1 => Y) = (0.1573, 0.0669);
-    (A2 => Y) = (0.1386, 0.0645);
-    (B1 => Y) = (0.1364, 0.0424);
+    (A1 => Y) = (0.1570, 0.0668);
+    (A2 => Y) = (0.1383, 0.0644);
+    (B1 => Y) = (0.1361, 0.0423);
   endspecify
 endmodule
 `endcelldefine

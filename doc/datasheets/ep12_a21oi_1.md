@@ -6,14 +6,14 @@ Figures of ep12_a21oi_1 beside sky130_fd_sc_hd__a21oi_1, its nearest cell in the
 |---|---|---|---|---|
 | Area | um2 | 7.5072 | 5.0048 | LEF |
 | Leakage, mean of the input states | pW | 1.51 | 1.51 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A1 | fF | 2.534 | 2.598 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A2 | fF | 2.740 | 2.360 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance B1 | fF | 2.694 | 2.564 | `make datasheets`, tt_025C_1v80 |
-| Delay A1 to Y, output rise, 53 ps slew, 3.6 fF | ps | 157.3 | 136.4 | `make datasheets`, tt_025C_1v80 |
-| Delay A1 to Y, output fall, 53 ps slew, 3.6 fF | ps | 66.9 | 63.7 | `make datasheets`, tt_025C_1v80 |
-| Delay A2 to Y, output rise, 53 ps slew, 3.6 fF | ps | 138.6 | 155.2 | `make datasheets`, tt_025C_1v80 |
-| Delay A2 to Y, output fall, 53 ps slew, 3.6 fF | ps | 64.5 | 66.1 | `make datasheets`, tt_025C_1v80 |
-| Delay B1 to Y, output rise, 53 ps slew, 3.6 fF | ps | 136.4 | 135.1 | `make datasheets`, tt_025C_1v80 |
-| Delay B1 to Y, output fall, 53 ps slew, 3.6 fF | ps | 42.4 | 42.0 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A1 | fF | 2.540 | 2.598 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A2 | fF | 2.749 | 2.360 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance B1 | fF | 2.701 | 2.564 | `make datasheets`, tt_025C_1v80 |
+| Delay A1 to Y, output rise, 53 ps slew, 3.6 fF | ps | 157.0 | 136.4 | `make datasheets`, tt_025C_1v80 |
+| Delay A1 to Y, output fall, 53 ps slew, 3.6 fF | ps | 66.8 | 63.7 | `make datasheets`, tt_025C_1v80 |
+| Delay A2 to Y, output rise, 53 ps slew, 3.6 fF | ps | 138.3 | 155.2 | `make datasheets`, tt_025C_1v80 |
+| Delay A2 to Y, output fall, 53 ps slew, 3.6 fF | ps | 64.4 | 66.1 | `make datasheets`, tt_025C_1v80 |
+| Delay B1 to Y, output rise, 53 ps slew, 3.6 fF | ps | 136.1 | 135.1 | `make datasheets`, tt_025C_1v80 |
+| Delay B1 to Y, output fall, 53 ps slew, 3.6 fF | ps | 42.3 | 42.0 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_a21oi_1.svg)

@@ -5,4 +5,4 @@ Figures of ep12_decap_4 beside sky130_fd_sc_hd__decap_4, its nearest cell in the
 | Figure | Unit | ep12 | kit | Source |
 |---|---|---|---|---|
 | Area | um2 | 7.5072 | 5.0048 | LEF |
-| Leakage | pW | 3.1e-06 | - | `make datasheets`, tt_025C_1v80 |
+| Leakage | pW | -3.12e-05 | - | `make datasheets`, tt_025C_1v80 |

@@ -7,7 +7,7 @@ Figures of ep12_inv_1 beside sky130_fd_sc_hd__inv_1, its nearest cell in the kit
 | Area | um2 | 5.6304 | 3.7536 | LEF |
 | Leakage, mean of the input states | pW | 1.46 | 1.46 | `make datasheets`, tt_025C_1v80 |
 | Input capacitance A | fF | 2.527 | 2.421 | `make datasheets`, tt_025C_1v80 |
-| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 68.0 | 67.5 | `make datasheets`, tt_025C_1v80 |
+| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 67.9 | 67.5 | `make datasheets`, tt_025C_1v80 |
 | Delay A to Y, output fall, 53 ps slew, 3.6 fF | ps | 39.9 | 39.7 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_inv_1.svg)
