@@ -84,8 +84,9 @@ the key given there, and CI prints that list at the end of every run.
        points in one deck ran in about 20 s). The continuous model files are
        included directly, as sign-off's own decks do, which loads in 0.4 s
        instead of 7 to 9 s. The kit-cell benches have a budget of their own.
-     - Not yet run: needs ``epstick.characterize`` and the kit-cell benches.
-       No step compares its time with the budget table yet.
+     - Covered now: one ngspice process per cell and corner with the
+       continuous model files included directly; ``make check`` prints the
+       time of each step. No step compares its time with the budget table.
    * - 6
      - The routed block would not contain every row cell.
      - The filler placer only ever places the first of two 4-site masters
