@@ -109,7 +109,8 @@ def build_cell(source, out, stop, template):
                    for port in source.ports if port not in SUPPLY_ORDER}
     else:
         kind = special.KINDS[source.layout]
-        cell, lef_class, antenna = kind["draw"](name, template), kind["lef_class"], {}
+        cell, lef_class = kind["draw"](name, template), kind["lef_class"]
+        antenna = kind["antenna"](template) if "antenna" in kind else {}
 
     pins = [(port, source.directions[port]) for port in source.ports]
     views[out / "lef" / f"{name}.lef"] = lef.write_lef(cell, lef_class, pins, antenna, template)

@@ -18,6 +18,9 @@ PARTNERS = {
     "ep12_buf_2": f"{KIT}__buf_2",
     "ep12_tie": f"{KIT}__conb_1",
     "ep12_decap_4": f"{KIT}__decap_4",
+    "ep12_decap_8": f"{KIT}__decap_8",
+    "ep12_diode_2": f"{KIT}__diode_2",
+    "ep12_fill_4": f"{KIT}__fill_4",
     "ep12_tap": f"{KIT}__tapvpwrvgnd_1",
     "ep12_fill_1": f"{KIT}__fill_1",
 }

@@ -144,6 +144,56 @@ def draw_decap(name, sites, template=EP12):
     return cell
 
 
+def diode_size(sites, template=EP12):
+    # The n diffusion of the antenna diode fills the n band of the cell: (width, height)
+    width = round(sites * template.site_width - template.diff_space, 6)
+    return width, template.max_finger_n
+
+
+def draw_diode(name, sites, template=EP12):
+    # n+ diffusion in the substrate under areaid.diode, contacted to li1 for DIODE
+    t = template
+    cell, width = frame.new_cell(name, sites, t)
+    frame.draw_rails(cell, width, t)
+    frame.draw_nwell(cell, width, t)
+    frame.draw_implants(cell, width, t)
+    frame.label_wells(cell, width, t)
+    diode_width, diode_height = diode_size(sites, t)
+    x0, y0 = t.diff_space / 2, t.ndiff_bottom
+    x1, y1 = x0 + diode_width, y0 + diode_height
+    frame.box(cell, t, "diff", x0, y0, x1, y1)
+    frame.box(cell, t, "areaid.diode", x0, y0, x1, y1)
+
+    # Licons in the columns and tracks that fit, li1 over them all
+    half = t.licon_size / 2
+    reach_x = half + t.licon_diff_enclosure
+    reach_y = half + t.licon_diff_enclosure_end
+    columns = []
+    x = x0 + reach_x
+    while x + reach_x <= x1 + 1e-9:
+        columns.append(round(x, 6))
+        x += t.licon_size + t.licon_space
+    rows = [y for y in (t.track_y(index) for index in range(t.tracks))
+            if y - reach_y >= y0 - 1e-9 and y + reach_y <= y1 + 1e-9]
+    if not columns or not rows:
+        raise ValueError(f"{name}: no licon fits the diode")
+    for x in columns:
+        for y in rows:
+            frame.box(cell, t, "licon", x - half, y - half, x + half, y + half)
+
+    # li1 over every licon and over the track crossings beside them, for the pin
+    tracks = [t.column_x(index) for index in range(sites)]
+    low = min(rows) - half - t.li_licon_enclosure_end
+    high = max(rows) + half + t.li_licon_enclosure_end
+    left = min(min(columns) - half, min(tracks) - t.pin_square / 2)
+    right = max(max(columns) + half, max(tracks) + t.pin_square / 2)
+    frame.box(cell, t, "li1", left, low, right, high)
+    pin = t.pin_square / 2
+    frame.box(cell, t, "li1.pin", tracks[0] - pin, rows[0] - pin, tracks[0] + pin, rows[0] + pin)
+    frame.label(cell, t, "li1.label", "DIODE", tracks[0], rows[0])
+    return cell
+
+
 # Special cells by kind: drawing and LEF class
 KINDS = {
     "tap": {"draw": lambda name, template: draw_tap(name, template),
@@ -152,4 +202,12 @@ KINDS = {
                "lef_class": "CORE SPACER"},
     "decap_4": {"draw": lambda name, template: draw_decap(name, 4, template),
                 "lef_class": "CORE SPACER"},
+    "decap_8": {"draw": lambda name, template: draw_decap(name, 8, template),
+                "lef_class": "CORE SPACER"},
+    "fill_4": {"draw": lambda name, template: draw_fill(name, 4, template),
+               "lef_class": "CORE SPACER"},
+    "diode_2": {"draw": lambda name, template: draw_diode(name, 2, template),
+                "lef_class": "CORE ANTENNACELL",
+                "antenna": lambda template: {"DIODE": (0.0, round(
+                    diode_size(2, template)[0] * diode_size(2, template)[1], 6))}},
 }

@@ -31,6 +31,7 @@ LAYERS = {
     "met1.label": (68, 5),
     "met1.pin": (68, 16),
     "areaid.standardc": (81, 4),
+    "areaid.diode": (81, 23),
 }
 
 

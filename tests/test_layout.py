@@ -118,3 +118,17 @@ def test_decap_gate_fills_its_sites():
     assert length == pytest.approx(4 * 0.46 - 0.27 - 2 * (0.05 + 0.17 + 0.04))
     with pytest.raises(ValueError, match="no room"):
         decap_devices(1)
+
+
+def test_diode_antenna_area_by_hand(built):
+    # The n diffusion fills two sites less difftap.3 (0.92 - 0.27) by the n band (1.00)
+    text = (built / "lef" / "ep12_diode_2.lef").read_text()
+    assert "CLASS CORE ANTENNACELL ;" in text
+    assert antenna(text, "DIODE", "DIFF") == pytest.approx((0.92 - 0.27) * 1.00, abs=1e-6)
+    spice = (built / "spice" / "ep12_diode_2.spice").read_text()
+    assert "perim=3.3 area=0.65" in spice
+
+
+def test_decap_8_gate_length():
+    from epstick.special import decap_devices
+    assert decap_devices(8)[2] == pytest.approx(8 * 0.46 - 0.27 - 2 * (0.05 + 0.17 + 0.04))

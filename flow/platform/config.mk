@@ -16,14 +16,16 @@ export TAP_CELL_NAME = ep12_tap
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export TIEHI_CELL_AND_PORT = ep12_tie HI
 export TIELO_CELL_AND_PORT = ep12_tie LO
-export FILL_CELLS ?= ep12_decap_4 ep12_fill_1
+export FILL_CELLS ?= ep12_decap_8 ep12_decap_4 ep12_fill_1
 export MIN_BUF_CELL_AND_PORTS = ep12_buf_2 A X
 export CTS_BUF_LIST ?= ep12_buf_2
-
-# Antenna repair waits for ep12_diode_2
-export SKIP_ANTENNA_REPAIR ?= 1
 export REMOVE_CELLS_FOR_LEC = ep12_tap*
-export DONT_USE_CELLS += ep12_tap ep12_fill_1 ep12_decap_4
+export DONT_USE_CELLS += ep12_tap ep12_fill_1 ep12_fill_4 ep12_decap_4 ep12_decap_8
+
+# Port diodes and the physical-only cell that filler placement never picks,
+# since ep12_decap_4 comes first among the four-site fillers
+export POST_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/block_cells.tcl
+export FIXED_PHYSICAL_CELLS ?= ep12_fill_4
 
 #-----------------------------------------------------
 # Placement and routing
