@@ -66,19 +66,22 @@ GDS).
    * - Buffer
      - ep12_buf_2, also for clock-tree buffering
    * - Fillers
-     - ep12_decap_4 and ep12_fill_1
-   * - Antenna repair
-     - skipped until ep12_diode_2 exists (``signoff/pending``)
+     - ep12_decap_8, ep12_decap_4 and ep12_fill_1, with one fixed ep12_fill_4
+   * - Antenna
+     - ep12_diode_2 on every input port, and repair_antennas
 
 Mapping
 -------
 
-``block/synth.ys`` maps the RTL with ``abc -g cmos2`` and the techmap
-``block/ep12_map.v``, because ABC refuses a Liberty with only two logic cell
-classes. $_NOT_ becomes ep12_inv_1, $_NAND_ an ep12_a21oi_1 with B1 held low,
-and $_NOR_ an ep12_a21oi_1 with A1 and A2 joined. ``hilomap`` gives every
-constant to ep12_tie, and the flow spreads the ties with repair_tie_fanout. The
-mapped netlist reaches the flow as SYNTH_NETLIST_FILES.
+``block/synth.ys`` maps the RTL with ``abc -liberty`` on the ep12 tt Liberty,
+and ``hilomap`` gives every constant to ep12_tie. The mapped netlist reaches the
+flow as SYNTH_NETLIST_FILES. ABC chooses ep12_inv_1, ep12_nand2_1, ep12_nor2_1
+and ep12_a21oi_1, and the flow adds ep12_buf_2 on the ports.
+
+Before ep12_nand2_1 and ep12_nor2_1 existed, ABC refused the Liberty, which had
+only two logic cell classes, and the block was mapped with ``abc -g cmos2`` and
+a techmap onto ep12_inv_1 and ep12_a21oi_1 (review finding 11). That techmap
+is gone with the two cells.
 
 Function
 --------
@@ -99,11 +102,54 @@ Every library cell
 ------------------
 
 The block must hold at least one instance of every row cell. The filler
-placer fills each gap greedily by width and ORFS removes logic that reaches no
-port, so the flow places a fixed instance of each physical-only cell that the
-filler list leaves out, and a logic cell that ABC does not choose goes into a
-short structural chain that drives ``version``. ``epstick.blockcheck`` reads
-the final DEF and fails unless every cell of the library has an instance. With
-the cells built so far neither is needed: the mapping uses ep12_inv_1,
-ep12_a21oi_1 and ep12_tie, the flow inserts ep12_tap and ep12_buf_2, and the
-filler placement uses both ep12_decap_4 and ep12_fill_1.
+placer fills each gap greedily by width, so of two masters of one width only
+the first in FILL_CELLS is ever placed, and ORFS removes logic that reaches no
+port. So the flow places a fixed instance of each physical-only cell that the
+filler list leaves out (FIXED_PHYSICAL_CELLS, now ep12_fill_4, which loses to
+ep12_decap_4), and a logic cell that ABC does not choose would go into a short
+structural chain that drives ``version``. ABC chooses every logic cell now, so
+no chain is built. ``epstick.blockcheck`` reads the final DEF and fails unless
+every cell of the library has an instance.
+
+Antenna diodes
+--------------
+
+``flow/platform/block_cells.tcl`` puts an ep12_diode_2 on every input port after
+the floorplan, and ``repair_antennas`` adds more wherever global routing finds a
+violation (none in the current block).
+
+Results
+-------
+
+A run of ``make block`` on an eight-core machine gave the block below; CI
+prints the flow's time on every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Master
+     - Instances
+   * - ep12_nand2_1
+     - 38
+   * - ep12_nor2_1
+     - 23
+   * - ep12_inv_1
+     - 22
+   * - ep12_a21oi_1
+     - 9
+   * - ep12_buf_2
+     - 19
+   * - ep12_tie
+     - 2
+   * - ep12_tap
+     - 11
+   * - ep12_diode_2
+     - 16
+   * - ep12_decap_8
+     - 22
+   * - ep12_decap_4
+     - 21
+   * - ep12_fill_4
+     - 1
+   * - ep12_fill_1
+     - 91

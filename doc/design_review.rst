@@ -158,8 +158,9 @@ the key given there, and CI prints that list at the end of every run.
        is an a21oi with B1 tied low by ep12_tie, and NOR2 is an a21oi with A1
        and A2 joined. The mapped netlist goes to the flow as
        SYNTH_NETLIST_FILES.
-     - Covered now: ``block/synth.ys`` runs in CI, and ``signoff`` routed
-       passes on the block it maps.
+     - Covered, then outgrown: the techmap mapped the block until
+       ep12_nand2_1 and ep12_nor2_1 existed. ``block/synth.ys`` now maps with
+       ``abc -liberty``, and ``signoff`` routed passes on the block.
 
 The review did not look at the time of the sign-off run on two cores, the ORFS
 time, the side-state choice for the arcs of a21oi, VPB and VNB labels in the

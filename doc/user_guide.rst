@@ -82,11 +82,19 @@ ep12_tap and ep12_fill_1 are drawn by ``epstick.special`` from the row frame of
      - VDD, VSS, VPB, VNB
      - one site of rails and nwell; VPB is labelled on the nwell and VNB on
        the substrate
-   * - ep12_decap_4
+   * - ep12_fill_4
      - VDD, VSS, VPB, VNB
-     - four sites; one nfet (W 1.00 um) with its gate on VDD and one pfet
-       (W 1.24 um) with its gate on VSS, each 1.05 um long. The gate length
-       and its reason are in ``doc/spec.rst``
+     - four sites of rails, wells and implants
+   * - ep12_decap_4, ep12_decap_8
+     - VDD, VSS, VPB, VNB
+     - four or eight sites; one nfet (W 1.00 um) with its gate on VDD and one
+       pfet (W 1.24 um) with its gate on VSS, each as long as the cell allows
+       (1.05 and 2.89 um). The reason is in ``doc/spec.rst``
+   * - ep12_diode_2
+     - DIODE, VDD, VSS, VPB, VNB
+     - two sites; an n+ diffusion of 0.65 by 1.00 um in the substrate under
+       areaid.diode, a sky130_fd_pr__diode_pw2nd_05v5 from VNB to DIODE; LEF
+       CLASS CORE ANTENNACELL with the drawn junction as ANTENNADIFFAREA
 
 The tap has no VPB or VNB because its taps join the nwell to VDD and the
 substrate to VSS, as in the kit's tapvpwrvgnd_1.
@@ -130,6 +138,19 @@ outputs, VDD, VSS, VPB and VNB, and the build stops on any other order.
      - p 1.00 each (A1 and A2 in parallel, then B1), n 0.65 each (A1 and A2
        in series, B1 in parallel)
      - 4 sites
+   * - ep12_nand2_1
+     - Y = !(A & B)
+     - p 1.00 each in parallel, n 0.65 each in series
+     - 3 sites
+   * - ep12_nor2_1
+     - Y = !(A | B)
+     - p 1.00 each in series, n 0.65 each in parallel
+     - 3 sites
+   * - ep12_buf_2
+     - X = A
+     - first stage p 0.64, n 0.42; output stage p 2.00, n 1.30, each folded
+       into two fingers
+     - 4 sites
 
 The tie keeps every gate off the rails. A diode-connected pull-up holds
 ``hold`` near VDD, ``hold`` turns on the LO pull-down, and LO turns on the HI
@@ -151,7 +172,10 @@ The build takes each cell through these steps.
    it back, and the layout is drawn from what was read.
 5. ``epstick.layout`` places the columns and draws the cell, and
    ``epstick.route`` wires it on li1. The first order and pad phase that
-   routes is kept.
+   routes is kept. Each order is tried with both pad phases, with the group
+   contact at either end, and with full or sparse contacts (one licon a
+   contact, the one farthest from the channel, which frees the tracks near
+   the channel).
 
 A stick diagram has a P row and an N row. Each lists the diffusion slots and
 gate columns from left to right. A slot holds one net, or ``a | b`` where the
@@ -199,7 +223,10 @@ centred in it.
 
 Each gate has one poly contact in the channel, on the 1.53 or the 2.21 track,
 alternating between neighbouring columns. The router tries both phases of
-that alternation. A column whose p and n gates differ has its poly cut in the
+that alternation. Neighbouring columns on one gate net, such as the folded
+fingers of ep12_buf_2, form a group: one poly bar joins their gates along the
+group's contact track, and one poly contact serves them all, so that an output
+can cross the channel between them on li1. A column whose p and n gates differ has its poly cut in the
 channel, with the n half contacted on 1.53 and the p half on 2.21. The li1
 over a poly contact takes its li.5 enclosure across the gate (0.33 by
 0.17 um), which leaves the 1.19, 1.87 and 2.55 tracks free for wires to cross

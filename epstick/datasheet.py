@@ -16,6 +16,8 @@ PARTNERS = {
     "ep12_inv_1": f"{KIT}__inv_1",
     "ep12_a21oi_1": f"{KIT}__a21oi_1",
     "ep12_buf_2": f"{KIT}__buf_2",
+    "ep12_nand2_1": f"{KIT}__nand2_1",
+    "ep12_nor2_1": f"{KIT}__nor2_1",
     "ep12_tie": f"{KIT}__conb_1",
     "ep12_decap_4": f"{KIT}__decap_4",
     "ep12_decap_8": f"{KIT}__decap_8",
@@ -110,27 +112,51 @@ def within(value, reference, ratio):
 
 
 def compare_kit(bench, kit, cell):
-    # Problems where the bench on a kit cell strays from the kit's own table
+    # Problems, as (key, text), where the bench on a kit cell strays from the kit's own table
     problems = []
     for arc, (kit_rise, kit_fall) in kit.items():
+        name = f"{cell}/{arc[0]}-{arc[1]}"
         if arc not in bench:
-            problems.append(f"{cell} {arc[0]} to {arc[1]}: no bench delay")
+            problems.append((f"{name}/bench", f"{cell} {arc[0]} to {arc[1]}: no bench delay"))
             continue
         rise, fall = bench[arc]
         for edge, value, reference in (("rise", rise, kit_rise), ("fall", fall, kit_fall)):
             if not within(value, reference, KIT_RATIO):
-                problems.append(f"{cell} {arc[0]} to {arc[1]} {edge}: bench {value * 1000:.1f} ps, "
-                                f"kit table {reference * 1000:.1f} ps")
+                problems.append((f"{name}/{edge}",
+                                 f"{cell} {arc[0]} to {arc[1]} {edge}: bench {value * 1000:.1f} "
+                                 f"ps, kit table {reference * 1000:.1f} ps"))
         if abs(rise - kit_rise) + abs(fall - kit_fall) > abs(rise - kit_fall) + abs(fall - kit_rise):
-            problems.append(f"{cell} {arc[0]} to {arc[1]}: rise and fall fit the kit's table "
-                            f"better exchanged")
+            problems.append((f"{name}/exchanged", f"{cell} {arc[0]} to {arc[1]}: rise and fall "
+                             f"fit the kit's table better exchanged"))
     return problems
 
 
 def compare_hand(measured, hand):
     if not within(measured, hand, HAND_RATIO):
-        return [f"ep12_inv_1 A: {measured:.3f} fF against {hand:.3f} fF of gate oxide by hand"]
+        return [("ep12_inv_1/A/capacitance",
+                 f"ep12_inv_1 A: {measured:.3f} fF against {hand:.3f} fF of gate oxide by hand")]
     return []
+
+
+def listed_misses(pending=ROOT / "signoff" / "pending"):
+    # Keys of the pending rows epstick:datasheet:KEY
+    keys = set()
+    for line in Path(pending).read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("epstick:datasheet:"):
+            keys.add(words[0][len("epstick:datasheet:"):])
+    return keys
+
+
+def judge(problems, listed):
+    # Failures: unlisted problems, and listed rows under which nothing fails
+    failures, misses = [], []
+    keys = {key for key, _ in problems}
+    for key, text in problems:
+        (misses if key in listed else failures).append(text)
+    for key in sorted(listed - keys):
+        failures.append(f"nothing fails under the pending row epstick:datasheet:{key}: remove it")
+    return failures, misses
 
 
 # Pages
@@ -237,9 +263,12 @@ def main(argv=None):
     except (DatasheetError, LibertyError, characterize.CharacterizeError, spice.SpiceError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    for problem in problems:
-        print(f"fail: {problem}")
-    return 1 if problems else 0
+    failures, misses = judge(problems, listed_misses())
+    for text in misses:
+        print(f"listed miss: {text}")
+    for text in failures:
+        print(f"fail: {text}")
+    return 1 if failures else 0
 
 
 def build(args):

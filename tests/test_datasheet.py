@@ -20,13 +20,13 @@ def test_bench_near_the_kit_table_passes():
 ])
 def test_bench_off_the_kit_table_fails(bench, words):
     problems = datasheet.compare_kit({ARC: bench}, KIT, "kit_inv")
-    assert any(words in problem for problem in problems), problems
+    assert any(words in text for _, text in problems), problems
 
 
 def test_swap_is_caught_in_both_orders():
     kit = {ARC: (0.0411, 0.0566)}
     assert datasheet.compare_kit({ARC: (0.0411, 0.0566)}, kit, "kit") == []
-    assert any("exchanged" in p for p in datasheet.compare_kit({ARC: (0.0566, 0.0411)}, kit, "kit"))
+    assert any("exchanged" in text for _, text in datasheet.compare_kit({ARC: (0.0566, 0.0411)}, kit, "kit"))
 
 
 def test_missing_bench_arc_fails():
@@ -49,3 +49,14 @@ def test_inverter_capacitance_off_the_hand_value_fails(ratio):
 def test_missing_kit_netlist_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="run signoff extract"):
         datasheet.netlist_ports(tmp_path / "none.spice", "sky130_fd_sc_hd__inv_1")
+
+
+def test_listed_miss_does_not_fail_and_a_stale_row_does():
+    problems = datasheet.compare_kit({ARC: (0.0566 * 1.4, 0.0411)}, KIT, "kit_nor")
+    assert [key for key, _ in problems] == ["kit_nor/A-Y/rise"]
+    failures, misses = datasheet.judge(problems, {"kit_nor/A-Y/rise"})
+    assert failures == [] and len(misses) == 1
+    failures, _ = datasheet.judge(problems, set())
+    assert len(failures) == 1
+    failures, _ = datasheet.judge([], {"kit_nor/A-Y/rise"})
+    assert failures and "remove" in failures[0]

@@ -1,0 +1,18 @@
+// ep12_nand2_1 model, written by epstick.verilog
+`timescale 1ns / 1ps
+`celldefine
+module ep12_nand2_1 (A, B, Y, VDD, VSS, VPB, VNB);
+  input A;
+  input B;
+  output Y;
+  inout VDD;
+  inout VSS;
+  inout VPB;
+  inout VNB;
+  assign Y = ~(A&B);
+  specify
+    (A => Y) = (0.0756, 0.0574);
+    (B => Y) = (0.0851, 0.0606);
+  endspecify
+endmodule
+`endcelldefine

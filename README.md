@@ -12,7 +12,7 @@ After a fresh clone:
     make           # every cell and view, under build/
     make check     # the tests, a rebuild from source and the whole sign-off
 
-`make check` is the project's test command, and CI runs it through `.ci/run`. `make layout` stops after the LEF, and `make views` copies the built schematic, LEF and Verilog into the committed folders, so a change to a cell is committed together with its views.
+`make check` is the project's test command, and CI runs it through `.ci/run`. `make layout` stops after the LEF, and `make views` copies the built schematics, sticks, LEF, Liberty, Verilog, datasheets and breaks report into the committed folders, so a change to a cell is committed together with its views.
 
 hdl21 7.0.0 and sky130-hdl21 7.0.0 need Python 3.11 and pin their own pydantic, so they are kept in a venv of the project's own (`.venv`, made by `make venv` from `requirements.txt`) and never installed into the system's Python.
 
@@ -24,16 +24,21 @@ The build calls Magic with the kit's tech file, and the sign-off calls `signoff`
 
 ## Library
 
-| Cell | Function | Status |
-|---|---|---|
-| ep12_tap | ntap to VDD, ptap to VSS (ports VDD, VSS) | built |
-| ep12_fill_1 | rails, wells and implants | built |
-| ep12_tie | HI = 1, LO = 0 | built |
-| ep12_inv_1 | Y = !A | built |
-| ep12_a21oi_1 | Y = !((A1 & A2) \| B1) | built |
-| ep12_nand2_1, ep12_nor2_1, ep12_buf_2 | logic | not built yet |
-| ep12_decap_4 | decoupling capacitor, four sites | built |
-| ep12_decap_8, ep12_fill_4, ep12_diode_2 | no logic | not built yet |
+| Cell | Function |
+|---|---|
+| ep12_tap | ntap to VDD, ptap to VSS (ports VDD, VSS) |
+| ep12_fill_1 | rails, wells and implants |
+| ep12_tie | HI = 1, LO = 0 |
+| ep12_inv_1 | Y = !A |
+| ep12_a21oi_1 | Y = !((A1 & A2) \| B1) |
+| ep12_nand2_1 | Y = !(A & B) |
+| ep12_nor2_1 | Y = !(A \| B) |
+| ep12_buf_2 | X = A, two stages, output folded |
+| ep12_decap_4, ep12_decap_8 | decoupling capacitors, four and eight sites |
+| ep12_fill_4 | rails, wells and implants, four sites |
+| ep12_diode_2 | antenna diode on DIODE |
+
+The proving block, an 8-bit parity-and-compare circuit in `block/`, is placed and routed by OpenROAD-flow-scripts on the ep12 platform with `make block`, and checked in its instances and in its function over every input pair (`doc/block.rst`).
 
 ## Folders
 
@@ -44,6 +49,8 @@ The build calls Magic with the kit's tech file, and the sign-off calls `signoff`
 | `sticks/`, `lef/`, `verilog/` | committed views |
 | `benches/` | ngspice decks of the project's own benches and the stated benches of the cells with no logic |
 | `lib/` | Liberty at tt_025C_1v80 and ss_100C_1v60 |
+| `flow/` | the ep12 platform sources and the block's flow configuration |
+| `block/` | the block's RTL and synthesis script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `reports/` | the generated breaks report |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs they use, `tests/faults/` the planted bugs |
