@@ -170,8 +170,8 @@ hdl21. The issues that build each of these parts must cover them.
 Found in the first cells
 ------------------------
 
-Two faults of the plan showed up when the first cells went through sign-off and
-the first router. Both are fixed in the cells and the user guide.
+These faults of the plan showed up when the cells went through sign-off, the
+router and the flow. Each is fixed in the cells, the flow and the user guide.
 
 .. list-table:: Findings from building the first cells
    :header-rows: 1
@@ -205,6 +205,36 @@ the first router. Both are fixed in the cells and the user guide.
        placed 0.50 um apart for li.3.
      - The cut-column slice under Magic's full DRC, and every cell's
        ``signoff`` drc.
+
+   * - 14
+     - The router joined only the first two terminals of a net.
+     - A terminal counted as joined once it was drawn, so the third terminal
+       of a net was never wired. Signoff's lvs found nine nets in ep12_buf_2
+       against seven in its schematic.
+     - high
+     - A terminal joins the tree only by touching a shape of it, and a net
+       that fails is routed first on the next try.
+     - ``tests/test_route.py`` (a three-way net), and ``signoff`` lvs on
+       every cell.
+   * - 15
+     - A folded output stage could not cross the channel.
+     - With a pad on each finger of ep12_buf_2, the output's li1 had to pass
+       between pads of one net while that net joined them on li1. No
+       zero-break order routed, and the best one took seven sites.
+     - high
+     - Neighbouring columns on one gate net are joined by a poly bar and
+       share one contact, and an order may also be tried with one licon a
+       contact, which frees the tracks near the channel.
+     - ``signoff`` drc, lvs and the area goal on ep12_buf_2 (four sites).
+   * - 16
+     - The flow cannot run without a buffer.
+     - OpenROAD's repair_design, timing-driven placement and CTS stop with
+       "no buffers found" when the library holds none, so the block could
+       not be routed on the central cells alone.
+     - high
+     - ep12_buf_2 was built with the block and serves as the flow's buffer
+       and clock buffer.
+     - ``signoff`` routed.
 
 Second review
 -------------

@@ -35,7 +35,8 @@ rule that sets it. The stages and the platform files read it from there.
      - lower edge at 2.405, 0.19 past the top and both sides
      - licon.9 from the poly contact on 2.21; nwell.1 on one site
    * - Implants
-     - nsdm below and psdm above 2.405 in logic cells
+     - nsdm below and psdm above 2.405, and hvtp over the p half, in every
+       row cell but the tap
      - licon.9
    * - n diffusion
      - 0.235 to 1.235
@@ -60,13 +61,14 @@ Platform files
 ``epstick.platform`` writes the site LEF, ``make_tracks.tcl`` and
 ``template.tcl`` into ``build/platform/ep12/``. The li1 and met1 tracks come
 from the template, and met2 to met5 are read from the kit's sky130hd platform
-under ``FLOW_HOME`` at build time.
+under ``FLOW_HOME`` at build time. ``python -m epstick.platform`` adds the rest
+of the flow platform there; ``doc/block.rst`` describes it.
 
 Cells with no device chain
 --------------------------
 
-ep12_tap and ep12_fill_1 are drawn by ``epstick.special`` from the row frame of
-``epstick.frame`` (rails, nwell, implants and the marker).
+The tap, fillers, decaps and the antenna diode are drawn by ``epstick.special``
+from the row frame of ``epstick.frame`` (rails, nwell, implants and the marker).
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +79,7 @@ ep12_tap and ep12_fill_1 are drawn by ``epstick.special`` from the row frame of
    * - ep12_tap
      - VDD, VSS
      - one site; a ptap under psdm below the nwell and an ntap under nsdm in
-       it, each with licons on the free tracks and li1 to its rail
+       it, each with licons packed from its rail and li1 to that rail
    * - ep12_fill_1
      - VDD, VSS, VPB, VNB
      - one site of rails and nwell; VPB is labelled on the nwell and VNB on
@@ -290,7 +292,7 @@ same way, and subcircuit names across the netlist.
 An Int is written in decimal, and a Float in plain decimal unless the exponent
 form is at least three characters shorter (``0.15``, ``1000``, ``0.0001``,
 ``1e-12``, ``1e6``). A header or element line longer than 80 columns is broken
-between tokens with ``+ `` continuations, and a token that fits on no line
+between tokens with continuation lines that start with a plus and a space, and a token that fits on no line
 stands alone on its continuation. Comment lines are never broken.
 
 The writer stops with an error on a module that Hdl21 cannot elaborate (an

@@ -136,7 +136,3 @@ def ranked(entries):
 def sticks_key(diagram):
     return (tuple(tuple(str(gate) for gate in diagram.gates[row]) for row in "PN"),
             tuple(tuple(str(slot) for slot in diagram.slots[row]) for row in "PN"))
-
-
-def least_breaks(cell, fingers):
-    return search(cell, fingers)[0].breaks

@@ -37,9 +37,6 @@ class Rect:
         return (self.x0 <= other.x0 + EPS and other.x1 <= self.x1 + EPS and
                 self.y0 <= other.y0 + EPS and other.y1 <= self.y1 + EPS)
 
-    def length(self):
-        return (self.x1 - self.x0) + (self.y1 - self.y0)
-
 
 def rect(x0, y0, x1, y1, net):
     return Rect(round(min(x0, x1), 6), round(min(y0, y1), 6),

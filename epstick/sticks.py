@@ -45,9 +45,6 @@ class Sticks:
                 places.add(first)
         return sorted(places)
 
-    def nets(self, row):
-        return [slot for slot in self.slots[row]]
-
 
 def ends(finger, flip):
     # Left and right diffusion nets of a finger
