@@ -10,7 +10,7 @@ After a fresh clone:
 
     make venv      # once: a venv of its own with hdl21 and sky130-hdl21 7.0.0
     make           # every cell and view, under build/
-    make check     # the tests, a rebuild from source and the whole sign-off
+    make check     # the tests, a rebuild from source, the block and the whole sign-off
 
 `make check` is the project's test command, and CI runs it through `.ci/run`. `make layout` stops after the LEF, and `make views` copies the built schematics, sticks, LEF, Liberty, Verilog, datasheets and breaks report into the committed folders, so a change to a cell is committed together with its views.
 
@@ -18,7 +18,7 @@ hdl21 7.0.0 and sky130-hdl21 7.0.0 need Python 3.11 and pin their own pydantic, 
 
 ## Tools
 
-The build calls Magic with the kit's tech file, and the sign-off calls `signoff`, which must be on PATH with the kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`. `signoff run signoff/ep12.toml` is the library's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list in `signoff/pending`, which holds every cell, figure and fault of the release that is not met yet.
+The build calls Magic with the kit's tech file, ngspice for the characterisation and the benches, Yosys, OpenROAD-flow-scripts and Icarus Verilog for the block, and `signoff` for the sign-off. They must be on PATH, with the kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`; `.ci/run` stops at once when one is missing. `signoff run signoff/ep12.toml` is the library's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list in `signoff/pending`, which holds every cell, figure and fault of the release that is not met yet.
 
 `signoff/ep12.limits.toml` is locked. Its copy in this repository must equal the locked one, and `signoff run` compares the two.
 
