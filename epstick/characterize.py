@@ -183,23 +183,29 @@ class Deck:
                                                 f"* {self.corner.vdd:g} * 1e9"]
             self.expect(f"leak{index}", f"leak{index}")
 
-    def timing(self, arc_index, arc, side_index, side, slew, load, point):
+    def edges(self, pin, side, slew, load):
+        # A rising then a falling ramp on pin, each with time to settle: (t1, t2, stop)
         vdd = self.corner.vdd
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
         settle = window(slew, load)
         t1, t2 = 0.05, 0.05 + ramp + settle
         stop = t2 + ramp + settle
-        step = min(slew / 20, 0.005)
+        self.lines += self.levels(side) + [
+            f"alterparam {pin}_lo=0", f"alterparam {pin}_hi={vdd:g}",
+            f"alterparam tr={ramp:.6g}n", f"alterparam t2={t2:.6g}n",
+            f"alterparam cl={load:g}p", "reset",
+            f"tran {min(slew / 20, 0.005):.4g}n {stop:.6g}n"]
+        return t1, t2, stop
+
+    def timing(self, arc_index, arc, side_index, side, slew, load, point):
+        vdd = self.corner.vdd
+        t1, t2, stop = self.edges(arc.pin, side, slew, load)
         out, pin = arc.output.lower(), arc.pin.lower()
         first = "fall" if arc.sense == "negative_unate" else "rise"
         second = "rise" if first == "fall" else "fall"
         mid, low, high = DELAY_SHARE * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
         tag = f"a{arc_index}s{side_index}p{point}"
-        self.lines += self.levels(side) + [
-            f"alterparam {arc.pin}_lo=0", f"alterparam {arc.pin}_hi={vdd:g}",
-            f"alterparam tr={ramp:.6g}n", f"alterparam t2={t2:.6g}n",
-            f"alterparam cl={load:g}p", "reset",
-            f"tran {step:.4g}n {stop:.6g}n",
+        self.lines += [
             f"meas tran d{first}_{tag} trig v({pin}) val={mid:g} rise=1 "
             f"targ v({out}) val={mid:g} {first}=1",
             f"meas tran d{second}_{tag} trig v({pin}) val={mid:g} fall=1 "
@@ -215,18 +221,10 @@ class Deck:
             self.expect(name, name)
 
     def capacitance(self, pin_index, pin, side_index, side):
-        vdd = self.corner.vdd
-        ramp = CAP_SLEW / (SLEW_HIGH - SLEW_LOW)
-        settle = window(CAP_SLEW, CAP_LOAD)
-        t2 = 0.05 + ramp + settle
-        stop = t2 + ramp + settle
+        t1, t2, stop = self.edges(pin, side, CAP_SLEW, CAP_LOAD)
         tag = f"c{pin_index}s{side_index}"
-        self.lines += self.levels(side) + [
-            f"alterparam {pin}_lo=0", f"alterparam {pin}_hi={vdd:g}",
-            f"alterparam tr={ramp:.6g}n", f"alterparam t2={t2:.6g}n",
-            f"alterparam cl={CAP_LOAD:g}p", "reset",
-            f"tran {min(CAP_SLEW / 20, 0.005):.4g}n {stop:.6g}n",
-            f"meas tran qrise_{tag} integ i(v{pin.lower()}) from=0.05n to={t2:.6g}n",
+        self.lines += [
+            f"meas tran qrise_{tag} integ i(v{pin.lower()}) from={t1}n to={t2:.6g}n",
             f"meas tran qfall_{tag} integ i(v{pin.lower()}) from={t2:.6g}n to={stop:.6g}n",
         ]
         self.expect(f"qrise_{tag}", f"qrise_{tag}")

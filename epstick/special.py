@@ -85,11 +85,8 @@ def decap_devices(sites, template=EP12):
 
 def draw_decap(name, sites, template=EP12):
     # nfet with its gate on VDD over VSS, pfet with its gate on VSS over VDD
-    cell, width = frame.new_cell(name, sites, template)
-    frame.draw_rails(cell, width, template)
-    frame.draw_nwell(cell, width, template)
-    frame.draw_implants(cell, width, template)
-    frame.label_wells(cell, width, template)
+    cell = draw_fill(name, sites, template)
+    width = round(sites * template.site_width, 6)
     n_width, p_width, length = decap_devices(sites, template)
     t = template
     end = t.contact_to_gate + t.licon_size + t.licon_diff_enclosure
@@ -153,11 +150,7 @@ def diode_size(sites, template=EP12):
 def draw_diode(name, sites, template=EP12):
     # n+ diffusion in the substrate under areaid.diode, contacted to li1 for DIODE
     t = template
-    cell, width = frame.new_cell(name, sites, t)
-    frame.draw_rails(cell, width, t)
-    frame.draw_nwell(cell, width, t)
-    frame.draw_implants(cell, width, t)
-    frame.label_wells(cell, width, t)
+    cell = draw_fill(name, sites, t)
     diode_width, diode_height = diode_size(sites, t)
     x0, y0 = t.diff_space / 2, t.ndiff_bottom
     x1, y1 = x0 + diode_width, y0 + diode_height
