@@ -196,9 +196,14 @@ the finger's left net differs from the right net of the finger before it or
 because a column with no finger in that row lies between them. The break's
 place is the column where the new chain starts, and a place counts once
 whichever rows break there. The fingers of one device stay in neighbouring
-columns, in finger order. The search is exact: for cells of up to eight gate
-columns it enumerates every sharing and order, and the flips of each order by
-dynamic programming on the two row ends.
+columns, in finger order. The search is exact: it enumerates every sharing and
+order of the columns, and the flips of each order by dynamic programming on the
+two row ends, and it refuses cells with more than eight fingers in a row. Its
+time grows with the factorial of the column count. The cells of this library
+(at most three fingers a row) take under a second, while a four-input nand
+written only to time it (four fingers a row, up to eight columns) took 33 s in
+one call of ``epstick.order.search`` on an eight-core machine, so wider cells
+will need a search that prunes.
 
 ``epstick.breaks`` counts the least breaks of every logic cell again, with no
 code of ``epstick.order``. It builds each row's graph with networkx (diffusion
