@@ -36,19 +36,25 @@ def limits(kind, template):
     return template.min_finger_p, template.max_finger_p
 
 
-def fold(device, template=EP12):
-    # The fewest equal fingers that fit, each on the grid and no narrower than the smallest
+def fold(device, template=EP12, cell=None):
+    # The fewest fingers that fit, on the grid, differing by at most one grid step
     smallest, largest = limits(device.kind, template)
-    count = max(1, math.ceil(device.width / largest - 1e-9))
-    width = round(device.width / count, 6)
+    width = device.width
+    name = f"{cell}.{device.name}" if cell else device.name
+    if not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0:
+        raise FoldError(f"{name}: width {width!r} is not a positive number of um")
     if not template.on_grid(width):
-        raise FoldError(f"{device.name}: {device.width} um in {count} fingers gives "
-                        f"{width} um, which is off the {template.grid} um grid")
-    if width < smallest - 1e-9:
-        raise FoldError(f"{device.name}: a {device.kind} finger of {width} um is below "
-                        f"the smallest of {smallest} um")
-    return [Finger(device, index, width) for index in range(count)]
+        raise FoldError(f"{name}: {width} um is off the {template.grid} um grid")
+    steps = round(width / template.grid)
+    count = max(1, math.ceil(width / largest - 1e-9))
+    base, extra = divmod(steps, count)
+    widths = [round((base + (1 if index < extra else 0)) * template.grid, 6)
+              for index in range(count)]
+    if widths[-1] < smallest - 1e-9:
+        raise FoldError(f"{name}: {width} um in {count} fingers gives a {device.kind} "
+                        f"finger of {widths[-1]} um, below the smallest of {smallest} um")
+    return [Finger(device, index, finger) for index, finger in enumerate(widths)]
 
 
-def fold_all(devices, template=EP12):
-    return [finger for device in devices for finger in fold(device, template)]
+def fold_all(devices, template=EP12, cell=None):
+    return [finger for device in devices for finger in fold(device, template, cell)]

@@ -43,11 +43,11 @@ def test_no_common_euler_trail():
 def test_unequal_counts_in_both_orders():
     fingers = fingers_of(CASES / "ep12_star.py")
     found = order.search("ep12_star", fingers)
-    worse = next(candidate for candidate in found if candidate.breaks > found[0].breaks)
-    entries = [((candidate.breaks, len(candidate.columns), 0), candidate.columns, candidate.sticks)
-               for candidate in (found[0], worse)]
-    assert order.ranked(entries)[0][0][0] == found[0].breaks
-    assert order.ranked(list(reversed(entries)))[0][0][0] == found[0].breaks
+    worse = next(order.fallbacks("ep12_star", fingers, found))
+    assert worse.breaks > found[0].breaks
+    for pair in ([found[0], worse], [worse, found[0]]):
+        best = order.rank("ep12_star", [candidate.columns for candidate in pair])[0]
+        assert best.breaks == found[0].breaks
     assert breaks.least([worse.breaks, found[0].breaks]) == found[0].breaks
     assert breaks.least([found[0].breaks, worse.breaks]) == found[0].breaks
 

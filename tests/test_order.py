@@ -1,0 +1,131 @@
+# Order search: bound, count, ranking and determinism
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from epstick import breaks, devices, fold, order, sticks
+from epstick.devices import Device
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "breaks"
+
+
+def fingers_of(path):
+    spec = importlib.util.spec_from_file_location(f"order_case_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return fold.fold_all(devices.read_devices(getattr(module, path.stem)))
+
+
+def device(name, kind, drain, gate, source, width=1.0):
+    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8_hvt"
+    return Device(name, kind, model, drain, gate, source, "VNB" if kind == "n" else "VPB",
+                  width, 0.15)
+
+
+def test_euler_bound_out_of_reach():
+    # ep12_bridge's pull-up has an Euler trail only through the middle of its folded device
+    fingers = fingers_of(CASES / "ep12_bridge.py")
+    assert breaks.least_breaks(fingers) == (1, 0)
+    result = order.search("ep12_bridge", fingers)
+    print(f"ep12_bridge: {result.breaks} breaks, bound {result.bound}, "
+          f"{result.expanded} states")
+    assert (result.breaks, result.bound, result.proved) == (1, 1, True)
+    assert len(result[0].sticks.breaks()) == 1
+
+
+def test_count_reached_is_not_proved():
+    fingers = fingers_of(CASES / "ep12_bridge.py")
+    result = order.search("ep12_bridge", fingers, most_states=3)
+    print(f"ep12_bridge within 3 states: {result.breaks} breaks, bound {result.bound}")
+    assert not result.proved
+    assert result.bound == 0 and result.breaks >= 1
+    assert result.expanded == 4
+    assert len(result[0].sticks.breaks()) == result.breaks
+
+
+def test_count_reached_at_the_bound_is_proved():
+    # The first order found reaches the Euler bound, so the count cannot leave it open
+    fingers = fingers_of(ROOT / "cells" / "ep12_a21oi_1.py")
+    result = order.search("ep12_a21oi_1", fingers, most_states=1)
+    assert (result.breaks, result.bound, result.proved) == (0, 0, True)
+
+
+@pytest.mark.parametrize("cell", ["ep12_a21oi_1", "ep12_nand2_1", "ep12_buf_2", "ep12_tie"])
+def test_input_order_does_not_decide(cell):
+    fingers = fingers_of(ROOT / "cells" / f"{cell}.py")
+    forward = order.search(cell, fingers)
+    backward = order.search(cell, list(reversed(fingers)))
+    assert sticks.write(forward[0].sticks) == sticks.write(backward[0].sticks)
+    assert [(column.p and column.p.label, column.n and column.n.label)
+            for column in forward[0].columns] == [
+           (column.p and column.p.label, column.n and column.n.label)
+           for column in backward[0].columns]
+    assert forward.expanded == backward.expanded
+
+
+def test_equal_cost_orders_in_both_orders():
+    # Two orders of one nand2 with equal breaks, density and width: the sticks decide
+    fingers = fingers_of(ROOT / "cells" / "ep12_nand2_1.py")
+    found = order.search("ep12_nand2_1", fingers)
+    first, second = found[0], next(candidate for candidate in found
+                                   if (candidate.breaks, candidate.density, len(candidate.columns))
+                                   == (found[0].breaks, found[0].density, len(found[0].columns))
+                                   and candidate.sticks != found[0].sticks)
+    for pair in ([first, second], [second, first]):
+        best = order.rank("ep12_nand2_1", [candidate.columns for candidate in pair])[0]
+        assert best.sticks == first.sticks
+
+
+def test_fewer_breaks_then_lower_density_first():
+    fingers = fingers_of(CASES / "ep12_star.py")
+    found = order.search("ep12_star", fingers)
+    fewest = found[0]
+    assert fewest.breaks == 1
+    worse = next(candidate for candidate in order.fallbacks("ep12_star", fingers, found))
+    assert worse.breaks == 2
+    denser = next(candidate for candidate in found if candidate.density > fewest.density)
+    for pair in ([fewest, worse, denser], [denser, worse, fewest]):
+        ranked = order.rank("ep12_star", [candidate.columns for candidate in pair])
+        assert [(c.breaks, c.density) for c in ranked] == [
+            (fewest.breaks, fewest.density), (denser.breaks, denser.density), (2, worse.density)]
+
+
+@pytest.mark.parametrize("text, density", [
+    ("* x\nP  VDD A Y\nN  VSS A Y\n", 0),
+    ("* x\nP  VDD A Y B VDD\nN  Y A s B VSS\n", 1),
+    # A and q cross the boundaries at one end, none at the other, in both orders
+    ("* x\nP  VDD A q B q A VDD C Y\nN  . . . . . . . . .\n", 2),
+    ("* x\nP  Y C VDD A q B q A VDD\nN  . . . . . . . . .\n", 2),
+])
+def test_channel_density(text, density):
+    assert order.channel_density(sticks.read(text)) == density
+
+
+def test_nothing_to_order_fails():
+    with pytest.raises(order.OrderError, match="no fingers"):
+        order.search("ep12_empty", [])
+
+
+def test_unknown_finger_kind_fails():
+    odd = fold.Finger(device("m", "q", "Y", "A", "VSS"), 0, 0.65)
+    with pytest.raises(order.OrderError, match="neither p nor n"):
+        order.search("ep12_odd", [odd])
+
+
+def test_rows_of_eight_are_proved_within_the_count():
+    # Eight parallel pull-ups and an eight-high stack: the largest first-release size
+    gates = [f"G{index}" for index in range(8)]
+    fingers = []
+    for index, gate in enumerate(gates):
+        fingers += fold.fold(device(f"up{index}", "p", "Y", gate, "VDD"))
+        below = "VSS" if index == 7 else f"n{index + 1}"
+        fingers += fold.fold(device(f"down{index}", "n", "Y" if index == 0 else f"n{index}",
+                                    gate, below, 0.65))
+    result = order.search("ep12_nand8", fingers)
+    print(f"nand8: {result.breaks} breaks, {result.expanded} states, "
+          f"{len(result.candidates)} orders ranked")
+    assert result.proved and result.breaks == 0
+    assert result.expanded <= order.MOST_STATES
