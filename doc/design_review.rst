@@ -268,3 +268,79 @@ here in the same columns.
      - Covered now: ``make check`` runs ``epstick.blockcheck`` on the final
        netlist, and its tests keep a block with swapped operands, a wrong
        version and an undriven output.
+
+Review of the second release
+----------------------------
+
+The section on the second release was reviewed once before any of it was
+built, by one reviewer who saw only the requirements and the plan. Two probes
+were run for it: the kit's 40-device dfbbp_1 schematic in a 12-step ngspice
+control loop of 7 ns transients (5.5 s at tt and 5.0 s at ss on one core), and
+an Icarus run of an edge-triggered set and reset model. Each finding is fixed
+in the plan. None of the parts it covers is built yet, so the last column names
+the test or run that must cover it, and the pending list holds the cells.
+
+.. list-table:: Findings of the review of the second release
+   :header-rows: 1
+   :widths: 3 14 24 6 24 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ep9 template could not meet its area goals.
+     - A cut column needs its two pads 0.54 um apart, so two contact tracks
+       on the 0.37 um grid are two pitches apart. The only such pair that
+       leaves the n diffusion 0.42 um (1.295 and 2.035) leaves a p finger of
+       0.685 um. Every 1.00 um pull-up would then fold in two, and nand2_1
+       would take five sites against the kit's three.
+     - high
+     - ep9 has one contact track (1.665), which gives fingers of up to
+       1.155 um (n) and 1.055 um (p). A cut column is drawn in ep9 as two
+       one-row columns, and the layout stage takes that choice from the
+       template.
+     - ``signoff`` goals on ep9 against the locked widths of the sky130hs
+       cells, and a template test that every _1 device of the library is one
+       finger in ep9 (``epstick:next:retarget_3v33`` until ep9 is built).
+   * - S2
+     - Flip-flop characterisation was several times over its budget.
+     - Twelve bisection steps at every point of 3 by 3 setup, hold, recovery
+       and removal tables give 1,059 transients for dfbbp and 1,923 for
+       sdfbbp at one corner. At about 0.4 s each that is 7 and 13 minutes
+       against 4, and CI would take about 86 minutes.
+     - high
+     - Each point starts from its neighbour's result, so seven steps over
+       64 ps either side reach 1 ps. Transients of about 3 ns start from a
+       stored initial state, and the longest decks run first. The budget is
+       24 minutes for both libraries.
+     - The characteriser's printed count of transients and time of every deck
+       in the CI log, and a benchmark of one flip-flop deck at ss
+       (``epstick:next:dfbbp`` until the flip-flop is built).
+   * - S3
+     - The Verilog flip-flop model missed the release of one of two asserted
+       inputs.
+     - With SET_B and RESET_B both low, raising RESET_B while SET_B stays low
+       leaves an edge-triggered model at Q = 0 (Icarus probe), where the
+       circuit and Liberty's preset give 1. Q_N written as !Q cannot show
+       clear_preset_var2.
+     - medium
+     - A user-defined primitive with level-sensitive set and clear and a
+       separate state for Q_N, as in the kit.
+     - A test of both release orders against the transistor netlist, and
+       ``signoff`` logic (``epstick:next:dfbbp`` until the flip-flop is
+       built).
+   * - S4
+     - ``scan_replace`` would convert the output registers too.
+     - OpenROAD's ``scan_replace`` takes no arguments and replaces every
+       flip-flop that has a scan equivalent, so all 19 registers would become
+       ep12_sdfbbp_1 and the block would hold no ep12_dfbbp_1. ORFS has no
+       DFT step.
+     - medium
+     - ``set_dont_touch`` on the output registers before ``scan_replace``, or
+       scan cells mapped by the synthesis script, in a DFT step of the
+       project's own flow.
+     - The every-cell test, counting each flip-flop master, and ``signoff``
+       routed (``epstick:next:sdfbbp`` until the scan cell is built).

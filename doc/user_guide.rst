@@ -166,15 +166,20 @@ The build takes each cell through these steps.
 
 1. ``epstick.devices`` reads the transistors from the module.
 2. ``epstick.fold`` splits a device wider than the row's largest finger (n
-   1.00 um, p 1.24 um) into the fewest equal fingers, none under 0.42 um.
-3. ``epstick.order`` tries every way of sharing columns between pull-up and
-   pull-down fingers and every order of the columns, each with its best
-   flips, and ranks them by breaks, then columns, then cut columns.
+   1.00 um, p 1.24 um) into the fewest fingers that fit. The fingers lie on
+   the 0.005 um grid and differ by at most one grid step, so a p device of
+   2.60 um gives 0.87, 0.865 and 0.865 um. None may be under 0.42 um, and a
+   width off the grid stops the build with the cell, the device and the width.
+3. ``epstick.order`` searches for the orders of columns with the fewest
+   diffusion breaks, and ranks them by channel density, then columns, then
+   cut columns.
 4. ``epstick.sticks`` writes the stick diagram to ``build/sticks/`` and reads
    it back, and the layout is drawn from what was read.
 5. ``epstick.layout`` places the columns and draws the cell, and
    ``epstick.route`` wires it on li1. The first order and pad phase that
-   routes is kept. Each order is tried with both pad phases, with the group
+   routes is kept. When none of the orders with the fewest breaks routes,
+   orders with one and then two breaks more are tried, up to 32 orders in
+   all. Each order is tried with both pad phases, with the group
    contact at either end, and with full or sparse contacts (one licon a
    contact, the one farthest from the channel, which frees the tracks near
    the channel).
@@ -196,14 +201,30 @@ the finger's left net differs from the right net of the finger before it or
 because a column with no finger in that row lies between them. The break's
 place is the column where the new chain starts, and a place counts once
 whichever rows break there. The fingers of one device stay in neighbouring
-columns, in finger order. The search is exact: it enumerates every sharing and
-order of the columns, and the flips of each order by dynamic programming on the
-two row ends, and it refuses cells with more than eight fingers in a row. Its
-time grows with the factorial of the column count. The cells of this library
-(at most three fingers a row) take under a second, while a four-input nand
-written only to time it (four fingers a row, up to eight columns) took 33 s in
-one call of ``epstick.order.search`` on an eight-core machine, so wider cells
-will need a search that prunes.
+columns, in finger order.
+
+The search is a branch-and-bound over columns from left to right. A state is
+the set of fingers placed so far and the open net at the end of each row, and
+its lower bound is the Euler bound of the fingers still to place: the trails
+that cover the rest of each row's graph, less one where the first trail can go
+on from the open net. Break budgets are tried from the bound of the empty cell
+upwards, a state found to have no order within a budget is remembered, and the
+first budget that holds an order gives the least break count. Every order of
+that budget found is ranked. Channel density is the most nets that cross one
+column boundary in the gate channel, where a net's terminals are its gates and
+its contacted diffusion. Ties are broken by the stick diagram, so the order of
+the devices in the source never decides.
+
+The search stops after 200,000 expanded states, or once 2,000 orders of the
+least budget are found, and both are counts, never times. A search that stops
+on the count before a budget is searched out returns the best order it has,
+says that its break count is not proved, and gives the budget it reached as the
+lower bound. ``make bench-order`` prints the states, the proof, the breaks and
+the width of every cell. Under this column model the Euler bound can be out of
+reach only where a folded device must keep its fingers together:
+``tests/cases/breaks/ep12_bridge.py`` has an Euler trail in its pull-up graph
+that passes between the two fingers of a folded device, and its least count is
+one break.
 
 ``epstick.breaks`` counts the least breaks of every logic cell again, with no
 code of ``epstick.order``. It builds each row's graph with networkx (diffusion
@@ -221,7 +242,8 @@ the cell, and left bare when it only joins two fingers in series. Columns are
 placed at the kit's spacings: 0.42 um between gates across a contacted slot
 (licon.11 is 0.05 um for standard-cell gates in Magic's rules) and across a bare
 one (the poly pads need it), 0.50 um where two neighbouring pads share a
-track, 0.475 um where the fingers on either side of a slot differ in width,
+track, 0.48 um where the fingers on either side of a slot differ in width
+(0.475 um rounded up, so that a contact between them stays on the grid),
 and a diffusion break keeps difftap.3 between the two ends. Where two fingers
 of different widths share a slot, the diffusion steps poly.4 (0.075 um) past
 the narrow gate, which leaves the wide finger its full width poly.7 (0.25 um)

@@ -141,7 +141,10 @@ class Geometry:
             else:
                 need = max(need, self.end_length(slot[0]) + t.diff_space
                            + self.end_length(slot[1]))
-        return need
+        # A contact in a shared slot is centred between the gates, so the gap
+        # is kept to whole pairs of grid steps to leave its licon on the grid
+        pair = 2 * t.grid
+        return round(math.ceil(need / pair - 1e-6) * pair, 6)
 
     def place(self):
         t = self.t

@@ -1,0 +1,102 @@
+# Order search bench over the library and the larger cases
+
+import argparse
+import re
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from epstick import build, datasheet, devices, fold, order
+from epstick.template import EP12
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "larger"
+KIT = datasheet.KIT
+
+# Nearest kit cell of each larger case, for the width in sites
+CASE_PARTNERS = {
+    "ep12_nand4_1": f"{KIT}__nand4_1",
+    "ep12_a31oi_1": f"{KIT}__a31oi_1",
+    "ep12_a22oi_1": f"{KIT}__a22oi_1",
+    "ep12_mux2i_1": f"{KIT}__mux2i_1",
+    "ep12_inv_3u": f"{KIT}__inv_4",
+}
+
+
+def kit_sites(cell, template):
+    # The kit's sites are as wide as ours (0.46 um)
+    text = datasheet.kit_file("lef", f"{KIT}.lef").read_text()
+    match = re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY", text, re.S)
+    if not match:
+        raise datasheet.DatasheetError(f"{cell}: no SIZE in the kit's LEF")
+    return round(float(match.group(1)) / template.site_width)
+
+
+def measure(path, out, template=EP12):
+    # Search figures, then the whole build of the cell, timed
+    source = build.CellSource(path)
+    row = {"cell": source.name, "states": "", "proved": "", "breaks": "", "bound": "",
+           "sites": "", "kit": "", "kit_sites": "", "seconds": "", "result": "built"}
+    partner = datasheet.PARTNERS.get(source.name) or CASE_PARTNERS.get(source.name)
+    if partner:
+        row["kit"], row["kit_sites"] = partner.split("__")[1], kit_sites(partner, template)
+    started = time.monotonic()
+    try:
+        fingers = fold.fold_all(devices.read_devices(source.module, template), template,
+                                source.name)
+        found = order.search(source.name, fingers)
+        row.update(states=found.expanded, proved="yes" if found.proved else "no",
+                   breaks=found.breaks, bound=found.bound)
+        build.build_cell(source, out, "all", template)
+    except build.KNOWN_ERRORS as error:
+        row["result"] = f"fails: {error}"
+    row["seconds"] = f"{time.monotonic() - started:.1f}"
+    lef = out / "lef" / f"{source.name}.lef"
+    if row["result"] == "built" and lef.is_file():
+        for line in lef.read_text().splitlines():
+            if line.strip().startswith("SIZE"):
+                row["sites"] = round(float(line.split()[1]) / template.site_width)
+    return row
+
+
+def table(rows):
+    lines = ["| Cell | States | Proved | Breaks | Bound | Sites | Kit cell | Kit sites | "
+             "Build (s) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append("| " + " | ".join(str(row[key]) for key in (
+            "cell", "states", "proved", "breaks", "bound", "sites", "kit", "kit_sites",
+            "seconds", "result")) + " |")
+    return "\n".join(lines)
+
+
+def logic_sources(folder):
+    for path in sorted(Path(folder).glob("ep12_*.py")):
+        if 'LAYOUT = "logic"' in path.read_text():
+            yield path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m epstick.orderbench")
+    parser.add_argument("--cells", default=str(ROOT / "cells"))
+    parser.add_argument("--cases", default=str(CASES))
+    args = parser.parse_args(argv)
+    paths = list(logic_sources(args.cells)) + list(logic_sources(args.cases))
+    if not paths:
+        print("orderbench: no logic cell found", file=sys.stderr)
+        return 1
+    rows = []
+    with tempfile.TemporaryDirectory(prefix="orderbench-") as folder:
+        for index, path in enumerate(paths, 1):
+            row = measure(path, Path(folder) / path.stem)
+            print(f"[{index}/{len(paths)}] {row['cell']}: {row['states']} states, proved "
+                  f"{row['proved']}, {row['breaks']} breaks, {row['sites']} sites, "
+                  f"{row['seconds']} s, {row['result']}", flush=True)
+            rows.append(row)
+    print(table(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
