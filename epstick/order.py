@@ -177,6 +177,9 @@ class Search:
         self.most_states = most_states
         self.most_orders = most_orders
         self.expanded = 0
+        self.found = []
+        # The most breaks left with which each state is known to hold no order
+        self.dead = {}
 
     def bound(self, state):
         p_placed, n_placed, p_end, n_end = state
@@ -226,7 +229,6 @@ class Search:
     def within(self, budget):
         # Every order of at most budget breaks, up to the count of orders
         self.found = []
-        self.dead = {}
         try:
             self._walk((0, 0, START, START), 0, budget, [])
         except _StateLimit:
