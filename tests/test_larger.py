@@ -1,0 +1,127 @@
+# Larger cells built from their sources alone
+
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from epstick import platform  # noqa: E402
+from epstick.build import BuildError, CellSource, build_cell  # noqa: E402
+from epstick.template import EP12  # noqa: E402
+
+LARGER = Path(__file__).parent / "cases" / "larger"
+CASES = sorted(LARGER.glob("ep12_*.py"))
+CONFIG = LARGER / "cases.toml"
+PENDING = ROOT / "signoff" / "pending"
+PREFIX = "epstick:cases:"
+VIEWS = ("spice/{}.spice", "sticks/{}.stk", "gds/{}.gds", "mag/{}.mag", "lef/{}.lef")
+
+
+def pending_rows(prefix=PREFIX):
+    # Read the rows under one key prefix, as {rest of key: reason}
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and not words[0].startswith("#") and words[0].startswith(prefix):
+            rows[words[0].removeprefix(prefix)] = words[1].strip() if len(words) > 1 else ""
+    return rows
+
+
+def build_case(path, out):
+    # Any exception is a failed build; one that is no BuildError keeps its type
+    name = path.stem
+    print(f"{name}: building into {out}", flush=True)
+    started = time.monotonic()
+    error = None
+    try:
+        build_cell(CellSource(path), out, "all", EP12)
+        missing = [view.format(name) for view in VIEWS if not (out / view.format(name)).is_file()]
+        if missing:
+            error = f"no view {', '.join(missing)}"
+    except BuildError as exception:
+        error = str(exception)
+    except Exception as exception:
+        error = f"{type(exception).__name__}: {exception}"
+    seconds = time.monotonic() - started
+    print(f"{name}: {'failed: ' + error if error else 'built'} in {seconds:.1f} s", flush=True)
+    return error
+
+
+def judge(name, error, rows):
+    # A failure needs its row, and a row needs its failure
+    if error and name not in rows:
+        return f"{name} failed with no row {PREFIX}{name} in signoff/pending: {error}"
+    if not error and name in rows:
+        return f"{name} now builds clean; remove its row {PREFIX}{name} from signoff/pending"
+    if error:
+        print(f"{name}: listed miss ({rows[name]})", flush=True)
+    return None
+
+
+@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
+def test_case_builds_or_is_listed(path, tmp_path):
+    error = build_case(path, tmp_path)
+    fault = judge(path.stem, error, pending_rows())
+    assert fault is None, fault
+
+
+def test_every_row_names_a_case():
+    names = {path.stem for path in CASES}
+    strangers = sorted(set(pending_rows()) - names)
+    assert not strangers, f"rows for no case in tests/cases/larger: {strangers}"
+
+
+def test_every_row_gives_a_reason():
+    bare = sorted(name for name, reason in pending_rows().items() if len(reason.split()) < 3)
+    assert not bare, f"rows with no reason: {bare}"
+
+
+def test_build_misses_are_open_in_signoff():
+    # A case with no views fails drc and lvs as well, under the configuration's own name
+    signoff_rows = pending_rows(f"{CONFIG.stem}:")
+    missing = sorted(f"{CONFIG.stem}:{check}:{name}" for name in pending_rows()
+                     for check in ("drc", "lvs") if f"{check}:{name}" not in signoff_rows)
+    assert not missing, f"build misses with no sign-off row: {missing}"
+
+
+def main(argv):
+    # Build every case into one folder for the sign-off run
+    if len(argv) != 1:
+        print("usage: python tests/test_larger.py OUT", file=sys.stderr)
+        return 2
+    out = Path(argv[0])
+
+    # Empty the folder, so a case that fails now leaves no views of an earlier build
+    if out.exists():
+        shutil.rmtree(out)
+    EP12.check()
+
+    # Write the site LEF that every case's LEF refers to
+    (out / "lef").mkdir(parents=True)
+    (out / "lef" / f"{EP12.name}_site.lef").write_text(platform.site_lef(EP12))
+
+    # Build each case, keeping on past a failure
+    rows = pending_rows()
+    faults = []
+    started = time.monotonic()
+    for index, path in enumerate(CASES, 1):
+        print(f"[{index}/{len(CASES)}]", end=" ", flush=True)
+        fault = judge(path.stem, build_case(path, out), rows)
+        if fault:
+            faults.append(fault)
+    print(f"{len(CASES)} cases in {time.monotonic() - started:.1f} s", flush=True)
+
+    # Fail on an unlisted miss or a stale row
+    for fault in faults:
+        print(f"error: {fault}", file=sys.stderr)
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
