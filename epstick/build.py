@@ -1,10 +1,12 @@
 # Build every cell and view under build/
 
 import argparse
+import contextlib
 import importlib.util
 import itertools
 import sys
 import time
+import traceback
 from pathlib import Path
 
 import gdstk
@@ -15,11 +17,39 @@ from epstick.route import RouteError
 from epstick.template import EP12
 
 ROOT = Path(__file__).resolve().parent.parent
+PACKAGE = Path(__file__).resolve().parent
 SUPPLY_ORDER = ("VDD", "VSS", "VPB", "VNB")
+
+# The stage a module of the package stands for in a cell's error
+MODULE_STAGES = {
+    "netlist": "netlist",
+    "devices": "devices",
+    "fold": "fold",
+    "order": "order",
+    "sticks": "sticks",
+    "layout": "layout",
+    "route": "route",
+    "special": "layout",
+    "lef": "lef",
+    "magview": "magic view",
+}
 
 
 class BuildError(Exception):
     pass
+
+
+class CellError(BuildError):
+    def __init__(self, cell, stage, detail):
+        super().__init__(f"{cell}: {stage}: {detail}")
+        self.cell = cell
+        self.stage = stage
+
+
+# Errors that say what is wrong; any other is a crash and keeps its traceback
+KNOWN_ERRORS = (BuildError, lef.LefError, magview.MagicError, netlist.NetlistError,
+                platform.PlatformError, devices.DeviceError, fold.FoldError, order.OrderError,
+                layout.LayoutError, RouteError, sticks.SticksError, ValueError)
 
 
 class CellSource:
@@ -59,17 +89,44 @@ class CellSource:
                              f"inputs, outputs, {', '.join(SUPPLY_ORDER)}")
 
 
+def cell_names(cells_dir, names=None):
+    # Every cell in the folder, or the named ones in the order given
+    known = sorted(path.stem for path in Path(cells_dir).glob("ep12_*.py"))
+    if names is None:
+        if not known:
+            raise BuildError(f"no cell sources in {cells_dir}")
+        return known
+    names = list(dict.fromkeys(names))
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise BuildError(f"no source for {', '.join(unknown)} in {cells_dir}")
+    if not names:
+        raise BuildError("no cell is named")
+    return names
+
+
 def find_cells(cells_dir, names=None):
-    paths = sorted(Path(cells_dir).glob("ep12_*.py"))
-    sources = {path.stem: path for path in paths}
-    if names:
-        unknown = [name for name in names if name not in sources]
-        if unknown:
-            raise BuildError(f"no source for {', '.join(unknown)} in {cells_dir}")
-        paths = [sources[name] for name in names]
-    if not paths:
-        raise BuildError(f"no cell sources in {cells_dir}")
-    return [CellSource(path) for path in paths]
+    return [CellSource(Path(cells_dir) / f"{name}.py") for name in cell_names(cells_dir, names)]
+
+
+def stage_of(error, default):
+    # The innermost frame in a stage module of the package names the stage
+    for frame in reversed(traceback.extract_tb(error.__traceback__)):
+        path = Path(frame.filename)
+        if path.parent == PACKAGE and path.stem in MODULE_STAGES:
+            return MODULE_STAGES[path.stem]
+    return default
+
+
+@contextlib.contextmanager
+def stage(cell, default):
+    try:
+        yield
+    except CellError:
+        raise
+    except Exception as error:
+        detail = str(error) if isinstance(error, KNOWN_ERRORS) else f"{type(error).__name__}: {error}"
+        raise CellError(cell, stage_of(error, default), detail) from error
 
 
 def write(path, text):
@@ -100,56 +157,90 @@ def draw_logic(source, template):
 def build_cell(source, out, stop, template):
     # Every view in memory first, so a cell that fails leaves none behind
     name = source.name
-    views = {out / "spice" / f"{name}.spice": netlist.write(source.module)}
+    with stage(name, "netlist"):
+        views = {out / "spice" / f"{name}.spice": netlist.write(source.module)}
     if source.layout == "logic":
-        drawn, text = draw_logic(source, template)
+        with stage(name, "route"):
+            drawn, text = draw_logic(source, template)
         views[out / "sticks" / f"{name}.stk"] = text
         cell, lef_class = drawn.cell, "CORE"
         antenna = {port: (drawn.gate_area.get(port, 0.0), drawn.diff_area.get(port, 0.0))
                    for port in source.ports if port not in SUPPLY_ORDER}
     else:
         kind = special.KINDS[source.layout]
-        cell, lef_class = kind["draw"](name, template), kind["lef_class"]
-        antenna = kind["antenna"](template) if "antenna" in kind else {}
+        with stage(name, "layout"):
+            cell, lef_class = kind["draw"](name, template), kind["lef_class"]
+            antenna = kind["antenna"](template) if "antenna" in kind else {}
 
     pins = [(port, source.directions[port]) for port in source.ports]
-    views[out / "lef" / f"{name}.lef"] = lef.write_lef(cell, lef_class, pins, antenna, template)
+    with stage(name, "lef"):
+        views[out / "lef" / f"{name}.lef"] = lef.write_lef(cell, lef_class, pins, antenna,
+                                                          template)
 
-    library = gdstk.Library(name=name, unit=1e-6, precision=1e-9)
-    library.add(cell)
-    gds_path = out / "gds" / f"{name}.gds"
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(gds_path))
-    for path, text in views.items():
-        write(path, text)
-    magview.gds_to_mag(gds_path, name, out / "mag" / f"{name}.mag")
+    with stage(name, "write"):
+        library = gdstk.Library(name=name, unit=1e-6, precision=1e-9)
+        library.add(cell)
+        gds_path = out / "gds" / f"{name}.gds"
+        gds_path.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(str(gds_path))
+        for path, text in views.items():
+            write(path, text)
+    with stage(name, "magic view"):
+        magview.gds_to_mag(gds_path, name, out / "mag" / f"{name}.mag")
 
 
-def build(out, stop="all", names=None, template=EP12):
+def write_platform_files(out, template=EP12):
+    # Site LEF and track files of the row, shared by every cell
     out = Path(out)
     template.check()
-    sources = find_cells(ROOT / "cells", names)
+    paths = platform.write_platform(out / "platform" / template.name, template)
+    paths.append(write(out / "lef" / f"{template.name}_site.lef", platform.site_lef(template)))
+    print(f"platform: {' '.join(str(path.relative_to(out)) for path in paths)}", flush=True)
+    return paths
+
+
+def build(out, stop="all", names=None, template=EP12, cells_dir=ROOT / "cells"):
+    # The whole library with its platform, or the named cells alone
+    out = Path(out)
+    template.check()
+    selected = cell_names(cells_dir, names)
     started = time.monotonic()
-    platform_files = platform.write_platform(out / "platform" / template.name, template)
-    write(out / "lef" / f"{template.name}_site.lef", platform.site_lef(template))
-    print(f"platform: {' '.join(path.name for path in platform_files)}", flush=True)
-    for index, source in enumerate(sources, 1):
+    if names is None:
+        write_platform_files(out, template)
+    for index, name in enumerate(selected, 1):
+        with stage(name, "source"):
+            source = CellSource(Path(cells_dir) / f"{name}.py")
         build_cell(source, out, stop, template)
-        print(f"[{index}/{len(sources)}] {source.name} built to {stop}", flush=True)
-    print(f"{len(sources)} cells in {time.monotonic() - started:.1f} s", flush=True)
+        print(f"[{index}/{len(selected)}] {name} built to {stop}", flush=True)
+    print(f"{len(selected)} cells in {time.monotonic() - started:.1f} s", flush=True)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m epstick")
     parser.add_argument("--to", choices=("layout", "all"), default="all")
     parser.add_argument("--out", default=str(ROOT / "build"))
-    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--sources", default=str(ROOT / "cells"),
+                        help="folder of the cell sources")
+    parser.add_argument("--platform", action="store_true",
+                        help="write the platform files and the site LEF, and no cell")
+    parser.add_argument("cells", nargs="*",
+                        help="cells to build, without the platform (default: every cell "
+                             "and the platform)")
     args = parser.parse_args(argv)
+    if args.platform and args.cells:
+        parser.error("--platform builds no cell; name cells without it")
     try:
-        build(args.out, args.to, args.cells or None)
-    except (BuildError, lef.LefError, magview.MagicError, netlist.NetlistError,
-            platform.PlatformError, devices.DeviceError, fold.FoldError, order.OrderError,
-            layout.LayoutError, sticks.SticksError, ValueError) as error:
+        if args.platform:
+            write_platform_files(args.out)
+        else:
+            build(args.out, args.to, args.cells or None, cells_dir=Path(args.sources))
+    except CellError as error:
+        # Print a crash's traceback, then the line that names the cell and the stage
+        if not isinstance(error.__cause__, KNOWN_ERRORS):
+            traceback.print_exception(error.__cause__)
+        print(f"epstick: {error}", file=sys.stderr)
+        return 1
+    except KNOWN_ERRORS as error:
         print(f"epstick: {error}", file=sys.stderr)
         return 1
     return 0
