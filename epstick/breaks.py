@@ -15,6 +15,7 @@ from pathlib import Path
 import networkx as nx
 
 from epstick import devices, fold
+from epstick.build import BuildError, cell_names
 from epstick.template import EP12
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -147,19 +148,20 @@ def sticks_breaks(text, where="sticks"):
     return len(places)
 
 
-def logic_cells(cells_dir):
-    for path in sorted(Path(cells_dir).glob("ep12_*.py")):
-        spec = importlib.util.spec_from_file_location(f"breaks_{path.stem}", path)
+def logic_cells(cells_dir, names=None):
+    for name in cell_names(cells_dir, names):
+        path = Path(cells_dir) / f"{name}.py"
+        spec = importlib.util.spec_from_file_location(f"breaks_{name}", path)
         module = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(module)
         if getattr(module, "LAYOUT", None) == "logic":
-            yield path.stem, getattr(module, path.stem)
+            yield name, getattr(module, name)
 
 
-def study(cells_dir, sticks_dir, template=EP12):
+def study(cells_dir, sticks_dir, template=EP12, names=None):
     # Each logic cell: epstick's breaks, the least, and the Euler bound
     rows = []
-    for name, module in logic_cells(cells_dir):
+    for name, module in logic_cells(cells_dir, names):
         stick_path = Path(sticks_dir) / f"{name}.stk"
         if not stick_path.is_file():
             raise BreaksError(f"{stick_path}: no stick diagram; build the cell first")
@@ -167,7 +169,7 @@ def study(cells_dir, sticks_dir, template=EP12):
         fingers = fold.fold_all(devices.read_devices(module, template), template)
         minimum, bound = least_breaks(fingers)
         rows.append({"cell": name, "epstick": used, "least": minimum, "bound": bound})
-    if not rows:
+    if not rows and names is None:
         raise BreaksError(f"{cells_dir}: no logic cell")
     return rows
 
@@ -189,21 +191,26 @@ def report(rows, built_from):
         status = "miss" if row["epstick"] > row["least"] else "at the least"
         lines.append(f"| {row['cell']} | {row['epstick']} | {row['least']} | {row['bound']} | "
                      f"{status} |")
-    lines += ["", f"{len(rows) - len(misses(rows))} of {len(rows)} logic cells built are at "
-              f"the least ({share(rows):.0%}); the specification asks for at least "
-              f"{SHARE_GOAL:.0%}.", ""]
+    if rows:
+        lines += ["", f"{len(rows) - len(misses(rows))} of {len(rows)} logic cells built are at "
+                  f"the least ({share(rows):.0%}); the specification asks for at least "
+                  f"{SHARE_GOAL:.0%}.", ""]
+    else:
+        lines += ["", "None of the named cells is a logic cell.", ""]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m epstick.breaks")
-    parser.add_argument("--cells", default=str(ROOT / "cells"))
+    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the cell sources")
     parser.add_argument("--sticks", default=str(ROOT / "build" / "sticks"))
     parser.add_argument("--report", default=str(ROOT / "build" / "reports" / "breaks.md"))
+    parser.add_argument("names", nargs="*", metavar="cell",
+                        help="cells to check (default: every logic cell)")
     args = parser.parse_args(argv)
     try:
-        rows = study(args.cells, args.sticks)
-    except (BreaksError, devices.DeviceError, fold.FoldError) as error:
+        rows = study(args.cells, args.sticks, names=args.names or None)
+    except (BreaksError, BuildError, devices.DeviceError, fold.FoldError) as error:
         print(f"breaks: {error}", file=sys.stderr)
         return 1
     for row in rows:
@@ -212,7 +219,10 @@ def main(argv=None):
     path = Path(args.report)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report(rows, "build/sticks"))
-    print(f"misses: {', '.join(misses(rows)) or 'none'}; share {share(rows):.0%}")
+    if rows:
+        print(f"misses: {', '.join(misses(rows)) or 'none'}; share {share(rows):.0%}")
+    else:
+        print(f"no logic cell among {' '.join(args.names)}")
     return 0
 
 

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from epstick import logic, spice
-from epstick.build import find_cells
+from epstick.build import BuildError, find_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "ep12"
@@ -453,9 +453,15 @@ def work_item(cell, corner, netlist, work_dir):
     return cell.name, corner.name, *run_cell(cell, corner, netlist, work_dir)
 
 
-def characterize(corner_names, out_dir, extracted_dir, lef_dir, work_root, workers=None):
-    cells = [model_of(source, lef_area(source.name, lef_dir))
-             for source in find_cells(ROOT / "cells")]
+def cell_models(lef_dir, names=None):
+    # Every cell, or the named ones, with its area from the built LEF
+    return [model_of(source, lef_area(source.name, lef_dir))
+            for source in find_cells(ROOT / "cells", names)]
+
+
+def characterize(corner_names, out_dir, extracted_dir, lef_dir, work_root, workers=None,
+                 names=None):
+    cells = cell_models(lef_dir, names)
     corners = []
     for name in corner_names:
         if name not in spice.CORNERS:
@@ -491,10 +497,13 @@ def main(argv=None):
     parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     parser.add_argument("--work", default=str(ROOT / "build" / "char"))
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells to characterise (default: every cell)")
     args = parser.parse_args(argv)
     try:
-        characterize(args.corners, args.out, args.extracted, args.lef, args.work, args.workers)
-    except (CharacterizeError, spice.SpiceError, logic.FunctionError) as error:
+        characterize(args.corners, args.out, args.extracted, args.lef, args.work, args.workers,
+                     args.cells)
+    except (CharacterizeError, BuildError, spice.SpiceError, logic.FunctionError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,6 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from epstick import characterize, liberty, spice
+from epstick.build import BuildError, cell_names
 from epstick.liberty import LibertyError, SPECIFY_POINT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -247,6 +248,15 @@ def page(name, partner, ours, theirs, kit_cell_area):
     return "\n".join(lines)
 
 
+def partners(names=None):
+    # Each selected cell that has a kit cell beside it, in the order of PARTNERS
+    selected = cell_names(ROOT / "cells", names)
+    for name in selected:
+        if name not in PARTNERS:
+            print(f"{name}: no kit cell to compare with, so no page", file=sys.stderr)
+    return {name: partner for name, partner in PARTNERS.items() if name in selected}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m epstick.datasheet")
     parser.add_argument("--lib", default=str(ROOT / "build" / "lib" / f"ep12__{CORNER}.lib"))
@@ -254,13 +264,15 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "datasheets"))
     parser.add_argument("--out", default=str(ROOT / "build" / "datasheets" / "pages"))
     parser.add_argument("--partners", action="store_true", help="print the kit cells and stop")
+    parser.add_argument("cells", nargs="*", help="cells to compare (default: every cell)")
     args = parser.parse_args(argv)
-    if args.partners:
-        print(" ".join(PARTNERS.values()))
-        return 0
     try:
+        if args.partners:
+            print(" ".join(partners(args.cells or None).values()))
+            return 0
         problems = build(args)
-    except (DatasheetError, LibertyError, characterize.CharacterizeError, spice.SpiceError) as error:
+    except (DatasheetError, LibertyError, BuildError, characterize.CharacterizeError,
+            spice.SpiceError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     failures, misses = judge(problems, listed_misses())
@@ -275,22 +287,24 @@ def build(args):
     ours_text = Path(args.lib).read_text() if Path(args.lib).is_file() else None
     if ours_text is None:
         raise DatasheetError(f"{args.lib}: no ep12 Liberty; run make lib first")
+    pairs = partners(args.cells or None)
     kit_text = kit_liberty()
-    logic = {name: partner for name, partner in PARTNERS.items()
+    logic = {name: partner for name, partner in pairs.items()
              if f'cell ("{partner}")' in kit_text and liberty.cell_pins(kit_text, partner)}
     jobs = [(partner, Path(args.extracted) / f"{partner}.spice", Path(args.work) / partner)
             for partner in logic.values()]
     print(f"running the benches on {len(jobs)} kit cells", flush=True)
     kit_libraries = {}
-    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
-        for cell, _, text in pool.map(run_kit, *zip(*jobs)):
-            kit_libraries[cell] = text
-            print(f"  {cell} done", flush=True)
+    if jobs:
+        with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+            for cell, _, text in pool.map(run_kit, *zip(*jobs)):
+                kit_libraries[cell] = text
+                print(f"  {cell} done", flush=True)
 
     problems = []
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, partner in PARTNERS.items():
+    for name, partner in pairs.items():
         ours = figures(ours_text, name) if f'cell ("{name}")' in ours_text else None
         theirs = figures(kit_libraries[partner], partner) if partner in kit_libraries else None
         if theirs:
@@ -306,6 +320,10 @@ def build(args):
             (out / f"{name}.svg").write_text(plot(name, ours["by_load"], theirs["by_load"], partner))
         print(f"{name}: page written", flush=True)
 
+    # Compare the inverter's input capacitance by hand only when it is selected
+    if "ep12_inv_1" not in pairs:
+        print("ep12_inv_1 is not selected: no hand comparison of its input capacitance")
+        return problems
     inverter = figures(ours_text, "ep12_inv_1")["capacitance"]["A"] * 1000
     hand = hand_input_capacitance([0.65, 1.00], 0.15)
     print(f"ep12_inv_1 A: {inverter:.3f} fF measured, {hand:.3f} fF of gate oxide by hand")

@@ -61,6 +61,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m epstick.verilog")
     parser.add_argument("--lib", default=str(ROOT / "build" / "lib" / "ep12__tt_025C_1v80.lib"))
     parser.add_argument("--out", default=str(ROOT / "build" / "verilog"))
+    parser.add_argument("cells", nargs="*", help="cells to write (default: every cell)")
     args = parser.parse_args(argv)
     try:
         path = Path(args.lib)
@@ -69,7 +70,7 @@ def main(argv=None):
         text = path.read_text()
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
-        for source in find_cells(ROOT / "cells"):
+        for source in find_cells(ROOT / "cells", args.cells or None):
             delays = liberty_delays(text, source.name) if source.function else {}
             (out / f"{source.name}.v").write_text(
                 write_model(source.module, source.function, delays))
