@@ -1,23 +1,55 @@
 # epstick: the ep12 library
 
 VENV ?= .venv
-PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CORNERS ?= tt_025C_1v80 ss_100C_1v60
 MORE_CORNERS ?= ff_n40C_1v95
-CELLS = $(basename $(notdir $(wildcard cells/ep12_*.py)))
-KIT_CELLS = $(shell $(PYTHON) -m epstick.datasheet --partners)
+JOBS ?= $(shell nproc)
+
+# The venv is finished once requirements.txt is copied into it
+VENV_DONE = $(VENV)/requirements.txt
+NEEDS_VENV = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV_DONE))
+
+# Cells: every source in cells/, or those named with CELLS="..."
+LIBRARY_CELLS := $(sort $(basename $(notdir $(wildcard cells/ep12_*.py))))
+CELLS = $(LIBRARY_CELLS)
+UNKNOWN_CELLS := $(filter-out $(LIBRARY_CELLS),$(CELLS))
+ifneq ($(UNKNOWN_CELLS),)
+$(error CELLS names $(UNKNOWN_CELLS), which has no source in cells/)
+endif
+ifeq ($(strip $(CELLS)),)
+$(error CELLS names no cell)
+endif
+WHOLE_LIBRARY_GOALS = views block signoff check
+ifneq ($(filter $(WHOLE_LIBRARY_GOALS),$(MAKECMDGOALS)),)
+ifneq ($(sort $(CELLS)),$(LIBRARY_CELLS))
+$(error $(filter $(WHOLE_LIBRARY_GOALS),$(MAKECMDGOALS)) needs every cell; run it without CELLS)
+endif
+endif
+
+# Files of each cell's own target, and what they are built from
+CELL_VIEWS = $(foreach cell,$(CELLS),build/mag/$(cell).mag build/gds/$(cell).gds \
+	build/lef/$(cell).lef build/spice/$(cell).spice)
+SITE_LEF = build/lef/ep12_site.lef
+PACKAGE := $(wildcard epstick/*.py)
+
+# Kit cells beside the named ones. Make ignores the status of $(shell), so it is checked here.
+KIT_CELLS = $(shell $(PYTHON) -m epstick.datasheet --partners $(CELLS))$(if \
+	$(filter 0,$(.SHELLSTATUS)),,$(error epstick.datasheet --partners failed))
 
 # Each step's command, shared by its target and by check
-BUILD_CELLS = $(PYTHON) -m epstick --to all && $(PYTHON) -m epstick.breaks
-CHECK_PINS = $(PYTHON) -m epstick.pins build/lef/ep12_*.lef
+BUILD_CELLS = rm -f $(CELL_VIEWS) $(SITE_LEF) && \
+	$(MAKE) --no-print-directory -k $(PARALLEL) --output-sync=target cells
+BREAKS = $(PYTHON) -m epstick.breaks $(CELLS)
+CHECK_PINS = $(PYTHON) -m epstick.pins $(CELLS:%=build/lef/%.lef)
 EXTRACT = $(SIGNOFF) extract signoff/ep12.toml $(CELLS) $(KIT_CELLS)
-CHARACTERIZE = $(PYTHON) -m epstick.characterize
-WRITE_VERILOG = $(PYTHON) -m epstick.verilog
-DATASHEETS = $(PYTHON) -m epstick.datasheet
+characterize = $(PYTHON) -m epstick.characterize $(1) --cells $(CELLS)
+WRITE_VERILOG = $(PYTHON) -m epstick.verilog $(CELLS)
+DATASHEETS = $(PYTHON) -m epstick.datasheet $(CELLS)
 TIE_POWERUP = $(PYTHON) -m epstick.powerup ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95
 SIGNOFF_RUN = $(SIGNOFF) run signoff/ep12.toml
-PLATFORM = $(PYTHON) -m epstick.platform
+FLOW_PLATFORM = $(PYTHON) -m epstick.platform
 BLOCK_SYNTH = mkdir -p build/block && yosys -q -l build/block/synth.log -s block/synth.ys
 BLOCK_FLOW = mkdir -p build/block/flow && rm -rf build/block/flow/results build/block/flow/logs \
 	build/block/flow/reports build/block/flow/objects && \
@@ -27,23 +59,39 @@ BLOCK_FLOW = mkdir -p build/block/flow && rm -rf build/block/flow/results build/
 	|| { tail -40 build/block/flow.log; exit 1; }
 BLOCK_CHECK = $(PYTHON) -m epstick.blockcheck
 
+# Spread check's cell builds over the cores unless make already runs with -j
+PARALLEL = $(if $(filter -j%,$(MAKEFLAGS)),,-j$(JOBS))
+
 # Run a command and print its time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time of $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells extract lib lib-corners verilog datasheets block layout views venv test test-netlist pins \
-	tie-powerup signoff check clean
+.PHONY: all cells platform extract lib lib-corners verilog datasheets block layout views venv test \
+	test-netlist pins tie-powerup signoff check clean $(LIBRARY_CELLS)
+.DELETE_ON_ERROR:
 
 # Every cell and view, under build/
 all: verilog datasheets
 
 # Schematics, sticks, GDS, .mag and LEF of every cell, and the breaks report
-cells:
-	$(BUILD_CELLS)
+cells: layout
+	$(BREAKS)
 
 # Sticks, GDS, .mag and LEF only; never runs signoff extract
-layout:
-	$(PYTHON) -m epstick --to layout
+layout: platform $(CELL_VIEWS)
+
+# One target a cell, also reached by its name (make ep12_inv_1)
+build/mag/%.mag build/gds/%.gds build/lef/%.lef build/spice/%.spice: cells/%.py $(PACKAGE) \
+		| $(NEEDS_VENV)
+	$(PYTHON) -m epstick $*
+
+$(LIBRARY_CELLS): %: build/mag/%.mag build/gds/%.gds build/lef/%.lef build/spice/%.spice
+
+# Site LEF and track files of the row, written once for every cell
+platform: $(SITE_LEF)
+
+$(SITE_LEF): epstick/build.py epstick/platform.py epstick/template.py | $(NEEDS_VENV)
+	$(PYTHON) -m epstick --platform
 
 # The extracted netlists that the characteriser and the benches simulate
 extract: cells
@@ -51,10 +99,10 @@ extract: cells
 
 # Liberty at the signed-off corners, and at any others on request
 lib: extract
-	$(CHARACTERIZE) $(CORNERS)
+	$(call characterize,$(CORNERS))
 
 lib-corners: extract
-	$(CHARACTERIZE) $(MORE_CORNERS)
+	$(call characterize,$(MORE_CORNERS))
 
 # Verilog models with specify delays from the tt Liberty
 verilog: lib
@@ -66,7 +114,7 @@ datasheets: lib
 
 # The proving block: platform, mapping, place and route, then its own checks
 block: all
-	$(PLATFORM)
+	$(FLOW_PLATFORM)
 	$(BLOCK_SYNTH)
 	$(BLOCK_FLOW)
 	$(BLOCK_CHECK)
@@ -82,15 +130,19 @@ views: all
 	mkdir -p doc/datasheets && cp build/datasheets/pages/* doc/datasheets/
 
 # hdl21 and sky130-hdl21 7.0.0 with the rest, in a venv of their own
-venv:
-	python3.11 -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+venv: $(VENV_DONE)
 
-test:
+$(VENV_DONE): requirements.txt
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir --disable-pip-version-check -q \
+		-r requirements.txt
+	cp requirements.txt $@
+
+test: | $(NEEDS_VENV)
 	$(PYTHON) -m pytest -q tests
 
 # The schematic writer's tests alone, for the planted fault
-test-netlist:
+test-netlist: | $(NEEDS_VENV)
 	$(PYTHON) -m pytest -q tests/test_netlist.py
 
 # Every signal pin holds a track crossing with a pin square of li1
@@ -105,16 +157,16 @@ signoff: block
 	$(SIGNOFF_RUN)
 
 # Tests, a rebuild from source, then the whole sign-off
-check:
+check: | $(NEEDS_VENV)
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,cells to GDS and LEF,$(BUILD_CELLS))
 	@$(call timed,pin check,$(CHECK_PINS))
 	@$(call timed,signoff extract,$(EXTRACT))
-	@$(call timed,characterisation,$(CHARACTERIZE) $(CORNERS))
+	@$(call timed,characterisation,$(call characterize,$(CORNERS)))
 	@$(call timed,Verilog,$(WRITE_VERILOG))
 	@$(call timed,datasheet benches,$(DATASHEETS))
 	@$(call timed,tie power-up,$(TIE_POWERUP))
-	@$(call timed,block platform and mapping,$(PLATFORM) && $(BLOCK_SYNTH))
+	@$(call timed,block platform and mapping,$(FLOW_PLATFORM) && $(BLOCK_SYNTH))
 	@$(call timed,block through ORFS,$(BLOCK_FLOW))
 	@$(call timed,block instances and function,$(BLOCK_CHECK))
 	@$(call timed,signoff run,$(SIGNOFF_RUN))
