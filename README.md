@@ -6,15 +6,35 @@ Every figure of the row lives in `epstick/template.py`, each with the kit rule t
 
 ## Building
 
-After a fresh clone:
+After a fresh clone, you need two commands:
 
-    make venv      # once: a venv of its own with hdl21 and sky130-hdl21 7.0.0
     make           # every cell and view, under build/
     make check     # the tests, a rebuild from source, the block and the whole sign-off
 
-`make check` is the project's test command, and CI runs it through `.ci/run`. `make layout` stops after the LEF, and `make views` copies the built schematics, sticks, LEF, Liberty, Verilog, datasheets and breaks report into the committed folders, so a change to a cell is committed together with its views.
+When `.venv` is missing, `make` first makes it with python3.11 from `requirements.txt`, and it makes it again when `requirements.txt` changes. hdl21 7.0.0 and sky130-hdl21 7.0.0 need Python 3.11 and pin their own pydantic, so they are kept in this venv and are not installed into the system's Python. `make check` is the project's test command. CI runs it through `.ci/run`, which makes a fresh venv with `make venv` before it starts.
 
-hdl21 7.0.0 and sky130-hdl21 7.0.0 need Python 3.11 and pin their own pydantic, so they are kept in a venv of the project's own (`.venv`, made by `make venv` from `requirements.txt`) and never installed into the system's Python.
+Each cell is a make target of its own, named after the cell, and its views are rebuilt when its source or any module of `epstick/` changes. `make -k` builds the cells that can be built and lists the others, and `make -j` builds several cells at a time. `make check` rebuilds the cells on `JOBS` cores (nproc by default) unless you run it with `-j`.
+
+| Target | Result |
+|---|---|
+| `make ep12_inv_1` | schematic, sticks, GDS, .mag and LEF of one cell |
+| `make layout` | the same for the selected cells, with the site LEF and the row's track files, and never runs `signoff extract` |
+| `make cells` | `make layout` and the breaks report |
+| `make platform` | `build/lef/ep12_site.lef` and `build/platform/ep12/`, written once for all cells |
+| `make lib`, `make verilog`, `make datasheets` | Liberty at tt and ss, Verilog models, datasheets |
+| `make views` | the built schematics, sticks, LEF, Liberty, Verilog, datasheets and breaks report copied into the committed folders |
+
+A change to a cell is committed together with its views, which `make views` copies. To work on a few cells, name them in `CELLS`:
+
+    make CELLS="ep12_inv_1 ep12_nand2_1" datasheets
+
+The build, the breaks check, the characteriser, the Verilog writer and the datasheets then take the named cells alone, so the Liberty and the breaks report hold only those. A name with no source in `cells/` stops make before it runs anything. `make views`, `make block`, `make signoff` and `make check` need the whole library and refuse a `CELLS` list.
+
+A cell that fails stops with one line that names the cell and the stage, for example:
+
+    epstick: ep12_narrow: fold: ep12_narrow.pull_down: 0.3 um in 1 fingers gives a n finger of 0.3 um, below the smallest of 0.42 um
+
+The stages are source, netlist, devices, fold, order, sticks, layout, route, lef, write and magic view. A crash prints its traceback above that line. `make check` fails on any cell that fails.
 
 ## Tools
 
