@@ -1,5 +1,6 @@
 # Cell targets and the CELLS selection
 
+import os
 import shutil
 import subprocess
 import sys
@@ -19,7 +20,11 @@ def make(*arguments):
     if shutil.which("make") is None:
         pytest.fail("make is not installed")
     print(f"make {' '.join(arguments)}")
-    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=ROOT,
+
+    # Drop the flags of a make that runs pytest, or its CELLS would reach this one
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
