@@ -267,15 +267,20 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to compare (default: every cell)")
     args = parser.parse_args(argv)
     try:
+        pairs = partners(args.cells or None)
         if args.partners:
-            print(" ".join(partners(args.cells or None).values()))
+            print(" ".join(pairs.values()))
             return 0
-        problems = build(args)
+        problems = build(args, pairs)
     except (DatasheetError, LibertyError, BuildError, characterize.CharacterizeError,
             spice.SpiceError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    failures, misses = judge(problems, listed_misses())
+    # Judge part of the library by the pending rows of its own cells and their kit cells
+    listed = listed_misses()
+    if args.cells and set(args.cells) != set(cell_names(ROOT / "cells")):
+        listed = {key for key in listed if key.split("/")[0] in set(pairs) | set(pairs.values())}
+    failures, misses = judge(problems, listed)
     for text in misses:
         print(f"listed miss: {text}")
     for text in failures:
@@ -283,11 +288,10 @@ def main(argv=None):
     return 1 if failures else 0
 
 
-def build(args):
+def build(args, pairs):
     ours_text = Path(args.lib).read_text() if Path(args.lib).is_file() else None
     if ours_text is None:
         raise DatasheetError(f"{args.lib}: no ep12 Liberty; run make lib first")
-    pairs = partners(args.cells or None)
     kit_text = kit_liberty()
     logic = {name: partner for name, partner in pairs.items()
              if f'cell ("{partner}")' in kit_text and liberty.cell_pins(kit_text, partner)}
