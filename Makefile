@@ -43,6 +43,8 @@ BUILD_CELLS = rm -f $(CELL_VIEWS) $(SITE_LEF) && \
 	$(MAKE) --no-print-directory -k $(PARALLEL) --output-sync=target cells
 BREAKS = $(PYTHON) -m epstick.breaks $(CELLS)
 CHECK_PINS = $(PYTHON) -m epstick.pins $(CELLS:%=build/lef/%.lef)
+LARGER_CASES = $(PYTHON) tests/test_larger.py build/cases && \
+	$(SIGNOFF) run tests/cases/larger/cases.toml --only drc,lvs
 EXTRACT = $(SIGNOFF) extract signoff/ep12.toml $(CELLS) $(KIT_CELLS)
 characterize = $(PYTHON) -m epstick.characterize $(1) --cells $(CELLS)
 WRITE_VERILOG = $(PYTHON) -m epstick.verilog $(CELLS)
@@ -149,6 +151,11 @@ test-netlist: | $(NEEDS_VENV)
 pins: cells
 	$(CHECK_PINS)
 
+# The cases of tests/cases/larger, built into build/cases, with drc and lvs of their own
+.PHONY: cases
+cases: build/gds/ep12_tap.gds build/lef/ep12_tap.lef $(SITE_LEF) | $(NEEDS_VENV)
+	$(LARGER_CASES)
+
 # The tie's outputs during a supply ramp, on its extracted netlist
 tie-powerup: extract
 	$(TIE_POWERUP)
@@ -161,6 +168,7 @@ check: | $(NEEDS_VENV)
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,cells to GDS and LEF,$(BUILD_CELLS))
 	@$(call timed,pin check,$(CHECK_PINS))
+	@$(call timed,larger cases,$(LARGER_CASES))
 	@$(call timed,signoff extract,$(EXTRACT))
 	@$(call timed,characterisation,$(call characterize,$(CORNERS)))
 	@$(call timed,Verilog,$(WRITE_VERILOG))
