@@ -212,7 +212,8 @@ def build(out, stop="all", names=None, template=EP12, cells_dir=ROOT / "cells"):
             source = CellSource(Path(cells_dir) / f"{name}.py")
         build_cell(source, out, stop, template)
         print(f"[{index}/{len(selected)}] {name} built to {stop}", flush=True)
-    print(f"{len(selected)} cells in {time.monotonic() - started:.1f} s", flush=True)
+    count = f"{len(selected)} cell{'' if len(selected) == 1 else 's'}"
+    print(f"{count} in {time.monotonic() - started:.1f} s", flush=True)
 
 
 def main(argv=None):
