@@ -156,6 +156,11 @@ pins: cells
 cases: build/gds/ep12_tap.gds build/lef/ep12_tap.lef $(SITE_LEF) | $(NEEDS_VENV)
 	$(LARGER_CASES)
 
+# States, proof, breaks, sites and build time of every logic cell and larger case
+.PHONY: bench-order
+bench-order: | $(NEEDS_VENV)
+	$(PYTHON) -m epstick.orderbench
+
 # The tie's outputs during a supply ramp, on its extracted netlist
 tie-powerup: extract
 	$(TIE_POWERUP)

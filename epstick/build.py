@@ -19,6 +19,7 @@ from epstick.template import EP12
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = Path(__file__).resolve().parent
 SUPPLY_ORDER = ("VDD", "VSS", "VPB", "VNB")
+MOST_TRIED = 32               # orders laid out before a cell is given up as unroutable
 
 # The stage a module of the package stands for in a cell's error
 MODULE_STAGES = {
@@ -137,9 +138,12 @@ def write(path, text):
 
 def draw_logic(source, template):
     # The first order, fewest breaks first, whose layout routes
-    fingers = fold.fold_all(devices.read_devices(source.module, template), template)
-    first_error = None
-    for candidate in order.search(source.name, fingers):
+    fingers = fold.fold_all(devices.read_devices(source.module, template), template, source.name)
+    found = order.search(source.name, fingers)
+    candidates = itertools.chain(found, order.fallbacks(source.name, fingers, found))
+    first_error, tried = None, 0
+    for candidate in itertools.islice(candidates, MOST_TRIED):
+        tried += 1
         columns = candidate.columns
         text = sticks.write(candidate.sticks)
         diagram = sticks.read(text, f"{source.name}.stk")
@@ -151,7 +155,7 @@ def draw_logic(source, template):
                 first_error = first_error or error
                 continue
             return drawn, text
-    raise BuildError(str(first_error))
+    raise BuildError(f"{first_error} (first of {tried} orders tried)")
 
 
 def build_cell(source, out, stop, template):
