@@ -127,6 +127,7 @@ def stage(cell, default):
         raise
     except Exception as error:
         detail = str(error) if isinstance(error, KNOWN_ERRORS) else f"{type(error).__name__}: {error}"
+        detail = detail.removeprefix(f"{cell}: ")
         raise CellError(cell, stage_of(error, default), detail) from error
 
 

@@ -50,9 +50,12 @@ def fold(device, template=EP12, cell=None):
     base, extra = divmod(steps, count)
     widths = [round((base + (1 if index < extra else 0)) * template.grid, 6)
               for index in range(count)]
+    if widths[-1] < smallest - 1e-9 and count == 1:
+        raise FoldError(f"{name}: {width} um is below the smallest {device.kind} finger "
+                        f"of {smallest} um")
     if widths[-1] < smallest - 1e-9:
-        raise FoldError(f"{name}: {width} um in {count} fingers gives a {device.kind} "
-                        f"finger of {widths[-1]} um, below the smallest of {smallest} um")
+        raise FoldError(f"{name}: {width} um in {count} fingers gives {device.kind} fingers "
+                        f"of {widths[-1]} um, below the smallest of {smallest} um")
     return [Finger(device, index, finger) for index, finger in enumerate(widths)]
 
 

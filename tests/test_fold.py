@@ -6,6 +6,7 @@ import pytest
 
 from epstick.devices import Device
 from epstick.fold import FoldError, fold, fold_all
+from epstick.template import EP12, derive
 
 
 def device(kind, width, name="m"):
@@ -58,3 +59,11 @@ def test_width_off_the_grid_fails():
 def test_garbled_width_fails(width):
     with pytest.raises(FoldError, match="not a positive number"):
         fold(device("n", width))
+
+
+def test_split_below_the_smallest_finger_fails():
+    # A row whose largest n finger (0.60 um) is under twice the smallest
+    narrow = derive(EP12, ndiff_top=0.835)
+    assert fold(device("n", 0.60), narrow)[0].width == pytest.approx(0.60)
+    with pytest.raises(FoldError, match="0.605 um in 2 fingers gives n fingers of 0.3 um"):
+        fold(device("n", 0.605), narrow)

@@ -32,7 +32,7 @@ The build, the breaks check, the characteriser, the Verilog writer and the datas
 
 A cell that fails stops with one line that names the cell and the stage, for example:
 
-    epstick: ep12_narrow: fold: ep12_narrow.pull_down: 0.3 um in 1 fingers gives a n finger of 0.3 um, below the smallest of 0.42 um
+    epstick: ep12_narrow: fold: ep12_narrow.pull_down: 0.3 um is below the smallest n finger of 0.42 um
 
 The stages are source, netlist, devices, fold, order, sticks, layout, route, lef, write and magic view. A crash prints its traceback above that line. `make check` fails on any cell that fails.
 
