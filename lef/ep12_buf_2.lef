@@ -15,7 +15,7 @@ MACRO ep12_buf_2
     ANTENNAGATEAREA 0.159000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 2.125 0.640 2.295 ;
+        RECT 0.145 2.125 0.635 2.295 ;
     END
   END A
   PIN X
@@ -63,9 +63,9 @@ MACRO ep12_buf_2
   END VNB
   OBS
       LAYER li1 ;
-        POLYGON 0.800 3.995 1.495 3.995 1.495 3.405 1.665 3.405 1.665 3.995 1.840 3.995 1.840 4.165 0.000 4.165 0.000 3.995 0.625 3.995 0.625 3.405 0.800 3.405 ;
-        POLYGON 0.350 1.445 1.115 1.445 1.115 1.615 1.035 1.615 1.035 2.635 0.350 2.635 0.350 3.735 0.180 3.735 0.180 2.465 0.865 2.465 0.865 1.615 0.180 1.615 0.180 0.345 0.350 0.345 ;
-        POLYGON 1.840 0.085 1.665 0.085 1.665 0.675 1.495 0.675 1.495 0.085 0.800 0.085 0.800 0.675 0.625 0.675 0.625 0.085 0.000 0.085 0.000 -0.085 1.840 -0.085 ;
+        POLYGON 0.795 3.995 1.495 3.995 1.495 3.405 1.665 3.405 1.665 3.995 1.840 3.995 1.840 4.165 0.000 4.165 0.000 3.995 0.625 3.995 0.625 3.405 0.795 3.405 ;
+        POLYGON 0.345 1.445 1.115 1.445 1.115 1.615 1.035 1.615 1.035 2.635 0.345 2.635 0.345 3.735 0.175 3.735 0.175 2.465 0.865 2.465 0.865 1.615 0.175 1.615 0.175 0.345 0.345 0.345 ;
+        POLYGON 1.840 0.085 1.665 0.085 1.665 0.675 1.495 0.675 1.495 0.085 0.795 0.085 0.795 0.675 0.625 0.675 0.625 0.085 0.000 0.085 0.000 -0.085 1.840 -0.085 ;
   END
 END ep12_buf_2
 END LIBRARY

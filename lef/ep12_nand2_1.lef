@@ -30,10 +30,10 @@ MACRO ep12_nand2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.689000 ;
+    ANTENNADIFFAREA 0.439000 ;
     PORT
       LAYER li1 ;
-        POLYGON 0.985 1.105 0.985 1.955 0.565 1.955 0.565 2.465 1.195 2.465 1.195 3.735 1.025 3.735 1.025 2.635 0.355 2.635 0.355 3.735 0.185 3.735 0.185 2.465 0.395 2.465 0.395 1.785 0.815 1.785 0.815 1.275 0.185 1.275 0.185 0.345 0.355 0.345 0.355 1.105 ;
+        POLYGON 0.985 1.105 0.985 1.955 0.565 1.955 0.565 2.465 0.775 2.465 0.775 3.735 0.605 3.735 0.605 2.635 0.395 2.635 0.395 1.785 0.815 1.785 0.815 1.275 0.185 1.275 0.185 0.345 0.355 0.345 0.355 1.105 ;
     END
   END Y
   PIN VDD
@@ -72,7 +72,7 @@ MACRO ep12_nand2_1
   END VNB
   OBS
       LAYER li1 ;
-        POLYGON 0.775 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.605 3.995 0.605 3.065 0.775 3.065 ;
+        POLYGON 0.355 3.995 1.025 3.995 1.025 3.065 1.195 3.065 1.195 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.185 3.995 0.185 3.065 0.355 3.065 ;
         POLYGON 1.380 0.085 1.195 0.085 1.195 0.675 1.025 0.675 1.025 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
   END
 END ep12_nand2_1

@@ -15,7 +15,7 @@ MACRO ep12_nor2_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 0.315 1.445 0.775 1.615 ;
+        RECT 0.145 1.445 0.645 1.615 ;
     END
   END A
   PIN B
@@ -30,10 +30,10 @@ MACRO ep12_nor2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.598000 ;
+    ANTENNADIFFAREA 0.435500 ;
     PORT
       LAYER li1 ;
-        POLYGON 1.025 1.105 1.025 0.345 1.195 0.345 1.195 1.955 0.565 1.955 0.565 2.465 1.195 2.465 1.195 3.735 1.025 3.735 1.025 2.635 0.395 2.635 0.395 1.785 1.025 1.785 1.025 1.275 0.185 1.275 0.185 0.345 0.355 0.345 0.355 1.105 ;
+        POLYGON 0.985 1.105 0.985 1.955 0.565 1.955 0.565 2.465 1.195 2.465 1.195 3.735 1.025 3.735 1.025 2.635 0.395 2.635 0.395 1.785 0.815 1.785 0.815 1.275 0.605 1.275 0.605 0.345 0.775 0.345 0.775 1.105 ;
     END
   END Y
   PIN VDD
@@ -73,7 +73,7 @@ MACRO ep12_nor2_1
   OBS
       LAYER li1 ;
         POLYGON 0.355 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.185 3.995 0.185 3.065 0.355 3.065 ;
-        POLYGON 1.380 0.085 0.775 0.085 0.775 0.675 0.605 0.675 0.605 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
+        POLYGON 1.380 0.085 1.195 0.085 1.195 0.675 1.025 0.675 1.025 0.085 0.355 0.085 0.355 0.675 0.185 0.675 0.185 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
   END
 END ep12_nor2_1
 END LIBRARY

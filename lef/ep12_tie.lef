@@ -25,7 +25,7 @@ MACRO ep12_tie
     ANTENNADIFFAREA 0.169000 ;
     PORT
       LAYER li1 ;
-        POLYGON 0.315 1.615 0.315 1.445 1.025 1.445 1.025 0.345 1.195 0.345 1.195 1.615 ;
+        POLYGON 0.315 1.615 0.315 1.445 0.605 1.445 0.605 0.345 0.775 0.345 0.775 1.615 ;
     END
   END LO
   PIN VDD
@@ -66,7 +66,7 @@ MACRO ep12_tie
       LAYER li1 ;
         POLYGON 0.775 3.995 1.380 3.995 1.380 4.165 0.000 4.165 0.000 3.995 0.605 3.995 0.605 3.065 0.775 3.065 ;
         POLYGON 1.195 3.735 1.025 3.735 1.025 2.295 0.735 2.295 0.735 2.125 1.195 2.125 ;
-        POLYGON 1.380 0.085 0.775 0.085 0.775 0.675 0.605 0.675 0.605 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
+        POLYGON 1.380 0.085 1.195 0.085 1.195 0.675 1.025 0.675 1.025 0.085 0.000 0.085 0.000 -0.085 1.380 -0.085 ;
   END
 END ep12_tie
 END LIBRARY

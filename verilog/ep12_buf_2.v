@@ -10,7 +10,7 @@ module ep12_buf_2 (A, X, VDD, VSS, VPB, VNB);
   inout VNB;
   assign X = A;
   specify
-    (A => X) = (0.1017, 0.1405);
+    (A => X) = (0.1016, 0.1405);
   endspecify
 endmodule
 `endcelldefine

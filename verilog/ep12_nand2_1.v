@@ -11,8 +11,8 @@ module ep12_nand2_1 (A, B, Y, VDD, VSS, VPB, VNB);
   inout VNB;
   assign Y = ~(A&B);
   specify
-    (A => Y) = (0.0756, 0.0574);
-    (B => Y) = (0.0851, 0.0606);
+    (A => Y) = (0.0719, 0.0544);
+    (B => Y) = (0.0810, 0.0573);
   endspecify
 endmodule
 `endcelldefine

@@ -6,8 +6,8 @@ Figures of ep12_buf_2 beside sky130_fd_sc_hd__buf_2, its nearest cell in the kit
 |---|---|---|---|---|
 | Area | um2 | 7.5072 | 5.0048 | LEF |
 | Leakage, mean of the input states | pW | 4.24 | 4.24 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A | fF | 2.180 | 1.920 | `make datasheets`, tt_025C_1v80 |
-| Delay A to X, output rise, 53 ps slew, 3.6 fF | ps | 101.7 | 97.4 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A | fF | 2.175 | 1.920 | `make datasheets`, tt_025C_1v80 |
+| Delay A to X, output rise, 53 ps slew, 3.6 fF | ps | 101.6 | 97.4 | `make datasheets`, tt_025C_1v80 |
 | Delay A to X, output fall, 53 ps slew, 3.6 fF | ps | 140.5 | 133.7 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_buf_2.svg)

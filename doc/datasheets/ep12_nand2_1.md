@@ -6,11 +6,11 @@ Figures of ep12_nand2_1 beside sky130_fd_sc_hd__nand2_1, its nearest cell in the
 |---|---|---|---|---|
 | Area | um2 | 5.6304 | 3.7536 | LEF |
 | Leakage, mean of the input states | pW | 1.45 | 1.45 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A | fF | 2.755 | 2.481 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance B | fF | 2.699 | 2.417 | `make datasheets`, tt_025C_1v80 |
-| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 75.6 | 71.1 | `make datasheets`, tt_025C_1v80 |
-| Delay A to Y, output fall, 53 ps slew, 3.6 fF | ps | 57.4 | 53.8 | `make datasheets`, tt_025C_1v80 |
-| Delay B to Y, output rise, 53 ps slew, 3.6 fF | ps | 85.1 | 80.2 | `make datasheets`, tt_025C_1v80 |
-| Delay B to Y, output fall, 53 ps slew, 3.6 fF | ps | 60.6 | 56.7 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A | fF | 2.743 | 2.481 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance B | fF | 2.623 | 2.417 | `make datasheets`, tt_025C_1v80 |
+| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 71.9 | 71.1 | `make datasheets`, tt_025C_1v80 |
+| Delay A to Y, output fall, 53 ps slew, 3.6 fF | ps | 54.4 | 53.8 | `make datasheets`, tt_025C_1v80 |
+| Delay B to Y, output rise, 53 ps slew, 3.6 fF | ps | 81.0 | 80.2 | `make datasheets`, tt_025C_1v80 |
+| Delay B to Y, output fall, 53 ps slew, 3.6 fF | ps | 57.3 | 56.7 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_nand2_1.svg)

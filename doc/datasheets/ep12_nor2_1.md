@@ -6,11 +6,11 @@ Figures of ep12_nor2_1 beside sky130_fd_sc_hd__nor2_1, its nearest cell in the k
 |---|---|---|---|---|
 | Area | um2 | 5.6304 | 3.7536 | LEF |
 | Leakage, mean of the input states | pW | 1.49 | 1.49 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A | fF | 2.714 | 2.441 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance B | fF | 2.795 | 2.499 | `make datasheets`, tt_025C_1v80 |
-| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 137.8 | 127.7 | `make datasheets`, tt_025C_1v80 |
-| Delay A to Y, output fall, 53 ps slew, 3.6 fF | ps | 47.6 | 45.4 | `make datasheets`, tt_025C_1v80 |
-| Delay B to Y, output rise, 53 ps slew, 3.6 fF | ps | 123.9 | 114.4 | `make datasheets`, tt_025C_1v80 |
-| Delay B to Y, output fall, 53 ps slew, 3.6 fF | ps | 43.8 | 41.7 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A | fF | 2.628 | 2.441 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance B | fF | 2.742 | 2.499 | `make datasheets`, tt_025C_1v80 |
+| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 130.4 | 127.7 | `make datasheets`, tt_025C_1v80 |
+| Delay A to Y, output fall, 53 ps slew, 3.6 fF | ps | 46.0 | 45.4 | `make datasheets`, tt_025C_1v80 |
+| Delay B to Y, output rise, 53 ps slew, 3.6 fF | ps | 116.8 | 114.4 | `make datasheets`, tt_025C_1v80 |
+| Delay B to Y, output fall, 53 ps slew, 3.6 fF | ps | 42.3 | 41.7 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_nor2_1.svg)

@@ -5,4 +5,4 @@ Figures of ep12_tie beside sky130_fd_sc_hd__conb_1, its nearest cell in the kit.
 | Figure | Unit | ep12 | kit | Source |
 |---|---|---|---|---|
 | Area | um2 | 5.6304 | 3.7536 | LEF |
-| Leakage, mean of the input states | pW | -4.22e-05 | 0 | `make datasheets`, tt_025C_1v80 |
+| Leakage, mean of the input states | pW | -1.6e-06 | 0 | `make datasheets`, tt_025C_1v80 |
