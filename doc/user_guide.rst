@@ -226,6 +226,16 @@ reach only where a folded device must keep its fingers together:
 that passes between the two fingers of a folded device, and its least count is
 one break.
 
+Cells larger than the library's are kept as cases in ``tests/cases/larger/``:
+a four-input nand, a three-stack AOI (a31oi), a four-input AOI (a22oi), a mux
+with an inner inverter on its select (five fingers a row) and an inverter whose
+devices fold unevenly. ``make cases`` builds them into ``build/cases/`` and runs
+``signoff`` drc and lvs on them through ``tests/cases/larger/cases.toml``,
+apart from the library, and ``tests/test_larger.py`` builds each of them in the
+tests. A case that fails keeps a row ``epstick:cases:CELL`` in
+``signoff/pending``, with ``cases:drc:CELL`` and ``cases:lvs:CELL`` when it has
+no layout to check.
+
 ``epstick.breaks`` counts the least breaks of every logic cell again, with no
 code of ``epstick.order``. It builds each row's graph with networkx (diffusion
 nets as vertices, fingers as edges), enumerates every sharing, order and flip,
