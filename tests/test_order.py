@@ -1,22 +1,15 @@
 # Order search: bound, count, ranking and determinism
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-from epstick import breaks, devices, fold, order, sticks
+from epstick import breaks, fold, order, sticks
 from epstick.devices import Device
+from test_breaks import fingers_of
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "breaks"
-
-
-def fingers_of(path):
-    spec = importlib.util.spec_from_file_location(f"order_case_{path.stem}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return fold.fold_all(devices.read_devices(getattr(module, path.stem)))
 
 
 def device(name, kind, drain, gate, source, width=1.0):
