@@ -44,7 +44,7 @@ BUILD_CELLS = rm -f $(CELL_VIEWS) $(SITE_LEF) && \
 BREAKS = $(PYTHON) -m epstick.breaks $(CELLS)
 CHECK_PINS = $(PYTHON) -m epstick.pins $(CELLS:%=build/lef/%.lef)
 LARGER_CASES = $(PYTHON) tests/test_larger.py build/cases && \
-	$(SIGNOFF) run tests/cases/larger/cases.toml --only drc,lvs
+	$(SIGNOFF) run tests/cases/larger/cases.toml --only drc,lvs,lef
 EXTRACT = $(SIGNOFF) extract signoff/ep12.toml $(CELLS) $(KIT_CELLS)
 characterize = $(PYTHON) -m epstick.characterize $(1) --cells $(CELLS)
 WRITE_VERILOG = $(PYTHON) -m epstick.verilog $(CELLS)
@@ -151,7 +151,7 @@ test-netlist: | $(NEEDS_VENV)
 pins: cells
 	$(CHECK_PINS)
 
-# The cases of tests/cases/larger, built into build/cases, with drc and lvs of their own
+# The cases of tests/cases/larger, built into build/cases, with drc, lvs and lef of their own
 .PHONY: cases
 cases: build/gds/ep12_tap.gds build/lef/ep12_tap.lef $(SITE_LEF) | $(NEEDS_VENV)
 	$(LARGER_CASES)

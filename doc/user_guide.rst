@@ -176,10 +176,10 @@ The build takes each cell through these steps.
 4. ``epstick.sticks`` writes the stick diagram to ``build/sticks/`` and reads
    it back, and the layout is drawn from what was read.
 5. ``epstick.layout`` places the columns and draws the cell, and
-   ``epstick.route`` wires it on li1. The first order and pad phase that
-   routes is kept. When none of the orders with the fewest breaks routes,
-   orders with one and then two breaks more are tried, up to 32 orders in
-   all. Each order is tried with both pad phases, with the group
+   ``epstick.route`` wires it on li1, and on met1 where li1 alone fails. The
+   first order and variant that routes is kept. When none of the orders with
+   the fewest breaks routes, orders with one and then two breaks more are
+   tried. Each order is tried with both pad phases, with the group
    contact at either end, and with full or sparse contacts (one licon a
    contact, the one farthest from the channel, which frees the tracks near
    the channel).
@@ -227,14 +227,16 @@ that passes between the two fingers of a folded device, and its least count is
 one break.
 
 Cells larger than the library's are kept as cases in ``tests/cases/larger/``:
-a four-input nand, a three-stack AOI (a31oi), a four-input AOI (a22oi), a mux
-with an inner inverter on its select (five fingers a row) and an inverter whose
-devices fold unevenly. ``make cases`` builds them into ``build/cases/`` and runs
-``signoff`` drc and lvs on them through ``tests/cases/larger/cases.toml``,
+a four-input nand, a three-stack AOI (a31oi), a four-input AOI (a22oi), a
+four-input OAI (o22ai), a mux with an inner inverter on its select (five
+fingers a row), an inverter whose devices fold unevenly, and two cells with
+transmission gates (a mux of two gates, and an XOR with one gate whose p half
+is on B and n half on its complement). ``make cases`` builds them into ``build/cases/`` and runs
+``signoff`` drc, lvs and lef on them through ``tests/cases/larger/cases.toml``,
 apart from the library, and ``tests/test_larger.py`` builds each of them in the
 tests. A case that fails keeps a row ``epstick:cases:CELL`` in
-``signoff/pending``, with ``cases:drc:CELL`` and ``cases:lvs:CELL`` when it has
-no layout to check.
+``signoff/pending``, with ``cases:drc:CELL``, ``cases:lvs:CELL`` and
+``cases:lef:CELL`` when it has no layout to check.
 
 ``epstick.breaks`` counts the least breaks of every logic cell again, with no
 code of ``epstick.order``. It builds each row's graph with networkx (diffusion
@@ -279,6 +281,24 @@ straight to the rails. Every signal port then needs a track crossing with a
 crossing when none is covered. A net that cannot be routed in any order stops
 the build with an error that names the cell and the net, and no view of that
 cell is written. ``make pins`` checks the crossings again on the LEF.
+
+A cell is first laid out on li1 alone, in the ranked orders and their eight
+variants (pad phase, group contact at either end, full or sparse contacts),
+for up to 64 routing attempts. Only when none of those routes may the router
+use met1, for up to 128 attempts in all. met1 runs along the horizontal tracks
+between the rails (y = 0.51 to 3.57 um), 0.14 um wide (met1.1), and meets li1
+through an mcon whose met1 pad reaches met1.5 (0.06 um) along the track and
+met1.4 (0.03 um) across it. Every mcon keeps ct.2 (0.19 um) from every other,
+and met1 keeps met1.2 (0.14 um) from the rails and from other nets. Each
+layout of the met1 pass is tried twice: with li1 first net by net, and with
+li1 kept mostly to the columns (a run along a track costs four times its
+length), which leaves the channel to the nets that must cross between the
+rows. Signal pins stay on li1, and every met1 shape other than the rails is an
+obstruction in the LEF, because the block's router cannot use it. The cells
+of the library route on li1 alone, and ``tests/test_layers.py`` fails if one
+of them draws met1 beyond its rails. A net that routes on neither layer stops
+the cell with an error naming the cell, the net and both layers, for example
+``ep12_crossed: route: net Y cannot be routed on li1 or met1``.
 
 Antenna areas are taken from the drawn geometry: ANTENNAGATEAREA is the gate
 area on a pin, and ANTENNADIFFAREA the diffusion between each gate edge and

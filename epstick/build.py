@@ -19,7 +19,8 @@ from epstick.template import EP12
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = Path(__file__).resolve().parent
 SUPPLY_ORDER = ("VDD", "VSS", "VPB", "VNB")
-MOST_TRIED = 32               # orders laid out before a cell is given up as unroutable
+LI1_ATTEMPTS = 64             # layouts tried on li1 alone
+MOST_ATTEMPTS = 128           # layouts tried in all, met1 allowed after the li1 ones
 
 # The stage a module of the package stands for in a cell's error
 MODULE_STAGES = {
@@ -138,25 +139,44 @@ def write(path, text):
 
 
 def draw_logic(source, template):
-    # The first order, fewest breaks first, whose layout routes
+    # The first order and variant whose layout routes: on li1 alone first,
+    # then with met1 where li1 fails, within one count of routing attempts
     fingers = fold.fold_all(devices.read_devices(source.module, template), template, source.name)
     found = order.search(source.name, fingers)
-    candidates = itertools.chain(found, order.fallbacks(source.name, fingers, found))
-    first_error, tried = None, 0
-    for candidate in itertools.islice(candidates, MOST_TRIED):
-        tried += 1
-        columns = candidate.columns
-        text = sticks.write(candidate.sticks)
-        diagram = sticks.read(text, f"{source.name}.stk")
-        for sparse, contact_last, phase in itertools.product((False, True), repeat=3):
-            try:
-                drawn = layout.draw(source.name, diagram, columns, source.ports, int(phase),
-                                    template, contact_last, sparse)
-            except RouteError as error:
-                first_error = first_error or error
-                continue
-            return drawn, text
-    raise BuildError(f"{first_error} (first of {tried} orders tried)")
+    cache = []
+    orders = itertools.chain(found, order.fallbacks(source.name, fingers, found))
+    first_error, attempts = {}, 0
+    for layers, limit in ((("li1",), LI1_ATTEMPTS), (("li1", "met1"), MOST_ATTEMPTS)):
+        # With met1, each layout is tried with li1 first net by net, then
+        # with li1 kept to the columns where it can
+        variants = [(sparse, last, phase, directed)
+                    for directed in ((False, True) if "met1" in layers else (False,))
+                    for sparse, last, phase in itertools.product((False, True), repeat=3)]
+        index = 0
+        while attempts < limit:
+            if index == len(cache):
+                candidate = next(orders, None)
+                if candidate is None:
+                    break
+                text = sticks.write(candidate.sticks)
+                cache.append((candidate, text, sticks.read(text, f"{source.name}.stk")))
+            candidate, text, diagram = cache[index]
+            index += 1
+            for sparse, contact_last, phase, directed in variants[:limit - attempts]:
+                attempts += 1
+                try:
+                    drawn = layout.draw(source.name, diagram, candidate.columns, source.ports,
+                                        int(phase), template, contact_last, sparse, layers,
+                                        directed)
+                except RouteError as error:
+                    first_error.setdefault(layers, error)
+                    continue
+                drawn.attempts = attempts
+                drawn.search = found
+                return drawn, text
+    error = first_error.get(("li1", "met1")) or first_error.get(("li1",))
+    raise BuildError(f"{error} ({attempts} routing attempts: {LI1_ATTEMPTS} on li1, the rest "
+                     f"on li1 and met1)")
 
 
 def build_cell(source, out, stop, template):
@@ -192,6 +212,7 @@ def build_cell(source, out, stop, template):
             write(path, text)
     with stage(name, "magic view"):
         magview.gds_to_mag(gds_path, name, out / "mag" / f"{name}.mag")
+    return drawn if source.layout == "logic" else None
 
 
 def write_platform_files(out, template=EP12):

@@ -26,6 +26,7 @@ class Drawn:
     gate_area: dict = field(default_factory=dict)
     diff_area: dict = field(default_factory=dict)
     li1: list = field(default_factory=list)
+    met1: list = field(default_factory=list)       # wires and via pads, rails aside
 
 
 def contacted_nets(sticks, ports):
@@ -220,7 +221,7 @@ class Geometry:
 
 
 def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=False,
-         sparse=False):
+         sparse=False, layers=("li1",), directed=False):
     geometry = Geometry(name, sticks, columns, ports, phase, template, contact_last, sparse)
     geometry.place()
     t = template
@@ -329,22 +330,30 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=Fals
     merge_npc(cell, t)
 
     # Nets across the cell, then a crossing for every signal pin
+    router.layers = tuple(layers)
+    router.directed = directed
     router = wire(name, router, terminals, ports)
     check_spacing(name, router.shapes, t)
     for shape in router.shapes:
-        frame.box(cell, t, "li1", shape.x0, shape.y0, shape.x1, shape.y1)
+        frame.box(cell, t, shape.layer, shape.x0, shape.y0, shape.x1, shape.y1)
     for port, (x, y) in router.pins.items():
         half = t.pin_square / 2
         frame.box(cell, t, "li1.pin", x - half, y - half, x + half, y + half)
         frame.label(cell, t, "li1.label", port, x, y)
 
-    return Drawn(cell, width, router.pins, gate_area, diff_area, list(router.shapes))
+    return Drawn(cell, width, router.pins, gate_area, diff_area,
+                 [shape for shape in router.shapes if shape.layer == "li1"],
+                 [shape for shape in router.shapes if shape.layer == "met1"])
 
 
 def wire(name, fixed, terminals, ports):
     # Route nets with more terminals first; a net that fails goes first next time
     signal_nets = [net for net in terminals if net not in RAILS.values()]
     signal_nets.sort(key=lambda net: (-len(terminals[net]), net))
+    if fixed.directed:
+        # Nets that only join the rows at one place go first, straight down
+        # the column, before the gate nets spread along the tracks
+        signal_nets.sort(key=lambda net: spread(terminals[net]))
     first_error = None
     for _ in range(len(signal_nets) + 1):
         router = copy.deepcopy(fixed)
@@ -371,12 +380,22 @@ def wire(name, fixed, terminals, ports):
     raise first_error
 
 
+def spread(shapes):
+    # Width of the span that a net's terminals cover along the row
+    return round(max(shape.x1 for shape in shapes) - min(shape.x0 for shape in shapes), 6)
+
+
 def check_spacing(name, shapes, template):
-    # li.3 between every two nets, fixed shapes included
+    # li.3 and met1.2 between every two nets, fixed shapes included, and ct.2
+    # between every two mcons
+    space = {"li1": template.li_space, "met1": template.met1_space, "mcon": template.mcon_space}
     for index, shape in enumerate(shapes):
         for other in shapes[index + 1:]:
-            if other.net != shape.net and shape.distance(other) < template.li_space - 1e-6:
-                raise RouteError(f"{name}: li1 of {shape.net} and {other.net} are "
+            if other.layer != shape.layer:
+                continue
+            if ((other.net != shape.net or shape.layer == "mcon")
+                    and shape.distance(other) < space[shape.layer] - 1e-6):
+                raise RouteError(f"{name}: {shape.layer} of {shape.net} and {other.net} are "
                                  f"{shape.distance(other):.3f} um apart")
 
 

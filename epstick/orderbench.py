@@ -21,6 +21,8 @@ CASE_PARTNERS = {
     "ep12_a22oi_1": f"{KIT}__a22oi_1",
     "ep12_mux2i_1": f"{KIT}__mux2i_1",
     "ep12_inv_3u": f"{KIT}__inv_4",
+    "ep12_o22ai_1": f"{KIT}__o22ai_1",
+    "ep12_tgxor2_1": f"{KIT}__xor2_1",
 }
 
 
@@ -37,7 +39,8 @@ def measure(path, out, template=EP12):
     # Search figures, then the whole build of the cell, timed
     source = build.CellSource(path)
     row = {"cell": source.name, "states": "", "proved": "", "breaks": "", "bound": "",
-           "sites": "", "kit": "", "kit_sites": "", "seconds": "", "result": "built"}
+           "attempts": "", "layers": "", "sites": "", "kit": "", "kit_sites": "",
+           "seconds": "", "result": "built"}
     partner = datasheet.PARTNERS.get(source.name) or CASE_PARTNERS.get(source.name)
     if partner:
         row["kit"], row["kit_sites"] = partner.split("__")[1], kit_sites(partner, template)
@@ -48,7 +51,8 @@ def measure(path, out, template=EP12):
         found = order.search(source.name, fingers)
         row.update(states=found.expanded, proved="yes" if found.proved else "no",
                    breaks=found.breaks, bound=found.bound)
-        build.build_cell(source, out, "all", template)
+        drawn = build.build_cell(source, out, "all", template)
+        row.update(attempts=drawn.attempts, layers="li1, met1" if drawn.met1 else "li1")
     except build.KNOWN_ERRORS as error:
         row["result"] = f"fails: {error}"
     row["seconds"] = f"{time.monotonic() - started:.1f}"
@@ -61,13 +65,13 @@ def measure(path, out, template=EP12):
 
 
 def table(rows):
-    lines = ["| Cell | States | Proved | Breaks | Bound | Sites | Kit cell | Kit sites | "
-             "Build (s) | Result |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Cell | States | Proved | Breaks | Bound | Routing attempts | Layers | Sites | "
+             "Kit cell | Kit sites | Build (s) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append("| " + " | ".join(str(row[key]) for key in (
-            "cell", "states", "proved", "breaks", "bound", "sites", "kit", "kit_sites",
-            "seconds", "result")) + " |")
+            "cell", "states", "proved", "breaks", "bound", "attempts", "layers", "sites", "kit",
+            "kit_sites", "seconds", "result")) + " |")
     return "\n".join(lines)
 
 
@@ -91,7 +95,8 @@ def main(argv=None):
         for index, path in enumerate(paths, 1):
             row = measure(path, Path(folder) / path.stem)
             print(f"[{index}/{len(paths)}] {row['cell']}: {row['states']} states, proved "
-                  f"{row['proved']}, {row['breaks']} breaks, {row['sites']} sites, "
+                  f"{row['proved']}, {row['breaks']} breaks, {row['attempts']} routing attempts "
+                  f"on {row['layers'] or 'no layer'}, {row['sites']} sites, "
                   f"{row['seconds']} s, {row['result']}", flush=True)
             rows.append(row)
     print(table(rows))

@@ -1,5 +1,6 @@
 # li1 routing inside a cell
 
+import bisect
 import heapq
 import math
 from dataclasses import dataclass
@@ -10,6 +11,9 @@ from epstick.template import EP12
 
 EPS = 1e-6
 BEND = 0.2
+VIA = 1.0                     # cost of an mcon, in um of wire
+ACROSS = 4.0                  # cost of li1 along a track, a directed router's met1 pass
+LAYERS = ("li1", "met1")
 
 
 class RouteError(Exception):
@@ -23,6 +27,7 @@ class Rect:
     x1: float
     y1: float
     net: str
+    layer: str = "li1"
 
     def distance(self, other):
         dx = max(other.x0 - self.x1, self.x0 - other.x1, 0.0)
@@ -38,9 +43,9 @@ class Rect:
                 self.y0 <= other.y0 + EPS and other.y1 <= self.y1 + EPS)
 
 
-def rect(x0, y0, x1, y1, net):
+def rect(x0, y0, x1, y1, net, layer="li1"):
     return Rect(round(min(x0, x1), 6), round(min(y0, y1), 6),
-                round(max(x0, x1), 6), round(max(y0, y1), 6), net)
+                round(max(x0, x1), 6), round(max(y0, y1), 6), net, layer)
 
 
 class Router:
@@ -51,54 +56,78 @@ class Router:
         self.rails = set(rails)
         self.half = template.li_width / 2
         self.shapes = []
+        self.by_layer = {}
         self.columns = [x for x in (template.column_x(index) for index in range(64))
                         if x + self.half <= width - template.li_space / 2 + EPS]
         self.rows = list(template.signal_tracks)
+        self.met1_rows = set(template.met1_tracks)
         self.extra_x = []
+        self.layers = ("li1",)
+        # With met1 in use, li1 may be told to run across the rows only
+        # where met1 cannot, which leaves the channel open for nets that
+        # must cross between the rows
+        self.directed = False
 
     # Shapes and rules
 
     def add(self, shape):
         self.shapes.append(shape)
+        self.by_layer.setdefault(shape.layer, []).append(shape)
 
-    def net_shapes(self, net):
-        return [shape for shape in self.shapes if shape.net == net]
+    def net_shapes(self, net, layer=None):
+        return [shape for shape in self.shapes
+                if shape.net == net and (layer is None or shape.layer == layer)]
+
+    def space(self, layer):
+        t = self.template
+        return {"li1": t.li_space, "met1": t.met1_space, "mcon": t.mcon_space}[layer]
 
     def inside(self, shape):
-        margin = self.template.li_space / 2
+        t = self.template
+        if shape.layer == "met1":
+            margin = t.met1_space / 2
+            low = t.rail_width / 2 + t.met1_space
+        else:
+            margin = t.li_space / 2
+            low = t.rail_li_width / 2 + t.li_space
         if shape.x0 < margin - EPS or shape.x1 > self.width - margin + EPS:
             return False
-        if shape.net in self.rails:
+        if shape.net in self.rails and shape.layer == "li1":
             return True
-        low = self.template.rail_li_width / 2 + self.template.li_space
-        return low - EPS <= shape.y0 and shape.y1 <= self.template.row_height - low + EPS
+        return low - EPS <= shape.y0 and shape.y1 <= t.row_height - low + EPS
 
     def clean(self, shapes, net):
-        space = self.template.li_space
+        # Every mcon keeps ct.2 from every other, of any net
         for shape in shapes:
             if not self.inside(shape):
                 return False
-            for other in self.shapes:
-                if other.net != net and shape.distance(other) < space - EPS:
+            space = self.space(shape.layer)
+            for other in self.by_layer.get(shape.layer, ()):
+                if ((other.net != net or shape.layer == "mcon")
+                        and shape.distance(other) < space - EPS):
                     return False
         return True
 
     def fills(self, shapes, net):
-        # Close gaps narrower than li.3 between pieces of one net
-        space = self.template.li_space
+        # Close gaps narrower than li.3 or met1.2 between pieces of one net
         added = []
-        pool = self.net_shapes(net)
         for shape in shapes:
-            for other in pool + [s for s in shapes if s is not shape]:
+            if shape.layer == "mcon":
+                continue
+            space = self.space(shape.layer)
+            pool = self.net_shapes(net, shape.layer)
+            for other in pool + [s for s in shapes if s is not shape and s.layer == shape.layer]:
                 gap = shape.distance(other)
                 if gap < EPS or gap >= space - EPS:
                     continue
                 x0, x1 = max(shape.x0, other.x0), min(shape.x1, other.x1)
                 y0, y1 = max(shape.y0, other.y0), min(shape.y1, other.y1)
                 if x1 - x0 > EPS:
-                    fill = rect(x0, min(shape.y1, other.y1), x1, max(shape.y0, other.y0), net)
+                    fill = rect(x0, min(shape.y1, other.y1), x1, max(shape.y0, other.y0), net,
+                                shape.layer)
                 elif y1 - y0 > EPS:
-                    fill = rect(min(shape.x1, other.x1), y0, max(shape.x0, other.x0), y1, net)
+                    fill = rect(min(shape.x1, other.x1), y0, max(shape.x0, other.x0), y1, net,
+                                shape.layer)
                 else:
                     return None
                 added.append(fill)
@@ -109,40 +138,72 @@ class Router:
     def grid(self):
         xs = set(self.columns) | set(self.extra_x)
         for shape in self.shapes:
-            if abs((shape.x1 - shape.x0) - self.template.li_width) < EPS:
+            if shape.layer == "li1" and abs((shape.x1 - shape.x0) - self.template.li_width) < EPS:
                 xs.add(round((shape.x0 + shape.x1) / 2, 6))
         ys = set(self.rows)
         return sorted(xs), sorted(ys)
 
-    def square(self, x, y, net):
-        return rect(x - self.half, y - self.half, x + self.half, y + self.half, net)
+    def square(self, x, y, net, layer="li1"):
+        half = self.half if layer == "li1" else self.template.met1_width / 2
+        return Rect(round(x - half, 6), round(y - half, 6), round(x + half, 6),
+                    round(y + half, 6), net, layer)
 
-    def search(self, net, sources, targets):
-        # Cheapest clean path of li1 from any source node to any target node
+    def via(self, x, y, net):
+        # mcon with its met1 pad: met1.5 along the track, met1.4 across it
+        t = self.template
+        half = t.mcon_size / 2
+        along = half + t.met1_mcon_enclosure_end
+        across = half + t.met1_mcon_enclosure
+        return [rect(x - half, y - half, x + half, y + half, net, "mcon"),
+                rect(x - along, y - across, x + along, y + across, net, "met1")]
+
+    def search(self, net, sources, targets, layers=None):
+        # Cheapest clean path from any source node to any target node. met1
+        # runs along the tracks only and meets li1 through an mcon.
+        layers = layers or self.layers
         xs, ys = self.grid()
-        node_ok, edge_ok = {}, {}
+        node_ok, edge_ok, via_ok = {}, {}, {}
+        upper = "met1" in layers
 
-        def usable(i, j):
-            if (i, j) not in node_ok:
-                node_ok[(i, j)] = self.clean([self.square(xs[i], ys[j], net)], net)
-            return node_ok[(i, j)]
+        def usable(i, j, layer):
+            if (i, j, layer) not in node_ok:
+                if layer == "met1" and ys[j] not in self.met1_rows:
+                    node_ok[(i, j, layer)] = False
+                else:
+                    node_ok[(i, j, layer)] = self.clean([self.square(xs[i], ys[j], net, layer)],
+                                                        net)
+            return node_ok[(i, j, layer)]
 
-        def joinable(a, b):
-            key = (a, b) if a < b else (b, a)
+        def joinable(a, b, layer):
+            key = (min(a, b), max(a, b), layer)
             if key not in edge_ok:
-                (i0, j0), (i1, j1) = key
-                wire = rect(xs[i0] - self.half, ys[j0] - self.half,
-                            xs[i1] + self.half, ys[j1] + self.half, net)
+                (i0, j0), (i1, j1) = key[0], key[1]
+                half = self.half if layer == "li1" else self.template.met1_width / 2
+                wire = rect(xs[i0] - half, ys[j0] - half, xs[i1] + half, ys[j1] + half, net, layer)
                 edge_ok[key] = self.clean([wire], net)
             return edge_ok[key]
 
-        def inside(i, j, shapes):
-            square = self.square(xs[i], ys[j], net)
-            return any(shape.contains(square) for shape in shapes)
+        def stackable(i, j):
+            if (i, j) not in via_ok:
+                via_ok[(i, j)] = self.clean(self.via(xs[i], ys[j], net), net)
+            return via_ok[(i, j)]
 
-        nodes = [(i, j) for i in range(len(xs)) for j in range(len(ys))]
-        starts = [node for node in nodes if inside(*node, sources)]
-        goals = {node for node in nodes if inside(*node, targets)}
+        def covered(shapes, layer):
+            # Nodes whose square lies inside one of the shapes
+            half = self.half if layer == "li1" else self.template.met1_width / 2
+            found = set()
+            for shape in shapes:
+                if shape.layer != layer:
+                    continue
+                low = bisect.bisect_left(xs, shape.x0 + half - EPS)
+                high = bisect.bisect_right(xs, shape.x1 - half + EPS)
+                bottom = bisect.bisect_left(ys, shape.y0 + half - EPS)
+                top = bisect.bisect_right(ys, shape.y1 - half + EPS)
+                found.update((i, j, layer) for i in range(low, high) for j in range(bottom, top))
+            return found
+
+        starts = sorted(set().union(*(covered(sources, layer) for layer in layers)))
+        goals = covered(targets, "li1")
         if not starts or not goals:
             return None
         queue = [(0.0, node, None) for node in starts]
@@ -160,25 +221,36 @@ class Router:
                 while state in came:
                     state = came[state]
                     path.append(state[0])
-                return [(xs[i], ys[j]) for i, j in reversed(path)]
-            i, j = node
-            for step in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                other = (i + step[0], j + step[1])
+                return [(xs[i], ys[j], layer) for i, j, layer in reversed(path)]
+            i, j, layer = node
+            steps = ((1, 0), (-1, 0), (0, 1), (0, -1)) if layer == "li1" else ((1, 0), (-1, 0))
+            moves = []
+            for step in steps:
+                other = (i + step[0], j + step[1], layer)
                 if not (0 <= other[0] < len(xs) and 0 <= other[1] < len(ys)):
                     continue
-                if not usable(*other) or not joinable(node, other):
+                if not usable(*other) or not joinable((i, j), other[:2], layer):
                     continue
                 length = abs(xs[other[0]] - xs[i]) + abs(ys[other[1]] - ys[j])
+                if upper and self.directed and layer == "li1" and step[1] == 0:
+                    length *= ACROSS
                 bend = BEND if heading is not None and heading != step else 0.0
-                total = cost + length + bend
+                moves.append((other, step, length + bend))
+            if upper:
+                other = (i, j, "met1" if layer == "li1" else "li1")
+                if usable(*other) and stackable(i, j):
+                    moves.append((other, (0, 0), VIA))
+            for other, step, price in moves:
+                total = cost + price
                 if total < best.get((other, step), math.inf) - EPS:
                     best[(other, step)] = total
                     came[(other, step)] = (node, heading)
                     heapq.heappush(queue, (total, other, step))
         return None
 
-    def wires(self, points, net):
-        # Straight runs of a path as rectangles
+    def wires(self, points, net, layer="li1"):
+        # Straight runs of a path on one layer as rectangles
+        half = self.half if layer == "li1" else self.template.met1_width / 2
         shapes = []
         start = points[0]
         for index in range(1, len(points) + 1):
@@ -188,17 +260,37 @@ class Router:
                 straight = (after[0] == start[0]) or (after[1] == start[1])
                 if straight:
                     continue
-            shapes.append(rect(min(start[0], end[0]) - self.half, min(start[1], end[1]) - self.half,
-                               max(start[0], end[0]) + self.half, max(start[1], end[1]) + self.half,
-                               net))
+            shapes.append(rect(min(start[0], end[0]) - half, min(start[1], end[1]) - half,
+                               max(start[0], end[0]) + half, max(start[1], end[1]) + half,
+                               net, layer))
             start = end
         if len(points) == 1:
-            shapes = [self.square(*points[0], net)]
+            shapes = [self.square(*points[0], net, layer)]
+        return shapes
+
+    def shapes_of(self, net, points):
+        # Runs of each layer, and an mcon with its pad wherever the path changes layer
+        shapes, run = [], [points[0]]
+        for before, after in zip(points, points[1:]):
+            if after[2] != before[2]:
+                shapes += self.wires([point[:2] for point in run], net, run[0][2])
+                shapes += self.via(before[0], before[1], net)
+                run = [after]
+            else:
+                run.append(after)
+        shapes += self.wires([point[:2] for point in run], net, run[0][2])
         return shapes
 
     def lay(self, net, points):
-        # The path's rectangles and the fills they need, or None where a fill is unclean
-        shapes = self.wires(points, net)
+        # The path's rectangles and the fills they need, or None where a fill
+        # is unclean or two of the path's own mcons are closer than ct.2
+        if points and len(points[0]) == 2:
+            points = [(x, y, "li1") for x, y in points]
+        shapes = self.shapes_of(net, points)
+        cuts = [shape for shape in shapes if shape.layer == "mcon"]
+        for index, cut in enumerate(cuts):
+            if any(cut.distance(other) < self.space("mcon") - EPS for other in cuts[index + 1:]):
+                return None
         extra = self.fills(shapes, net)
         if extra is None or not self.clean(extra, net):
             return None
@@ -207,7 +299,8 @@ class Router:
         return shapes + extra
 
     def route(self, net, terminals):
-        # Grow a tree from the first terminal; a terminal joins it only by touching it
+        # Grow a tree from the first terminal; a terminal joins it only by
+        # touching a shape of it on its own layer
         tree = [terminals[0]]
         waiting = list(terminals[1:])
         while True:
@@ -215,16 +308,23 @@ class Router:
             while joined:
                 joined = False
                 for terminal in list(waiting):
-                    if any(terminal.touches(shape) for shape in tree):
+                    if any(terminal.layer == shape.layer and terminal.touches(shape)
+                           for shape in tree):
                         tree.append(terminal)
                         waiting.remove(terminal)
                         joined = True
             if not waiting:
                 return
-            points = self.search(net, tree, waiting)
-            laid = None if points is None else self.lay(net, points)
+            laid = None
+            tries = [tuple(self.layers)] if self.directed else [("li1",), tuple(self.layers)]
+            for layers in dict.fromkeys(tries):
+                points = self.search(net, tree, waiting, layers)
+                laid = None if points is None else self.lay(net, points)
+                if laid is not None:
+                    break
             if laid is None:
-                raise RouteError(f"{self.cell}: net {net} cannot be routed on li1")
+                raise RouteError(f"{self.cell}: net {net} cannot be routed on "
+                                 f"{' or '.join(self.layers)}")
             tree += laid
 
     # Pins
@@ -234,7 +334,7 @@ class Router:
 
     def covered(self, square, net):
         # A pin square lies inside the union of its net's li1
-        pieces = [shape for shape in self.net_shapes(net) if shape.touches(square)]
+        pieces = [shape for shape in self.net_shapes(net, "li1") if shape.touches(square)]
         if any(piece.contains(square) for piece in pieces):
             return True
         rest = gdstk.boolean([gdstk.rectangle((square.x0, square.y0), (square.x1, square.y1))],
@@ -248,7 +348,7 @@ class Router:
             if self.covered(self.square(x, y, net), net):
                 return x, y
         targets = [self.square(x, y, net) for x, y in self.crossings()]
-        points = self.search(net, self.net_shapes(net), targets)
+        points = self.search(net, self.net_shapes(net, "li1"), targets, ("li1",))
         if points is None or self.lay(net, points) is None:
             raise RouteError(f"{self.cell}: pin {net} reaches no track crossing on li1")
-        return points[-1]
+        return points[-1][:2]

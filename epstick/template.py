@@ -125,6 +125,15 @@ class Template:
     li_width: float = 0.17
     li_space: float = 0.17
 
+    # met1 inside a cell, where li1 alone cannot wire a net: met1.1 width,
+    # met1.2 spacing, met1.4 and met1.5 enclosure of mcon, and ct.2 between
+    # mcons. The wires run on the horizontal tracks between the rails.
+    met1_width: float = 0.14
+    met1_space: float = 0.14
+    met1_mcon_enclosure: float = 0.03
+    met1_mcon_enclosure_end: float = 0.06
+    mcon_space: float = 0.19
+
     # Smallest finger: the combined models have no nfet_01v8 bin below 0.42
     min_finger_n: float = 0.42
     min_finger_p: float = 0.42
@@ -161,6 +170,15 @@ class Template:
     def signal_tracks(self):
         # Horizontal tracks whose li1 keeps li.3 from both rails
         low = self.rail_li_width / 2 + self.li_space + self.li_width / 2
+        high = self.row_height - low
+        return [self.track_y(index) for index in range(self.tracks)
+                if low - 1e-9 <= self.track_y(index) <= high + 1e-9]
+
+    @property
+    def met1_tracks(self):
+        # Horizontal tracks whose met1 via pads keep met1.2 from both rails
+        pad = self.mcon_size / 2 + self.met1_mcon_enclosure
+        low = self.rail_width / 2 + self.met1_space + pad
         high = self.row_height - low
         return [self.track_y(index) for index in range(self.tracks)
                 if low - 1e-9 <= self.track_y(index) <= high + 1e-9]

@@ -5,6 +5,7 @@ import sys
 import time
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,11 +65,56 @@ def judge(name, error, rows):
     return None
 
 
+@pytest.fixture(scope="module")
+def built_cases(tmp_path_factory):
+    # Every case once, into one folder of the test run's own
+    out = tmp_path_factory.mktemp("cases")
+    return out, {path.stem: build_case(path, out) for path in CASES}
+
+
 @pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
-def test_case_builds_or_is_listed(path, tmp_path):
-    error = build_case(path, tmp_path)
+def test_case_builds_or_is_listed(path, built_cases):
+    error = built_cases[1][path.stem]
     fault = judge(path.stem, error, pending_rows())
     assert fault is None, fault
+
+
+def lef_rects(text, section, layer):
+    # Rectangles of one layer in the OBS or a PIN section of a LEF
+    rects, inside, current = [], False, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in ("OBS", "PIN"):
+            inside = words[0] == section
+        elif words[0] == "END" and len(words) == 1 and inside:
+            inside = False
+        elif inside and words[0] == "LAYER":
+            current = words[1]
+        elif inside and words[0] == "RECT" and current == layer:
+            rects.append(tuple(float(word) for word in words[1:5]))
+        elif inside and words[0] == "POLYGON" and current == layer:
+            numbers = [float(word) for word in words[1:-1] if word != ";"]
+            xs, ys = numbers[0::2], numbers[1::2]
+            rects.append((min(xs), min(ys), max(xs), max(ys)))
+    return rects
+
+
+def test_met1_case_has_its_met1_in_obs(built_cases):
+    # ep12_a22oi_1 needs met1, and every met1 shape off the rails is an obstruction
+    out, errors = built_cases
+    assert errors["ep12_a22oi_1"] is None, errors["ep12_a22oi_1"]
+    library = gdstk.read_gds(str(out / "gds" / "ep12_a22oi_1.gds"))
+    inner = [polygon.bounding_box() for polygon in library.top_level()[0].polygons
+             if (polygon.layer, polygon.datatype) == EP12.layers["met1"]
+             and polygon.bounding_box()[1][1] - polygon.bounding_box()[0][1] < 0.47]
+    print(f"ep12_a22oi_1: {len(inner)} met1 shapes off the rails")
+    assert inner
+    obstructions = lef_rects((out / "lef" / "ep12_a22oi_1.lef").read_text(), "OBS", "met1")
+    for (x0, y0), (x1, y1) in inner:
+        assert any(a <= x0 + 1e-6 and b <= y0 + 1e-6 and x1 <= c + 1e-6 and y1 <= d + 1e-6
+                   for a, b, c, d in obstructions), (x0, y0, x1, y1)
 
 
 def test_every_row_names_a_case():
@@ -83,10 +129,10 @@ def test_every_row_gives_a_reason():
 
 
 def test_build_misses_are_open_in_signoff():
-    # A case with no views fails drc and lvs as well, under the configuration's own name
+    # A case with no views fails drc, lvs and lef as well, under the configuration's own name
     signoff_rows = pending_rows(f"{CONFIG.stem}:")
     missing = sorted(f"{CONFIG.stem}:{check}:{name}" for name in pending_rows()
-                     for check in ("drc", "lvs") if f"{check}:{name}" not in signoff_rows)
+                     for check in ("drc", "lvs", "lef") if f"{check}:{name}" not in signoff_rows)
     assert not missing, f"build misses with no sign-off row: {missing}"
 
 

@@ -23,7 +23,7 @@ Each cell is a make target of its own, named after the cell, and its views are r
 | `make platform` | `build/lef/ep12_site.lef` and `build/platform/ep12/`, written once for all cells |
 | `make lib`, `make verilog`, `make datasheets` | Liberty at tt and ss, Verilog models, datasheets |
 | `make views` | the built schematics, sticks, LEF, Liberty, Verilog, datasheets and breaks report copied into the committed folders |
-| `make cases` | the larger cases of `tests/cases/larger/` built into `build/cases/`, with `signoff` drc and lvs on them |
+| `make cases` | the larger cases of `tests/cases/larger/` built into `build/cases/`, with `signoff` drc, lvs and lef on them |
 | `make bench-order` | for every logic cell and larger case, the order search's states, proof and breaks, the width in sites beside the kit's cell, and the build time |
 
 A change to a cell is committed together with its views, which `make views` copies. To work on a few cells, name them in `CELLS`:
