@@ -235,6 +235,32 @@ router and the flow. Each is fixed in the cells, the flow and the user guide.
      - ep12_buf_2 was built with the block and serves as the flow's buffer
        and clock buffer.
      - ``signoff`` routed.
+   * - 17
+     - A four-input AOI could not be routed on li1.
+     - No order of ep12_a22oi_1 tried routed on li1 alone (the error named
+       its inner pull-up net), and ep12_o22ai_1 failed the same way on its
+       output Y.
+     - high
+     - The router may use met1 on the horizontal tracks between the rails
+       where li1 alone fails, with an mcon and its met1.4 and met1.5 pad at
+       each change of layer. The cells of the library stay on li1.
+     - ``signoff`` drc, lvs and lef on both cases (five sites each) through
+       ``tests/cases/larger/cases.toml``, the met1 obstruction test in
+       ``tests/test_larger.py``, and ``tests/test_layers.py`` for the library.
+   * - 18
+     - Two transmission gates side by side close the channel.
+     - A cut column has a pad on both contact tracks. In ep12_tgmux2_1 the
+       best orders put the output between two such columns, whose pads are
+       0.17 um apart, so no li1 can cross the channel there, and met1 runs
+       only along the tracks. The cell routed only on the 17th order, seven
+       sites wide, at attempt 270.
+     - medium
+     - Open. The flip-flops hold transmission gates, so the layout must
+       leave a li1 corridor beside a cut column, or the order must keep
+       vertical nets away from them.
+     - ``epstick:cases:ep12_tgmux2_1`` in ``signoff/pending``. The XOR case
+       with one transmission gate, ep12_tgxor2_1, routes and passes drc, lvs
+       and lef.
 
 Second review
 -------------
