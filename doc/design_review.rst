@@ -252,8 +252,8 @@ router and the flow. Each is fixed in the cells, the flow and the user guide.
      - A cut column has a pad on both contact tracks. In ep12_tgmux2_1 the
        best orders put the output between two such columns, whose pads are
        0.17 um apart, so no li1 can cross the channel there, and met1 runs
-       only along the tracks. The cell routed only on the 17th order, seven
-       sites wide, at attempt 270.
+       only along the tracks. In a run allowed 600 attempts, the cell routed
+       on its 17th order, seven sites wide, at attempt 270.
      - medium
      - Open. The flip-flops hold transmission gates, so the layout must
        leave a li1 corridor beside a cut column, or the order must keep
