@@ -1,6 +1,6 @@
 # epstick
 
-epstick is a cell synthesiser for SKY130. You write a cell as an Hdl21 module, and epstick folds its devices, finds one gate order for the pull-up and pull-down chains, writes a stick diagram, draws the layout with gdstk, routes it on li1, and writes GDS, a Magic view, LEF, Verilog and Liberty. Its first library is ep12: 12-track cells on rows of 4.08 um, on the site `unitep12`, with `sky130_fd_pr__pfet_01v8_hvt` pull-ups and `sky130_fd_pr__nfet_01v8` pull-downs.
+epstick is a cell synthesiser for SKY130. You write a cell as an Hdl21 module, and epstick folds its devices, finds one gate order for the pull-up and pull-down chains, writes a stick diagram, draws the layout with gdstk, routes it on li1 (and on met1 where li1 alone cannot wire a larger cell), and writes GDS, a Magic view, LEF, Verilog and Liberty. Its first library is ep12: 12-track cells on rows of 4.08 um, on the site `unitep12`, with `sky130_fd_pr__pfet_01v8_hvt` pull-ups and `sky130_fd_pr__nfet_01v8` pull-downs.
 
 Every figure of the row lives in `epstick/template.py`, each with the kit rule that sets it. Change a rule or the row height there and rebuild, and every cell, view and platform file follows.
 
