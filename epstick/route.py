@@ -1,4 +1,4 @@
-# li1 routing inside a cell
+# li1 and met1 routing inside a cell
 
 import bisect
 import heapq
@@ -12,8 +12,7 @@ from epstick.template import EP12
 EPS = 1e-6
 BEND = 0.2
 VIA = 1.0                     # cost of an mcon, in um of wire
-ACROSS = 4.0                  # cost of li1 along a track, a directed router's met1 pass
-LAYERS = ("li1", "met1")
+ACROSS = 4.0                  # li1 along a track, per um, when the router is directed
 
 
 class RouteError(Exception):
