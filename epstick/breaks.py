@@ -114,7 +114,10 @@ def least_breaks(fingers):
             counts.append(min(len(p | n) for p in row_break_sets(p_row)
                               for n in row_break_sets(n_row)))
     found = least(counts)
-    bound = max(euler_bound(p_fingers), euler_bound(n_fingers))
+    bounds = [euler_bound(p_fingers), euler_bound(n_fingers)]
+    if min(bounds) < 0:
+        raise BreaksError(f"an Euler bound of {min(bounds)}, below zero")
+    bound = max(bounds)
     if found < bound:
         raise BreaksError(f"enumeration found {found} breaks, below the Euler bound {bound}")
     return found, bound
@@ -179,6 +182,8 @@ def misses(rows):
 
 
 def share(rows):
+    if not rows:
+        raise BreaksError("no logic cell to share among")
     return (len(rows) - len(misses(rows))) / len(rows)
 
 

@@ -31,6 +31,10 @@ def test_both_counters_agree(path):
     print(f"{path.stem}: order {searched[0].breaks}, enumeration {least}, Euler bound {bound}")
     assert searched[0].breaks == least
     assert len(searched[0].sticks.breaks()) == least
+    assert 0 <= bound <= least
+    for kind in ("p", "n"):
+        row = breaks.euler_bound([finger for finger in fingers if finger.kind == kind])
+        assert 0 <= row <= bound, f"{kind} row bound {row}"
 
 
 def test_no_common_euler_trail():
@@ -50,6 +54,58 @@ def test_unequal_counts_in_both_orders():
         assert best.breaks == found[0].breaks
     assert breaks.least([worse.breaks, found[0].breaks]) == found[0].breaks
     assert breaks.least([found[0].breaks, worse.breaks]) == found[0].breaks
+
+
+def test_euler_bound_by_hand():
+    # Four odd vertices need two trails, so one break; a chain needs none
+    star = fingers_of(CASES / "ep12_star.py")
+    chain = fingers_of(CASES / "ep12_chain_swapped.py")
+    for kind, star_bound, chain_bound in (("p", 1, 0), ("n", 1, 0)):
+        star_row = [finger for finger in star if finger.kind == kind]
+        chain_row = [finger for finger in chain if finger.kind == kind]
+        print(f"{kind} row: star {breaks.euler_bound(star_row)}, "
+              f"chain {breaks.euler_bound(chain_row)}")
+        assert breaks.euler_bound(star_row) == star_bound
+        assert breaks.euler_bound(chain_row) == chain_bound
+
+
+def test_empty_row_has_no_bound():
+    fingers = fingers_of(CASES / "ep12_pull_down_only.py")
+    assert not [finger for finger in fingers if finger.kind == "p"]
+    assert breaks.euler_bound([]) == 0
+    assert breaks.euler_bound([finger for finger in fingers if finger.kind == "n"]) == 0
+    print(f"ep12_pull_down_only: least and bound {breaks.least_breaks(fingers)}")
+    assert breaks.least_breaks(fingers) == (0, 0)
+
+
+def rows_with_miss(position):
+    # Four logic cells, the one at position one break past its least
+    rows = [{"cell": f"ep12_cell{index}", "epstick": 1, "least": 1, "bound": 0}
+            for index in range(4)]
+    rows[position]["epstick"] = 2
+    return rows
+
+
+@pytest.mark.parametrize("position", [0, 3])
+def test_share_with_one_miss(position):
+    rows = rows_with_miss(position)
+    print(f"miss at row {position}: misses {breaks.misses(rows)}, share {breaks.share(rows)}")
+    assert breaks.misses(rows) == [f"ep12_cell{position}"]
+    assert breaks.share(rows) == 0.75
+    text = breaks.report(rows, "build/sticks")
+    assert f"| ep12_cell{position} | 2 | 1 | 0 | miss |" in text
+    assert "3 of 4 logic cells built are at the least (75%)" in text
+
+
+def test_at_the_least_is_no_miss():
+    rows = rows_with_miss(1)
+    rows[1]["epstick"] = 1
+    assert breaks.misses(rows) == [] and breaks.share(rows) == 1.0
+
+
+def test_share_of_no_rows_fails():
+    with pytest.raises(breaks.BreaksError):
+        breaks.share([])
 
 
 def test_device_order_in_the_source_does_not_matter():
