@@ -428,6 +428,17 @@ output, and each table entry is the slowest of them. The B1 arc of
 ep12_a21oi_1 has three such states (A1 A2 = 00, 01 and 10). Liberty files are
 written to ``build/lib/`` and copied to ``lib/`` by ``make views``.
 
+A leakage under 1 fW (0.000001 in the Liberty's unit of 1 nW) is written as
+1 fW, because the operating point at a gmin of 1e-15 S resolves no less. A cell
+with no path from VDD to VSS, such as ep12_tie or a decap, reads rounding
+residue of either sign there, up to 0.11 fW at tt, ss and ff. The least
+leakage of any state of a logic cell is 4.3 fW (ep12_nand2_1 with both inputs
+low, at ff_n40C_1v95). A reading below -1 fW is larger than any residue and
+stops the characteriser. Note that ``signoff``'s arcs check compares each
+leakage state within a factor of 1.35 with no absolute margin, so a logic cell
+with a state at the floor would fail there. The tie has no input and is not
+compared, and the cells with no logic stand on their own benches.
+
 ``epstick.verilog`` writes the functional models with a ``specify`` block whose
 delays are the tt Liberty's cell_rise and cell_fall at the third slew (53 ps)
 and the third load (3.6 fF).

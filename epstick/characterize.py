@@ -1,6 +1,7 @@
 # Liberty from ngspice on the extracted netlists
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -25,6 +26,12 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 # Pin capacitance is taken on this slew and load
 CAP_SLEW, CAP_LOAD = SLEWS[2], LOADS[0]
+
+# Least leakage written, in nW (1 fW). The operating point leaves a rounding
+# residue of up to 0.11 fW of either sign on a cell with no leakage path, so a
+# figure under the floor is written at the floor, and one further below zero
+# than the floor is a broken bench.
+LEAKAGE_FLOOR = 1e-6
 
 
 class CharacterizeError(Exception):
@@ -259,9 +266,20 @@ def slowest(values):
     return max(values)
 
 
+def leakage_figure(results, name):
+    # One input state's leakage in nW, raised to the floor
+    value = results.get(name)
+    if value is None:
+        raise CharacterizeError(f"no leakage measure {name}")
+    if not math.isfinite(value) or value < -LEAKAGE_FLOOR:
+        raise CharacterizeError(f"{name} is {value:g} nW, beyond the residue of the "
+                                f"operating point")
+    return max(value, LEAKAGE_FLOOR)
+
+
 def tables(cell, corner, results):
     vdd = corner.vdd
-    leakage = [results[f"leak{index}"] for index in range(2 ** len(cell.inputs))]
+    leakage = [leakage_figure(results, f"leak{index}") for index in range(2 ** len(cell.inputs))]
     capacitance = {}
     for pin_index, pin in enumerate(cell.inputs):
         rises, falls = [], []
@@ -353,7 +371,9 @@ def when_text(state):
 
 
 def cell_text(cell, results):
-    leakage, capacitance, timing = results if results else ([0.0], {}, [])
+    if not results:
+        raise CharacterizeError(f"{cell.name}: no results to write")
+    leakage, capacitance, timing = results
     lines = [f"    cell (\"{cell.name}\") {{", f"        area : {cell.area:.4f};",
              f"        cell_leakage_power : {number(sum(leakage) / len(leakage))};"]
     if cell.inputs:
