@@ -7,8 +7,24 @@ import re
 SPECIFY_POINT = (2, 2)
 
 
+PIN = re.compile(r"(?<!\w)pin\s*\(\s*\"(\w+)\"\s*\)")
+
+
 class LibertyError(Exception):
     pass
+
+
+def closing(text, opening, where):
+    # Index of the brace that closes the one at opening
+    depth = 0
+    for index in range(opening, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return index
+    raise LibertyError(f"{where} is never closed")
 
 
 def block(text, head, where):
@@ -17,26 +33,28 @@ def block(text, head, where):
     if start < 0:
         raise LibertyError(f"{where}: no {head.strip()}")
     opening = text.find("{", start)
-    depth = 0
-    for index in range(opening, len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[opening + 1:index]
-    raise LibertyError(f"{where}: {head.strip()} is never closed")
+    if opening < 0:
+        raise LibertyError(f"{where}: {head.strip()} has no body")
+    return text[opening + 1:closing(text, opening, f"{where}: {head.strip()}")]
 
 
-def groups(text, head):
+def groups(text, name, where):
+    # Bodies of every unnamed group called name, at any spacing, outer groups only
+    head = re.compile(rf"(?<!\w){name}\s*\(\s*\)\s*\{{")
     found, position = [], 0
     while True:
-        start = text.find(head, position)
-        if start < 0:
-            return found
-        body = block(text[start:], head, head)
-        found.append(body)
-        position = start + len(head) + len(body)
+        match = head.search(text, position)
+        if not match:
+            break
+        end = closing(text, match.end() - 1, f"{where}: a {name} group")
+        found.append(text[match.end():end])
+        position = end + 1
+
+    # Fail on a head the pattern above skipped, such as one with no brace
+    heads = len(re.findall(rf"(?<!\w){name}\s*\(", text))
+    if heads != len(found):
+        raise LibertyError(f"{where}: {heads} {name} heads but {len(found)} readable groups")
+    return found
 
 
 def table_value(body, name, point, where):
@@ -59,8 +77,8 @@ def delays(text, cell, point=SPECIFY_POINT):
     body = block(text, f"cell (\"{cell}\")", cell)
     found = {}
     for pin_body, output in ((block(body[match.start():], match.group(0), cell), match.group(1))
-                             for match in re.finditer(r"(?<!\w)pin \(\"(\w+)\"\)", body)):
-        for timing in groups(pin_body, "timing ()"):
+                             for match in PIN.finditer(body)):
+        for timing in groups(pin_body, "timing", f"{cell} pin {output}"):
             related = re.search(r"related_pin\s*:\s*\"(\w+)\"", timing)
             if not related:
                 raise LibertyError(f"{cell}: a timing group of {output} has no related_pin")
@@ -74,7 +92,7 @@ def cell_pins(text, cell):
     # (pin, direction, function or None) of a cell's signal pins, in file order
     body = block(text, f"cell (\"{cell}\")", cell)
     pins = []
-    for match in re.finditer(r"(?<!\w)pin \(\"(\w+)\"\)", body):
+    for match in PIN.finditer(body):
         pin_body = block(body[match.start():], match.group(0), cell)
         direction = re.search(r"direction\s*:\s*\"?(\w+)\"?", pin_body)
         function = re.search(r"function\s*:\s*\"([^\"]*)\"", pin_body)
@@ -96,7 +114,7 @@ def number(text, cell, name):
 
 def pin_number(text, cell, pin, name):
     body = block(text, f"cell (\"{cell}\")", cell)
-    match = re.search(rf"(?<!\w)pin \(\"{pin}\"\)", body)
+    match = next((match for match in PIN.finditer(body) if match.group(1) == pin), None)
     if not match:
         raise LibertyError(f"{cell}: no pin {pin}")
     pin_body = block(body[match.start():], match.group(0), cell)
