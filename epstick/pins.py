@@ -79,7 +79,11 @@ def main(argv=None):
     problems, count = [], 0
     for path in argv if argv is not None else sys.argv[1:]:
         count += 1
-        problems += check(Path(path).read_text(), where=str(path))
+        try:
+            problems += check(Path(path).read_text(), where=str(path))
+        except (OSError, UnicodeDecodeError, PinError) as error:
+            print(f"pins: {error}", file=sys.stderr)
+            return 1
     for problem in problems:
         print(problem)
     print(f"pins: {count} LEF files, {len(problems)} problems")

@@ -61,3 +61,39 @@ def test_garbled_lef_fails(built):
 
 def test_no_lef_files_fails(capsys):
     assert pins.main([]) == 1
+
+
+def test_every_built_lef_passes_and_is_counted(built, capsys):
+    paths = [str(path) for path in sorted((built / "lef").glob("ep12_*.lef"))]
+    assert paths
+    assert pins.main(paths) == 0
+    output = capsys.readouterr().out
+    print(output.strip())
+    assert output.splitlines()[-1] == f"pins: {len(paths)} LEF files, 0 problems"
+
+
+@pytest.mark.parametrize("moved_first", [True, False])
+def test_one_bad_lef_among_good_fails(built, tmp_path, capsys, moved_first):
+    text = (built / "lef" / "ep12_inv_1.lef").read_text()
+    exact = with_pin_rect(text, "A", "0.605 1.445 0.775 1.615")
+    good = tmp_path / "good.lef"
+    good.write_text(exact)
+    moved = tmp_path / "moved.lef"
+    moved.write_text(shift_pin(exact, "A", 0.005))
+    paths = [str(moved), str(good)] if moved_first else [str(good), str(moved)]
+    assert pins.main(paths) == 1
+    lines = capsys.readouterr().out.splitlines()
+    print(lines)
+    assert lines[-1] == "pins: 2 LEF files, 1 problems"
+    assert lines[0].startswith(f"{moved}: pin A holds no track crossing")
+
+
+def test_missing_or_garbled_lef_fails(built, tmp_path, capsys):
+    good = str(built / "lef" / "ep12_inv_1.lef")
+    garbled = tmp_path / "garbled.lef"
+    garbled.write_text((built / "lef" / "ep12_inv_1.lef").read_text().replace("SIZE", "SIZES"))
+    for paths in ([good, str(tmp_path / "none.lef")], [str(garbled), good]):
+        assert pins.main(paths) == 1
+        error = capsys.readouterr().err
+        print(error.strip())
+        assert error.startswith("pins: ")
