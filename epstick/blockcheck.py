@@ -109,11 +109,11 @@ def simulate(netlist, models, work_dir):
     work.mkdir(parents=True, exist_ok=True)
     count = vectors(work / "vectors.hex")
     (work / "tb.v").write_text(TESTBENCH.format(last=count - 1, vectors=work / "vectors.hex"))
-    models = sorted(Path(models).glob("ep12_*.v"))
-    if not models:
+    found = sorted(Path(models).glob("ep12_*.v"))
+    if not found:
         raise BlockError(f"{models}: no ep12 Verilog models")
     compile_ = subprocess.run(["iverilog", "-g2005", "-o", str(work / "sim.vvp"), str(work / "tb.v"),
-                               str(netlist)] + [str(model) for model in models],
+                               str(netlist)] + [str(model) for model in found],
                               capture_output=True, text=True)
     if compile_.returncode != 0:
         raise BlockError(f"iverilog failed:\n{compile_.stdout}{compile_.stderr}")
