@@ -343,8 +343,11 @@ An Hdl21 module is read as follows.
 Names are unique in a cell regardless of case, with ports named before other
 signals, and a repeated name takes the first free suffix (``A`` after ``a``
 becomes ``A_1``). No net is called ``gnd`` or ``0`` in any case, so a port
-``gnd`` is written ``gnd_1``. Element names are unique among themselves in the
-same way, and subcircuit names across the netlist.
+``gnd`` is written ``gnd_1``. A suffix is free only when no name of the cell
+takes it, including names declared later, so a declared name is never renamed
+to make room. With ports ``a`` and ``A`` and a signal ``a_1``, the port ``A``
+is written ``A_2`` and ``a_1`` keeps its name. Element names are unique among
+themselves in the same way, and subcircuit names across the netlist.
 
 An Int is written in decimal, and a Float in plain decimal unless the exponent
 form is at least three characters shorter (``0.15``, ``1000``, ``0.0001``,

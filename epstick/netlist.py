@@ -80,14 +80,32 @@ def wrap(tokens, width=WIDTH):
 
 # Names
 
-def unique(name, taken):
-    # First free suffix, compared without regard to case
+def unique(name, taken, declared=()):
+    # First free suffix, compared without regard to case. A suffix must also
+    # miss every declared name, even one given later, so that a repeated name
+    # never takes the name of another signal, element or cell.
     candidate, index = name, 0
-    while candidate.lower() in taken or candidate.lower() in RESERVED:
+    while (candidate.lower() in taken or candidate.lower() in RESERVED
+           or (index and candidate.lower() in declared)):
         index += 1
         candidate = f"{name}_{index}"
     taken.add(candidate.lower())
     return candidate
+
+
+def declared(names):
+    return {name.lower() for name in names}
+
+
+def modules_below(module, found=None):
+    # Every module of the hierarchy, the top included, once each
+    found = {} if found is None else found
+    if id(module) not in found:
+        found[id(module)] = module
+        for instance in module.instances.values():
+            if isinstance(instance.of, h.Module):
+                modules_below(instance.of, found)
+    return list(found.values())
 
 
 def cell_name(module):
@@ -98,10 +116,11 @@ def cell_name(module):
 # Subcircuits
 
 class Writer:
-    def __init__(self):
+    def __init__(self, cells=()):
         self.written = {}          # body text to subcircuit name
         self.names = {}            # id of module to subcircuit name
         self.taken = set()
+        self.cells = declared(cells)
         self.blocks = []
 
     def module_name(self, module):
@@ -120,10 +139,11 @@ class Writer:
             return
 
         elements, taken = [], set()
+        element_names = declared(tokens[0] for tokens in body)
         for tokens in body:
-            tokens = [unique(tokens[0], taken)] + tokens[1:]
+            tokens = [unique(tokens[0], taken, element_names)] + tokens[1:]
             elements.append(tokens)
-        name = unique(cell_name(module), self.taken)
+        name = unique(cell_name(module), self.taken, self.cells)
         self.written[key] = name
         self.names[id(module)] = name
         lines = wrap([".subckt", name] + ports)
@@ -135,11 +155,13 @@ class Writer:
     def net_names(self, module):
         # Ports first, then the other signals, in declaration order
         nets, taken = {}, set()
-        for signal in list(module.ports.values()) + list(module.signals.values()):
+        signals = list(module.ports.values()) + list(module.signals.values())
+        names = declared(signal.name for signal in signals)
+        for signal in signals:
             if signal.width != 1:
                 raise NetlistError(f"{module.name}: {signal.name} is a bus of "
                                    f"{signal.width}; only single nets are supported")
-            nets[id(signal)] = unique(signal.name, taken)
+            nets[id(signal)] = unique(signal.name, taken, names)
         return nets
 
     def element(self, module, name, instance, nets):
@@ -200,7 +222,7 @@ def write(module):
         h.elaborate(module)
     except Exception as error:
         raise NetlistError(f"{module.name}: Hdl21 cannot elaborate it: {error}") from error
-    writer = Writer()
+    writer = Writer(cell_name(child) for child in modules_below(module))
     writer.subcircuit(module)
     header = ["* SPICE netlist written by epstick.netlist", f"* Top cell: {module.name}", ""]
     return "\n".join(header) + "\n" + "\n\n".join(writer.blocks) + "\n"

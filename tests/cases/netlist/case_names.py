@@ -1,4 +1,5 @@
-# case_names: nets and instances whose names differ only in case
+# case_names: nets and instances whose names differ only in case; A skips A_1,
+# which a_1 declares
 
 import hdl21 as h
 from hdl21.external_module import ExternalModule
