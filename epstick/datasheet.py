@@ -1,13 +1,14 @@
 # Datasheets: each ep12 cell beside its nearest sky130_fd_sc_hd cell
 
 import argparse
+import math
 import os
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from epstick import characterize, liberty, spice
+from epstick import characterize, liberty, logic, spice
 from epstick.build import BuildError, cell_names
 from epstick.liberty import LibertyError, SPECIFY_POINT
 
@@ -36,6 +37,26 @@ KIT_RATIO = (0.75, 4 / 3)
 # The inverter's input capacitance against the gate oxide over its channels:
 # overlap, fringe and Miller charge add to it, but less than half again
 HAND_RATIO = (1.0, 1.5)
+# The inverter's switching energy against the charge its output junctions, wires
+# and gate-drain overlap move: short-circuit current and channel charge add to it,
+# and the hand figure may run up to a tenth high on the junction perimeters
+ENERGY_HAND_RATIO = (0.9, 1.6)
+
+# Datasheet point: the third slew and the third load of the tables
+SLEW = characterize.SLEWS[SPECIFY_POINT[0]]
+LOAD = characterize.LOADS[SPECIFY_POINT[1]]
+
+# Drain junction (area, sidewall, gate edge: C0, m, pb) and gate-drain overlap
+# per width, from the tt models of continuous/models_fet.spice (nshort_model,
+# phighvt_model), the same in every bin
+DEVICES = {
+    "sky130_fd_pr__nfet_01v8": {
+        "area": (1.35e-3, 0.44, 0.729), "side": (3.67354204e-11, 9e-4, 0.2),
+        "gate": (2.38232788e-10, 0.8, 0.95578), "overlap": 2.449068e-10 + 1.4067e-12},
+    "sky130_fd_pr__pfet_01v8_hvt": {
+        "area": (7.433e-4, 0.34629, 0.6587), "side": (9.2435e-11, 0.26859, 0.7418),
+        "gate": (2.4701e-10, 0.70393, 1.3925), "overlap": 5.93202e-11 + 1.2e-11},
+}
 
 
 class DatasheetError(Exception):
@@ -75,8 +96,8 @@ def netlist_ports(path, cell):
     return match.group(1).split()
 
 
-def kit_model(cell, netlist, text):
-    # The kit cell as the characteriser sees it: ports from the netlist, pins from Liberty
+def netlist_model(cell, netlist, text):
+    # A cell as the characteriser sees it: ports from the netlist, pins from Liberty
     ports = netlist_ports(netlist, cell)
     pins = {pin: (direction, function) for pin, direction, function in liberty.cell_pins(text, cell)}
     directions, function = {}, {}
@@ -92,7 +113,7 @@ def kit_model(cell, netlist, text):
 
 
 def run_kit(cell, netlist, work_dir):
-    model = kit_model(cell, netlist, kit_liberty())
+    model = netlist_model(cell, netlist, kit_liberty())
     corner = spice.CORNERS[CORNER]
     results, _ = characterize.run_cell(model, corner, netlist, work_dir)
     return cell, model, characterize.liberty(corner, [model], {cell: results})
@@ -106,6 +127,186 @@ def hand_input_capacitance(widths, length):
         raise DatasheetError(f"{parameters}: no sw_tox_lv_corner")
     oxide = 3.9 * 8.854e-12 / float(match.group(1))
     return oxide * sum(widths) * length * 1e-12 * 1e15
+
+
+def table(body, name, where):
+    # index_1, index_2 and the rows of a two-axis Liberty table
+    match = re.search(rf"(?<!\w){name}\s*\(\s*\"[^\"]*\"\s*\)\s*{{(.*?)}}", body, re.S)
+    if not match:
+        raise DatasheetError(f"{where}: no {name} table")
+    parts = {}
+    for key in ("index_1", "index_2", "values"):
+        found = re.search(rf"{key}\s*\((.*?)\)\s*;", match.group(1), re.S)
+        if not found:
+            raise DatasheetError(f"{where}: the {name} table has no {key}")
+        try:
+            parts[key] = [[float(value) for value in row.split(",")]
+                          for row in re.findall(r"\"([^\"]*)\"", found.group(1))]
+        except ValueError as error:
+            raise DatasheetError(f"{where}: cannot read the {name} table") from error
+    slews, loads, rows = parts["index_1"][0], parts["index_2"][0], parts["values"]
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise DatasheetError(f"{where}: the {name} table does not fit its indices")
+    return slews, loads, rows
+
+
+def bracket(axis, value, where):
+    for index in range(len(axis) - 1):
+        if axis[index] <= value <= axis[index + 1]:
+            return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+    raise DatasheetError(f"{where}: {value:g} lies outside {axis[0]:g} to {axis[-1]:g}")
+
+
+def interpolate(body, name, where, slew=SLEW, load=LOAD):
+    # Bilinear between the four table points around (slew, load). The kit's load
+    # axes differ from cell to cell (2.6 to 4.3 fF at the third point), so its
+    # tables are never read by index
+    slews, loads, rows = table(body, name, where)
+    row, across = bracket(slews, slew, where)
+    column, down = bracket(loads, load, where)
+    low = rows[row][column] * (1 - down) + rows[row][column + 1] * down
+    high = rows[row + 1][column] * (1 - down) + rows[row + 1][column + 1] * down
+    return low * (1 - across) + high * across
+
+
+def output_groups(text, cell, head):
+    # (related pin, output, body) of every group named head in the output pins
+    body = liberty.block(text, f"cell (\"{cell}\")", cell)
+    found = []
+    for match in liberty.PIN.finditer(body):
+        pin_body = liberty.block(body[match.start():], match.group(0), cell)
+        for group in liberty.groups(pin_body, head, f"{cell} pin {match.group(1)}"):
+            related = re.search(r"related_pin\s*:\s*\"(\w+)\"", group)
+            if related:
+                found.append((related.group(1), match.group(1), group))
+    return found
+
+
+def liberty_figures(text, cell):
+    # A cell's figures as its Liberty gives them, read at the datasheet point
+    if f'cell ("{cell}")' not in text:
+        return None
+    pins = liberty.cell_pins(text, cell)
+    delays, energy = {}, {}
+    for pin, output, body in output_groups(text, cell, "timing"):
+        where = f"{cell} {pin} to {output}"
+        delays[(pin, output)] = (interpolate(body, "cell_rise", where),
+                                 interpolate(body, "cell_fall", where))
+    for pin, output, body in output_groups(text, cell, "internal_power"):
+        where = f"{cell} {pin} to {output} power"
+        total = interpolate(body, "rise_power", where) + interpolate(body, "fall_power", where)
+        energy[pin] = max(energy.get(pin, total), total)
+    return {
+        "area": liberty.number(text, cell, "area"),
+        "leakage": liberty.number(text, cell, "cell_leakage_power"),
+        "capacitance": {pin: liberty.pin_number(text, cell, pin, "capacitance")
+                        for pin, direction, _ in pins if direction == "input"},
+        "delays": delays,
+        "energy": energy,
+    }
+
+
+# Energy bench
+
+class EnergyDeck(characterize.Deck):
+    # The characteriser's leakage and edge benches at the datasheet point alone
+    def edges(self, pin, side, slew, load):
+        self.times = super().edges(pin, side, slew, load)
+        return self.times
+
+    def text(self):
+        self.lines, self.expected, self.windows = [], [], {}
+        self.leakage()
+        for arc_index, arc in enumerate(self.cell.arcs):
+            for side_index, side in enumerate(arc.sides):
+                self.timing(arc_index, arc, side_index, side, SLEW, LOAD, 0)
+                self.windows[(arc_index, side_index)] = self.times
+        body = [".control", "set noaskquit"] + self.lines + ["quit", ".endc", ".end"]
+        return "\n".join(self.header() + body) + "\n"
+
+
+def measured(record, name):
+    value = record.get(name)
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise DatasheetError(f"no usable {name} in the energy bench ({value!r})")
+    return value
+
+
+def cycle_energy(record, tag, times, leakage, load, vdd):
+    # Supply energy over both edges, less leakage over each window and the
+    # load's C V^2, in pJ. leakage is (after the first edge, after the second) in nW
+    t1, t2, stop = times
+    supply = -(measured(record, f"qa_{tag}") + measured(record, f"qb_{tag}")) * vdd * 1e12
+    leaked = (leakage[0] * (t2 - t1) + leakage[1] * (stop - t2)) * 1e-6
+    return supply - leaked - load * vdd * vdd
+
+
+def switching_energy(model, record, windows, vdd, load=LOAD):
+    # Rise plus fall of each input, the largest over its side states, in pJ
+    states = list(logic.states(model.inputs))
+    leakage = [measured(record, f"leak{index}") for index in range(len(states))]
+    energy = {}
+    for arc_index, arc in enumerate(model.arcs):
+        for side_index, side in enumerate(arc.sides):
+            after = [leakage[states.index(dict(side, **{arc.pin: level}))] for level in (True, False)]
+            value = cycle_energy(record, f"a{arc_index}s{side_index}p0",
+                                 windows[(arc_index, side_index)], after, load, vdd)
+            energy[arc.pin] = max(energy.get(arc.pin, value), value)
+    return energy
+
+
+def run_energy(cell, netlist, text, work_dir):
+    model = netlist_model(cell, netlist, text)
+    if not model.arcs:
+        return cell, {}
+    corner = spice.CORNERS[CORNER]
+    characterize.check_netlist(netlist, model)
+    deck = EnergyDeck(model, corner, netlist)
+    record = spice.run(deck.text(), work_dir, [name.lower() for name in deck.expected])
+    return cell, switching_energy(model, record, deck.windows, corner.vdd)
+
+
+# Hand calculation
+
+def junction_charge(parameters, span):
+    # Charge per unit C0 over a reverse bias of 0 to span volts
+    _, grading, built_in = parameters
+    return built_in / (1 - grading) * ((1 + span / built_in) ** (1 - grading) - 1)
+
+
+def hand_switching_energy(path, output="Y", pin="A", vdd=1.8):
+    # Rise plus fall of pin, less the load, from the extracted netlist: the
+    # drain junctions and the wires to fixed nets are charged once a cycle, and
+    # the overlap and wires between pin and output twice (Miller), in pJ
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    charge, fixed, miller = 0.0, 0.0, 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "Xx" and len(words) > 5 and words[5] in DEVICES:
+            device = DEVICES[words[5]]
+            drain, gate, source = words[1:4]
+            values = dict(word.split("=") for word in words[6:] if "=" in word)
+            width = float(values["w"]) * 1e-6
+            for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                if terminal != output:
+                    continue
+                for kind, size in (("area", float(values[area]) * 1e-12),
+                                   ("side", float(values[perimeter]) * 1e-6 - width),
+                                   ("gate", width)):
+                    charge += device[kind][0] * size * junction_charge(device[kind], vdd)
+                if gate == pin:
+                    miller += device["overlap"] * width
+        elif words[0][0] in "Cc" and len(words) > 3 and output in words[1:3]:
+            other = words[2] if words[1] == output else words[1]
+            if other == pin:
+                miller += float(words[3])
+            else:
+                fixed += float(words[3])
+    if charge == 0:
+        raise DatasheetError(f"{path}: no device drains on {output}")
+    return vdd * (charge + vdd * (fixed + 2 * miller)) * 1e12
 
 
 def within(value, reference, ratio):
@@ -136,6 +337,14 @@ def compare_hand(measured, hand):
     if not within(measured, hand, HAND_RATIO):
         return [("ep12_inv_1/A/capacitance",
                  f"ep12_inv_1 A: {measured:.3f} fF against {hand:.3f} fF of gate oxide by hand")]
+    return []
+
+
+def compare_energy(measured_energy, hand):
+    if not within(measured_energy, hand, ENERGY_HAND_RATIO):
+        return [("ep12_inv_1/A/energy",
+                 f"ep12_inv_1 A: {measured_energy * 1000:.2f} fJ of switching energy against "
+                 f"{hand * 1000:.2f} fJ by hand")]
     return []
 
 
@@ -218,32 +427,53 @@ def plot(name, ours, theirs, partner):
     return "\n".join(lines) + "\n"
 
 
-def page(name, partner, ours, theirs, kit_cell_area):
+def page(name, partner, ours, theirs, table, kit_cell_area):
+    # theirs is the bench on the kit cell, table the kit's own tt Liberty
     source = f"`{TARGET}`, {CORNER}"
+    table = table or {}
+
+    def cell(value, scale, form):
+        return "-" if value is None else format(value * scale, form)
+
+    def row(figure, unit, mine, bench, kit, scale, form, where=source):
+        return (f"| {figure} | {unit} | {cell(mine, scale, form)} | {cell(bench, scale, form)} | "
+                f"{cell(kit, scale, form)} | {where} |")
+
     lines = [f"# {name}", "",
-             f"Figures of {name} beside {partner}, its nearest cell in the kit. Both columns come "
-             f"from the same ngspice benches of `epstick.characterize` on netlists that "
-             f"`signoff extract` wrote, at {CORNER}. This page is generated by "
-             f"`python -m epstick.datasheet`; do not edit it.", "",
-             "| Figure | Unit | ep12 | kit | Source |", "|---|---|---|---|---|"]
+             f"Figures of {name} beside {partner}, its nearest cell in the kit, at {CORNER}. "
+             f"The ep12 and kit bench columns come from the same ngspice benches of "
+             f"`epstick.characterize` on netlists that `signoff extract` wrote. The kit table "
+             f"column is the kit's own tt Liberty, interpolated at the same slew and load. "
+             f"Energy is rise plus fall of the output, drawn from the supply, less leakage and "
+             f"the load's C V^2. This page is generated by `python -m epstick.datasheet`; "
+             f"do not edit it.", "",
+             "| Figure | Unit | ep12 | kit bench | kit table | Source |",
+             "|---|---|---|---|---|---|"]
     area = ours["area"] if ours else None
-    lines.append(f"| Area | um2 | {area if area is not None else '-'} | {kit_cell_area} | LEF |")
+    lines.append(row("Area", "um2", area, kit_cell_area, table.get("area"), 1, "g",
+                     "LEF, kit table from Liberty"))
     if ours and theirs:
-        lines.append(f"| Leakage, mean of the input states | pW | {ours['leakage'] * 1000:.3g} | "
-                     f"{theirs['leakage'] * 1000:.3g} | {source} |")
+        lines.append(row("Leakage, mean of the input states", "pW", ours["leakage"],
+                         theirs["leakage"], table.get("leakage"), 1000, ".3g"))
         for pin, value in ours["capacitance"].items():
-            other = theirs["capacitance"].get(pin)
-            lines.append(f"| Input capacitance {pin} | fF | {value * 1000:.3f} | "
-                         f"{other * 1000 if other is not None else float('nan'):.3f} | {source} |")
+            lines.append(row(f"Input capacitance {pin}", "fF", value,
+                             theirs["capacitance"].get(pin),
+                             table.get("capacitance", {}).get(pin), 1000, ".3f"))
         for arc, (rise, fall) in ours["delays"].items():
-            other = theirs["delays"].get(arc, (float("nan"), float("nan")))
-            for edge, mine, kit in (("rise", rise, other[0]), ("fall", fall, other[1])):
-                lines.append(f"| Delay {arc[0]} to {arc[1]}, output {edge}, 53 ps slew, 3.6 fF | ps | "
-                             f"{mine * 1000:.1f} | {kit * 1000:.1f} | {source} |")
+            bench = theirs["delays"].get(arc, (None, None))
+            kit = table.get("delays", {}).get(arc, (None, None))
+            for index, edge in ((0, "rise"), (1, "fall")):
+                lines.append(row(f"Delay {arc[0]} to {arc[1]}, output {edge}, 53 ps slew, 3.6 fF",
+                                 "ps", (rise, fall)[index], bench[index], kit[index], 1000, ".1f"))
+        for pin, value in ours.get("energy", {}).items():
+            lines.append(row(f"Energy {pin}, rise plus fall, 53 ps slew, 3.6 fF", "fJ", value,
+                             theirs.get("energy", {}).get(pin),
+                             table.get("energy", {}).get(pin), 1000, ".2f"))
         if ours["by_load"]:
             lines += ["", f"![Delay against load]({name}.svg)"]
     elif ours:
-        lines.append(f"| Leakage | pW | {ours['leakage'] * 1000:.3g} | - | {source} |")
+        lines.append(row("Leakage", "pW", ours["leakage"], None, table.get("leakage"),
+                         1000, ".3g"))
     lines.append("")
     return "\n".join(lines)
 
@@ -293,15 +523,31 @@ def build(args, pairs):
     if ours_text is None:
         raise DatasheetError(f"{args.lib}: no ep12 Liberty; run make lib first")
     kit_text = kit_liberty()
-    logic = {name: partner for name, partner in pairs.items()
-             if f'cell ("{partner}")' in kit_text and liberty.cell_pins(kit_text, partner)}
-    jobs = [(partner, Path(args.extracted) / f"{partner}.spice", Path(args.work) / partner)
-            for partner in logic.values()]
-    print(f"running the benches on {len(jobs)} kit cells", flush=True)
-    kit_libraries = {}
-    if jobs:
-        with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
-            for cell, _, text in pool.map(run_kit, *zip(*jobs)):
+    extracted, work = Path(args.extracted), Path(args.work)
+    logic_pairs = {name: partner for name, partner in pairs.items()
+                   if f'cell ("{partner}")' in kit_text and liberty.cell_pins(kit_text, partner)}
+    energy_cells = [(name, ours_text) for name in logic_pairs if f'cell ("{name}")' in ours_text]
+    energy_cells += [(partner, kit_text) for partner in logic_pairs.values()]
+
+    # Run the kit benches and the energy benches of both sides in one pool
+    print(f"running the benches on {len(logic_pairs)} kit cells and the energy benches on "
+          f"{len(energy_cells)} cells", flush=True)
+    kit_libraries, energy = {}, {}
+    if logic_pairs:
+        with ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+            kit_jobs = [pool.submit(run_kit, partner, extracted / f"{partner}.spice", work / partner)
+                        for partner in logic_pairs.values()]
+            energy_jobs = [pool.submit(run_energy, cell, extracted / f"{cell}.spice", text,
+                                       work / "energy" / cell)
+                           for cell, text in energy_cells]
+            for job in energy_jobs:
+                cell, values = job.result()
+                energy[cell] = values
+                print(f"  {cell} energy: " + (", ".join(f"{pin} {value * 1000:.2f} fJ"
+                                                        for pin, value in values.items())
+                                               or "no input"), flush=True)
+            for job in kit_jobs:
+                cell, _, text = job.result()
                 kit_libraries[cell] = text
                 print(f"  {cell} done", flush=True)
 
@@ -311,27 +557,38 @@ def build(args, pairs):
     for name, partner in pairs.items():
         ours = figures(ours_text, name) if f'cell ("{name}")' in ours_text else None
         theirs = figures(kit_libraries[partner], partner) if partner in kit_libraries else None
+        table = liberty_figures(kit_text, partner)
+        if ours and name in energy:
+            ours["energy"] = energy[name]
         if theirs:
-            kit_tables = liberty.delays(kit_text, partner)
+            theirs["energy"] = energy.get(partner, {})
             for arc, (rise, fall) in theirs["delays"].items():
-                kit_rise, kit_fall = kit_tables.get(arc, (float("nan"), float("nan")))
+                kit_rise, kit_fall = table["delays"].get(arc, (float("nan"), float("nan")))
                 print(f"  {partner} {arc[0]} to {arc[1]}: bench {rise * 1000:.1f} and "
                       f"{fall * 1000:.1f} ps, kit table {kit_rise * 1000:.1f} and "
                       f"{kit_fall * 1000:.1f} ps (rise and fall)")
-            problems += compare_kit(theirs["delays"], kit_tables, partner)
-        (out / f"{name}.md").write_text(page(name, partner, ours, theirs, kit_area(partner)))
+            problems += compare_kit(theirs["delays"], table["delays"], partner)
+        (out / f"{name}.md").write_text(page(name, partner, ours, theirs, table,
+                                             kit_area(partner)))
         if ours and theirs and ours["by_load"]:
             (out / f"{name}.svg").write_text(plot(name, ours["by_load"], theirs["by_load"], partner))
         print(f"{name}: page written", flush=True)
 
-    # Compare the inverter's input capacitance by hand only when it is selected
+    # Compare the inverter with hand figures only when it is selected
     if "ep12_inv_1" not in pairs:
-        print("ep12_inv_1 is not selected: no hand comparison of its input capacitance")
+        print("ep12_inv_1 is not selected: no hand comparison of its capacitance and energy")
         return problems
     inverter = figures(ours_text, "ep12_inv_1")["capacitance"]["A"] * 1000
     hand = hand_input_capacitance([0.65, 1.00], 0.15)
     print(f"ep12_inv_1 A: {inverter:.3f} fF measured, {hand:.3f} fF of gate oxide by hand")
     problems += compare_hand(inverter, hand)
+    if "A" not in energy.get("ep12_inv_1", {}):
+        raise DatasheetError("ep12_inv_1: the energy bench gave no figure for A")
+    hand_energy = hand_switching_energy(extracted / "ep12_inv_1.spice",
+                                        vdd=spice.CORNERS[CORNER].vdd)
+    print(f"ep12_inv_1 A: {energy['ep12_inv_1']['A'] * 1000:.2f} fJ of switching energy "
+          f"measured, {hand_energy * 1000:.2f} fJ by hand")
+    problems += compare_energy(energy["ep12_inv_1"]["A"], hand_energy)
     return problems
 
 
