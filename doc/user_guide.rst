@@ -448,12 +448,52 @@ and the third load (3.6 fF).
 
 ``make datasheets`` takes the nearest sky130_fd_sc_hd cells through ``signoff
 extract`` too, runs the same benches on them at tt, and writes a page for every
-ep12 cell with a plot of delay against load. Two figures guard what sign-off
-does not simulate again. The bench's delays on the kit cells must lie within
-0.75 and 4/3 of the kit's own tt tables at the page's table point, with rise
-and fall not exchanged, and the inverter's input capacitance must lie between
-1.0 and 1.5 times the gate oxide over its channels, eps_ox / tox W L with the
-kit's tox of the 1.8 V devices. Either failing stops ``make datasheets``.
+ep12 cell with a plot of delay against load. Every figure is read at the third
+slew and the third load of the tables (53 ps and 3.6 fF) and given in three
+columns: the ep12 cell, the kit cell on the same benches, and the kit's own tt
+Liberty, interpolated between its table points because its loads differ from
+cell to cell. You will find the kit's tables faster than its cells simulate
+with the current models, mostly on the rising edges.
+
+The energy of an input is the supply energy of one rising and one falling
+output edge, less the leakage over both windows and the load's
+CV\ :sup:`2`, taken as the largest over the side states. Compare energies as
+rise plus fall. The ep12 Liberty books all of the load's CV\ :sup:`2` on the
+rising edge, while the kit's splits it half and half
+(``switching_power_split_model``), so its fall_power is negative and either
+edge alone differs from ours. The kit's input pins also carry tables of their
+own for edges that leave the output still, which the kit table column leaves
+out.
+
+Three figures guard what sign-off does not simulate again. Any one failing
+stops ``make datasheets``, unless it has a row ``epstick:datasheet:KEY`` in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference
+     - Bound
+   * - Bench delay on every kit cell
+     - the kit's tt Liberty at the same point, rise and fall not exchanged
+     - 0.75 to 4/3
+   * - Input capacitance of ep12_inv_1
+     - gate oxide over its channels, eps_ox / tox W L with the kit's tox of the
+       1.8 V devices
+     - 1.0 to 1.5
+   * - Energy of ep12_inv_1
+     - V\ :sup:`2` times the junction charge per volt of the output's drains,
+       the extracted wires from Y to the rails and wells, and twice the
+       gate-drain overlap and the A to Y wire
+     - 0.9 to 1.6
+
+The hand energy leaves out short-circuit current and the channel charge that
+reaches the output, and both add to the bench. The junction and overlap
+figures are the kit's tt model parameters, which are the same in every bin.
+In the run of ``python -m epstick.datasheet`` at commit 1470205 on the build of
+its Liberty and extracted netlists, ep12_inv_1 drew 6.14 fJ against 5.53 fJ by
+hand.
 
 Planted faults
 --------------
