@@ -44,11 +44,12 @@ Platform
 
 ``python -m epstick.platform`` writes the platform into ``build/platform/ep12/``
 from ``flow/platform/`` (config.mk, the power grid and the tap script), from
-``epstick/template.py`` (site, tracks, followpin width and pitch) and from the
-kit's sky130hd platform (its technology LEF with the ``unitep12`` site added,
-setRC.tcl, fastroute.tcl, the RC rules and the KLayout technology). Nothing of
-the kit is committed. The cells come from ``build/`` (merged LEF, tt Liberty and
-GDS).
+``epstick/template.py`` (tracks, followpin width and pitch) and from the kit's
+sky130hd platform (its technology LEF as it is, setRC.tcl, fastroute.tcl, the
+RC rules, and the KLayout technology and layer properties, renamed ep12.lyt and
+ep12.lyp with ep12.lyt pointing at the platform folder). Nothing of the kit is
+committed. The cells come from ``build/`` (tt Liberty and GDS, and the merged
+LEF, which opens with the ``unitep12`` site of ``build/lef/ep12_site.lef``).
 
 .. list-table::
    :header-rows: 1

@@ -58,11 +58,15 @@ changed copy with ``epstick.template.derive``.
 Platform files
 --------------
 
-``epstick.platform`` writes the site LEF, ``make_tracks.tcl`` and
-``template.tcl`` into ``build/platform/ep12/``. The li1 and met1 tracks come
-from the template, and met2 to met5 are read from the kit's sky130hd platform
-under ``FLOW_HOME`` at build time. ``python -m epstick.platform`` adds the rest
-of the flow platform there; ``doc/block.rst`` describes it.
+``make platform`` writes the site LEF to ``build/lef/ep12_site.lef``, and
+``make_tracks.tcl`` and ``template.tcl`` into ``build/platform/ep12/``. The li1
+and met1 tracks come from the template, and met2 to met5 are read from the
+kit's sky130hd platform under ``FLOW_HOME`` at build time. The site LEF is the
+one source of ``unitep12``. Sign-off reads it beside the cell LEFs, the merged
+LEF of the flow opens with its text, and the technology LEF stays the kit's
+own. ``python -m epstick.platform`` adds the rest of the flow platform
+and stops when the site LEF is missing or differs from the template.
+``doc/block.rst`` describes the platform.
 
 Cells with no device chain
 --------------------------

@@ -77,10 +77,10 @@ def template_tcl(template=EP12):
 
 
 def write_platform(out_dir, template=EP12, flow_home=None):
+    # Write the tracks and row figures, and leave the site LEF to build/lef
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     files = {
-        f"{template.name}_site.lef": site_lef(template),
         "make_tracks.tcl": make_tracks(template, flow_home),
         "template.tcl": template_tcl(template),
     }
@@ -91,8 +91,8 @@ def write_platform(out_dir, template=EP12, flow_home=None):
 
 # Files the flow takes from the kit's sky130hd platform at build time
 KIT_FILES = {"setRC.tcl": "setRC.tcl", "fastroute.tcl": "fastroute.tcl",
-             "rcx_patterns.rules": "rcx_patterns.rules", "sky130hd.lyt": "ep12.lyt",
-             "sky130hd.lyp": "sky130hd.lyp"}
+             "rcx_patterns.rules": "rcx_patterns.rules",
+             "lef/sky130_fd_sc_hd.tlef": "sky130_fd_sc_hd.tlef", "sky130hd.lyp": "ep12.lyp"}
 
 
 def kit_platform(flow_home=None):
@@ -105,49 +105,81 @@ def kit_platform(flow_home=None):
     return path
 
 
-def technology_lef(kit_tlef, template=EP12):
-    # The kit's technology LEF with the ep12 site added before its first site
-    text = Path(kit_tlef).read_text()
-    match = re.search(r"^SITE ", text, re.M)
+def klayout_technology(kit_lyt, platform_dir, template=EP12):
+    # The kit's KLayout technology, named for the platform and reading its own layer file
+    text = Path(kit_lyt).read_text()
+    values = {"name": template.name, "base-path": str(Path(platform_dir).resolve()),
+              "original-base-path": str(Path(platform_dir).resolve()),
+              "layer-properties_file": f"{template.name}.lyp"}
+    for tag, value in values.items():
+        text, count = re.subn(rf"<{tag}>[^<]*</{tag}>", f"<{tag}>{value}</{tag}>", text)
+        if count != 1:
+            raise PlatformError(f"{kit_lyt}: {count} <{tag}> elements where one was expected")
+    return text
+
+
+def read_site(path, template=EP12):
+    # The SITE block of the site LEF, which must hold the template's site
+    path = Path(path)
+    if not path.is_file():
+        raise PlatformError(f"{path}: no site LEF; run make platform")
+    text = path.read_text()
+    match = re.search(r"^SITE (\S+)\s.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;.*?^END \1\s*$",
+                      text, re.M | re.S)
     if not match:
-        raise PlatformError(f"{kit_tlef}: no SITE to put {template.site} beside")
-    site = "\n".join(line for line in site_lef(template).splitlines()
-                     if not line.startswith(("#", "VERSION", "END LIBRARY")))
-    return text[:match.start()] + site + "\n\n" + text[match.start():]
+        raise PlatformError(f"{path}: no complete SITE")
+    size = (float(match.group(2)), float(match.group(3)))
+    if (match.group(1) != template.site
+            or any(abs(value - figure) > template.grid / 2
+                   for value, figure in zip(size, (template.site_width, template.row_height)))):
+        raise PlatformError(f"{path}: SITE {match.group(1)} {size[0]:g} by {size[1]:g} is not "
+                            f"the template's {template.site} {template.site_width:g} by "
+                            f"{template.row_height:g}; run make platform")
+    return match.group(0)
 
 
-def merged_lef(lef_paths):
-    # One LEF of every cell, for the flow's SC_LEF
-    body = []
+def merged_lef(site_path, lef_paths, template=EP12):
+    # One LEF of the site and every cell, for the flow's SC_LEF
+    body = [read_site(site_path, template)]
     for path in sorted(lef_paths):
         text = Path(path).read_text()
         macro = re.search(r"^MACRO .*?^END LIBRARY", text, re.M | re.S)
         if not macro:
             raise PlatformError(f"{path}: no MACRO")
         body.append(macro.group(0)[:-len("END LIBRARY")].rstrip())
-    if not body:
+    if len(body) == 1:
         raise PlatformError("no cell LEF to merge")
-    header = ["# written by epstick.platform from the cell LEFs", "VERSION 5.7 ;",
-              'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
+    header = [f"# written by epstick.platform from {Path(site_path).name} and the cell LEFs",
+              "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
     return "\n".join(header + body + ["END LIBRARY", ""])
 
 
 def write_flow_platform(out_dir, build_dir, source_dir, template=EP12, flow_home=None):
-    # The whole ep12 platform for OpenROAD-flow-scripts
+    # The whole ep12 platform for OpenROAD-flow-scripts, in an emptied folder so
+    # that no file of an earlier platform stays beside it
     out = Path(out_dir)
     build_dir = Path(build_dir)
+    if out.exists():
+        shutil.rmtree(out)
     write_platform(out, template, flow_home)
+
+    # Copy the kit's files
     kit = kit_platform(flow_home)
     for name, target in KIT_FILES.items():
         if not (kit / name).is_file():
             raise PlatformError(f"{kit / name}: missing from the sky130hd platform")
         shutil.copy(kit / name, out / target)
+    (out / f"{template.name}.lyt").write_text(klayout_technology(kit / "sky130hd.lyt", out,
+                                                                 template))
     for path in sorted(Path(source_dir).iterdir()):
         shutil.copy(path, out / path.name)
-    (out / "ep12.tlef").write_text(technology_lef(kit / "lef" / "sky130_fd_sc_hd.tlef", template))
-    cells = [path for path in (build_dir / "lef").glob("*.lef")
-             if not path.name.endswith("_site.lef")]
-    (out / "ep12_merged.lef").write_text(merged_lef(cells))
+
+    # Merge the site and the cells
+    site = build_dir / "lef" / f"{template.name}_site.lef"
+    cells = [path for path in (build_dir / "lef").glob("*.lef") if path != site]
+    (out / f"{template.name}_merged.lef").write_text(merged_lef(site, cells, template))
+
+    # Take the tt Liberty and the GDS
     library = build_dir / "lib" / f"{template.name}__tt_025C_1v80.lib"
     if not library.is_file():
         raise PlatformError(f"{library}: no tt Liberty for the flow")

@@ -4,7 +4,8 @@
 #-----------------------------------------------------
 # Process and technology
 export PROCESS = 130
-export TECH_LEF = $(PLATFORM_DIR)/ep12.tlef
+# The kit's technology LEF as it is; the site comes with the cells in the merged LEF
+export TECH_LEF = $(PLATFORM_DIR)/sky130_fd_sc_hd.tlef
 export SC_LEF = $(PLATFORM_DIR)/ep12_merged.lef
 export LIB_FILES = $(PLATFORM_DIR)/ep12__tt_025C_1v80.lib
 export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds)
