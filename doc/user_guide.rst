@@ -308,6 +308,47 @@ Antenna areas are taken from the drawn geometry: ANTENNAGATEAREA is the gate
 area on a pin, and ANTENNADIFFAREA the diffusion between each gate edge and
 the middle of a shared slot or the end of the diffusion.
 
+Adding a cell
+-------------
+
+A new cell joins the library through its source and a few lines of
+configuration. ``tests/cases/adding/ep12_nand3_1.py`` is a three-input nand
+that was taken through these steps once in a clone of the project, and it is
+kept there rather than in ``cells/``.
+
+1. Write ``cells/ep12_NAME.py``. It defines an Hdl21 module named after the
+   file, with its ports in the order inputs, outputs, VDD, VSS, VPB, VNB,
+   sets ``LAYOUT = "logic"`` (or the kind of a cell with no device chain),
+   and gives ``FUNCTION`` for every output.
+2. Build it alone with ``make ep12_NAME``. A cell that fails stops with the
+   cell and the stage in its one-line error.
+3. Copy ``build/spice/ep12_NAME.spice`` into ``cells/`` once by hand.
+   ``signoff extract`` reads the schematic from ``cells/``, so ``make views``
+   cannot run before the first copy exists. From then on, ``make views``
+   keeps it up to date and the ``rebuilt`` check compares it with the rebuilt
+   one.
+4. Add the name to ``cells`` under ``[library]`` in ``signoff/ep12.toml``. A
+   cell with no logic also needs a ``[[cell]]`` entry with its stated bench
+   and reason.
+5. Give the cell an area goal. The goals of ``signoff/ep12.limits.toml`` come
+   from the specification and are locked, so a goal of your own goes into
+   ``signoff/ep12.toml`` as a ``[[goal]]`` on ``ep12_NAME.area_um2``. It may
+   tighten a locked goal but never loosen one. The library's goals are the
+   width of the nearest sky130_fd_sc_hd cell times 4.08 um, plus 0.0005 um2.
+6. Name the nearest kit cell in ``PARTNERS`` in ``epstick/datasheet.py``, so
+   the datasheet compares the two. The kit cell must have a SPICE netlist and
+   a tt Liberty entry.
+7. Run ``make views`` and then ``make check``, and commit the source, the
+   configuration and every view together.
+
+The block must hold every row cell, and ``signoff`` routed fails otherwise.
+ABC chooses logic cells from the tt Liberty, so a new logic cell that it never
+chooses must be placed in the block by hand (a short chain that drives a real
+output), and a new cell with no logic needs a fixed instance in the flow. In
+the run with ep12_nand3_1, ABC placed it four times, and ``make check`` ended
+with every check passing but the two listed flip-flop goals (SIGNOFF OPEN,
+with the cell's own goal of 7.5077 um2 met at 7.5072 um2).
+
 Schematics
 ----------
 
