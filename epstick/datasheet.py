@@ -77,12 +77,18 @@ def kit_liberty():
     return kit_file("lib", f"{KIT}__{CORNER}.lib").read_text()
 
 
-def kit_area(cell):
+def kit_size(cell):
+    # Width and height of a kit cell from the kit's LEF
     text = kit_file("lef", f"{KIT}.lef").read_text()
     match = re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
     if not match:
         raise DatasheetError(f"{cell}: no SIZE in the kit's LEF")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
+    return float(match.group(1)), float(match.group(2))
+
+
+def kit_area(cell):
+    width, height = kit_size(cell)
+    return round(width * height, 4)
 
 
 def netlist_ports(path, cell):

@@ -27,6 +27,8 @@ class Drawn:
     diff_area: dict = field(default_factory=dict)
     li1: list = field(default_factory=list)
     met1: list = field(default_factory=list)       # wires and via pads, rails aside
+    attempts: int = 0                               # routing attempts of the build
+    search: object = None                           # order.Result the build took its order from
 
 
 def contacted_nets(sticks, ports):

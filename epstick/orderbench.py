@@ -1,7 +1,6 @@
 # Order search bench over the library and the larger cases
 
 import argparse
-import re
 import sys
 import tempfile
 import time
@@ -28,34 +27,42 @@ CASE_PARTNERS = {
 
 def kit_sites(cell, template):
     # The kit's sites are as wide as ours (0.46 um)
-    text = datasheet.kit_file("lef", f"{KIT}.lef").read_text()
-    match = re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY", text, re.S)
-    if not match:
-        raise datasheet.DatasheetError(f"{cell}: no SIZE in the kit's LEF")
-    return round(float(match.group(1)) / template.site_width)
+    return round(datasheet.kit_size(cell)[0] / template.site_width)
 
 
 def measure(path, out, template=EP12):
-    # Search figures, then the whole build of the cell, timed
-    source = build.CellSource(path)
-    row = {"cell": source.name, "states": "", "proved": "", "breaks": "", "bound": "",
+    # The whole build of the cell, timed, and the figures of its order search
+    row = {"cell": Path(path).stem, "states": "", "proved": "", "breaks": "", "bound": "",
            "attempts": "", "layers": "", "sites": "", "kit": "", "kit_sites": "",
            "seconds": "", "result": "built"}
+    try:
+        source = build.CellSource(path)
+    except build.BuildError as error:
+        row["result"] = f"fails: {error}"
+        return row
     partner = datasheet.PARTNERS.get(source.name) or CASE_PARTNERS.get(source.name)
     if partner:
         row["kit"], row["kit_sites"] = partner.split("__")[1], kit_sites(partner, template)
     started = time.monotonic()
+    found = None
     try:
-        fingers = fold.fold_all(devices.read_devices(source.module, template), template,
-                                source.name)
-        found = order.search(source.name, fingers)
-        row.update(states=found.expanded, proved="yes" if found.proved else "no",
-                   breaks=found.breaks, bound=found.bound)
         drawn = build.build_cell(source, out, "all", template)
+        found = drawn.search
         row.update(attempts=drawn.attempts, layers="li1, met1" if drawn.met1 else "li1")
     except build.KNOWN_ERRORS as error:
         row["result"] = f"fails: {error}"
     row["seconds"] = f"{time.monotonic() - started:.1f}"
+
+    # Search again for a cell that failed after its order was found
+    try:
+        if found is None:
+            fingers = fold.fold_all(devices.read_devices(source.module, template), template,
+                                    source.name)
+            found = order.search(source.name, fingers)
+        row.update(states=found.expanded, proved="yes" if found.proved else "no",
+                   breaks=found.breaks, bound=found.bound)
+    except build.KNOWN_ERRORS as error:
+        row["result"] = f"fails: {error}"
     lef = out / "lef" / f"{source.name}.lef"
     if row["result"] == "built" and lef.is_file():
         for line in lef.read_text().splitlines():

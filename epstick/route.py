@@ -283,8 +283,6 @@ class Router:
     def lay(self, net, points):
         # The path's rectangles and the fills they need, or None where a fill
         # is unclean or two of the path's own mcons are closer than ct.2
-        if points and len(points[0]) == 2:
-            points = [(x, y, "li1") for x, y in points]
         shapes = self.shapes_of(net, points)
         cuts = [shape for shape in shapes if shape.layer == "mcon"]
         for index, cut in enumerate(cuts):
