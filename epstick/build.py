@@ -55,6 +55,11 @@ KNOWN_ERRORS = (BuildError, lef.LefError, magview.MagicError, netlist.NetlistErr
 
 
 class CellSource:
+    # Accept Liberty's ff keys, and its values for clear and preset both asserted
+    FLIPFLOP_KEYS = ("next_state", "clocked_on", "clear", "preset", "clear_preset_var1",
+                     "clear_preset_var2")
+    CLEAR_PRESET_VALUES = ("L", "H", "N", "T", "X")
+
     def __init__(self, path):
         self.path = Path(path)
         self.name = self.path.stem
@@ -78,6 +83,52 @@ class CellSource:
                    if self.directions[name] == "OUTPUT" and name not in self.function]
         if missing:
             raise BuildError(f"{self.name}: FUNCTION gives no function for {', '.join(missing)}")
+        flipflop = getattr(module, "FLIPFLOP", None)
+        self.flipflop = {} if flipflop is None else flipflop
+        if flipflop is not None:
+            self.check_flipflop()
+
+    def check_flipflop(self):
+        from epstick import logic
+
+        flipflop = self.flipflop
+        if not isinstance(flipflop, dict) or not all(
+                isinstance(key, str) and isinstance(value, str) for key, value in flipflop.items()):
+            raise BuildError(f"{self.name}: FLIPFLOP must map Liberty ff keys to strings")
+
+        # Check the keys of the ff group
+        unknown = [key for key in flipflop if key not in self.FLIPFLOP_KEYS]
+        if unknown:
+            raise BuildError(f"{self.name}: FLIPFLOP has {', '.join(unknown)}, which Liberty's "
+                             f"ff group does not allow")
+        missing = [key for key in ("next_state", "clocked_on") if key not in flipflop]
+        if missing:
+            raise BuildError(f"{self.name}: FLIPFLOP gives no {' and no '.join(missing)}")
+
+        # Check the values while clear and preset are both asserted
+        for key in ("clear_preset_var1", "clear_preset_var2"):
+            if key not in flipflop:
+                continue
+            if flipflop[key] not in self.CLEAR_PRESET_VALUES:
+                raise BuildError(f"{self.name}: FLIPFLOP {key} is {flipflop[key]!r}, not one of "
+                                 f"{' '.join(self.CLEAR_PRESET_VALUES)}")
+            if "clear" not in flipflop or "preset" not in flipflop:
+                raise BuildError(f"{self.name}: FLIPFLOP {key} needs both clear and preset")
+
+        # Check that the ff reads inputs and the outputs read its two states
+        inputs = {name for name in self.ports if self.directions[name] == "INPUT"}
+        reads = [(f"FLIPFLOP {key}", flipflop[key], inputs)
+                 for key in ("next_state", "clocked_on", "clear", "preset") if key in flipflop]
+        reads += [(f"FUNCTION of {output}", text, {"IQ", "IQN"})
+                  for output, text in self.function.items()]
+        for where, text, allowed in reads:
+            try:
+                pins = logic.pins(logic.parse(text))
+            except logic.FunctionError as error:
+                raise BuildError(f"{self.name}: {where}: {error}") from error
+            if not pins <= allowed:
+                raise BuildError(f"{self.name}: {where} reads {', '.join(sorted(pins - allowed))}, "
+                                 f"where only {', '.join(sorted(allowed))} may be read")
 
     def check_port_order(self):
         # Inputs, outputs, then the supplies in their fixed order
