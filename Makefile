@@ -161,6 +161,11 @@ cases: build/gds/ep12_tap.gds build/lef/ep12_tap.lef $(SITE_LEF) | $(NEEDS_VENV)
 bench-order: | $(NEEDS_VENV)
 	$(PYTHON) -m epstick.orderbench
 
+# Capture, hold, set, reset and both release orders of ep12_dfbbp_1, on its schematic
+.PHONY: bench-dfbbp
+bench-dfbbp: | $(NEEDS_VENV)
+	$(PYTHON) -m epstick.ffbench tt_025C_1v80 ss_100C_1v60 --report reports/ep12_dfbbp_1_bench.md
+
 # The tie's outputs during a supply ramp, on its extracted netlist
 tie-powerup: extract
 	$(TIE_POWERUP)

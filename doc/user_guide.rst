@@ -308,6 +308,93 @@ Antenna areas are taken from the drawn geometry: ANTENNAGATEAREA is the gate
 area on a pin, and ANTENNADIFFAREA the diffusion between each gate edge and
 the middle of a shared slot or the end of the diffusion.
 
+Flip-flop set and reset
+~~~~~~~~~~~~~~~~~~~~~~~
+
+ep12_dfbbp_1 is a rising-edge D flip-flop with an asynchronous set (SET_B) and
+reset (RESET_B), both active low. Each of them forces both latches through
+NAND2 feedback gates, so it acts whatever the clock does. Q and Q_N are driven
+by their own inverters from the two nodes of the slave latch.
+
+.. list-table:: Outputs of ep12_dfbbp_1 against SET_B and RESET_B
+   :header-rows: 1
+
+   * - SET_B
+     - RESET_B
+     - Q
+     - Q_N
+   * - 1
+     - 1
+     - D at the last rising edge of CLK
+     - !Q
+   * - 0
+     - 1
+     - 1
+     - 0
+   * - 1
+     - 0
+     - 0
+     - 1
+   * - 0
+     - 0
+     - 0
+     - 0
+
+With SET_B and RESET_B both low, both slave nodes are high, so Q and Q_N are
+both low. The cell's ``FLIPFLOP`` gives this state to Liberty as
+``clear_preset_var1`` and ``clear_preset_var2`` (both L). When one of the two
+is released, the other one decides the state: you get Q = 1 when RESET_B is
+released first while SET_B stays low, and Q = 0 when SET_B is released first
+while RESET_B stays low. Once both are high, the flip-flop holds that state
+until the next rising edge of CLK captures D.
+
+``make bench-dfbbp`` simulates the schematic netlist from
+``epstick.netlist`` in one transient of 31 phases at tt_025C_1v80 and
+ss_100C_1v60, with 3.6 fF on each output, and writes every phase to
+``reports/ep12_dfbbp_1_bench.md``. The phases cover capture of 0 and 1, hold
+with D moving while CLK is low and while it is high, set and reset with the
+clock rising and falling, both inputs low, both release orders and a capture
+after each. Q and Q_N are read 50 ps before each phase ends, and a phase passes
+when both are within 10% of VDD from their expected rails. The bench fails on
+a failed phase, a missing measurement or an ngspice error. These are the
+phases of set and reset in that run, with every phase passing:
+
+.. list-table:: Q and Q_N (V) at the end of each phase, from ``make bench-dfbbp``
+   :header-rows: 1
+
+   * - Phase
+     - SET_B, RESET_B
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - set
+     - 0, 1
+     - 1.800, 0.000
+     - 1.600, 0.000
+   * - reset
+     - 1, 0
+     - 0.000, 1.800
+     - 0.000, 1.600
+   * - both low, CLK high
+     - 0, 0
+     - 0.000, 0.000
+     - 0.000, 0.000
+   * - both low, CLK low
+     - 0, 0
+     - 0.000, 0.000
+     - 0.000, 0.000
+   * - RESET_B released first
+     - 0, 1
+     - 1.800, 0.000
+     - 1.600, 0.000
+   * - SET_B released first
+     - 1, 0
+     - 0.000, 1.800
+     - 0.000, 1.600
+
+In the same run, clock to Q (50% of CLK to 50% of Q) is 212 ps when Q rises
+and 226 ps when it falls at tt_025C_1v80, and 345 ps and 382 ps at
+ss_100C_1v60. The captures after each release give the same figures.
+
 Adding a cell
 -------------
 
