@@ -473,10 +473,22 @@ def work_item(cell, corner, netlist, work_dir):
     return cell.name, corner.name, *run_cell(cell, corner, netlist, work_dir)
 
 
+def combinational(sources, stream=None):
+    # Leave out the flip-flops, which this characteriser has no benches for yet
+    kept = []
+    for source in sources:
+        if source.flipflop:
+            print(f"{source.name}: sequential, not characterised; listed in signoff/pending",
+                  file=stream or sys.stdout, flush=True)
+        else:
+            kept.append(source)
+    return kept
+
+
 def cell_models(lef_dir, names=None):
     # Every cell, or the named ones, with its area from the built LEF
     return [model_of(source, lef_area(source.name, lef_dir))
-            for source in find_cells(ROOT / "cells", names)]
+            for source in combinational(find_cells(ROOT / "cells", names))]
 
 
 def characterize(corner_names, out_dir, extracted_dir, lef_dir, work_root, workers=None,

@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from epstick import characterize, liberty, logic, spice
-from epstick.build import BuildError, cell_names
+from epstick.build import BuildError, cell_names, find_cells
 from epstick.liberty import LibertyError, SPECIFY_POINT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -486,7 +486,8 @@ def page(name, partner, ours, theirs, table, kit_cell_area):
 
 def partners(names=None):
     # Each selected cell that has a kit cell beside it, in the order of PARTNERS
-    selected = cell_names(ROOT / "cells", names)
+    sources = characterize.combinational(find_cells(ROOT / "cells", names), sys.stderr)
+    selected = [source.name for source in sources]
     for name in selected:
         if name not in PARTNERS:
             print(f"{name}: no kit cell to compare with, so no page", file=sys.stderr)

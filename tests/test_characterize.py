@@ -152,3 +152,23 @@ def test_liberty_round_trip():
 def test_garbled_liberty_fails():
     with pytest.raises(liberty.LibertyError):
         liberty.delays('cell ("ep12_inv_1") { pin ("Y") { timing () { related_pin : "A"; ', "ep12_inv_1")
+
+
+@pytest.mark.parametrize("names", [["ep12_dfbbp_1", "ep12_inv_1", "ep12_nand2_1"],
+                                   ["ep12_inv_1", "ep12_nand2_1", "ep12_dfbbp_1"]])
+def test_flipflop_is_left_out_of_the_liberty(names, capsys):
+    models = ch.cell_models(ch.ROOT / "lef", names)
+    assert [model.name for model in models] == ["ep12_inv_1", "ep12_nand2_1"]
+    assert capsys.readouterr().out.splitlines() == [
+        "ep12_dfbbp_1: sequential, not characterised; listed in signoff/pending"]
+
+
+def test_every_other_cell_is_characterised(capsys):
+    names = [model.name for model in ch.cell_models(ch.ROOT / "lef")]
+    expected = sorted(path.stem for path in (ch.ROOT / "cells").glob("ep12_*.py"))
+    assert names == [name for name in expected if name != "ep12_dfbbp_1"]
+    assert "ep12_dfbbp_1: sequential" in capsys.readouterr().out
+
+
+def test_flipflop_alone_gives_no_cell():
+    assert ch.cell_models(ch.ROOT / "lef", ["ep12_dfbbp_1"]) == []

@@ -193,3 +193,19 @@ def test_hand_energy_without_a_drain_on_the_output_fails(tmp_path):
     path.write_text(".subckt cell A Y VDD VSS\nC0 Y VSS 1e-15\n.ends cell\n")
     with pytest.raises(datasheet.DatasheetError, match="no device"):
         datasheet.hand_switching_energy(path)
+
+
+@pytest.mark.parametrize("names", [["ep12_dfbbp_1", "ep12_inv_1"], ["ep12_inv_1", "ep12_dfbbp_1"]])
+def test_flipflop_has_no_page(names, capsys):
+    assert datasheet.partners(names) == {"ep12_inv_1": "sky130_fd_sc_hd__inv_1"}
+    assert capsys.readouterr().err.splitlines() == [
+        "ep12_dfbbp_1: sequential, not characterised; listed in signoff/pending"]
+
+
+def test_partners_of_the_whole_library_leave_out_the_flipflop(capsys):
+    assert datasheet.main(["--partners"]) == 0
+    captured = capsys.readouterr()
+    assert "dfbbp" not in captured.out and "sky130_fd_sc_hd__inv_1" in captured.out
+    assert "ep12_dfbbp_1: sequential, not characterised" in captured.err
+    assert datasheet.main(["--partners", "ep12_dfbbp_1"]) == 0
+    assert capsys.readouterr().out.strip() == ""

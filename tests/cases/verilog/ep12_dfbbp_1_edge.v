@@ -1,0 +1,26 @@
+// Deliberately wrong model of ep12_dfbbp_1, kept to prove that tests/test_verilog_ff.py catches it.
+// Set and reset wake the model only on their falling edges, so releasing one of two asserted
+// inputs leaves the state where both asserted put it, instead of giving the other input's state.
+`timescale 1ns / 1ps
+module ep12_dfbbp_1 (D, CLK, SET_B, RESET_B, Q, Q_N, VDD, VSS, VPB, VNB);
+  input D;
+  input CLK;
+  input SET_B;
+  input RESET_B;
+  output Q;
+  output Q_N;
+  inout VDD;
+  inout VSS;
+  inout VPB;
+  inout VNB;
+  reg IQ, IQN;
+
+  always @(posedge CLK or negedge SET_B or negedge RESET_B)
+    if (!SET_B && !RESET_B) {IQ, IQN} <= 2'b00;
+    else if (!RESET_B) {IQ, IQN} <= 2'b01;
+    else if (!SET_B) {IQ, IQN} <= 2'b10;
+    else {IQ, IQN} <= {D, !D};
+
+  assign Q = IQ;
+  assign Q_N = IQN;
+endmodule

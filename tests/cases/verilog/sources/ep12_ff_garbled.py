@@ -1,0 +1,21 @@
+# ep12_ff_garbled: a clear that cannot be read
+
+import hdl21 as h
+
+LAYOUT = "logic"
+FUNCTION = {"Q": "IQ", "Q_N": "IQN"}
+FLIPFLOP = {"next_state": "D", "clocked_on": "CLK", "clear": "!(RESET_B", "preset": "!SET_B"}
+
+
+@h.module
+class ep12_ff_garbled:
+    D = h.Input()
+    CLK = h.Input()
+    SET_B = h.Input()
+    RESET_B = h.Input()
+    Q = h.Output()
+    Q_N = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+    VPB = h.Inout()
+    VNB = h.Inout()
