@@ -175,8 +175,8 @@ The build takes each cell through these steps.
    2.60 um gives 0.87, 0.865 and 0.865 um. None may be under 0.42 um, and a
    width off the grid stops the build with the cell, the device and the width.
 3. ``epstick.order`` searches for the orders of columns with the fewest
-   diffusion breaks, and ranks them by channel density, then columns, then
-   cut columns.
+   diffusion breaks and, within that count, the fewest columns, and ranks
+   them by cut columns, then channel density.
 4. ``epstick.sticks`` writes the stick diagram to ``build/sticks/`` and reads
    it back, and the layout is drawn from what was read.
 5. ``epstick.layout`` places the columns and draws the cell, and
@@ -213,11 +213,21 @@ its lower bound is the Euler bound of the fingers still to place: the trails
 that cover the rest of each row's graph, less one where the first trail can go
 on from the open net. Break budgets are tried from the bound of the empty cell
 upwards, a state found to have no order within a budget is remembered, and the
-first budget that holds an order gives the least break count. Every order of
-that budget found is ranked. Channel density is the most nets that cross one
-column boundary in the gate channel, where a net's terminals are its gates and
-its contacted diffusion. Ties are broken by the stick diagram, so the order of
-the devices in the source never decides.
+first budget that holds an order gives the least break count. Column budgets
+are then tried at that count from the larger row's finger count upwards, and
+every order of the first column budget that holds one is ranked: fewest cut
+columns first, then the lowest channel density. Channel density is the most
+nets that cross one column boundary in the gate channel, where a net's
+terminals are its gates and its contacted diffusion. Ties are broken by the
+stick diagram, so the order of the devices in the source never decides.
+Columns whose p and n fingers share a gate are tried before cut columns.
+
+A p and an n device on the same two diffusion nets form a transmission gate,
+and their fingers share a column, one pair a column, even though their gates
+differ. Both slots of such a column then carry one net in both rows, so the
+gate joins the rows where it stands. The four transmission gates of
+ep12_dfbbp_1 are cut columns of this kind, with the p half on one clock phase
+and the n half on the other.
 
 The search stops after 200,000 expanded states, or once 2,000 orders of the
 least budget are found, and both are counts, never times. A search that stops
@@ -244,8 +254,12 @@ tests. A case that fails keeps a row ``epstick:cases:CELL`` in
 
 ``epstick.breaks`` counts the least breaks of every logic cell again, with no
 code of ``epstick.order``. It builds each row's graph with networkx (diffusion
-nets as vertices, fingers as edges), enumerates every sharing, order and flip,
-and checks the result against the Euler bound of the graphs. ``make`` writes
+nets as vertices, fingers as edges). A cell of up to six fingers is
+enumerated in every sharing, order and flip, and the result is checked
+against the Euler bound of the graphs. A larger cell is decided by the Euler
+bound where the built diagram reaches it, or else by the check's own
+branch-and-bound within 200,000 states. A cell that neither decides is
+reported as undecided, which never counts as at the least. ``make`` writes
 its table to ``build/reports/breaks.md``, and ``make views`` copies it to
 ``reports/``. A cell whose stick diagram has more breaks than the least is a
 miss, and needs a row ``epstick:breaks:CELL`` in ``signoff/pending``. While
@@ -299,8 +313,25 @@ li1 kept mostly to the columns (a run along a track costs four times its
 length), which leaves the channel to the nets that must cross between the
 rows. Signal pins stay on li1, and every met1 shape other than the rails is an
 obstruction in the LEF, because the block's router cannot use it. The cells
-of the library route on li1 alone, and ``tests/test_layers.py`` fails if one
-of them draws met1 beyond its rails. A net that routes on neither layer stops
+of the first release route on li1 alone, and ``tests/test_layers.py`` fails if
+one of them draws met1 beyond its rails. The flip-flop needs met1, and the
+same test checks that each of its met1 shapes off the rails lies in an OBS
+rectangle of its LEF.
+
+Each layout of the met1 pass is tried twice more after those. Negotiated
+routing (``epstick.negotiate``) routes every net in rounds. In each round a
+wire may overlap or come too close to another net's wire at a price that grows
+by 1.6 times a round, and every place still shared at the end of a round
+costs more in all later rounds. Routing ends when no place is shared and the
+fills of every net are clean, or fails after 40 rounds. The last attempt joins
+the rows through the channel as well. A through slot is a slot whose contacts
+in both rows carry one signal net, such as a transmission gate's slot or an
+inverter's output. It is widened so that one li1 strip runs straight from the
+n contact to the p contact and keeps li.3 from the pads of both neighbouring
+gates, 0.42 um between the strip's centre and each gate's centre. This is the
+only way in which a net without a gate of its own can cross the two pad
+tracks, because a li1 wire in a plain slot lies 0.21 um from the neighbouring
+gates and meets their pads. ep12_dfbbp_1 routes in this last way, in 26 sites. A net that routes on neither layer stops
 the cell with an error naming the cell, the net and both layers, for example
 ``ep12_crossed: route: net Y cannot be routed on li1 or met1``.
 

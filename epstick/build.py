@@ -194,15 +194,23 @@ def draw_logic(source, template):
     # then with met1 where li1 fails, within one count of routing attempts
     fingers = fold.fold_all(devices.read_devices(source.module, template), template, source.name)
     found = order.search(source.name, fingers)
+    print(f"{source.name}: order: {found.breaks} breaks "
+          f"({'the least' if found.proved else 'least not proved'}), {found.expanded} states, "
+          f"{len(found.candidates)} orders", flush=True)
     cache = []
     orders = itertools.chain(found, order.fallbacks(source.name, fingers, found))
     first_error, attempts = {}, 0
     for layers, limit in ((("li1",), LI1_ATTEMPTS), (("li1", "met1"), MOST_ATTEMPTS)):
         # With met1, each layout is tried with li1 first net by net, then
-        # with li1 kept to the columns where it can
-        variants = [(sparse, last, phase, directed)
+        # with li1 kept to the columns where it can, then with every net
+        # routed at once by negotiation, and last with the rows joined
+        # straight through the channel wherever a slot allows
+        variants = [(sparse, last, phase, directed, False, False)
                     for directed in ((False, True) if "met1" in layers else (False,))
                     for sparse, last, phase in itertools.product((False, True), repeat=3)]
+        if "met1" in layers:
+            variants += [(False, False, False, True, False, True),
+                         (False, False, False, True, True, True)]
         index = 0
         while attempts < limit:
             if index == len(cache):
@@ -213,18 +221,27 @@ def draw_logic(source, template):
                 cache.append((candidate, text, sticks.read(text, f"{source.name}.stk")))
             candidate, text, diagram = cache[index]
             index += 1
-            for sparse, contact_last, phase, directed in variants[:limit - attempts]:
+            for sparse, contact_last, phase, directed, corridors, negotiated in \
+                    variants[:limit - attempts]:
                 attempts += 1
                 try:
                     drawn = layout.draw(source.name, diagram, candidate.columns, source.ports,
                                         int(phase), template, contact_last, sparse, layers,
-                                        directed)
+                                        directed, corridors, negotiated)
                 except RouteError as error:
                     first_error.setdefault(layers, error)
                     continue
                 drawn.attempts = attempts
                 drawn.search = found
+                drawn.variant = {"layers": layers, "directed": directed,
+                                 "corridors": corridors, "negotiated": negotiated}
+                print(f"{source.name}: routed at attempt {attempts} on {' and '.join(layers)}"
+                      f"{', negotiated' if negotiated else ''}"
+                      f"{', through the channel' if corridors else ''}", flush=True)
                 return drawn, text
+            if len(cache) % 4 == 0:
+                print(f"{source.name}: {attempts} routing attempts on {len(cache)} orders",
+                      flush=True)
     error = first_error.get(("li1", "met1")) or first_error.get(("li1",))
     raise BuildError(f"{error} ({attempts} routing attempts: {LI1_ATTEMPTS} on li1, the rest "
                      f"on li1 and met1)")

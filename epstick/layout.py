@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from epstick import frame
+from epstick.negotiate import negotiate
 from epstick.route import RouteError, Router, rect
 from epstick.sticks import ROWS, shared
 from epstick.template import EP12
@@ -29,6 +30,7 @@ class Drawn:
     met1: list = field(default_factory=list)       # wires and via pads, rails aside
     attempts: int = 0                               # routing attempts of the build
     search: object = None                           # order.Result the build took its order from
+    variant: dict = field(default_factory=dict)     # how the build drew and routed it
 
 
 def contacted_nets(sticks, ports):
@@ -49,9 +51,10 @@ def contacted_nets(sticks, ports):
 
 class Geometry:
     def __init__(self, name, sticks, columns, ports, phase, template, contact_last=False,
-                 sparse=False):
+                 sparse=False, corridors=False):
         self.contact_last = contact_last
         self.sparse = sparse
+        self.corridors = corridors
         self.name = name
         self.sticks = sticks
         self.columns = columns
@@ -60,6 +63,37 @@ class Geometry:
         self.t = template
         self.contacted = contacted_nets(sticks, ports)
         self.count = sticks.columns
+        self.through = self.through_slots() if corridors else {}
+
+    def through_slots(self):
+        # Slots whose contacts in both rows are one signal net, shared or at
+        # an end of the rows: a straight li1 strip there joins the rows
+        found = {}
+        for index in range(self.count + 1):
+            nets = []
+            for row in ROWS:
+                slot = self.sticks.slots[row][index]
+                if slot is None:
+                    break
+                if shared(slot):
+                    nets.append(slot[0])
+                elif index == 0 and slot[0] is None:
+                    nets.append(slot[1])
+                elif index == self.count and slot[1] is None:
+                    nets.append(slot[0])
+                else:
+                    break
+            if (len(nets) == 2 and nets[0] == nets[1] and nets[0] in self.contacted
+                    and nets[0] not in RAILS.values()):
+                found[index] = nets[0]
+        return found
+
+    def corridor_offset(self):
+        # Gate edge to the centre of a through strip that clears the pads of
+        # both neighbouring gates by li.3
+        t = self.t
+        reach = t.licon_size / 2 + t.li_licon_enclosure_end
+        return reach + t.li_space + t.li_width / 2 - t.gate_length / 2
 
     # Vertical figures
 
@@ -108,8 +142,10 @@ class Geometry:
 
     # Horizontal compaction
 
-    def end_length(self, net):
+    def end_length(self, net, index=None):
         t = self.t
+        if index in self.through:
+            return self.corridor_offset() + t.licon_size / 2 + t.licon_diff_enclosure
         if net in self.contacted:
             return t.contact_to_gate + t.licon_size + t.licon_diff_enclosure
         return t.diff_past_gate
@@ -136,6 +172,8 @@ class Geometry:
             if shared(slot):
                 if slot[0] in self.contacted:
                     need = max(need, 2 * t.contact_to_gate + t.licon_size)
+                if index in self.through:
+                    need = max(need, 2 * self.corridor_offset())
                 widths = {self.finger_width(row, index - 1), self.finger_width(row, index)}
                 if len(widths) > 1:
                     # The diffusion steps poly.4 past the narrow gate and keeps
@@ -193,7 +231,7 @@ class Geometry:
                     edges.append((near + other) / 2)
             else:
                 net = slot[0] if side > 0 else slot[1]
-                edges.append(near + side * self.end_length(net))
+                edges.append(near + side * self.end_length(net, slot_index))
         return edges[0], edges[1]
 
     def contact_x(self, row, slot_index, side):
@@ -203,6 +241,8 @@ class Geometry:
         if shared(slot):
             return (self.left[slot_index - 1] + t.gate_length + self.left[slot_index]) / 2
         offset = t.contact_to_gate + t.licon_size / 2
+        if slot_index in self.through:
+            offset = self.corridor_offset()
         if side == "left":
             return self.left[slot_index - 1] + t.gate_length + offset
         return self.left[slot_index] - offset
@@ -223,8 +263,9 @@ class Geometry:
 
 
 def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=False,
-         sparse=False, layers=("li1",), directed=False):
-    geometry = Geometry(name, sticks, columns, ports, phase, template, contact_last, sparse)
+         sparse=False, layers=("li1",), directed=False, corridors=False, negotiated=False):
+    geometry = Geometry(name, sticks, columns, ports, phase, template, contact_last, sparse,
+                        corridors)
     geometry.place()
     t = template
     cell, width = frame.new_cell(name, round(geometry.width / t.site_width), t)
@@ -236,6 +277,7 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=Fals
     router = Router(name, width, t)
     router.extra_x = [geometry.gate_x(column) for column in range(geometry.count)]
     terminals = {}
+    strips = {}
     gate_area, diff_area = {}, {}
     half_licon = t.licon_size / 2
 
@@ -286,6 +328,14 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=Fals
                 strip = rect(x - t.li_width / 2, low, x + t.li_width / 2, high, net)
                 router.add(strip)
                 terminals.setdefault(net, []).append(strip)
+                strips[(row, index)] = strip
+
+    # Straight strips through the channel at the through slots
+    for index, net in geometry.through.items():
+        low, high = strips[("N", index)], strips[("P", index)]
+        join = rect(low.x0, low.y1, low.x1, high.y0, net)
+        router.add(join)
+        terminals[net].append(join)
 
     # Poly, pads and their contacts
     for column in range(geometry.count):
@@ -334,7 +384,7 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=Fals
     # Nets across the cell, then a crossing for every signal pin
     router.layers = tuple(layers)
     router.directed = directed
-    router = wire(name, router, terminals, ports)
+    router = wire(name, router, terminals, ports, negotiated)
     check_spacing(name, router.shapes, t)
     for shape in router.shapes:
         frame.box(cell, t, shape.layer, shape.x0, shape.y0, shape.x1, shape.y1)
@@ -348,7 +398,7 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=Fals
                  [shape for shape in router.shapes if shape.layer == "met1"])
 
 
-def wire(name, fixed, terminals, ports):
+def wire(name, fixed, terminals, ports, negotiated=False):
     # Route nets with more terminals first; a net that fails goes first next time
     signal_nets = [net for net in terminals if net not in RAILS.values()]
     signal_nets.sort(key=lambda net: (-len(terminals[net]), net))
@@ -356,6 +406,9 @@ def wire(name, fixed, terminals, ports):
         # Nets that only join the rows at one place go first, straight down
         # the column, before the gate nets spread along the tracks
         signal_nets.sort(key=lambda net: spread(terminals[net]))
+    if negotiated:
+        router = negotiate(fixed, terminals, signal_nets)
+        return pin_ports(name, router, terminals, ports)
     first_error = None
     for _ in range(len(signal_nets) + 1):
         router = copy.deepcopy(fixed)
@@ -364,22 +417,32 @@ def wire(name, fixed, terminals, ports):
                 if len(terminals[net]) > 1:
                     failing = net
                     router.route(net, terminals[net])
-            router.pins = {}
-            for port in ports:
-                if port in RAILS.values() or port in ("VPB", "VNB"):
-                    continue
-                if port not in terminals:
-                    raise LayoutError(f"{name}: port {port} touches no device")
-                failing = port
-                router.pins[port] = router.pin(port)
-            return router
+            failing = None
+            return pin_ports(name, router, terminals, ports)
         except RouteError as error:
             first_error = first_error or error
-            if signal_nets[0] == failing:
+            failing = getattr(error, "port", None) or failing
+            if signal_nets[0] == failing or failing not in signal_nets:
                 break
             signal_nets.remove(failing)
             signal_nets.insert(0, failing)
     raise first_error
+
+
+def pin_ports(name, router, terminals, ports):
+    # A track crossing for every signal port
+    router.pins = {}
+    for port in ports:
+        if port in RAILS.values() or port in ("VPB", "VNB"):
+            continue
+        if port not in terminals:
+            raise LayoutError(f"{name}: port {port} touches no device")
+        try:
+            router.pins[port] = router.pin(port)
+        except RouteError as error:
+            error.port = port
+            raise
+    return router
 
 
 def spread(shapes):

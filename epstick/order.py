@@ -11,8 +11,13 @@
 # The search places columns from left to right. A state is the set of placed
 # fingers and the open net at the end of each row; its lower bound is the
 # Euler bound of the fingers still to place. Break budgets are tried from the
-# bound upwards, so the first budget that holds an order is the least count,
-# and every order of that budget found within the state count is ranked.
+# bound upwards, so the first budget that holds an order is the least count.
+# Within that count, column budgets are tried from the larger row's finger
+# count upwards, and every order of the first budget that holds one, found
+# within the state count, is ranked. Columns whose p and n fingers share a
+# gate are tried before cut columns. A p and an n device on the same two
+# diffusion nets are a transmission gate: their fingers share columns, one
+# pair a column, so that both of its slots join the rows.
 
 from dataclasses import dataclass
 
@@ -174,12 +179,21 @@ class Search:
         ordered = sorted(fingers, key=lambda finger: (finger.device.name, finger.index))
         self.rows = {"P": Row([f for f in ordered if f.kind == "p"]),
                      "N": Row([f for f in ordered if f.kind == "n"])}
+        self.partner = transmission_gates(self.rows["P"].fingers, self.rows["N"].fingers)
         self.most_states = most_states
         self.most_orders = most_orders
         self.expanded = 0
         self.found = []
-        # The most breaks left with which each state is known to hold no order
+        self.most_columns = None
+        # The most breaks left with which each state is known to hold no
+        # order, for each count of columns left
         self.dead = {}
+
+    def fewest_columns(self, state):
+        # Columns still needed: each takes at most one finger of a row
+        p_left = len(self.rows["P"].fingers) - bin(state[0]).count("1")
+        n_left = len(self.rows["N"].fingers) - bin(state[1]).count("1")
+        return max(p_left, n_left)
 
     def bound(self, state):
         p_placed, n_placed, p_end, n_end = state
@@ -202,14 +216,21 @@ class Search:
             for n_choice in n_choices:
                 if p_choice is None and n_choice is None:
                     continue
+                if self.partner.get(("P", p_choice and p_choice[0]), n_choice and n_choice[0]) \
+                        != (n_choice and n_choice[0]) or \
+                        self.partner.get(("N", n_choice and n_choice[0]),
+                                         p_choice and p_choice[0]) != (p_choice and p_choice[0]):
+                    continue
                 n_ends = None if n_choice is None else n_row.ends(*n_choice)
                 new_n, n_broken = advance(n_end, n_ends)
                 p_next = p_placed if p_choice is None else p_placed | 1 << p_choice[0]
                 n_next = n_placed if n_choice is None else n_placed | 1 << n_choice[0]
                 cost = 1 if p_broken or n_broken else 0
                 following = (p_next, n_next, new_p, new_n)
+                cut = (p_choice is not None and n_choice is not None
+                       and p_row.fingers[p_choice[0]].gate != n_row.fingers[n_choice[0]].gate)
                 rank = (cost + self.bound(following), (p_choice is None) + (n_choice is None),
-                        p_choice or (-1, False), n_choice or (-1, False))
+                        cut, p_choice or (-1, False), n_choice or (-1, False))
                 found.append((rank, cost, (p_choice, n_choice), following))
         found.sort(key=lambda entry: entry[0])
         return [(cost, column, following) for _, cost, column, following in found]
@@ -226,9 +247,11 @@ class Search:
             breaks += cost
         return breaks, tuple(path)
 
-    def within(self, budget):
-        # Every order of at most budget breaks, up to the count of orders
+    def within(self, budget, most_columns=None):
+        # Every order of at most budget breaks and most_columns columns, up to
+        # the count of orders
         self.found = []
+        self.most_columns = most_columns
         try:
             self._walk((0, 0, START, START), 0, budget, [])
         except _StateLimit:
@@ -238,11 +261,17 @@ class Search:
     def _walk(self, state, spent, budget, path):
         if spent + self.bound(state) > budget:
             return False
+        columns_left = None
+        if self.most_columns is not None:
+            columns_left = self.most_columns - len(path)
+            if self.fewest_columns(state) > columns_left:
+                return False
         if self.finished(state):
             self.found.append(tuple(path))
             return True
         left = budget - spent
-        if self.dead.get(state, -1) >= left:
+        key = (state, columns_left)
+        if self.dead.get(key, -1) >= left:
             return False
         if len(self.found) >= self.most_orders:
             raise _StateLimit
@@ -256,7 +285,7 @@ class Search:
                 any_order = True
             path.pop()
         if not any_order:
-            self.dead[state] = max(self.dead.get(state, -1), left)
+            self.dead[key] = max(self.dead.get(key, -1), left)
         return any_order
 
     def columns(self, path):
@@ -268,6 +297,34 @@ class Search:
             built.append(Column(p, n, bool(p_choice and p_choice[1]),
                                 bool(n_choice and n_choice[1])))
         return tuple(built)
+
+
+def transmission_gates(p_fingers, n_fingers):
+    # Finger pairs of p and n devices on the same two diffusion nets, each
+    # device of one such pair alone and of one finger count
+    def nets(finger):
+        return frozenset((finger.device.source, finger.device.drain))
+
+    def devices(fingers):
+        found = {}
+        for finger in fingers:
+            found.setdefault(finger.device, []).append(finger)
+        return found
+
+    p_devices, n_devices = devices(p_fingers), devices(n_fingers)
+    partner = {}
+    for p_device, p_own in p_devices.items():
+        matches = [n_device for n_device, n_own in n_devices.items()
+                   if nets(n_own[0]) == nets(p_own[0]) and len(n_own) == len(p_own)]
+        rivals = [other for other in p_devices
+                  if other is not p_device and nets(p_devices[other][0]) == nets(p_own[0])]
+        if len(matches) != 1 or rivals:
+            continue
+        for p_finger, n_finger in zip(p_own, n_devices[matches[0]]):
+            p_index, n_index = p_fingers.index(p_finger), n_fingers.index(n_finger)
+            partner[("P", p_index)] = n_index
+            partner[("N", n_index)] = p_index
+    return partner
 
 
 def search(cell, fingers, most_states=MOST_STATES, most_orders=MOST_ORDERS):
@@ -292,9 +349,24 @@ def search(cell, fingers, most_states=MOST_STATES, most_orders=MOST_ORDERS):
             break
     if proved or lowest == dive_breaks:
         lowest, proved = budget, True
+    if proved:
+        paths = fewest_columns(engine, budget, paths)
     candidates = rank(cell, [engine.columns(path) for path in paths])
     return Result(cell, tuple(candidates), candidates[0].breaks, lowest, proved,
                   engine.expanded)
+
+
+def fewest_columns(engine, budget, paths):
+    # Orders of the least breaks on the fewest columns found within the count
+    widest = min(len(path) for path in paths)
+    for columns in range(engine.fewest_columns((0, 0, START, START)), widest):
+        if engine.expanded >= engine.most_states:
+            break
+        engine.within(budget, columns)
+        if engine.found:
+            return engine.found
+    return [path for path in paths if len(path) == widest] + \
+        [path for path in paths if len(path) != widest]
 
 
 def fallbacks(cell, fingers, result, extra=EXTRA_BREAKS, most_states=MOST_STATES,
@@ -310,8 +382,8 @@ def fallbacks(cell, fingers, result, extra=EXTRA_BREAKS, most_states=MOST_STATES
 
 
 def rank(cell, orders):
-    # Fewest breaks, then lowest channel density, fewest columns and fewest
-    # cut columns; ties by the sticks, so the input order never decides
+    # Fewest breaks, then fewest columns, fewest cut columns and lowest
+    # channel density; ties by the sticks, so the input order never decides
     unique = {}
     for columns in orders:
         diagram = sticks_of(cell, columns)
@@ -324,7 +396,7 @@ def rank(cell, orders):
         density = channel_density(diagram)
         cuts = sum(1 for column in columns if column.p and column.n
                    and column.p.gate != column.n.gate)
-        entries.append(((breaks, density, len(columns), cuts, key),
+        entries.append(((breaks, len(columns), cuts, density, key),
                         Candidate(breaks, columns, diagram, density)))
     entries.sort(key=lambda entry: entry[0])
     return [candidate for _, candidate in entries]

@@ -13,8 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "larger"
 KIT = datasheet.KIT
 
-# Nearest kit cell of each larger case, for the width in sites
+# Nearest kit cell of each larger case and of each cell with no datasheet yet,
+# for the width in sites
 CASE_PARTNERS = {
+    "ep12_dfbbp_1": f"{KIT}__dfbbp_1",
     "ep12_nand4_1": f"{KIT}__nand4_1",
     "ep12_a31oi_1": f"{KIT}__a31oi_1",
     "ep12_a22oi_1": f"{KIT}__a22oi_1",
@@ -48,7 +50,12 @@ def measure(path, out, template=EP12):
     try:
         drawn = build.build_cell(source, out, "all", template)
         found = drawn.search
-        row.update(attempts=drawn.attempts, layers="li1, met1" if drawn.met1 else "li1")
+        layers = "li1, met1" if drawn.met1 else "li1"
+        if drawn.variant.get("negotiated"):
+            layers += ", negotiated"
+        if drawn.variant.get("corridors"):
+            layers += ", through the channel"
+        row.update(attempts=drawn.attempts, layers=layers)
     except build.KNOWN_ERRORS as error:
         row["result"] = f"fails: {error}"
     row["seconds"] = f"{time.monotonic() - started:.1f}"

@@ -11,6 +11,7 @@ from epstick.template import EP12
 
 EPS = 1e-6
 BEND = 0.2
+BIN = 0.5                     # width of the x bins that shapes are looked up by, in um
 VIA = 1.0                     # cost of an mcon, in um of wire
 ACROSS = 4.0                  # li1 along a track, per um, when the router is directed
 
@@ -71,7 +72,19 @@ class Router:
 
     def add(self, shape):
         self.shapes.append(shape)
-        self.by_layer.setdefault(shape.layer, []).append(shape)
+        bins = self.by_layer.setdefault(shape.layer, {})
+        for index in range(math.floor(shape.x0 / BIN), math.floor(shape.x1 / BIN) + 1):
+            bins.setdefault(index, []).append(shape)
+
+    def near(self, shape, reach):
+        # Shapes of the same layer whose bins lie within reach of the shape
+        bins = self.by_layer.get(shape.layer, {})
+        found = {}
+        for index in range(math.floor((shape.x0 - reach) / BIN),
+                           math.floor((shape.x1 + reach) / BIN) + 1):
+            for other in bins.get(index, ()):
+                found[id(other)] = other
+        return found.values()
 
     def net_shapes(self, net, layer=None):
         return [shape for shape in self.shapes
@@ -101,7 +114,7 @@ class Router:
             if not self.inside(shape):
                 return False
             space = self.space(shape.layer)
-            for other in self.by_layer.get(shape.layer, ()):
+            for other in self.near(shape, space):
                 if ((other.net != net or shape.layer == "mcon")
                         and shape.distance(other) < space - EPS):
                     return False

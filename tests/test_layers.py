@@ -1,4 +1,4 @@
-# met1 of the first release: the rails alone
+# met1 of the first release: the rails alone; the flip-flop's in its OBS
 
 import gdstk
 import pytest
@@ -63,7 +63,9 @@ def met1_faults(path, name, template=EP12):
 
 
 def test_first_release_has_met1_on_the_rails_only(built, sources):
+    # The flip-flops are the second release, and need met1 inside the cell
     faults = []
+    sources = [source for source in sources if not source.flipflop]
     for index, source in enumerate(sources, 1):
         found = met1_faults(built / "gds" / f"{source.name}.gds", source.name)
         print(f"[{index}/{len(sources)}] {source.name}: "
@@ -191,3 +193,19 @@ def test_other_top_cell_fails(built, tmp_path):
     faults = met1_faults(path, CELL)
     print(faults)
     assert faults
+
+
+def test_flip_flop_met1_off_the_rails_is_obstruction(built):
+    from test_larger import lef_rects
+
+    name = "ep12_dfbbp_1"
+    library = gdstk.read_gds(str(built / "gds" / f"{name}.gds"), unit=1e-6)
+    cell = next(cell for cell in library.top_level() if cell.name == name)
+    inner = [polygon.bounding_box() for polygon in on_layers(cell, {M1})
+             if polygon.bounding_box()[1][1] - polygon.bounding_box()[0][1] < 0.47]
+    obstructions = lef_rects((built / "lef" / f"{name}.lef").read_text(), "OBS", "met1")
+    print(f"{name}: {len(inner)} met1 shapes off the rails, {len(obstructions)} OBS rectangles")
+    assert inner
+    for (x0, y0), (x1, y1) in inner:
+        assert any(a <= x0 + 1e-6 and b <= y0 + 1e-6 and x1 <= c + 1e-6 and y1 <= d + 1e-6
+                   for a, b, c, d in obstructions), (x0, y0, x1, y1)

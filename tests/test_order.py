@@ -122,3 +122,60 @@ def test_rows_of_eight_are_proved_within_the_count():
           f"{len(result.candidates)} orders ranked")
     assert result.proved and result.breaks == 0
     assert result.expanded <= order.MOST_STATES
+
+
+# Transmission gates, columns and cut columns
+
+LARGER = Path(__file__).parent / "cases" / "larger"
+
+
+def test_transmission_gate_halves_share_a_column():
+    fingers = fingers_of(LARGER / "ep12_tgxor2_1.py")
+    result = order.search("ep12_tgxor2_1", fingers)
+    for candidate in result:
+        pairs = {(column.p.device.name if column.p else None,
+                  column.n.device.name if column.n else None) for column in candidate.columns}
+        assert ("pass_up", "pass_down") in pairs
+
+
+def test_two_p_devices_on_one_pair_of_nets_pair_with_nothing():
+    p_fingers = [fold.Finger(device(name, "p", "Y", "B", "A"), 0, 1.0) for name in ("u1", "u2")]
+    n_fingers = [fold.Finger(device("d1", "n", "Y", "C", "A"), 0, 0.65)]
+    assert order.transmission_gates(p_fingers, n_fingers) == {}
+    assert order.transmission_gates(p_fingers[:1], n_fingers) == {("P", 0): 0, ("N", 0): 0}
+
+
+def test_fewest_columns_among_the_least_breaks():
+    # The flip-flop's rows hold 16 fingers each: the least breaks fit 16 columns
+    fingers = fingers_of(ROOT / "cells" / "ep12_dfbbp_1.py")
+    result = order.search("ep12_dfbbp_1", fingers)
+    print(f"ep12_dfbbp_1: {result.breaks} breaks, bound {result.bound}, "
+          f"{result.expanded} states, {len(result[0].columns)} columns")
+    assert (result.breaks, result.proved) == (3, True)
+    assert all(len(candidate.columns) == 16 for candidate in result)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fewer_columns_rank_before_fewer_cuts(reverse):
+    up = fold.Finger(device("up", "p", "Y", "A", "VDD"), 0, 1.0)
+    down = fold.Finger(device("down", "n", "Y", "B", "VSS"), 0, 0.65)
+    cut = (order.Column(up, down),)
+    apart = (order.Column(up, None), order.Column(None, down))
+    orders = [cut, apart][::-1] if reverse else [cut, apart]
+    ranked = order.rank("ep12_test", orders)
+    assert [len(candidate.columns) for candidate in ranked] == [1, 2]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fewer_cuts_rank_before_lower_density(reverse):
+    a_up = fold.Finger(device("a_up", "p", "Y", "A", "VDD"), 0, 1.0)
+    b_up = fold.Finger(device("b_up", "p", "Y", "B", "VDD"), 0, 1.0)
+    a_down = fold.Finger(device("a_down", "n", "Y", "A", "VSS"), 0, 0.65)
+    b_down = fold.Finger(device("b_down", "n", "Y", "B", "VSS"), 0, 0.65)
+    shared = (order.Column(a_up, a_down), order.Column(b_up, b_down, True, True))
+    crossed = (order.Column(a_up, b_down), order.Column(b_up, a_down, True, True))
+    orders = [shared, crossed][::-1] if reverse else [shared, crossed]
+    ranked = order.rank("ep12_test", orders)
+    cuts = [sum(1 for column in candidate.columns if column.p.gate != column.n.gate)
+            for candidate in ranked]
+    assert cuts == [0, 2]

@@ -1,0 +1,72 @@
+# Negotiated routing: every net joined, clean, or a stated failure
+
+import pytest
+
+from epstick.layout import check_spacing
+from epstick.negotiate import Negotiation, negotiate
+from epstick.route import RouteError, Router, rect
+from test_route import joined_through_layers
+
+
+def crossing():
+    # Two nets whose straight paths cross in the middle of the row
+    router = Router("ep12_test", 2.30)
+    router.layers = ("li1", "met1")
+    router.directed = True
+    terminals = {
+        "a": [rect(0.145, 1.78, 0.315, 1.96, "a"), rect(1.985, 1.78, 2.155, 1.96, "a")],
+        "b": [rect(1.065, 0.42, 1.235, 0.6, "b"), rect(1.065, 3.14, 1.235, 3.32, "b")],
+    }
+    for shapes in terminals.values():
+        for shape in shapes:
+            router.add(shape)
+    return router, terminals
+
+
+@pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
+def test_crossing_nets_join_and_keep_their_spacing(order):
+    router, terminals = crossing()
+    laid = negotiate(router, terminals, order)
+    for net, shapes in terminals.items():
+        wires = laid.net_shapes(net)
+        print(net, len(wires), "shapes")
+        assert all(shape in joined_through_layers(wires, shapes[0]) for shape in shapes)
+    check_spacing("ep12_test", laid.shapes, laid.template)
+    # The router given is left as it was
+    assert len(router.shapes) == 4
+
+
+def test_net_walled_in_on_both_layers_fails():
+    router, terminals = crossing()
+    for shape in (rect(0.5, 0.34, 0.67, 3.74, "wall"),):
+        router.add(shape)
+    for track in router.met1_rows:
+        router.add(rect(0.45, track - 0.07, 0.72, track + 0.07, "wall", "met1"))
+    with pytest.raises(RouteError, match="ep12_test: net a cannot be routed on li1 or met1"):
+        negotiate(router, terminals, ["a", "b"])
+
+
+def test_conflict_left_after_the_rounds_fails():
+    # One round in which the first net takes the straight path of the second
+    router, terminals = crossing()
+    router.layers = ("li1",)
+    with pytest.raises(RouteError, match="nets still conflict after 1 rounds"):
+        negotiate(router, terminals, ["a", "b"], rounds=1)
+
+
+def test_shared_places_are_found_in_either_order():
+    router, terminals = crossing()
+    router.layers = ("li1",)
+    negotiation = Negotiation(router, terminals, ["a", "b"])
+    for net in ("a", "b"):
+        negotiation.route_net(net)
+    shared = negotiation.conflicts()
+    owners = {net for net, used in negotiation.used.items() if set(used) & shared}
+    assert owners == {"a", "b"}
+
+
+def test_a_long_wire_is_seen_from_every_bin_it_spans():
+    router = Router("ep12_test", 2.30)
+    router.add(rect(0.1, 1.8, 2.2, 1.97, "a"))
+    assert not router.clean([rect(1.9, 2.13, 2.07, 2.3, "b")], "b")
+    assert router.clean([rect(1.9, 2.14, 2.07, 2.31, "b")], "b")
