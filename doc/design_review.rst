@@ -255,12 +255,28 @@ router and the flow. Each is fixed in the cells, the flow and the user guide.
        only along the tracks. In a run allowed 600 attempts, the cell routed
        on its 17th order, seven sites wide, at attempt 270.
      - medium
-     - Open. The flip-flops hold transmission gates, so the layout must
-       leave a li1 corridor beside a cut column, or the order must keep
-       vertical nets away from them.
-     - ``epstick:cases:ep12_tgmux2_1`` in ``signoff/pending``. The XOR case
-       with one transmission gate, ep12_tgxor2_1, routes and passes drc, lvs
-       and lef.
+     - The layout may join the rows at a through contact, where one signal
+       net sits at the same place in both rows, with a straight li1 strip
+       in a slot widened to clear both neighbours' pads (finding 19).
+     - ``make cases`` (ep12_tgmux2_1 and ep12_tgxor2_1 through ``signoff``
+       drc, lvs and lef) and ``tests/test_corridors.py``.
+   * - 19
+     - A net without a gate of its own cannot cross the two pad tracks.
+     - Pads alternate between the 1.53 and 2.21 tracks at 0.43 um gate
+       pitch, so a li1 wire in a slot lies 0.21 um from both neighbouring
+       gates and meets a pad on one of the tracks. ep12_dfbbp_1 has five
+       such nets (D, mf, sf, Q and Q_N). Its first build paired p and n
+       fingers freely, took 27 columns, and failed all 128 routing attempts
+       in 23 minutes.
+     - high
+     - The order search pairs a transmission gate's p and n fingers in one
+       column and looks for the fewest columns within the least breaks. The
+       layout widens through slots so that a straight strip joins the rows,
+       and a negotiated router routes every net at once. The flip-flop
+       routes on its first order, in 26 sites.
+     - ``signoff`` drc, abutment, lvs, lef, original and pex on
+       ep12_dfbbp_1, the locked area goal, ``tests/test_negotiate.py`` and
+       ``tests/test_corridors.py``.
 
 Second review
 -------------

@@ -157,6 +157,11 @@ outputs, VDD, VSS, VPB and VNB, and the build stops on any other order.
      - first stage p 0.64, n 0.42; output stage p 2.00, n 1.30, each folded
        into two fingers
      - 4 sites
+   * - ep12_dfbbp_1
+     - Q = D on the rising edge of CLK, with SET_B and RESET_B
+     - 32 devices: output inverters p 1.00, n 0.65, every other device
+       0.42 (clock inverter pair, four transmission gates, four NAND2)
+     - 26 sites
 
 The tie keeps every gate off the rails. A diode-connected pull-up holds
 ``hold`` near VDD, ``hold`` turns on the LO pull-down, and LO turns on the HI
@@ -323,16 +328,20 @@ routing (``epstick.negotiate``) routes every net in rounds. In each round a
 wire may overlap or come too close to another net's wire at a price that grows
 by 1.6 times a round, and every place still shared at the end of a round
 costs more in all later rounds. Routing ends when no place is shared and the
-fills of every net are clean, or fails after 40 rounds. The last attempt joins
-the rows through the channel as well. A through slot is a slot whose contacts
-in both rows carry one signal net, such as a transmission gate's slot or an
-inverter's output. It is widened so that one li1 strip runs straight from the
-n contact to the p contact and keeps li.3 from the pads of both neighbouring
-gates, 0.42 um between the strip's centre and each gate's centre. This is the
-only way in which a net without a gate of its own can cross the two pad
-tracks, because a li1 wire in a plain slot lies 0.21 um from the neighbouring
-gates and meets their pads. ep12_dfbbp_1 routes in this last way, in 26 sites. A net that routes on neither layer stops
-the cell with an error naming the cell, the net and both layers, for example
+fills of every net are clean, or fails after 40 rounds. The last two attempts
+join the rows through the channel as well. A through contact carries one
+signal net at the same place in both rows, such as a transmission gate's slot
+or an inverter's output. The first of the two attempts uses shared slots and
+row ends, and the second the sides of diffusion breaks too. The slot is
+widened so that one li1 strip runs straight from the n contact to the p
+contact and keeps li.3 from the pads of both neighbouring gates, 0.42 um
+between the strip's centre and each gate's centre. This is the only way in
+which a net without a gate of its own can cross the two pad tracks, because a
+li1 wire in a plain slot lies 0.21 um from the neighbouring gates and meets
+their pads. ep12_dfbbp_1 routes with shared slots and row ends joined, in 26
+sites, and ep12_tgmux2_1 with its breaks joined too, in 8 sites. A net that
+routes on neither layer stops the cell with an error naming the cell, the
+net and both layers, for example
 ``ep12_crossed: route: net Y cannot be routed on li1 or met1``.
 
 Antenna areas are taken from the drawn geometry: ANTENNAGATEAREA is the gate

@@ -204,13 +204,13 @@ def draw_logic(source, template):
         # With met1, each layout is tried with li1 first net by net, then
         # with li1 kept to the columns where it can, then with every net
         # routed at once by negotiation, and last with the rows joined
-        # straight through the channel wherever a slot allows
+        # straight through the channel at shared slots and row ends (1), then
+        # at the breaks as well (2)
         variants = [(sparse, last, phase, directed, False, False)
                     for directed in ((False, True) if "met1" in layers else (False,))
                     for sparse, last, phase in itertools.product((False, True), repeat=3)]
         if "met1" in layers:
-            variants += [(False, False, False, True, False, True),
-                         (False, False, False, True, True, True)]
+            variants += [(False, False, False, True, corridors, True) for corridors in range(3)]
         index = 0
         while attempts < limit:
             if index == len(cache):
@@ -237,7 +237,8 @@ def draw_logic(source, template):
                                  "corridors": corridors, "negotiated": negotiated}
                 print(f"{source.name}: routed at attempt {attempts} on {' and '.join(layers)}"
                       f"{', negotiated' if negotiated else ''}"
-                      f"{', through the channel' if corridors else ''}", flush=True)
+                      f"{', through the channel' if corridors else ''}"
+                      f"{' at the breaks too' if corridors > 1 else ''}", flush=True)
                 return drawn, text
             if len(cache) % 4 == 0:
                 print(f"{source.name}: {attempts} routing attempts on {len(cache)} orders",

@@ -14,6 +14,11 @@ from epstick.template import EP12
 
 RAILS = {"P": "VDD", "N": "VSS"}
 
+# Greedy wiring of one layout: the first net order, then up to three more,
+# each with the net that failed moved to the front. No cell of the library or
+# of the larger cases routes on a fourth reorder.
+WIRE_TRIES = 4
+
 
 class LayoutError(Exception):
     pass
@@ -51,7 +56,7 @@ def contacted_nets(sticks, ports):
 
 class Geometry:
     def __init__(self, name, sticks, columns, ports, phase, template, contact_last=False,
-                 sparse=False, corridors=False):
+                 sparse=False, corridors=0):
         self.contact_last = contact_last
         self.sparse = sparse
         self.corridors = corridors
@@ -66,27 +71,34 @@ class Geometry:
         self.through = self.through_slots() if corridors else {}
 
     def through_slots(self):
-        # Slots whose contacts in both rows are one signal net, shared or at
-        # an end of the rows: a straight li1 strip there joins the rows
+        # Contacts that carry one signal net at the same place in both rows:
+        # a shared slot or a row end, and with corridors of 2 one side of a
+        # break too. A straight li1 strip there joins the rows. Keys are
+        # (slot, side).
         found = {}
         for index in range(self.count + 1):
-            nets = []
-            for row in ROWS:
-                slot = self.sticks.slots[row][index]
-                if slot is None:
-                    break
-                if shared(slot):
-                    nets.append(slot[0])
-                elif index == 0 and slot[0] is None:
-                    nets.append(slot[1])
-                elif index == self.count and slot[1] is None:
-                    nets.append(slot[0])
-                else:
-                    break
-            if (len(nets) == 2 and nets[0] == nets[1] and nets[0] in self.contacted
-                    and nets[0] not in RAILS.values()):
-                found[index] = nets[0]
+            slots = [self.sticks.slots[row][index] for row in ROWS]
+            if any(slot is None for slot in slots):
+                continue
+            if all(shared(slot) for slot in slots):
+                places = [("only", slots[0][0], slots[1][0])]
+            elif not any(shared(slot) for slot in slots) and (
+                    self.corridors > 1 or index in (0, self.count)):
+                places = [("left", slots[0][0], slots[1][0]),
+                          ("right", slots[0][1], slots[1][1])]
+            else:
+                continue
+            for side, p_net, n_net in places:
+                if (p_net is not None and p_net == n_net and p_net in self.contacted
+                        and p_net not in RAILS.values()):
+                    found[(index, side)] = p_net
         return found
+
+    def through_at(self, index, side):
+        # Whether the contact on this side of the slot is a through contact
+        if side == "only" or shared(self.sticks.slots["P"][index]):
+            return (index, "only") in self.through
+        return (index, side) in self.through
 
     def corridor_offset(self):
         # Gate edge to the centre of a through strip that clears the pads of
@@ -142,9 +154,9 @@ class Geometry:
 
     # Horizontal compaction
 
-    def end_length(self, net, index=None):
+    def end_length(self, net, index=None, side=None):
         t = self.t
-        if index in self.through:
+        if index is not None and self.through_at(index, side):
             return self.corridor_offset() + t.licon_size / 2 + t.licon_diff_enclosure
         if net in self.contacted:
             return t.contact_to_gate + t.licon_size + t.licon_diff_enclosure
@@ -172,7 +184,7 @@ class Geometry:
             if shared(slot):
                 if slot[0] in self.contacted:
                     need = max(need, 2 * t.contact_to_gate + t.licon_size)
-                if index in self.through:
+                if self.through_at(index, "only"):
                     need = max(need, 2 * self.corridor_offset())
                 widths = {self.finger_width(row, index - 1), self.finger_width(row, index)}
                 if len(widths) > 1:
@@ -180,8 +192,8 @@ class Geometry:
                     # the wide finger's full width poly.7 past its own gate
                     need = max(need, t.poly_diff_space + t.diff_past_gate)
             else:
-                need = max(need, self.end_length(slot[0]) + t.diff_space
-                           + self.end_length(slot[1]))
+                need = max(need, self.end_length(slot[0], index, "left") + t.diff_space
+                           + self.end_length(slot[1], index, "right"))
         # A contact in a shared slot is centred between the gates, so the gap
         # is kept to whole pairs of grid steps to leave its licon on the grid
         pair = 2 * t.grid
@@ -231,7 +243,8 @@ class Geometry:
                     edges.append((near + other) / 2)
             else:
                 net = slot[0] if side > 0 else slot[1]
-                edges.append(near + side * self.end_length(net, slot_index))
+                edges.append(near + side * self.end_length(
+                    net, slot_index, "left" if side > 0 else "right"))
         return edges[0], edges[1]
 
     def contact_x(self, row, slot_index, side):
@@ -241,7 +254,7 @@ class Geometry:
         if shared(slot):
             return (self.left[slot_index - 1] + t.gate_length + self.left[slot_index]) / 2
         offset = t.contact_to_gate + t.licon_size / 2
-        if slot_index in self.through:
+        if self.through_at(slot_index, side):
             offset = self.corridor_offset()
         if side == "left":
             return self.left[slot_index - 1] + t.gate_length + offset
@@ -263,7 +276,7 @@ class Geometry:
 
 
 def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=False,
-         sparse=False, layers=("li1",), directed=False, corridors=False, negotiated=False):
+         sparse=False, layers=("li1",), directed=False, corridors=0, negotiated=False):
     geometry = Geometry(name, sticks, columns, ports, phase, template, contact_last, sparse,
                         corridors)
     geometry.place()
@@ -328,11 +341,11 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=Fals
                 strip = rect(x - t.li_width / 2, low, x + t.li_width / 2, high, net)
                 router.add(strip)
                 terminals.setdefault(net, []).append(strip)
-                strips[(row, index)] = strip
+                strips[(row, index, side)] = strip
 
-    # Straight strips through the channel at the through slots
-    for index, net in geometry.through.items():
-        low, high = strips[("N", index)], strips[("P", index)]
+    # Straight strips through the channel at the through contacts
+    for (index, side), net in geometry.through.items():
+        low, high = strips[("N", index, side)], strips[("P", index, side)]
         join = rect(low.x0, low.y1, low.x1, high.y0, net)
         router.add(join)
         terminals[net].append(join)
@@ -410,7 +423,7 @@ def wire(name, fixed, terminals, ports, negotiated=False):
         router = negotiate(fixed, terminals, signal_nets)
         return pin_ports(name, router, terminals, ports)
     first_error = None
-    for _ in range(len(signal_nets) + 1):
+    for _ in range(min(len(signal_nets) + 1, WIRE_TRIES)):
         router = copy.deepcopy(fixed)
         try:
             for net in signal_nets:

@@ -24,6 +24,7 @@ CASE_PARTNERS = {
     "ep12_inv_3u": f"{KIT}__inv_4",
     "ep12_o22ai_1": f"{KIT}__o22ai_1",
     "ep12_tgxor2_1": f"{KIT}__xor2_1",
+    "ep12_tgmux2_1": f"{KIT}__mux2_1",
 }
 
 
@@ -55,6 +56,8 @@ def measure(path, out, template=EP12):
             layers += ", negotiated"
         if drawn.variant.get("corridors"):
             layers += ", through the channel"
+        if drawn.variant.get("corridors", 0) > 1:
+            layers += " at the breaks too"
         row.update(attempts=drawn.attempts, layers=layers)
     except build.KNOWN_ERRORS as error:
         row["result"] = f"fails: {error}"

@@ -25,6 +25,7 @@ Each cell is a make target of its own, named after the cell, and its views are r
 | `make views` | the built schematics, sticks, LEF, Liberty, Verilog, datasheets and breaks report copied into the committed folders |
 | `make cases` | the larger cases of `tests/cases/larger/` built into `build/cases/`, with `signoff` drc, lvs and lef on them |
 | `make bench-order` | for every logic cell and larger case, the order search's states, proof and breaks, the width in sites beside the kit's cell, and the build time |
+| `make bench-dfbbp` | ep12_dfbbp_1's schematic through capture, hold, set, reset, both low and both release orders at tt and ss, into `reports/ep12_dfbbp_1_bench.md` |
 
 A change to a cell is committed together with its views, which `make views` copies. To work on a few cells, name them in `CELLS`:
 
@@ -59,6 +60,7 @@ The build calls Magic with the kit's tech file, ngspice for the characterisation
 | ep12_decap_4, ep12_decap_8 | decoupling capacitors, four and eight sites |
 | ep12_fill_4 | rails, wells and implants, four sites |
 | ep12_diode_2 | antenna diode on DIODE |
+| ep12_dfbbp_1 | rising-edge D flip-flop with SET_B and RESET_B (active low), outputs Q and Q_N; drawn and checked, not characterised yet |
 
 The proving block, an 8-bit parity-and-compare circuit in `block/`, is placed and routed by OpenROAD-flow-scripts on the ep12 platform with `make block`, and checked in its instances and in its function over every input pair (`doc/block.rst`).
 
