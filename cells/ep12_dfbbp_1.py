@@ -1,15 +1,4 @@
-# ep12_dfbbp_1: rising-edge D flip-flop with asynchronous SET_B and RESET_B,
-# both active low
-#
-# A static master-slave flip-flop. The local clock pair gives clkn and clkp.
-# The master is transparent while CLK is low (tg_d passes D to m) and holds
-# while CLK is high (tg_mf closes its loop); the slave passes mn to s while
-# CLK is high (tg_s) and holds while CLK is low (tg_sf). Every node that is
-# high in the set state (m, sn) comes from a NAND2 on SET_B, and every node
-# that is high in the reset state (mn, the slave's feedback) from a NAND2 on
-# RESET_B, so each input forces both latches whatever the clock does. Q and
-# Q_N come from their own inverters on s and sn. With SET_B and RESET_B both
-# low, s and sn are both high, so Q and Q_N are both low.
+# ep12_dfbbp_1: D flip-flop with SET_B and RESET_B
 
 import hdl21 as h
 from sky130_hdl21 import MosParams
@@ -50,6 +39,11 @@ class ep12_dfbbp_1:
     mf_down = h.Signal()
     sn_down = h.Signal()
     sf_down = h.Signal()
+
+    # Nodes that are high in the set state (m, sn) come from a NAND2 on
+    # SET_B, and those high in the reset state (mn, sf) from one on RESET_B,
+    # so each input forces both latches whatever the clock does. With both
+    # low, s and sn are both high and Q and Q_N both low.
 
     # Local clock pair
     clkn_up = P(d=clkn, g=CLK, s=VDD, b=VPB)
