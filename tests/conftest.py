@@ -1,5 +1,6 @@
 # Shared fixtures
 
+import os
 import sys
 from pathlib import Path
 
@@ -13,7 +14,17 @@ from epstick import build  # noqa: E402
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    # Build every cell once, into a folder of the test run's own
+    # Take the library that make check has just built, or build every cell
+    # once into a folder of the test run's own
+    given = os.environ.get("EPSTICK_BUILT")
+    if given:
+        out = Path(given)
+        missing = [source.name for source in build.find_cells(ROOT / "cells")
+                   if not (out / "gds" / f"{source.name}.gds").is_file()]
+        if missing:
+            pytest.fail(f"EPSTICK_BUILT={out} holds no GDS of {', '.join(missing)}")
+        print(f"\nusing the library built in {out}")
+        return out
     out = tmp_path_factory.mktemp("build")
     print(f"\nbuilding the library into {out}")
     build.build(out)
