@@ -9,7 +9,7 @@ Every figure of the row lives in `epstick/template.py`, each with the kit rule t
 After a fresh clone, you need two commands:
 
     make           # every cell and view, under build/
-    make check     # the tests, a rebuild from source, the block and the whole sign-off
+    make check     # a rebuild from source, the tests on it, the block and the whole sign-off
 
 When `.venv` is missing, `make` first makes it with python3.11 from `requirements.txt`, and it makes it again when `requirements.txt` changes. hdl21 7.0.0 and sky130-hdl21 7.0.0 need Python 3.11 and pin their own pydantic, so they are kept in this venv and are not installed into the system's Python. `make check` is the project's test command. CI runs it through `.ci/run`, which makes a fresh venv with `make venv` before it starts.
 
