@@ -48,19 +48,35 @@ def missing_cells(masters, cells):
 
 # Function
 
+REGISTERS = 19
+RESET = (0, 1, 0, 0b01)
+RESET_CYCLES = 3
+
+
+def flipflop_cells(cells_dir=ROOT / "cells"):
+    # Cells whose source declares a FLIPFLOP
+    return sorted(path.stem for path in Path(cells_dir).glob("ep12_*.py")
+                  if re.search(r"^FLIPFLOP\s*=", path.read_text(), re.M))
+
+
+def register_count(masters, flipflops):
+    return sum(masters.get(cell, 0) for cell in flipflops)
+
+
 def expected(a, b):
     # The block's outputs from its port table, computed here and not from the RTL
     parity = bin(a).count("1") % 2
     return parity, int(a == b), int(a > b), 0b01
 
 
+def pack(a, b, outputs):
+    parity, equal, greater, version = outputs
+    return (a << 13) | (b << 5) | (parity << 4) | (equal << 3) | (greater << 2) | version
+
+
 def vectors(path):
-    lines = []
-    for a in range(1 << WIDTH):
-        for b in range(1 << WIDTH):
-            parity, equal, greater, version = expected(a, b)
-            word = (a << 13) | (b << 5) | (parity << 4) | (equal << 3) | (greater << 2) | version
-            lines.append(f"{word:06x}")
+    lines = [f"{pack(a, b, expected(a, b)):06x}"
+             for a in range(1 << WIDTH) for b in range(1 << WIDTH)]
     Path(path).write_text("\n".join(lines) + "\n")
     return len(lines)
 
@@ -69,33 +85,79 @@ TESTBENCH = """// parity_compare against vectors computed apart from the RTL
 `timescale 1ns / 1ps
 module parity_compare_tb;
   reg [20:0] table_ [0:{last}];
+  reg clk, rst_n;
   reg [7:0] a, b;
   wire parity, equal, greater;
   wire [1:0] version;
-  integer index, mismatches;
+  wire [4:0] outputs = {{parity, equal, greater, version}};
+  integer cycle, checked, mismatches, reset_checked, reset_mismatches;
 
-  parity_compare dut (.a(a), .b(b), .parity(parity), .equal(equal), .greater(greater),
-                      .version(version));
+  parity_compare dut (.clk(clk), .rst_n(rst_n), .a(a), .b(b), .parity(parity), .equal(equal),
+                      .greater(greater), .version(version));
+
+  always #10 clk = ~clk;
 
   initial begin
     $readmemh("{vectors}", table_);
+    checked = 0;
     mismatches = 0;
-    for (index = 0; index <= {last}; index = index + 1) begin
-      {{a, b}} = table_[index][20:5];
-      #20;
-      if ({{parity, equal, greater, version}} !== table_[index][4:0]) begin
+    reset_checked = 0;
+    reset_mismatches = 0;
+
+    // Hold reset over a few edges with nonzero operands
+    clk = 0;
+    rst_n = 0;
+    {{a, b}} = 16'h{junk:04x};
+    for (cycle = 0; cycle < {reset_cycles}; cycle = cycle + 1) begin
+      @(negedge clk);
+      if (outputs !== 5'b{reset:05b}) begin
+        $display("reset mismatch: cycle %0d got %b want {reset:05b}", cycle, outputs);
+        reset_mismatches = reset_mismatches + 1;
+      end
+      reset_checked = reset_checked + 1;
+    end
+
+    // Release reset and give one pair a cycle, away from the rising edge
+    rst_n = 1;
+    {{a, b}} = table_[0][20:5];
+    @(negedge clk);
+    if (outputs !== 5'b{reset:05b}) begin
+      $display("reset mismatch: first edge got %b want {reset:05b}", outputs);
+      reset_mismatches = reset_mismatches + 1;
+    end
+    reset_checked = reset_checked + 1;
+    {{a, b}} = table_[1][20:5];
+
+    // Each pair's outputs two edges after it is given
+    for (cycle = 0; cycle <= {last}; cycle = cycle + 1) begin
+      @(negedge clk);
+      if (outputs !== table_[cycle][4:0]) begin
         if (mismatches < 10)
-          $display("mismatch: a=%h b=%h got %b want %b", a, b,
-                   {{parity, equal, greater, version}}, table_[index][4:0]);
+          $display("mismatch: a=%h b=%h got %b want %b", table_[cycle][20:13],
+                   table_[cycle][12:5], outputs, table_[cycle][4:0]);
         mismatches = mismatches + 1;
       end
+      checked = checked + 1;
+      if (cycle + 2 <= {last})
+        {{a, b}} = table_[cycle + 2][20:5];
     end
-    $display("checked = %0d", index);
+
+    $display("reset checked = %0d", reset_checked);
+    $display("reset mismatches = %0d", reset_mismatches);
+    $display("checked = %0d", checked);
     $display("mismatches = %0d", mismatches);
     $finish;
   end
 endmodule
 """
+
+JUNK = (0x80, 0x01)
+
+
+def testbench(count, vectors_path):
+    a, b = JUNK
+    return TESTBENCH.format(last=count - 1, vectors=vectors_path, junk=(a << 8) | b,
+                            reset_cycles=RESET_CYCLES, reset=pack(0, 0, RESET) & 0x1F)
 
 
 def simulate(netlist, models, work_dir):
@@ -108,7 +170,7 @@ def simulate(netlist, models, work_dir):
     work = Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
     count = vectors(work / "vectors.hex")
-    (work / "tb.v").write_text(TESTBENCH.format(last=count - 1, vectors=work / "vectors.hex"))
+    (work / "tb.v").write_text(testbench(count, work / "vectors.hex"))
     found = sorted(Path(models).glob("ep12_*.v"))
     if not found:
         raise BlockError(f"{models}: no ep12 Verilog models")
@@ -120,13 +182,19 @@ def simulate(netlist, models, work_dir):
     run = subprocess.run(["vvp", "-n", str(work / "sim.vvp")], capture_output=True, text=True)
     output = run.stdout + run.stderr
     (work / "sim.log").write_text(output)
-    checked = re.search(r"^checked = (\d+)$", output, re.M)
-    mismatches = re.search(r"^mismatches = (\d+)$", output, re.M)
-    if run.returncode != 0 or not checked or not mismatches:
+    results = {}
+    for name in ("reset checked", "reset mismatches", "checked", "mismatches"):
+        match = re.search(rf"^{name} = (\d+)$", output, re.M)
+        if match:
+            results[name] = int(match.group(1))
+    if run.returncode != 0 or len(results) != 4:
         raise BlockError(f"the simulation printed no result:\n{output[-2000:]}")
-    if int(checked.group(1)) != count:
-        raise BlockError(f"the simulation checked {checked.group(1)} of {count} vectors")
-    return int(mismatches.group(1)), output
+    if results["checked"] != count:
+        raise BlockError(f"the simulation checked {results['checked']} of {count} vectors")
+    if results["reset checked"] != RESET_CYCLES + 1:
+        raise BlockError(f"the simulation checked reset {results['reset checked']} times, "
+                         f"not {RESET_CYCLES + 1}")
+    return results["reset mismatches"] + results["mismatches"], output
 
 
 def main(argv=None):
@@ -145,6 +213,14 @@ def main(argv=None):
         missing = missing_cells(masters, library_cells())
         if missing:
             print(f"fail: no instance of {', '.join(missing)}")
+            failed = True
+        flipflops = flipflop_cells()
+        if not flipflops:
+            raise BlockError("no cell source declares a FLIPFLOP")
+        registers = register_count(masters, flipflops)
+        print(f"registers = {registers} ({', '.join(flipflops)})")
+        if registers != REGISTERS:
+            print(f"fail: {registers} registers where the RTL has {REGISTERS}")
             failed = True
         mismatches, output = simulate(results / "6_final.v", args.models, args.work)
         print(output.strip())
