@@ -60,6 +60,7 @@ BLOCK_FLOW = mkdir -p build/block/flow && rm -rf build/block/flow/results build/
 	WORK_HOME=$(CURDIR)/build/block/flow NUM_CORES=$(shell nproc) > build/block/flow.log 2>&1 \
 	|| { tail -40 build/block/flow.log; exit 1; }
 BLOCK_CHECK = $(PYTHON) -m epstick.blockcheck
+BLOCK_TIMING = $(PYTHON) -m epstick.timing
 
 # Spread check's cell builds over the cores unless make already runs with -j
 PARALLEL = $(if $(filter -j%,$(MAKEFLAGS)),,-j$(JOBS))
@@ -120,6 +121,7 @@ block: all
 	$(BLOCK_SYNTH)
 	$(BLOCK_FLOW)
 	$(BLOCK_CHECK)
+	$(BLOCK_TIMING)
 
 # Copy the built views into the committed folders
 views: all

@@ -3,9 +3,11 @@ Proving block
 
 The ep12 library is proved in an 8-bit parity-and-compare block,
 ``block/parity_compare.v``, that OpenROAD-flow-scripts places and routes on an
-ep12 platform. ``make block`` writes the platform, maps the RTL, runs the flow
-in ``build/block/flow/`` and then checks the result, and the ``routed`` check of
-``signoff run`` takes the final odb and GDS.
+ep12 platform. The operands are registered on the way in and the results on the
+way out, so every output follows its operands by two rising edges of ``clk``.
+``make block`` writes the platform, maps the RTL, runs the flow in
+``build/block/flow/`` and then checks the function and the timing of the
+result, and the ``routed`` check of ``signoff run`` takes the final odb and GDS.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -14,6 +16,14 @@ in ``build/block/flow/`` and then checks the result, and the ``routed`` check of
      - Direction
      - Width
      - Function
+   * - clk
+     - input
+     - 1
+     - clock, rising edge
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low
    * - a
      - input
      - 8
@@ -38,6 +48,67 @@ in ``build/block/flow/`` and then checks the result, and the ``routed`` check of
      - output
      - 2
      - constant 2'b01, tied off to ep12_tie
+
+Every register is an ep12_dfbbp_1. While rst_n is low the block reads as if
+both operands were 0, and the reset pin that a register does not use is tied
+high by ep12_tie.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Next state
+     - Reset value
+     - Reset pin
+   * - a_q
+     - 8
+     - a
+     - 0
+     - RESET_B
+   * - b_q
+     - 8
+     - b
+     - 0
+     - RESET_B
+   * - parity
+     - 1
+     - XOR of all bits of a_q
+     - 0
+     - RESET_B
+   * - equal
+     - 1
+     - a_q == b_q
+     - 1
+     - SET_B
+   * - greater
+     - 1
+     - a_q > b_q
+     - 0
+     - RESET_B
+
+Constraints
+-----------
+
+``flow/constraint.sdc`` times the block against one clock. The input and output
+delays are a fifth of the period, and rst_n is timed like the operands, so
+OpenSTA checks its recovery and removal at every register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - Clock period on clk
+     - 5 ns
+   * - Input delay of a, b and rst_n
+     - 1 ns
+   * - Output delay
+     - 1 ns
+   * - Drive of every input
+     - ep12_buf_2
+   * - Load of every output
+     - 5 fF
 
 Platform
 --------
@@ -65,19 +136,26 @@ LEF, which opens with the ``unitep12`` site of ``build/lef/ep12_site.lef``).
    * - Ties
      - ep12_tie HI and LO
    * - Buffer
-     - ep12_buf_2, also for clock-tree buffering
+     - ep12_buf_2 on the ports and as the only clock-tree buffer (CTS_BUF_LIST)
    * - Fillers
      - ep12_decap_8, ep12_decap_4 and ep12_fill_1, with one fixed ep12_fill_4
    * - Antenna
-     - ep12_diode_2 on every input port, and repair_antennas
+     - ep12_diode_2 on every input port but clk, and repair_antennas
 
 Mapping
 -------
 
-``block/synth.ys`` maps the RTL with ``abc -liberty`` on the ep12 tt Liberty,
-and ``hilomap`` gives every constant to ep12_tie. The mapped netlist reaches the
-flow as SYNTH_NETLIST_FILES. ABC chooses ep12_inv_1, ep12_nand2_1, ep12_nor2_1
-and ep12_a21oi_1, and the flow adds ep12_buf_2 on the ports.
+``block/synth.ys`` maps the RTL in three steps. ``dfflegalize`` turns every
+register into a flip-flop with an active-low asynchronous reset to 0 or to 1,
+and the techmap ``block/flipflops.v`` puts each on ep12_dfbbp_1, with the reset
+on RESET_B or SET_B and the other pin tied high. The script declares the ports
+of ep12_dfbbp_1 itself, so the mapping does not depend on the flip-flop's
+Liberty. ``abc -liberty`` then maps the logic on the ep12 tt Liberty, and
+``hilomap`` gives every constant to ep12_tie. The script fails if any cell is
+left unmapped or if the block does not hold exactly 19 ep12_dfbbp_1. The mapped
+netlist reaches the flow as SYNTH_NETLIST_FILES. ABC chooses ep12_inv_1,
+ep12_nand2_1, ep12_nor2_1 and ep12_a21oi_1, and the flow adds ep12_buf_2 on
+the ports and in the clock tree.
 
 Before ep12_nand2_1 and ep12_nor2_1 existed, ABC refused the Liberty, which had
 only two logic cell classes, and the block was mapped with ``abc -g cmos2`` and
@@ -88,16 +166,79 @@ Function
 --------
 
 LVS, DRC and the instance count show that the block is drawn as its netlist
-says, but not that the netlist computes the table above. A wrong structural
-chain, swapped operands of ``greater`` or a wrong techmap pass all three. So
-``make check`` must simulate the final netlist with the ep12 Verilog models over
-all 65,536 pairs of a and b and compare every output with values computed
-apart from the RTL. ``epstick.blockcheck`` computes them in Python from the
-port table, writes them as vectors, and runs the final netlist of the flow with
-the ep12 Verilog models in Icarus. Any difference, and any x or z on an output,
-fails ``make block`` and ``make check``. Its tests keep a wrong block for each
-kind of fault that passes layout checks: swapped operands of ``greater``, a
-version of 00, and an undriven output.
+says, but not that the netlist computes the tables above. A wrong structural
+chain, swapped operands or a register reset the wrong way pass all three, so
+``epstick.blockcheck`` simulates the final netlist of the flow with the ep12
+Verilog models in Icarus. It computes the expected outputs in Python from the
+port table, not from the RTL, and writes them as vectors.
+
+The testbench holds rst_n low for three rising edges with a = 0x80 and
+b = 0x01 at the inputs, and checks the reset values after each. It releases
+rst_n at a falling edge and checks the reset values once more after the next
+rising edge, when the output registers have taken the reset values of the
+operand registers. It then gives the 65,536 pairs of a and b in order, one a
+cycle, changing the inputs at each falling edge, and compares the outputs of
+each pair two rising edges later. Any difference, and any x or z on an output,
+fails ``make block`` and ``make check``.
+
+The tests keep a wrong block for each kind of fault that passes the layout
+checks, in ``tests/cases/block/``, and each must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Fault
+     - Caught by
+   * - parity_compare_swapped
+     - operands of greater swapped
+     - the pairs
+   * - parity_compare_operands
+     - a and b swapped on the way in
+     - the pairs
+   * - parity_compare_unregistered
+     - outputs taken before their registers, one cycle early
+     - the pairs
+   * - parity_compare_equal_cleared
+     - equal register cleared instead of set
+     - the reset values
+   * - parity_compare_version
+     - version of 00
+     - every check
+   * - parity_compare_floating
+     - parity undriven
+     - every check
+
+A planted fault, ``tests/faults/equal_register_cleared.patch``, swaps SET_B
+and RESET_B in the techmap of a copy of ``block/``. A test maps that copy and
+the function check must fail on the reset values.
+
+Timing
+------
+
+Sign-off's ``routed`` check does not judge timing, so ``epstick.timing`` runs
+OpenSTA (inside OpenROAD) on the routed block. It reads ``6_final.odb`` and
+``6_final.spef`` from the flow's results and ``flow/constraint.sdc``, with
+propagated clocks, once with the ep12 Liberty at tt_025C_1v80 and once at
+ss_100C_1v60. It prints the worst setup and hold slack of each corner and
+fails on any of these:
+
+* a negative setup or hold slack (recovery and removal are counted with them)
+* any warning of ``check_setup``, such as an unconstrained endpoint, an
+  unclocked register or a port without a delay
+* any warning or error while the database, the Liberty, the SDC or the SPEF
+  is read
+* a report it cannot read, or an OpenROAD run that stops
+
+The reports are kept in ``build/block/timing/``. You can judge saved reports
+again without the flow:
+
+.. code-block:: sh
+
+   .venv/bin/python -m epstick.timing --reports build/block/timing/*.log
+
+The SPEF comes from one extraction with the kit's RC rules, so both corners
+use the same parasitics.
 
 Every library cell
 ------------------
@@ -110,47 +251,15 @@ filler list leaves out (FIXED_PHYSICAL_CELLS, now ep12_fill_4, which loses to
 ep12_decap_4), and a logic cell that ABC does not choose would go into a short
 structural chain that drives ``version``. ABC chooses every logic cell now, so
 no chain is built. ``epstick.blockcheck`` reads the final DEF and fails unless
-every cell of the library has an instance.
+every cell of the library has an instance. It also counts the instances of
+every flip-flop master (a cell whose source declares a FLIPFLOP) and fails
+unless they add up to the 19 registers of the RTL.
 
 Antenna diodes
 --------------
 
-``flow/platform/block_cells.tcl`` puts an ep12_diode_2 on every input port after
-the floorplan, and ``repair_antennas`` adds more wherever global routing finds a
-violation (none in the current block).
+``flow/platform/block_cells.tcl`` puts an ep12_diode_2 on every input port but
+the clock after the floorplan, and ``repair_antennas`` adds more wherever global
+routing finds a violation. A diode on clk is left out because CTS takes it for a
+clock sink and moves it behind a clock buffer, away from the port.
 
-Results
--------
-
-A run of ``make block`` on an eight-core machine gave the block below; CI
-prints the flow's time on every run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Master
-     - Instances
-   * - ep12_nand2_1
-     - 38
-   * - ep12_nor2_1
-     - 23
-   * - ep12_inv_1
-     - 22
-   * - ep12_a21oi_1
-     - 9
-   * - ep12_buf_2
-     - 19
-   * - ep12_tie
-     - 2
-   * - ep12_tap
-     - 11
-   * - ep12_diode_2
-     - 16
-   * - ep12_decap_8
-     - 22
-   * - ep12_decap_4
-     - 21
-   * - ep12_fill_4
-     - 1
-   * - ep12_fill_1
-     - 91
