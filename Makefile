@@ -175,10 +175,10 @@ tie-powerup: extract
 signoff: block
 	$(SIGNOFF_RUN)
 
-# Tests, a rebuild from source, then the whole sign-off
+# A rebuild from source, the tests on that build, then the whole sign-off
 check: | $(NEEDS_VENV)
-	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,cells to GDS and LEF,$(BUILD_CELLS))
+	@$(call timed,pytest,EPSTICK_BUILT=$(CURDIR)/build $(MAKE) --no-print-directory test)
 	@$(call timed,pin check,$(CHECK_PINS))
 	@$(call timed,larger cases,$(LARGER_CASES))
 	@$(call timed,signoff extract,$(EXTRACT))
