@@ -22,6 +22,8 @@ SCRIPT = """\
 read_liberty {liberty}
 read_db {odb}
 read_sdc {sdc}
+
+# Propagate every clock with a source; a virtual clock has no tree to propagate
 foreach clock [all_clocks] {{
   if {{ [llength [get_property $clock sources]] > 0 }} {{
     set_propagated_clock $clock
