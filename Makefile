@@ -60,6 +60,7 @@ BLOCK_FLOW = mkdir -p build/block/flow && rm -rf build/block/flow/results build/
 	WORK_HOME=$(CURDIR)/build/block/flow NUM_CORES=$(shell nproc) > build/block/flow.log 2>&1 \
 	|| { tail -40 build/block/flow.log; exit 1; }
 BLOCK_CHECK = $(PYTHON) -m epstick.blockcheck
+LISTED = $(PYTHON) -m epstick.listed
 BLOCK_TIMING = $(PYTHON) -m epstick.timing
 
 # Spread check's cell builds over the cores unless make already runs with -j
@@ -188,8 +189,9 @@ check: | $(NEEDS_VENV)
 	@$(call timed,tie power-up,$(TIE_POWERUP))
 	@$(call timed,flip-flop schematic bench,$(MAKE) --no-print-directory bench-dfbbp)
 	@$(call timed,block platform and mapping,$(FLOW_PLATFORM) && $(BLOCK_SYNTH))
-	@$(call timed,block through ORFS,$(BLOCK_FLOW))
-	@$(call timed,block instances and function,$(BLOCK_CHECK))
+	@$(call timed,block through ORFS,$(LISTED) epstick:block:flow '$(BLOCK_FLOW)')
+	@$(call timed,block instances and function,$(LISTED) epstick:block:function '$(BLOCK_CHECK)')
+	@$(call timed,block timing,$(LISTED) epstick:block:timing '$(BLOCK_TIMING)')
 	@$(call timed,signoff run,$(SIGNOFF_RUN))
 
 clean:

@@ -301,9 +301,13 @@ columns and the gate columns. It joins each net from its contacts, nets with
 more terminals first, and keeps li.3 from every other net. Rail contacts run
 straight to the rails. Every signal port then needs a track crossing with a
 0.17 um square of li1 around it, and the router adds a stub to the nearest
-crossing when none is covered. A net that cannot be routed in any order stops
-the build with an error that names the cell and the net, and no view of that
-cell is written. ``make pins`` checks the crossings again on the LEF.
+crossing when none is covered. Crossings where the block's router has room
+for its via are taken first: a 0.32 um met1 pad (via1 with its met1
+enclosure) must keep met1.2 from the cell's own met1. A net that cannot be
+routed in any order stops the build with an error that names the cell and the
+net, and no view of that cell is written. ``make pins`` checks the crossings
+again on the LEF, the room for the via included, and fails on a pin without
+one unless the cell has a row ``epstick:pins:CELL`` in ``signoff/pending``.
 
 A cell is first laid out on li1 alone, in the ranked orders and their eight
 variants (pad phase, group contact at either end, full or sparse contacts),
@@ -328,7 +332,11 @@ routing (``epstick.negotiate``) routes every net in rounds. In each round a
 wire may overlap or come too close to another net's wire at a price that grows
 by 1.6 times a round, and every place still shared at the end of a round
 costs more in all later rounds. Routing ends when no place is shared and the
-fills of every net are clean, or fails after 40 rounds. The last two attempts
+fills of every net are clean, or fails after 40 rounds. met1 over a port's
+li1 costs 2.0 um of wire more from the first round, so that the pin keeps a
+crossing that the block's router can reach. The clocked block found this: its
+first run stopped in global routing because ep12_dfbbp_1's CLK lay under the
+cell's own clock wire. The last two attempts
 join the rows through the channel as well. A through contact carries one
 signal net at the same place in both rows, such as a transmission gate's slot
 or an inverter's output. The first of the two attempts uses shared slots and

@@ -420,7 +420,8 @@ def wire(name, fixed, terminals, ports, negotiated=False):
         # the column, before the gate nets spread along the tracks
         signal_nets.sort(key=lambda net: spread(terminals[net]))
     if negotiated:
-        router = negotiate(fixed, terminals, signal_nets)
+        signal_ports = [port for port in ports if port in signal_nets]
+        router = negotiate(fixed, terminals, signal_nets, ports=signal_ports)
         return pin_ports(name, router, terminals, ports)
     first_error = None
     for _ in range(min(len(signal_nets) + 1, WIRE_TRIES)):

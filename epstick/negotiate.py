@@ -11,16 +11,20 @@ import copy
 import heapq
 import math
 
-from epstick.route import ACROSS, BEND, BIN, EPS, VIA, RouteError, rect
+from epstick.route import ACROSS, BEND, BIN, EPS, PIN_PAD, VIA, RouteError, rect
 
 ROUNDS = 40                   # rounds before the cell is given up
 FIRST_PRESSURE = 0.5          # price of a conflict in the first round, per net met
 PRESSURE_GROWTH = 1.6
 HISTORY_STEP = 1.0            # added for good to a place shared at the end of a round
+# met1 over a port's li1, which the block's router must reach through a via
+# there. ep12_dfbbp_1 converges with every pin clear at 2.0; at 0.25 and 0.5
+# pins stay under met1, and at 1.0 and 3.0 it does not converge in 40 rounds.
+PIN_PRICE = 2.0
 
 
 class Negotiation:
-    def __init__(self, router, terminals, order):
+    def __init__(self, router, terminals, order, ports=()):
         self.router = router
         self.terminals = terminals
         self.order = order
@@ -28,11 +32,26 @@ class Negotiation:
         self.upper = "met1" in router.layers
         self.fixed = {}
         self.history = {}
+        if self.upper:
+            self.keep_pins_open(ports)
         self.pressure = FIRST_PRESSURE
         self.used = {}                  # net -> {resource: shapes}
         self.paths = {}                 # net -> [points]
         self.bins = {}                  # (layer, bin) -> [(shape, net, resource)]
         self.counts = {}
+
+    def keep_pins_open(self, ports):
+        # Make met1 dearer where it would cover a port's li1
+        reach = PIN_PAD / 2 + self.router.template.met1_space
+        shapes = [shape for port in ports for shape in self.terminals.get(port, ())
+                  if shape.layer == "li1"]
+        for j, y in enumerate(self.ys):
+            if y not in self.router.met1_rows:
+                continue
+            for i, x in enumerate(self.xs):
+                square = self.router.square(x, y, "", "met1")
+                if any(square.distance(shape) < reach for shape in shapes):
+                    self.history[("node", i, j, "met1")] = PIN_PRICE
 
     # Resources: a node, an edge between two nodes, or a via
 
@@ -279,6 +298,6 @@ class Negotiation:
         return router, None
 
 
-def negotiate(router, terminals, order, rounds=ROUNDS):
+def negotiate(router, terminals, order, rounds=ROUNDS, ports=()):
     # Route the nets in order, round after round, and lay them on a copy of the router
-    return Negotiation(router, terminals, order).run(rounds)
+    return Negotiation(router, terminals, order, ports).run(rounds)

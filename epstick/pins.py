@@ -1,4 +1,5 @@
-# Pin access: every signal pin holds a track crossing with a pin square of li1
+# Pin access: every signal pin holds a track crossing with a pin square of li1,
+# with room for a met1 pad clear of the cell's own met1
 
 import re
 import sys
@@ -6,7 +7,11 @@ from pathlib import Path
 
 import gdstk
 
+from epstick.route import PIN_PAD
 from epstick.template import EP12
+
+ROOT = Path(__file__).resolve().parent.parent
+PREFIX = "epstick:pins:"
 
 
 class PinError(Exception):
@@ -47,6 +52,42 @@ def read_pins(text, where="LEF"):
     return {name: pin["shapes"] for name, pin in pins.items() if pin["use"] == "SIGNAL"}
 
 
+def read_obstructions(text, where="LEF"):
+    # met1 rectangles of the OBS section, as (x0, y0, x1, y1)
+    found, inside, layer = [], False, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "OBS":
+            inside, layer = True, None
+        elif inside and words[0] == "END":
+            inside = False
+        elif inside and words[0] == "LAYER":
+            layer = words[1]
+        elif inside and words[0] in ("RECT", "POLYGON") and layer == "met1":
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError as error:
+                raise PinError(f"{where}:{number}: cannot read {line.strip()!r}") from error
+            if len(values) < 4 or len(values) % 2 or words[0] == "RECT" and len(values) != 4:
+                raise PinError(f"{where}:{number}: cannot read {line.strip()!r}")
+            xs, ys = values[::2], values[1::2]
+            found.append((min(xs), min(ys), max(xs), max(ys)))
+    return found
+
+
+def reachable(obstructions, x, y, template=EP12):
+    # The block's router needs a met1 pad of PIN_PAD at the crossing, met1.2 clear of OBS
+    half = PIN_PAD / 2
+    for x0, y0, x1, y1 in obstructions:
+        dx = max(x0 - (x + half), (x - half) - x1, 0.0)
+        dy = max(y0 - (y + half), (y - half) - y1, 0.0)
+        if (dx * dx + dy * dy) ** 0.5 < template.met1_space - 1e-6:
+            return False
+    return True
+
+
 def crossings(width, template=EP12):
     columns = [template.column_x(index) for index in range(int(width / template.column_pitch) + 1)]
     return [(x, y) for y in template.signal_tracks for x in columns if x < width]
@@ -65,28 +106,59 @@ def check(text, template=EP12, where="LEF"):
     if not size:
         raise PinError(f"{where}: no SIZE")
     width = float(size.group(1))
+    obstructions = read_obstructions(text, where)
     problems = []
     for name, shapes in read_pins(text, where).items():
+        held = [(x, y) for x, y in crossings(width, template)
+                if shapes and holds_square(shapes, x, y, template)]
         if not shapes:
             problems.append(f"{where}: pin {name} has no li1 shape")
-        elif not any(holds_square(shapes, x, y, template) for x, y in crossings(width, template)):
+        elif not held:
             problems.append(f"{where}: pin {name} holds no track crossing with a "
                             f"{template.pin_square} um square of li1")
+        elif not any(reachable(obstructions, x, y, template) for x, y in held):
+            problems.append(f"{where}: pin {name} has no track crossing with room for a "
+                            f"{PIN_PAD} um met1 pad clear of the cell's met1")
     return problems
 
 
-def main(argv=None):
-    problems, count = [], 0
+def listed_cells(pending=ROOT / "signoff" / "pending"):
+    # Cells of the pending rows epstick:pins:CELL
+    cells = set()
+    for line in Path(pending).read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith(PREFIX):
+            cells.add(words[0][len(PREFIX):])
+    return cells
+
+
+def main(argv=None, pending=ROOT / "signoff" / "pending"):
+    # A listed cell's problems are printed as misses; a listed cell with none fails
+    problems, misses, count, clean = [], [], 0, set()
+    try:
+        listed = listed_cells(pending)
+    except OSError as error:
+        print(f"pins: {error}", file=sys.stderr)
+        return 1
     for path in argv if argv is not None else sys.argv[1:]:
         count += 1
+        cell = Path(path).stem
         try:
-            problems += check(Path(path).read_text(), where=str(path))
+            found = check(Path(path).read_text(), where=str(path))
         except (OSError, UnicodeDecodeError, PinError) as error:
             print(f"pins: {error}", file=sys.stderr)
             return 1
+        (misses if cell in listed else problems).extend(found)
+        if cell in listed and not found:
+            clean.add(cell)
     for problem in problems:
         print(problem)
-    print(f"pins: {count} LEF files, {len(problems)} problems")
+    for miss in misses:
+        print(f"listed miss: {miss}")
+    for cell in sorted(clean):
+        problems.append(cell)
+        print(f"nothing fails under the pending row {PREFIX}{cell}: remove it")
+    print(f"pins: {count} LEF files, {len(problems)} problems, {len(misses)} listed misses")
     return 1 if problems or not count else 0
 
 

@@ -14,6 +14,7 @@ BEND = 0.2
 BIN = 0.5                     # width of the x bins that shapes are looked up by, in um
 VIA = 1.0                     # cost of an mcon, in um of wire
 ACROSS = 4.0                  # li1 along a track, per um, when the router is directed
+PIN_PAD = 0.32                # met1 over a via1 (0.15) with met1's 0.085 enclosure each side
 
 
 class RouteError(Exception):
@@ -352,13 +353,25 @@ class Router:
                              "not")
         return sum(polygon.area() for polygon in rest) < 1e-9
 
+    def reachable(self, x, y):
+        # Room for the block router's via at a crossing: a met1 pad of
+        # PIN_PAD keeps met1.2 from the cell's own met1
+        half = PIN_PAD / 2
+        pad = Rect(round(x - half, 6), round(y - half, 6), round(x + half, 6),
+                   round(y + half, 6), "", "met1")
+        space = self.template.met1_space
+        return all(pad.distance(other) >= space - EPS for other in self.near(pad, space))
+
     def pin(self, net):
-        # A track crossing with a pin square in the net, with a stub to one if none is
-        for x, y in self.crossings():
-            if self.covered(self.square(x, y, net), net):
-                return x, y
-        targets = [self.square(x, y, net) for x, y in self.crossings()]
-        points = self.search(net, self.net_shapes(net, "li1"), targets, ("li1",))
-        if points is None or self.lay(net, points) is None:
-            raise RouteError(f"{self.cell}: pin {net} reaches no track crossing on li1")
-        return points[-1][:2]
+        # A track crossing with a pin square in the net, with a stub to one if
+        # none is; crossings that the block's router can reach from met1 first
+        clear = [(x, y) for x, y in self.crossings() if self.reachable(x, y)]
+        for crossings in (clear, self.crossings()):
+            for x, y in crossings:
+                if self.covered(self.square(x, y, net), net):
+                    return x, y
+            targets = [self.square(x, y, net) for x, y in crossings]
+            points = self.search(net, self.net_shapes(net, "li1"), targets, ("li1",))
+            if points is not None and self.lay(net, points) is not None:
+                return points[-1][:2]
+        raise RouteError(f"{self.cell}: pin {net} reaches no track crossing on li1")

@@ -70,3 +70,15 @@ def test_a_long_wire_is_seen_from_every_bin_it_spans():
     router.add(rect(0.1, 1.8, 2.2, 1.97, "a"))
     assert not router.clean([rect(1.9, 2.13, 2.07, 2.3, "b")], "b")
     assert router.clean([rect(1.9, 2.14, 2.07, 2.31, "b")], "b")
+
+
+def test_met1_over_a_ports_li1_costs_more():
+    router, terminals = crossing()
+    negotiation = Negotiation(router, terminals, ["a", "b"], ports=["a"])
+    priced = {(negotiation.xs[i], negotiation.ys[j])
+              for (_, i, j, layer) in negotiation.history if layer == "met1"}
+    print(sorted(priced))
+    assert priced
+    # Near a's terminals at y = 1.87, nowhere near b's at the rows' ends
+    assert all(abs(y - 1.87) < 0.5 for _, y in priced)
+    assert not Negotiation(router, terminals, ["a", "b"]).history

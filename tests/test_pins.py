@@ -8,8 +8,15 @@ from epstick import pins
 
 
 def test_every_built_pin_is_reachable(built):
+    # A cell with a row epstick:pins:CELL must still show its listed problem
+    listed = pins.listed_cells()
     for path in sorted((built / "lef").glob("ep12_*.lef")):
-        assert pins.check(path.read_text(), where=path.name) == [], path.name
+        problems = pins.check(path.read_text(), where=path.name)
+        print(path.name, problems)
+        if path.stem in listed:
+            assert problems, path.name
+        else:
+            assert problems == [], path.name
 
 
 def shift_pin(text, pin, dx):
@@ -69,7 +76,7 @@ def test_every_built_lef_passes_and_is_counted(built, capsys):
     assert pins.main(paths) == 0
     output = capsys.readouterr().out
     print(output.strip())
-    assert output.splitlines()[-1] == f"pins: {len(paths)} LEF files, 0 problems"
+    assert output.splitlines()[-1].startswith(f"pins: {len(paths)} LEF files, 0 problems, ")
 
 
 @pytest.mark.parametrize("moved_first", [True, False])
@@ -84,7 +91,7 @@ def test_one_bad_lef_among_good_fails(built, tmp_path, capsys, moved_first):
     assert pins.main(paths) == 1
     lines = capsys.readouterr().out.splitlines()
     print(lines)
-    assert lines[-1] == "pins: 2 LEF files, 1 problems"
+    assert lines[-1] == "pins: 2 LEF files, 1 problems, 0 listed misses"
     assert lines[0].startswith(f"{moved}: pin A holds no track crossing")
 
 
@@ -97,3 +104,60 @@ def test_missing_or_garbled_lef_fails(built, tmp_path, capsys):
         error = capsys.readouterr().err
         print(error.strip())
         assert error.startswith("pins: ")
+
+
+def with_obstruction(text, rect):
+    # One met1 obstruction added before the macro's end
+    head, tail = text.rsplit("END ep12_inv_1", 1)
+    return f"{head}  OBS\n    LAYER met1 ;\n      RECT {rect} ;\n  END\nEND ep12_inv_1{tail}"
+
+
+@pytest.mark.parametrize("gap, clean", [(0.14, True), (0.135, False)])
+def test_met1_obstruction_near_the_only_crossing(built, gap, clean):
+    # The pin holds only the crossing (0.69, 1.53); an OBS wire lies right of its 0.32 um pad
+    text = with_pin_rect((built / "lef" / "ep12_inv_1.lef").read_text(), "A",
+                         "0.605 1.445 0.775 1.615")
+    edge = 0.69 + 0.16 + gap
+    problems = pins.check(with_obstruction(text, f"{edge:.3f} 1.460 1.300 1.600"))
+    print(problems)
+    if clean:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and "pin A has no track crossing with room" in problems[0]
+
+
+def test_garbled_obstruction_fails(built):
+    text = with_obstruction((built / "lef" / "ep12_inv_1.lef").read_text(), "1.0 x 1.3 1.6")
+    with pytest.raises(pins.PinError, match="cannot read"):
+        pins.check(text)
+
+
+def obstructed(built, folder):
+    # ep12_inv_1 with its only pin crossing under a met1 obstruction
+    text = with_pin_rect((built / "lef" / "ep12_inv_1.lef").read_text(), "A",
+                         "0.605 1.445 0.775 1.615")
+    path = folder / "ep12_inv_1.lef"
+    path.write_text(with_obstruction(text, "0.500 1.460 1.300 1.600"))
+    return path
+
+
+@pytest.mark.parametrize("listed, status", [(True, 0), (False, 1)])
+def test_listed_cell_is_a_miss_and_an_unlisted_one_fails(built, tmp_path, capsys, listed,
+                                                          status):
+    pending = tmp_path / "pending"
+    pending.write_text("epstick:pins:ep12_inv_1  a reason\n" if listed else "# none\n")
+    assert pins.main([str(obstructed(built, tmp_path))], pending) == status
+    output = capsys.readouterr().out
+    print(output)
+    assert ("listed miss: " in output) is listed
+
+
+def test_listed_cell_with_no_problem_fails(built, tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("epstick:pins:ep12_inv_1  a reason\n")
+    assert pins.main([str(built / "lef" / "ep12_inv_1.lef")], pending) == 1
+    assert "nothing fails under the pending row epstick:pins:ep12_inv_1" in capsys.readouterr().out
+
+
+def test_missing_pending_list_fails(built, tmp_path):
+    assert pins.main([str(built / "lef" / "ep12_inv_1.lef")], tmp_path / "none") == 1

@@ -127,3 +127,34 @@ def test_met1_keeps_clear_of_the_rails():
     assert router.clean([rect(0.5, 0.38, 1.0, 0.52, "a", "met1")], "a")
     assert not router.clean([rect(0.5, 0.375, 1.0, 0.515, "a", "met1")], "a")
     assert not router.clean([rect(0.5, 3.56, 1.0, 3.705, "a", "met1")], "a")
+
+
+# Pins the block's router can reach from met1
+
+@pytest.mark.parametrize("gap, clear", [(0.14, True), (0.135, False)])
+def test_pin_crossing_keeps_met1_space_to_the_cells_met1(gap, clear):
+    router = Router("ep12_test", 2.30)
+    x, y = router.columns[1], 1.87
+    edge = x + 0.16 + gap
+    router.add(rect(edge, y - 0.07, edge + 0.5, y + 0.07, "other", "met1"))
+    assert router.reachable(x, y) is clear
+
+
+def test_pin_avoids_a_crossing_under_the_cells_met1():
+    router = Router("ep12_test", 2.30)
+    y = 1.87
+    left, right = router.columns[1], router.columns[3]
+    router.add(rect(left - 0.085, y - 0.085, right + 0.085, y + 0.085, "A"))
+    assert router.pin("A") == (left, y)
+    router.add(rect(left - 0.2, y - 0.07, left + 0.2, y + 0.07, "other", "met1"))
+    assert router.pin("A") == (right, y)
+
+
+def test_pin_under_met1_everywhere_takes_a_crossing_under_met1():
+    # The pin check on the LEF reports such a pin; the build keeps the cell
+    router = Router("ep12_test", 1.38)
+    router.add(rect(0.145, 1.785, 0.315, 1.955, "A"))
+    for track in router.rows:
+        router.add(rect(0.0, track - 0.07, 1.38, track + 0.07, "other", "met1"))
+    assert router.pin("A") == (0.23, 1.87)
+    assert not router.reachable(0.23, 1.87)
