@@ -277,6 +277,20 @@ router and the flow. Each is fixed in the cells, the flow and the user guide.
      - ``signoff`` drc, abutment, lvs, lef, original and pex on
        ep12_dfbbp_1, the locked area goal, ``tests/test_negotiate.py`` and
        ``tests/test_corridors.py``.
+   * - 20
+     - A pin under the cell's own met1 cannot be reached by the block's
+       router.
+     - The first clocked block stopped in global routing with DRT-0073 (no
+       access point for CLK of two ep12_dfbbp_1 instances). The negotiated
+       router had run the clkn wire along the 1.53 track over CLK's li1,
+       and the pin check looked only for an li1 track crossing.
+     - high
+     - Negotiated routing prices met1 over a port's li1 at 2.0 um of wire,
+       the pin step takes a crossing with room for a 0.32 um met1 pad clear
+       of the cell's met1 where the net reaches one, and ``make pins``
+       checks that room on the LEF.
+     - ``tests/test_pins.py`` (an obstruction 0.14 and 0.135 um from the
+       pad), ``tests/test_route.py``, and the block flow, which routes.
 
 Second review
 -------------
