@@ -326,6 +326,17 @@ def run_cell(cell, corner, netlist, work_dir):
     return tables(cell, corner, results), time.monotonic() - started
 
 
+def transient_count(cell):
+    # Transients of a combinational deck: every table point and capacitance bench
+    points = len(SLEWS) * len(LOADS)
+    timing = sum(len(arc.sides) * points for arc in cell.arcs)
+    benches = 0
+    for pin in cell.inputs:
+        sides = next((arc.sides for arc in cell.arcs if arc.pin == pin), None)
+        benches += len(sides or [{}])
+    return timing + benches
+
+
 # Liberty
 
 def number(value):
@@ -453,8 +464,14 @@ def liberty(corner, cells, results):
              "    default_max_transition : 1.5;",
              "    lu_table_template (\"delay_7_7\") {"] + axes + ["    }",
              "    power_lut_template (\"power_7_7\") {"] + power_axes + ["    }"]
+    from epstick import seqchar
+
+    lines += seqchar.templates()
     for cell in cells:
-        lines += cell_text(cell, results.get(cell.name))
+        if isinstance(cell, seqchar.FlopModel):
+            lines += seqchar.cell_text(cell, results.get(cell.name))
+        else:
+            lines += cell_text(cell, results.get(cell.name))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -470,11 +487,24 @@ def lef_area(name, lef_dir):
 
 
 def work_item(cell, corner, netlist, work_dir):
-    return cell.name, corner.name, *run_cell(cell, corner, netlist, work_dir)
+    from epstick import seqchar
+
+    if isinstance(cell, seqchar.FlopModel):
+        return cell.name, corner.name, *seqchar.run_cell(cell, corner, netlist, work_dir)
+    return cell.name, corner.name, *run_cell(cell, corner, netlist, work_dir), transient_count(cell)
+
+
+def estimate(cell):
+    # Transients a deck is expected to run, to start the longest first
+    from epstick import seqchar
+
+    if isinstance(cell, seqchar.FlopModel):
+        return seqchar.estimate(cell)
+    return transient_count(cell)
 
 
 def combinational(sources, stream=None):
-    # Leave out the flip-flops, which this characteriser has no benches for yet
+    # Leave out the flip-flops, for callers that have no sequential benches
     kept = []
     for source in sources:
         if source.flipflop:
@@ -487,8 +517,16 @@ def combinational(sources, stream=None):
 
 def cell_models(lef_dir, names=None):
     # Every cell, or the named ones, with its area from the built LEF
-    return [model_of(source, lef_area(source.name, lef_dir))
-            for source in combinational(find_cells(ROOT / "cells", names))]
+    from epstick import seqchar
+
+    models = []
+    for source in find_cells(ROOT / "cells", names):
+        area = lef_area(source.name, lef_dir)
+        if source.flipflop:
+            models.append(seqchar.model_of(source, area))
+        else:
+            models.append(model_of(source, area))
+    return models
 
 
 def characterize(corner_names, out_dir, extracted_dir, lef_dir, work_root, workers=None,
@@ -502,15 +540,19 @@ def characterize(corner_names, out_dir, extracted_dir, lef_dir, work_root, worke
     jobs = [(cell, corner) for corner in corners for cell in cells]
     workers = workers or min(len(jobs), os.cpu_count() or 1) or 1
     print(f"characterising {len(jobs)} cell corners with {workers} workers", flush=True)
+
+    # Submit the longest decks first, so that no flip-flop starts last
+    jobs.sort(key=lambda job: -estimate(job[0]))
     results = {corner.name: {} for corner in corners}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(work_item, cell, corner, Path(extracted_dir) / f"{cell.name}.spice",
                                Path(work_root) / cell.name / corner.name)
                    for cell, corner in jobs]
         for done, future in enumerate(as_completed(futures), 1):
-            name, corner_name, result, seconds = future.result()
+            name, corner_name, result, seconds, transients = future.result()
             results[corner_name][name] = result
-            print(f"[{done}/{len(jobs)}] {name} at {corner_name}: {seconds:.1f} s", flush=True)
+            print(f"[{done}/{len(jobs)}] {name} at {corner_name}: {transients} transients, "
+                  f"{seconds:.1f} s", flush=True)
     paths = []
     for corner in corners:
         path = Path(out_dir) / f"{LIBRARY}__{corner.name}.lib"

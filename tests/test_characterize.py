@@ -3,7 +3,7 @@
 import pytest
 
 from epstick import characterize as ch
-from epstick import liberty, logic, spice
+from epstick import liberty, logic, seqchar, spice
 
 TT = spice.CORNERS["tt_025C_1v80"]
 
@@ -156,19 +156,22 @@ def test_garbled_liberty_fails():
 
 @pytest.mark.parametrize("names", [["ep12_dfbbp_1", "ep12_inv_1", "ep12_nand2_1"],
                                    ["ep12_inv_1", "ep12_nand2_1", "ep12_dfbbp_1"]])
-def test_flipflop_is_left_out_of_the_liberty(names, capsys):
+def test_flipflop_joins_the_liberty(names, capsys):
     models = ch.cell_models(ch.ROOT / "lef", names)
-    assert [model.name for model in models] == ["ep12_inv_1", "ep12_nand2_1"]
-    assert capsys.readouterr().out.splitlines() == [
-        "ep12_dfbbp_1: sequential, not characterised; listed in signoff/pending"]
+    assert [model.name for model in models] == names
+    assert [isinstance(model, seqchar.FlopModel) for model in models] == [
+        name == "ep12_dfbbp_1" for name in names]
+    assert capsys.readouterr().out == ""
 
 
-def test_every_other_cell_is_characterised(capsys):
+def test_every_cell_is_characterised():
     names = [model.name for model in ch.cell_models(ch.ROOT / "lef")]
-    expected = sorted(path.stem for path in (ch.ROOT / "cells").glob("ep12_*.py"))
-    assert names == [name for name in expected if name != "ep12_dfbbp_1"]
-    assert "ep12_dfbbp_1: sequential" in capsys.readouterr().out
+    assert names == sorted(path.stem for path in (ch.ROOT / "cells").glob("ep12_*.py"))
 
 
-def test_flipflop_alone_gives_no_cell():
-    assert ch.cell_models(ch.ROOT / "lef", ["ep12_dfbbp_1"]) == []
+def test_flipflop_deck_starts_first():
+    models = ch.cell_models(ch.ROOT / "lef", ["ep12_inv_1", "ep12_a21oi_1", "ep12_dfbbp_1"])
+    counts = {model.name: ch.estimate(model) for model in models}
+    print(counts)
+    assert max(counts, key=counts.get) == "ep12_dfbbp_1"
+    assert counts["ep12_a21oi_1"] > counts["ep12_inv_1"]

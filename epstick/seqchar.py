@@ -1,0 +1,1117 @@
+# Flip-flop characterisation
+
+import math
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from epstick import characterize as ch
+from epstick import logic, spice
+
+# Constraint and pulse table axes (ns), from the delay tables' slews
+CONSTRAINT_SLEWS = (ch.SLEWS[0], ch.SLEWS[3], ch.SLEWS[6])
+
+# A capture passes when every output ends within 10% of VDD of its rail with a
+# delay no more than 10% above the one at a long offset. An output that must
+# stand passes when it never moves more than 10% of VDD.
+PUSH_OUT = 1.10
+SETTLED_SHARE = 0.10
+
+# Bisection: 7 steps over 64 ps either side of the neighbour's result reach
+# 1 ps. A guess that is not trusted gets 256 ps either side and has its ends
+# checked first. A window with no failure (or no pass) is doubled away from
+# the guess at most 8 times, and a grid point takes at most 60 transients.
+RESOLUTION = 1e-12
+HALF_WINDOW = 64e-12
+UNTRUSTED_HALF_WINDOW = 256e-12
+MOST_WIDENINGS = 8
+MOST_STEPS = 60
+
+# First guess of each table (s). A pulse is guessed to grow by three quarters
+# of its ramp's growth, because the triangle of two long ramps must still
+# cross the inputs' thresholds.
+FIRST_GUESS = {"setup": 0.0, "hold": 0.0, "recovery": 0.0, "removal": 0.0, "pulse": 0.4e-9}
+PULSE_SHARE = 0.75
+
+# Transient timing (s): quiet time before the first edge, the offset of a
+# reference beyond its ramps, and the run past the last edge in delays
+QUIET = 0.1e-9
+LONG = 1.5e-9
+SETTLE_DELAYS = 2.0
+CAPTURE_SETTLE = 3e-9
+LOAD_SETTLE = 25e-9          # s per pF of load
+SMALLEST_STEP = 20e-12
+STEPS_PER_RUN = 150
+
+# A delay table's transient steps at most a tenth of the output slew that its
+# load gives a _1 output (about 40 ps and 10 ps per fF). At the 20 ps steps of
+# the constraint runs a 40 ps slew reads 4 ps long.
+LAUNCH_STEP = 4e-12
+LAUNCH_STEP_PER_LOAD = 1e-9   # s per pF
+
+# Codes a grid point reports
+FOUND, NO_FAILURE, NO_PASS, TOO_MANY = 0, 1, 2, 3
+FLAG_TEXT = {NO_FAILURE: "the window holds no failure", NO_PASS: "the window holds no pass",
+             TOO_MANY: f"no result within {MOST_STEPS} transients"}
+
+# Liberty names of the constraint kinds
+TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_rising",
+                "removal": "removal_rising", "pulse": "min_pulse_width"}
+EDGE_NAMES = ("fall", "rise")
+
+
+class FlopError(ch.CharacterizeError):
+    pass
+
+
+@dataclass
+class Control:
+    pin: str
+    active: int                # the level that asserts it
+
+
+@dataclass
+class Race:
+    # Two edges at an offset x = t(second) - t(first), 50% to 50%
+    kind: str
+    pin: str                   # the constrained pin
+    edge: int                  # the constrained pin's edge: 1 rise, 0 fall
+    start: dict
+    stored: int
+    events: tuple              # ((pin, level), (pin, level))
+    timed: int = None          # the event that output delays count from; None: outputs stand
+    expect: dict = field(default_factory=dict)
+
+    def slew_pins(self):
+        return [pin for pin, _ in self.events]
+
+
+@dataclass
+class Launch:
+    # One input edge from a stored state, for a delay table
+    pin: str
+    start: dict
+    stored: int
+    level: int
+    switching: dict            # output: its new level
+
+
+@dataclass
+class FlopModel:
+    name: str
+    ports: list
+    directions: dict
+    function: dict
+    flipflop: dict
+    area: float
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    data: str = ""
+    clock: str = ""
+    clear: Control = None
+    preset: Control = None
+    both: tuple = None         # stored values shown while clear and preset are both asserted
+
+    @property
+    def powers(self):
+        return [name for name in self.ports if name in ch.POWERS]
+
+    @property
+    def grounds(self):
+        return [name for name in self.ports if name in ch.GROUNDS]
+
+    @property
+    def controls(self):
+        return [control for control in (self.clear, self.preset) if control]
+
+    def released(self):
+        return {control.pin: 1 - control.active for control in self.controls}
+
+    def forced(self, levels):
+        # Value forced by clear and preset: 0, 1, "both" or None
+        clear = self.clear and levels[self.clear.pin] == self.clear.active
+        preset = self.preset and levels[self.preset.pin] == self.preset.active
+        if clear and preset:
+            return "both"
+        if clear:
+            return 0
+        if preset:
+            return 1
+        return None
+
+    def shown(self, levels, stored):
+        # Output levels of a state
+        forced = self.forced(levels)
+        if forced == "both":
+            if self.both is None:
+                return None
+            states = {"IQ": bool(self.both[0]), "IQN": bool(self.both[1])}
+        else:
+            value = stored if forced is None else forced
+            states = {"IQ": bool(value), "IQN": not value}
+        return {output: int(logic.evaluate(logic.parse(self.function[output]), states))
+                for output in self.outputs}
+
+    def step(self, levels, stored, pin, level):
+        # Move one pin and store as Liberty's ff does
+        after = dict(levels, **{pin: level})
+        forced = self.forced(after)
+        if forced is not None:
+            return after, forced
+        if pin == self.clock and levels[pin] == 0 and level == 1:
+            return after, levels[self.data]
+        return after, stored
+
+
+# Model
+
+CLEAR_PRESET_LEVELS = {"L": 0, "H": 1}
+
+
+def control_of(text, inputs, key):
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", text or "")
+    if not match or match.group(2) not in inputs:
+        raise FlopError(f"FLIPFLOP {key} is {text!r}; only a single input or its inverse "
+                        f"is characterised")
+    return Control(match.group(2), 0 if match.group(1) else 1)
+
+
+def flop_model(name, ports, directions, function, flipflop, area):
+    inputs = [pin for pin in ports if directions[pin] == "INPUT"]
+    outputs = [pin for pin in ports if directions[pin] == "OUTPUT"]
+    cell = FlopModel(name, ports, directions, function, flipflop, area, inputs, outputs)
+    clock = control_of(flipflop.get("clocked_on"), inputs, "clocked_on")
+    if not clock.active:
+        raise FlopError(f"{name}: clocked_on {flipflop['clocked_on']!r} is a falling edge; "
+                        f"only rising edges are characterised")
+    data = control_of(flipflop.get("next_state"), inputs, "next_state")
+    if not data.active:
+        raise FlopError(f"{name}: next_state {flipflop['next_state']!r} is inverted; only a "
+                        f"plain data pin is characterised")
+    cell.clock, cell.data = clock.pin, data.pin
+    if "clear" in flipflop:
+        cell.clear = control_of(flipflop["clear"], inputs, "clear")
+    if "preset" in flipflop:
+        cell.preset = control_of(flipflop["preset"], inputs, "preset")
+    others = set(inputs) - {cell.clock, cell.data} - {control.pin for control in cell.controls}
+    if others:
+        raise FlopError(f"{name}: inputs {', '.join(sorted(others))} are neither clock, data, "
+                        f"clear nor preset")
+    levels = [flipflop.get(key) for key in ("clear_preset_var1", "clear_preset_var2")]
+    if all(level in CLEAR_PRESET_LEVELS for level in levels):
+        cell.both = tuple(CLEAR_PRESET_LEVELS[level] for level in levels)
+    for output in outputs:
+        try:
+            pins = logic.pins(logic.parse(function[output]))
+        except (KeyError, logic.FunctionError) as error:
+            raise FlopError(f"{name}: no readable function of {output}: {error}") from error
+        if not pins <= {"IQ", "IQN"}:
+            raise FlopError(f"{name}: the function of {output} reads "
+                            f"{', '.join(sorted(pins - {'IQ', 'IQN'}))}, not IQ or IQN")
+    return cell
+
+
+def model_of(source, area):
+    return flop_model(source.name, list(source.ports), dict(source.directions),
+                      dict(source.function), dict(source.flipflop), area)
+
+
+# Benches of a flip-flop
+
+def base_levels(cell, **changes):
+    # Release clear and preset, hold clock and data low
+    levels = {pin: 0 for pin in cell.inputs}
+    levels.update(cell.released())
+    levels.update(changes)
+    return levels
+
+
+def launches(cell):
+    # Clock edges capturing either level, clear and preset at every clock and data level
+    found = []
+    for level in (1, 0):
+        start = base_levels(cell, **{cell.data: level})
+        found.append(launch(cell, cell.clock, start, 1 - level, 1))
+    for control in cell.controls:
+        forced = 1 if control is cell.preset else 0
+        for clock in (0, 1):
+            for data in (0, 1):
+                start = base_levels(cell, **{cell.clock: clock, cell.data: data})
+                found.append(launch(cell, control.pin, start, 1 - forced, control.active))
+    return found
+
+
+def launch(cell, pin, start, stored, level):
+    before = cell.shown(start, stored)
+    after = cell.shown(*cell.step(start, stored, pin, level))
+    switching = {output: after[output] for output in cell.outputs
+                 if after[output] != before[output]}
+    if not switching:
+        raise FlopError(f"{cell.name}: {pin} to {level} from {start} switches no output")
+    return Launch(pin, start, stored, level, switching)
+
+
+def races(cell):
+    # Every constraint bench, each from a stored value that the other order of
+    # its two edges would leave different, with an output switching if it can
+    found = []
+    clock, data = cell.clock, cell.data
+    for edge in (1, 0):
+        start = base_levels(cell, **{data: 1 - edge})
+        found.append(race(cell, "setup", data, edge, start, 1 - edge,
+                          ((data, edge), (clock, 1)), 1))
+        found.append(race(cell, "hold", data, edge, start, edge, ((clock, 1), (data, edge)), 0))
+    for control in cell.controls:
+        forced = 1 if control is cell.preset else 0
+        start = base_levels(cell, **{control.pin: control.active, data: 1 - forced})
+        release = (control.pin, 1 - control.active)
+        found.append(race(cell, "recovery", control.pin, 1 - control.active, start, forced,
+                          (release, (clock, 1)), 1))
+        found.append(race(cell, "removal", control.pin, 1 - control.active, start, forced,
+                          ((clock, 1), release), None))
+    for edge in (1, 0):
+        for level in (1, 0):
+            start = base_levels(cell, **{clock: 1 - edge, data: level})
+            found.append(race(cell, "pulse", clock, edge, start, 1 - level,
+                              ((clock, edge), (clock, 1 - edge)), 0 if edge else 1))
+    for control in cell.controls:
+        forced = 1 if control is cell.preset else 0
+        pulse = ((control.pin, control.active), (control.pin, 1 - control.active))
+        for level in (0, 1):
+            for other in (0, 1):
+                start = base_levels(cell, **{clock: level, data: other})
+                found.append(race(cell, "pulse", control.pin, control.active, start, 1 - forced,
+                                  pulse, 0))
+    return found
+
+
+def race(cell, kind, pin, edge, start, stored, events, timed):
+    levels, value = start, stored
+    for event_pin, level in events:
+        levels, value = cell.step(levels, value, event_pin, level)
+    expect = cell.shown(levels, value)
+    item = Race(kind, pin, edge, start, stored, events, timed, expect)
+    before = cell.shown(start, stored)
+    if timed is None and expect != before:
+        raise FlopError(f"{cell.name}: the {kind} bench of {pin} moves an output it should hold")
+    if timed is not None and expect == before:
+        raise FlopError(f"{cell.name}: the {kind} bench of {pin} switches no output")
+    return item
+
+
+def leakage_states(cell):
+    # Every input vector with each value it can store
+    found = []
+    for state in logic.states(cell.inputs):
+        levels = {pin: int(level) for pin, level in state.items()}
+        forced = cell.forced(levels)
+        if forced == "both":
+            if cell.both is not None:
+                found.append((levels, 0))
+        elif forced is None:
+            found += [(levels, 0), (levels, 1)]
+        else:
+            found.append((levels, forced))
+    return found
+
+
+def capacitance_states(cell):
+    # Move each input from the base state and from one other
+    found = []
+    for pin in cell.inputs:
+        if pin == cell.data:
+            starts = [(base_levels(cell), 0), (base_levels(cell, **{cell.clock: 1}), 0)]
+        elif pin == cell.clock:
+            starts = [(base_levels(cell), 0), (base_levels(cell, **{cell.data: 1}), 0)]
+        else:
+            starts = [(base_levels(cell), 0), (base_levels(cell), 1)]
+        found += [(pin, levels, stored) for levels, stored in starts]
+    return found
+
+
+def clock_power_states(cell):
+    # Hold data at the stored value
+    return [(base_levels(cell, **{cell.data: level}), level) for level in (0, 1)]
+
+
+def when_text(cell, levels, stored=None):
+    text = ch.when_text({pin: bool(level) for pin, level in levels.items()})
+    if stored is None:
+        return text
+    shown = cell.shown(levels, stored)
+    return text + "&" + ch.when_text({output: bool(level) for output, level in shown.items()})
+
+
+# Deck
+
+def ramp_of(slew):
+    # Full ramp (s) of a 20% to 80% slew (ns)
+    return slew * 1e-9 / (ch.SLEW_HIGH - ch.SLEW_LOW)
+
+
+def internal_nodes(path, cell):
+    # Collect the subcircuit's inner nets
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    body = re.search(rf"^\.subckt\s+{cell.name}\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise FlopError(f"{path}: no .subckt {cell.name}")
+    nodes = set()
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].upper()
+        count = {"X": 4, "M": 4, "C": 2, "R": 2, "D": 2}.get(kind)
+        if count is None:
+            raise FlopError(f"{path}: cannot read the line {line.strip()!r}")
+        nodes.update(words[1:1 + count])
+    ports = {port.upper() for port in cell.ports}
+    found = sorted(node for node in nodes if node.upper() not in ports)
+    bad = [node for node in found if not re.fullmatch(r"[A-Za-z_]\w*", node)]
+    if bad:
+        raise FlopError(f"{path}: nets {', '.join(bad)} cannot be given initial conditions")
+    if not found:
+        raise FlopError(f"{path}: {cell.name} has no inner net to store a state")
+    return found
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+class FlopDeck:
+    def __init__(self, cell, corner, netlist):
+        self.cell = cell
+        self.corner = corner
+        self.netlist = Path(netlist).resolve()
+        self.nodes = internal_nodes(self.netlist, cell)
+        self.lines = []
+        self.expected = []
+        self.states = {}
+        self.state_count = 0
+
+    # Writing helpers
+
+    def expect(self, name, expression):
+        self.expected.append(name)
+        self.lines.append(f'echo "{name} = $&{expression}"')
+
+    def volts(self, level):
+        return number(self.corner.vdd if level else 0.0)
+
+    def source(self, pin):
+        return f"v{pin.lower()}"
+
+    def constant(self, pin, level):
+        volts = self.volts(level)
+        return f"alter @{self.source(pin)}[pwl] = [ 0 {volts} 1 {volts} ]"
+
+    def loads(self, load):
+        return [f"alter cload_{output.lower()} = {number(load * 1e-12)}"
+                for output in self.cell.outputs]
+
+    def supply(self):
+        return " + ".join(f"i(vsup_{name.lower()})" for name in self.cell.powers)
+
+    def header(self):
+        cell, vdd = self.cell, self.corner.vdd
+        params = " ".join(f"ic_{node}=0" for node in self.nodes)
+        nodes = " ".join(name.lower() for name in cell.ports)
+        conditions = " ".join(f"v(xdut.{node})={{ic_{node}}}" for node in self.nodes)
+        lines = [f"* {cell.name} sequential characterisation at {self.corner.name}"]
+        lines += spice.model_lines(self.corner)
+        lines += [f".include {self.netlist}", f".param {params}", f"xdut {nodes} {cell.name}"]
+        lines += [f"vsup_{name.lower()} {name.lower()} 0 {vdd:g}" for name in cell.powers]
+        lines += [f"vsup_{name.lower()} {name.lower()} 0 0" for name in cell.grounds]
+        lines += [f"{self.source(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+        lines += [f"cload_{output.lower()} {output.lower()} 0 1f" for output in cell.outputs]
+        lines += [f".nodeset {conditions}", f".ic {conditions}", ".option noinit"]
+        return lines
+
+    # Stored states
+
+    def capture_state(self):
+        for node in self.nodes:
+            self.lines += [f"let icv = v(xdut.{node})", f"alterparam ic_{node} = $&icv"]
+
+    def enter(self, levels, stored, leakage=None):
+        # Set the inner nets of a stored state, unless they are set already. An
+        # operating point with clear or preset asserted stores the value, and a
+        # second one from there with the state's own levels gives the nets.
+        key = (tuple(sorted(levels.items())), stored)
+        if self.states.get("current") == key and leakage is None:
+            return
+        cell = self.cell
+        shown = cell.shown(levels, stored)
+        if shown is None:
+            raise FlopError(f"{cell.name}: outputs unknown in {levels}")
+        forcing = dict(levels)
+        if cell.forced(levels) is None:
+            control = cell.preset if stored else cell.clear
+            if control is None:
+                raise FlopError(f"{cell.name}: no {'preset' if stored else 'clear'} to store "
+                                f"{stored} with")
+            forcing[control.pin] = control.active
+        index = self.state_count
+        self.state_count += 1
+        self.lines.append(f"* state {index}: {when_text(cell, levels)}, stored {stored}")
+        self.lines += [self.constant(pin, level) for pin, level in forcing.items()]
+        self.lines.append("op")
+        self.capture_state()
+        self.lines += ["destroy all", "reset"]
+        self.lines += [self.constant(pin, level) for pin, level in levels.items()]
+        self.lines.append("op")
+        self.capture_state()
+        for output in cell.outputs:
+            self.lines.append(f"let stv = v({output.lower()})")
+            self.expect(f"s{index}{output.lower()}", "stv")
+        if leakage is not None:
+            self.lines.append(f"let stv = -({self.supply()}) * {self.corner.vdd:g} * 1e9")
+            self.expect(leakage, "stv")
+        self.lines += ["destroy all", "reset"]
+        self.states["current"] = key
+        self.states[index] = shown
+
+    # Transients
+
+    def run(self, stop_expression, step=None):
+        self.lines.append(f"let stop = {stop_expression}")
+        if step is None:
+            self.lines += [f"let tmax = stop / {STEPS_PER_RUN}",
+                           f"if tmax lt {SMALLEST_STEP:g}", f"  let tmax = {SMALLEST_STEP:g}",
+                           "end"]
+        else:
+            self.lines.append(f"let tmax = {step:g}")
+        self.lines += ["tran $&tmax $&stop", "let ntran = ntran + 1",
+                       "let tend = stop - 1e-12"]
+
+    def edge_points(self, pin, start_level, edges):
+        # Write a source's PWL from (50% time, ramp, level) edges
+        volts = {level: self.volts(level) for level in (0, 1)}
+        lines, points = [], [f"0 {volts[start_level]}"]
+        level = start_level
+        for count, (middle, ramp, new) in enumerate(edges):
+            lines += [f"let pa{count} = {middle} - {ramp} / 2",
+                      f"let pb{count} = {middle} + {ramp} / 2"]
+            points += [f"$&pa{count} {volts[level]}", f"$&pb{count} {volts[new]}"]
+            level = new
+        lines.append(f"alter @{self.source(pin)}[pwl] = [ {' '.join(points)} ]")
+        return lines
+
+    def pulse_points(self, pin, start_level, new):
+        # A pulse of width x; one shorter than its ramp is the triangle of its two ramps
+        low, high = self.volts(start_level), self.volts(new)
+        swing = f"({self.corner.vdd:g} * {new - start_level})"
+        return ["if x gt ramp1",
+                "  let pa0 = t1 - ramp1 / 2", "  let pb0 = t1 + ramp1 / 2",
+                "  let pa1 = t2 - ramp1 / 2", "  let pb1 = t2 + ramp1 / 2",
+                f"  alter @{self.source(pin)}[pwl] = [ 0 {low} $&pa0 {low} $&pb0 {high} "
+                f"$&pa1 {high} $&pb1 {low} ]",
+                "else",
+                "  let pa0 = t1 - ramp1 / 2", "  let pb0 = t1 + x / 2",
+                f"  let peak = {low} + {swing} * x / ramp1", "  let pa1 = t2 + ramp1 / 2",
+                f"  alter @{self.source(pin)}[pwl] = [ 0 {low} $&pa0 {low} $&pb0 $&peak "
+                f"$&pa1 {low} ]",
+                "end"]
+
+    def race_edges(self, item):
+        # Place both edges at offset x, the earlier one after the quiet time
+        (pin1, level1), (pin2, level2) = item.events
+        self.lines += ["let t1 = quiet + ramp1 / 2",
+                       "if ramp2 / 2 - x gt ramp1 / 2", "  let t1 = quiet + ramp2 / 2 - x", "end",
+                       "let t2 = t1 + x",
+                       "let tlast = t1 + ramp1 / 2",
+                       "if t2 + ramp2 / 2 gt tlast", "  let tlast = t2 + ramp2 / 2", "end"]
+        if pin1 == pin2:
+            self.lines += self.pulse_points(pin1, item.start[pin1], level1)
+        else:
+            self.lines += self.edge_points(pin1, item.start[pin1], [("t1", "ramp1", level1)])
+            self.lines += self.edge_points(pin2, item.start[pin2], [("t2", "ramp2", level2)])
+
+    def ends(self, item):
+        # Read every output at the end; ok while each is near its rail
+        band = SETTLED_SHARE * self.corner.vdd
+        for output in item.expect:
+            name = output.lower()
+            self.lines.append(f"meas tran fin{name} find v({name}) at=$&tend")
+        near = " and ".join(f"abs(fin{output.lower()} - {self.volts(level)}) lt {band:g}"
+                            for output, level in item.expect.items())
+        self.lines.append(f"let ok = {near}")
+
+    def judge(self, item):
+        # Leave ok at 1 if the race passes, else 0
+        self.ends(item)
+        if item.timed is None:
+            band = SETTLED_SHARE * self.corner.vdd
+            spans = []
+            for output in item.expect:
+                name = output.lower()
+                self.lines += [f"meas tran top{name} max v({name})",
+                               f"meas tran bot{name} min v({name})"]
+                spans.append(f"top{name} - bot{name} le {band:g}")
+            self.lines.append(f"let ok = ok and {' and '.join(spans)}")
+            return
+        timed = "t1" if item.timed == 0 else "t2"
+        self.lines.append("if ok")
+        for output in item.expect:
+            name = output.lower()
+            self.lines.append(f"  meas tran c{name} when v({name})="
+                              f"{self.corner.vdd / 2:g} cross=last")
+        delays = " and ".join(f"c{output.lower()} - {timed} le {PUSH_OUT:g} * ref{output.lower()}"
+                              for output in item.expect)
+        self.lines += [f"  let ok = {delays}", "end"]
+
+    def race_transient(self, item):
+        self.race_edges(item)
+        self.run("tlast + settle")
+        self.judge(item)
+        self.lines.append("destroy all")
+
+    def reference(self, item, tag):
+        # Run the race at a long offset for its delays, which set the settle time
+        self.lines += [f"let x = ramp1 / 2 + ramp2 / 2 + {LONG:g}", "let settle = 0"]
+        self.lines += [f"let ref{output.lower()} = 1" for output in item.expect]
+        self.race_edges(item)
+        self.run(f"tlast + {CAPTURE_SETTLE:g}")
+        self.ends(item)
+        timed = "t1" if item.timed == 0 else "t2"
+        settle = f"{SETTLE_DELAYS:g} * ref{{0}} + {QUIET:g}"
+        self.lines.append("if ok")
+        for output in item.expect:
+            name = output.lower()
+            self.lines += [f"  meas tran c{name} when v({name})={self.corner.vdd / 2:g} cross=last",
+                           f"  let ref{name} = c{name} - {timed}",
+                           f"  if ref{name} gt slowest", f"    let slowest = ref{name}", "  end",
+                           f"  if {settle.format(name)} gt settle",
+                           f"    let settle = {settle.format(name)}", "  end"]
+        self.lines += ["end", "destroy all"]
+        self.expect(f"{tag}ok", "ok")
+        for output in item.expect:
+            self.expect(f"{tag}{output.lower()}", f"ref{output.lower()}")
+
+    def bisection(self, item, tag, half, lazy):
+        # Find the least passing offset near guess, to RESOLUTION. A lazy search
+        # bisects first and checks the window's ends after; an eager one checks
+        # the ends first. An end on the wrong side doubles the window outwards.
+        first = ["let phase = 0", "let x = guess"] if lazy else ["let phase = 1", "let x = lo"]
+        self.lines += [
+            f"let lo = guess - {half:g}", f"let hi = guess + {half:g}",
+            f"let width = {2 * half:g}", "let look = 0", "let hiok = 0",
+            "let grow = 0", "let flag = 0", "let steps = 0", "let busy = 1", *first,
+            "while busy"]
+        if item.kind == "pulse":
+            self.lines.append("if x gt 0")
+            self.race_transient(item)
+            self.lines += ["else", "let ok = 0", "end"]
+        else:
+            self.race_transient(item)
+        bisect = [f"if next eq 0 and hi - lo gt {RESOLUTION * 1.001:g}",
+                  "  let phase = 0", "  let x = (lo + hi) / 2", "  let next = 1", "end"]
+        ends = ["if next eq 0 and look eq 0", "  let phase = 1", "  let x = lo", "  let next = 1",
+                "end",
+                "if next eq 0 and hiok eq 0", "  let phase = 2", "  let x = hi", "  let next = 1",
+                "end"]
+        self.lines += [
+            "let steps = steps + 1",
+            "let next = 0",
+            "if phase eq 0",
+            "  if ok", "    let hi = x", "    let hiok = 1",
+            "  else", "    let lo = x", "    let look = 1", "  end",
+            "end",
+            "if phase eq 1",
+            "  if ok",
+            "    let grow = grow + 1", "    let width = 2 * width", "    let hi = lo",
+            "    let hiok = 1", "    let lo = hi - width", "    let x = lo", "    let next = 1",
+            "  else", "    let look = 1", "  end",
+            "end",
+            "if phase eq 2",
+            "  if ok", "    let hiok = 1",
+            "  else",
+            "    let grow = grow + 1", "    let width = 2 * width", "    let lo = hi",
+            "    let look = 1", "    let hi = lo + width", "    let x = hi", "    let next = 1",
+            "  end",
+            "end",
+            *(bisect + ends if lazy else ends + bisect),
+            "if next eq 0", "  let busy = 0", "end",
+            f"if grow gt {MOST_WIDENINGS}",
+            "  let flag = phase", "  let busy = 0",
+            "end",
+            f"if busy and steps ge {MOST_STEPS}",
+            f"  let flag = {TOO_MANY}", "  let busy = 0",
+            "end",
+            "end"]
+        self.expect(tag, "hi")
+        self.expect(f"{tag}flag", "flag")
+        self.expect(f"{tag}steps", "steps")
+
+    # Benches
+
+    def races_block(self, items, only=None):
+        # Search every grid point of each race, or the one that only names
+        previous = None
+        for index, item in enumerate(items):
+            self.enter(item.start, item.stored)
+            self.lines.append(f"* race {index}: {item.kind} of {item.pin} "
+                              f"{EDGE_NAMES[item.edge]}")
+            self.lines += [self.constant(pin, level) for pin, level in item.start.items()]
+            self.lines += self.loads(ch.LOADS[0])
+            same = item.events[0][0] == item.events[1][0]
+            table = (item.kind, item.pin, item.edge)
+            again, previous = table == previous, table
+            rows = [0] if same else range(len(CONSTRAINT_SLEWS))
+            for column, related in enumerate(CONSTRAINT_SLEWS):
+                for row in rows:
+                    if only is not None and (row, column) != only:
+                        continue
+                    own = ramp_of(related if same else CONSTRAINT_SLEWS[row])
+                    ramps = [own if pin == item.pin else ramp_of(related)
+                             for pin in item.slew_pins()]
+                    self.lines += [f"let ramp1 = {ramps[0]:g}", f"let ramp2 = {ramps[1]:g}"]
+                    if item.timed is None:
+                        self.lines.append(f"let settle = {SETTLE_DELAYS:g} * slowest + "
+                                          f"{QUIET:g}")
+                    elif row == 0 or only is not None:
+                        self.reference(item, f"r{index}j{column}")
+                    if only is not None:
+                        guess, trusted = f"{FIRST_GUESS[item.kind]:g}", False
+                    elif again:
+                        guess, trusted = f"v{row}{column}", True
+                    else:
+                        guess, trusted = self.guess(item, row, column)
+                    half = HALF_WINDOW if trusted else UNTRUSTED_HALF_WINDOW
+                    self.lines.append(f"let guess = {guess}")
+                    point = column if same else row * len(CONSTRAINT_SLEWS) + column
+                    self.bisection(item, f"k{index}p{point}", half, trusted)
+                    self.lines.append(f"let v{row}{column} = hi")
+
+    def guess(self, item, row, column):
+        # Start from a neighbour's result, moved as the finished rows and columns
+        # moved. The guess is trusted unless it steps onto the longest slew.
+        if row == 0 and column == 0:
+            return f"{FIRST_GUESS[item.kind]:g}", False
+        if item.kind == "pulse":
+            step = ramp_of(CONSTRAINT_SLEWS[column]) - ramp_of(CONSTRAINT_SLEWS[column - 1])
+            return f"v0{column - 1} + {PULSE_SHARE * step:g}", False
+        if row > 0 and column > 0:
+            return f"v{row - 1}{column} + v{row}{column - 1} - v{row - 1}{column - 1}", True
+        if column == 0:
+            return f"v{row - 1}0", row == 1
+        return f"v0{column - 1}", column == 1
+
+    def launches_block(self, items):
+        vdd = self.corner.vdd
+        mid, low, high = vdd * ch.DELAY_SHARE, vdd * ch.SLEW_LOW, vdd * ch.SLEW_HIGH
+        for index, item in enumerate(items):
+            self.enter(item.start, item.stored)
+            self.lines.append(f"* launch {index}: {item.pin} to {item.level}")
+            self.lines += [self.constant(pin, level) for pin, level in item.start.items()]
+            pin = item.pin.lower()
+            sense = "rise" if item.level else "fall"
+
+            # Settle by the first point's delay
+            self.lines.append(f"let base = {CAPTURE_SETTLE / SETTLE_DELAYS:g}")
+            for point in range(len(ch.SLEWS) * len(ch.LOADS)):
+                slew, load = ch.SLEWS[point // len(ch.LOADS)], ch.LOADS[point % len(ch.LOADS)]
+                ramp = ramp_of(slew)
+                self.lines += self.loads(load)
+                self.lines += [f"let t1 = {QUIET + ramp / 2:g}", f"let ramp1 = {ramp:g}"]
+                self.lines += self.edge_points(item.pin, item.start[item.pin],
+                                               [("t1", "ramp1", item.level)])
+                self.run(f"t1 + ramp1 / 2 + {SETTLE_DELAYS:g} * base + {LOAD_SETTLE * load:g}",
+                         LAUNCH_STEP + LAUNCH_STEP_PER_LOAD * load)
+                tag = f"a{index}p{point}"
+                for output, level in item.switching.items():
+                    name = output.lower()
+                    edge = "rise" if level else "fall"
+                    first, second = (low, high) if level else (high, low)
+                    self.lines += [
+                        f"meas tran d{name} trig v({pin}) val={mid:g} {sense}=1 "
+                        f"targ v({name}) val={mid:g} {edge}=last",
+                        f"meas tran s{name} trig v({name}) val={first:g} {edge}=last "
+                        f"targ v({name}) val={second:g} {edge}=last"]
+                    self.expect(f"{tag}d{name}", f"d{name}")
+                    self.expect(f"{tag}s{name}", f"s{name}")
+                if point == 0:
+                    self.lines.append("let base = 0")
+                    for output in item.switching:
+                        name = output.lower()
+                        self.lines += [f"if d{name} gt base", f"  let base = d{name}", "end"]
+                self.lines.append("destroy all")
+
+    def edge_pair(self, pin, start_level, slew, load, settle):
+        # Move the pin and move it back, with time to settle after each
+        ramp = ramp_of(slew)
+        t1 = QUIET + ramp / 2
+        t2 = t1 + ramp + settle
+        stop = t2 + ramp + settle
+        self.lines += self.loads(load)
+        self.lines += [f"let t1 = {t1:g}", f"let t2 = {t2:g}", f"let ramp1 = {ramp:g}"]
+        self.lines += self.edge_points(pin, start_level,
+                                       [("t1", "ramp1", 1 - start_level),
+                                        ("t2", "ramp1", start_level)])
+        self.run(f"{stop:g}")
+        return t1 - ramp / 2, t2 - ramp / 2, stop
+
+    def capacitance_block(self, items):
+        for index, (pin, levels, stored) in enumerate(items):
+            self.enter(levels, stored)
+            self.lines.append(f"* capacitance {index}: {pin}")
+            self.lines += [self.constant(name, level) for name, level in levels.items()]
+            first, second, stop = self.edge_pair(pin, levels[pin], ch.CAP_SLEW, ch.CAP_LOAD,
+                                                 CAPTURE_SETTLE)
+            current = f"i({self.source(pin)})"
+            self.lines += [f"meas tran qa integ {current} from={first:g} to={second:g}",
+                           f"meas tran qb integ {current} from={second:g} to={stop - 1e-12:g}"]
+            self.expect(f"c{index}a", "qa")
+            self.expect(f"c{index}b", "qb")
+            self.lines.append("destroy all")
+
+    def clock_power_block(self, items):
+        for index, (levels, stored) in enumerate(items):
+            self.enter(levels, stored)
+            self.lines += [self.constant(name, level) for name, level in levels.items()]
+            for slew_index, slew in enumerate(ch.SLEWS):
+                self.lines.append(f"* clock power {index}, slew {slew:g} ns")
+                first, second, stop = self.edge_pair(self.cell.clock, 0, slew, ch.LOADS[0],
+                                                     CAPTURE_SETTLE)
+                self.lines += [f"let supply = {self.supply()}",
+                               f"meas tran qa integ supply from={first:g} to={second:g}",
+                               f"meas tran qb integ supply from={second:g} to={stop - 1e-12:g}"]
+                self.expect(f"w{index}s{slew_index}a", "qa")
+                self.expect(f"w{index}s{slew_index}b", "qb")
+                self.lines.append("destroy all")
+
+    def leakage_block(self, items):
+        for index, (levels, stored) in enumerate(items):
+            self.enter(levels, stored, leakage=f"leak{index}")
+
+    def start(self):
+        self.lines, self.expected, self.states, self.state_count = [], [], {}, 0
+        self.launch_items, self.race_items, self.capacitance_items = [], [], []
+        self.power_items, self.leakage_items = [], []
+
+    def text(self):
+        cell = self.cell
+        self.start()
+        self.launch_items = launches(cell)
+        self.race_items = races(cell)
+        self.capacitance_items = capacitance_states(cell)
+        self.power_items = clock_power_states(cell)
+        self.leakage_items = leakage_states(cell)
+        self.leakage_block(self.leakage_items)
+        self.races_block(self.race_items)
+        self.launches_block(self.launch_items)
+        self.capacitance_block(self.capacitance_items)
+        self.clock_power_block(self.power_items)
+        return self.whole()
+
+    def point_text(self, item, row, column):
+        # Search one grid point of one race, from its first guess
+        self.start()
+        self.race_items = [item]
+        self.races_block([item], only=(row, column))
+        return self.whole()
+
+    def whole(self):
+        # Declare the loop's vectors before any analysis, so that they outlive every plot
+        self.expect("transients", "ntran")
+        names = ["ntran", "ok", "slowest", "guess", "x", "lo", "hi", "width", "look", "hiok",
+                 "phase", "grow", "flag", "steps", "busy", "stop", "tmax", "tend", "t1", "t2",
+                 "tlast", "ramp1", "ramp2", "next", "settle", "base"]
+        names += [f"v{row}{column}" for row in range(len(CONSTRAINT_SLEWS))
+                  for column in range(len(CONSTRAINT_SLEWS))]
+        constants = [f"let {name} = 0" for name in names] + [f"let quiet = {QUIET:g}"]
+        constants += [f"let ref{output.lower()} = 1" for output in self.cell.outputs]
+        body = [".control", "set noaskquit"] + constants + self.lines + ["quit", ".endc", ".end"]
+        return "\n".join(self.header() + body) + "\n"
+
+
+# Results
+
+@dataclass
+class FlopTables:
+    leakage: list              # (when, nW)
+    capacitance: dict          # pin: (rise, fall) in pF
+    arcs: list                 # (related, output, edge, {table: 49 values in ns})
+    constraints: list          # (pin, related, kind, {edge: values in ns})
+    clock_power: list          # (when, rise pJ, fall pJ), 7 values each
+
+
+def check_states(deck, results):
+    # Check each stored state's outputs
+    vdd = deck.corner.vdd
+    for index in range(deck.state_count):
+        for output, level in deck.states[index].items():
+            name = f"s{index}{output.lower()}"
+            value = results.get(name)
+            if value is None or not math.isfinite(value):
+                raise FlopError(f"{deck.cell.name}: no level of {output} in state {index}")
+            if abs(value - level * vdd) > SETTLED_SHARE * vdd:
+                raise FlopError(f"{deck.cell.name}: state {index} shows {output} at {value:.3f} V "
+                                f"where {level} is stored")
+
+
+def reported(results, name):
+    value = results.get(name)
+    if value is None or not math.isfinite(value):
+        raise FlopError(f"no figure {name}")
+    return value
+
+
+def point_value(deck, results, index, item, point, column):
+    # Read one grid point's offset (ns), failing where its search found none
+    if item.timed is not None and reported(results, f"r{index}j{column}ok") != 1:
+        raise FlopError(f"{deck.cell.name}: the {item.kind} bench of {item.pin} fails at its "
+                        f"long offset, so it has no reference delay")
+    tag = f"k{index}p{point}"
+    flag = round(reported(results, f"{tag}flag"))
+    if flag != FOUND:
+        text = FLAG_TEXT.get(flag, f"code {flag}")
+        raise FlopError(f"{deck.cell.name} at {deck.corner.name}: {item.kind} of {item.pin} "
+                        f"{EDGE_NAMES[item.edge]}, point {point}: {text} (stopped at "
+                        f"{reported(results, tag) * 1e12:.0f} ps)")
+    return reported(results, tag) * 1e9
+
+
+def constraint_values(deck, results, index, item):
+    # Read a race's nine points, or three of a pulse
+    same = item.events[0][0] == item.events[1][0]
+    size = len(CONSTRAINT_SLEWS)
+    if same:
+        return [point_value(deck, results, index, item, column, column)
+                for column in range(size)]
+    return [point_value(deck, results, index, item, point, point % size)
+            for point in range(size * size)]
+
+
+def slowest_of(lists):
+    # Take each entry's largest over side states
+    if not lists:
+        raise FlopError("no side state to choose from")
+    return [ch.slowest(list(values)) for values in zip(*lists)]
+
+
+def tables(deck, results):
+    cell, corner = deck.cell, deck.corner
+    vdd = corner.vdd
+    check_states(deck, results)
+
+    # Leakage of every state
+    leakage = []
+    for index, (levels, stored) in enumerate(deck.leakage_items):
+        leakage.append((when_text(cell, levels, stored),
+                        ch.leakage_figure(results, f"leak{index}")))
+
+    # Largest pin capacitance over states
+    charges = {pin: ([], []) for pin in cell.inputs}
+    for index, (pin, levels, _) in enumerate(deck.capacitance_items):
+        first = abs(reported(results, f"c{index}a")) / vdd * 1e12
+        second = abs(reported(results, f"c{index}b")) / vdd * 1e12
+        rise, fall = (first, second) if levels[pin] == 0 else (second, first)
+        charges[pin][0].append(rise)
+        charges[pin][1].append(fall)
+    capacitance = {pin: (ch.slowest(rises), ch.slowest(falls))
+                   for pin, (rises, falls) in charges.items()}
+
+    # Slowest side state of each table point
+    grouped = {}
+    for index, item in enumerate(deck.launch_items):
+        for output, level in item.switching.items():
+            name = output.lower()
+            delays = [reported(results, f"a{index}p{point}d{name}") * 1e9
+                      for point in range(len(ch.SLEWS) * len(ch.LOADS))]
+            slews = [reported(results, f"a{index}p{point}s{name}") * 1e9
+                     for point in range(len(ch.SLEWS) * len(ch.LOADS))]
+            if min(delays) <= 0 or min(slews) <= 0:
+                raise FlopError(f"{cell.name}: {item.pin} to {output} gives a delay or slew "
+                                f"that is not positive")
+            entry = grouped.setdefault((item.pin, output, level), ([], []))
+            entry[0].append(delays)
+            entry[1].append(slews)
+    arcs = []
+    for (pin, output, level), (delays, slews) in grouped.items():
+        edge = EDGE_NAMES[level]
+        arcs.append((pin, output, level, {f"cell_{edge}": slowest_of(delays),
+                                          f"{edge}_transition": slowest_of(slews)}))
+
+    # Largest constraint over races
+    grouped = {}
+    for index, item in enumerate(deck.race_items):
+        key = (item.pin, item.kind)
+        values = constraint_values(deck, results, index, item)
+        grouped.setdefault(key, {}).setdefault(item.edge, []).append(values)
+    constraints = []
+    for (pin, kind), edges in grouped.items():
+        related = pin if kind == "pulse" else cell.clock
+        constraints.append((pin, related, kind,
+                            {edge: slowest_of(lists) for edge, lists in sorted(edges.items())}))
+
+    # Clock energy with data held
+    clock_power = []
+    for index, (levels, _) in enumerate(deck.power_items):
+        rises = [-reported(results, f"w{index}s{slew}a") * vdd * 1e12
+                 for slew in range(len(ch.SLEWS))]
+        falls = [-reported(results, f"w{index}s{slew}b") * vdd * 1e12
+                 for slew in range(len(ch.SLEWS))]
+        held = {pin: level for pin, level in levels.items() if pin != cell.clock}
+        clock_power.append((when_text(cell, held), rises, falls))
+    return FlopTables(leakage, capacitance, arcs, constraints, clock_power)
+
+
+def estimate(cell):
+    # Count tables, references and about nine steps a grid point
+    points = len(ch.SLEWS) * len(ch.LOADS)
+    count = len(launches(cell)) * points
+    for item in races(cell):
+        same = item.events[0][0] == item.events[1][0]
+        columns = len(CONSTRAINT_SLEWS)
+        count += (columns if same else columns ** 2) * 9 + columns * (item.timed is not None)
+    return count + len(capacitance_states(cell)) + len(ch.SLEWS) * len(clock_power_states(cell))
+
+
+def measure_point(cell, corner, netlist, work_dir, item, row, column):
+    # Measure one constraint at one grid point (ns)
+    ch.check_netlist(netlist, cell)
+    deck = FlopDeck(cell, corner, netlist)
+    text = deck.point_text(item, row, column)
+    results = spice.run(text, work_dir, [name.lower() for name in deck.expected])
+    check_states(deck, results)
+    same = item.events[0][0] == item.events[1][0]
+    point = column if same else row * len(CONSTRAINT_SLEWS) + column
+    return point_value(deck, results, 0, item, point, column)
+
+
+def run_cell(cell, corner, netlist, work_dir):
+    # Run the whole cell at one corner in one ngspice process
+    ch.check_netlist(netlist, cell)
+    deck = FlopDeck(cell, corner, netlist)
+    text = deck.text()
+    started = time.monotonic()
+    results = spice.run(text, work_dir, [name.lower() for name in deck.expected], timeout=3600)
+    seconds = time.monotonic() - started
+    return tables(deck, results), seconds, round(results["transients"])
+
+
+# Liberty
+
+CONSTRAINT_TEMPLATE = "constraint_3_3"
+PULSE_TEMPLATE = "pulse_3"
+CLOCK_POWER_TEMPLATE = "power_7"
+
+
+def templates():
+    slews = ch.row_text(CONSTRAINT_SLEWS)
+    return [f"    lu_table_template (\"{CONSTRAINT_TEMPLATE}\") {{",
+            "        variable_1 : \"constrained_pin_transition\";",
+            "        variable_2 : \"related_pin_transition\";",
+            f"        index_1({slews});", f"        index_2({slews});", "    }",
+            f"    lu_table_template (\"{PULSE_TEMPLATE}\") {{",
+            "        variable_1 : \"related_pin_transition\";",
+            f"        index_1({slews});", "    }",
+            f"    power_lut_template (\"{CLOCK_POWER_TEMPLATE}\") {{",
+            "        variable_1 : \"input_transition_time\";",
+            f"        index_1({ch.row_text(ch.SLEWS)});", "    }"]
+
+
+def square_text(kind, values, indent):
+    pad = " " * indent
+    size = len(CONSTRAINT_SLEWS)
+    rows = [values[index * size:(index + 1) * size] for index in range(size)]
+    return [f"{pad}{kind} (\"{CONSTRAINT_TEMPLATE}\") {{",
+            f"{pad}    index_1({ch.row_text(CONSTRAINT_SLEWS)});",
+            f"{pad}    index_2({ch.row_text(CONSTRAINT_SLEWS)});",
+            f"{pad}    values("
+            + (", \\\n" + pad + "        ").join(ch.row_text(row) for row in rows) + ");",
+            f"{pad}}}"]
+
+
+def line_text(kind, template, index, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} (\"{template}\") {{", f"{pad}    index_1({ch.row_text(index)});",
+            f"{pad}    values({ch.row_text(values)});", f"{pad}}}"]
+
+
+def arc_kind(cell, pin, level):
+    # Name an output edge's timing_type and timing_sense
+    if pin == cell.clock:
+        return "rising_edge", "non_unate"
+    control = next(control for control in cell.controls if control.pin == pin)
+    kind = "preset" if level else "clear"
+    follows = level == control.active
+    return kind, "positive_unate" if follows else "negative_unate"
+
+
+def cell_text(cell, tables):
+    if tables is None:
+        raise FlopError(f"{cell.name}: no results to write")
+    leakage = [value for _, value in tables.leakage]
+    lines = [f"    cell (\"{cell.name}\") {{", f"        area : {cell.area:.4f};",
+             f"        cell_leakage_power : {ch.number(sum(leakage) / len(leakage))};"]
+    for when, value in tables.leakage:
+        lines += ["        leakage_power () {", f"            value : {ch.number(value)};",
+                  f"            when : \"{when}\";", "        }"]
+    flipflop = cell.flipflop
+    lines.append("        ff (\"IQ\", \"IQN\") {")
+    for key in ("next_state", "clocked_on", "clear", "preset", "clear_preset_var1",
+                "clear_preset_var2"):
+        if key in flipflop:
+            lines.append(f"            {key} : \"{flipflop[key]}\";")
+    lines.append("        }")
+    lines += ch.pg_pins(cell)
+    power = "VDD" if "VDD" in cell.ports else None
+    ground = "VSS" if "VSS" in cell.ports else None
+    related = ([f"            related_power_pin : \"{power}\";",
+                f"            related_ground_pin : \"{ground}\";"] if power and ground else [])
+    for pin in cell.inputs:
+        rise, fall = tables.capacitance[pin]
+        lines += [f"        pin (\"{pin}\") {{", "            direction : \"input\";"]
+        if pin == cell.clock:
+            lines.append("            clock : \"true\";")
+        lines += [f"            capacitance : {ch.number((rise + fall) / 2)};",
+                  f"            rise_capacitance : {ch.number(rise)};",
+                  f"            fall_capacitance : {ch.number(fall)};",
+                  f"            max_transition : {ch.number(ch.SLEWS[-1])};"] + related
+        if pin == cell.clock:
+            for when, rises, falls in tables.clock_power:
+                lines += ["            internal_power () {", f"                when : \"{when}\";"]
+                lines += line_text("rise_power", CLOCK_POWER_TEMPLATE, ch.SLEWS, rises, 16)
+                lines += line_text("fall_power", CLOCK_POWER_TEMPLATE, ch.SLEWS, falls, 16)
+                lines.append("            }")
+        for constrained, related_pin, kind, edges in tables.constraints:
+            if constrained != pin:
+                continue
+            lines += ["            timing () {",
+                      f"                related_pin : \"{related_pin}\";",
+                      f"                timing_type : \"{TIMING_TYPES[kind]}\";"]
+            for edge, values in sorted(edges.items(), reverse=True):
+                name = f"{EDGE_NAMES[edge]}_constraint"
+                if kind == "pulse":
+                    lines += line_text(name, PULSE_TEMPLATE, CONSTRAINT_SLEWS, values, 16)
+                else:
+                    lines += square_text(name, values, 16)
+            lines.append("            }")
+        lines.append("        }")
+    for output in cell.outputs:
+        lines += [f"        pin (\"{output}\") {{", "            direction : \"output\";",
+                  f"            function : \"{cell.function[output]}\";"] + related
+        arcs = [arc for arc in tables.arcs if arc[1] == output]
+        if arcs:
+            lines.append(f"            max_capacitance : {ch.number(ch.LOADS[-1])};")
+        for pin in [name for name in cell.inputs if any(arc[0] == name for arc in arcs)]:
+            mine = [arc for arc in arcs if arc[0] == pin]
+            kinds = {arc_kind(cell, pin, level) for _, _, level, _ in mine}
+            for kind, sense in sorted(kinds):
+                lines += ["            timing () {", f"                related_pin : \"{pin}\";",
+                          f"                timing_sense : \"{sense}\";",
+                          f"                timing_type : \"{kind}\";"]
+                for _, _, level, table in sorted(mine, key=lambda arc: -arc[2]):
+                    if arc_kind(cell, pin, level) != (kind, sense):
+                        continue
+                    edge = EDGE_NAMES[level]
+                    for name in (f"cell_{edge}", f"{edge}_transition"):
+                        lines += ch.table_text(name, "delay_7_7", table[name], 16)
+                lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines

@@ -1,0 +1,477 @@
+# Flip-flop characteriser: model, bisection, criterion, results and Liberty
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from epstick import build, liberty, spice
+from epstick import characterize as ch
+from epstick import seqchar as sc
+
+TT = spice.CORNERS["tt_025C_1v80"]
+CASES = ch.ROOT / "tests" / "cases" / "seqchar"
+SCHEMATIC = ch.ROOT / "cells" / "ep12_dfbbp_1.spice"
+PORTS = ["D", "CLK", "SET_B", "RESET_B", "Q", "Q_N", "VDD", "VSS", "VPB", "VNB"]
+DIRECTIONS = dict.fromkeys(PORTS[:4], "INPUT") | dict.fromkeys(PORTS[4:6], "OUTPUT") | dict.fromkeys(
+    PORTS[6:], "INOUT")
+FLIPFLOP = {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B", "preset": "!SET_B",
+            "clear_preset_var1": "L", "clear_preset_var2": "L"}
+FUNCTION = {"Q": "IQ", "Q_N": "IQN"}
+
+
+def flop(**changes):
+    flipflop = dict(FLIPFLOP, **changes)
+    return sc.flop_model("ep12_dfbbp_1", PORTS, DIRECTIONS, FUNCTION, flipflop, 48.7968)
+
+
+# Model of the source
+
+def test_source_gives_the_flop():
+    source = build.CellSource(ch.ROOT / "cells" / "ep12_dfbbp_1.py")
+    cell = sc.model_of(source, 48.7968)
+    print(f"{cell.name}: clock {cell.clock}, data {cell.data}, both asserted {cell.both}")
+    assert (cell.clock, cell.data) == ("CLK", "D")
+    assert (cell.clear.pin, cell.clear.active) == ("RESET_B", 0)
+    assert (cell.preset.pin, cell.preset.active) == ("SET_B", 0)
+    assert cell.both == (0, 0)
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("clocked_on", "!CLK", "falling edge"),
+    ("next_state", "D&CLK", "single input"),
+    ("next_state", "!D", "inverted"),
+    ("clear", "!NOPIN", "single input"),
+])
+def test_unsupported_flipflop_fails(key, value, words):
+    with pytest.raises(sc.FlopError, match=words):
+        flop(**{key: value})
+
+
+def test_states_follow_liberty():
+    cell = flop()
+    released = {"D": 1, "CLK": 0, "SET_B": 1, "RESET_B": 1}
+    assert cell.shown(released, 0) == {"Q": 0, "Q_N": 1}
+    assert cell.step(released, 0, "CLK", 1) == (dict(released, CLK=1), 1)
+    assert cell.shown(dict(released, SET_B=0, RESET_B=0), 1) == {"Q": 0, "Q_N": 0}
+    assert cell.step(dict(released, RESET_B=0), 0, "CLK", 1)[1] == 0
+
+
+def test_races_start_where_the_late_order_loses():
+    items = sc.races(flop())
+    found = {(item.kind, item.pin, item.edge, item.start["D"], item.stored): item for item in items}
+    print(f"{len(items)} races")
+    setup = found["setup", "D", 1, 0, 0]
+    assert setup.events == (("D", 1), ("CLK", 1)) and setup.expect == {"Q": 1, "Q_N": 0}
+    hold = found["hold", "D", 1, 0, 1]
+    assert hold.events == (("CLK", 1), ("D", 1)) and hold.expect == {"Q": 0, "Q_N": 1}
+    removal = found["removal", "RESET_B", 1, 1, 0]
+    assert removal.timed is None and removal.expect == {"Q": 0, "Q_N": 1}
+    pulses = [item for item in items if item.kind == "pulse" and item.pin == "SET_B"]
+    assert len(pulses) == 4 and len(items) == 20
+
+
+def test_launches_cover_every_clock_and_data_level():
+    items = sc.launches(flop())
+    preset = [item for item in items if item.pin == "SET_B"]
+    assert len(preset) == 4
+    assert {(item.start["CLK"], item.start["D"]) for item in preset} == {(0, 0), (0, 1), (1, 0),
+                                                                         (1, 1)}
+    assert all(item.switching == {"Q": 1, "Q_N": 0} for item in preset)
+
+
+def test_leakage_states_hold_both_stored_values():
+    states = sc.leakage_states(flop())
+    released = [stored for levels, stored in states if levels["SET_B"] and levels["RESET_B"]]
+    assert sorted(released) == [0] * 4 + [1] * 4
+    assert len(states) == 20
+
+
+@pytest.mark.parametrize("values", [[[0.2, 0.5], [0.3, 0.4]], [[0.3, 0.4], [0.2, 0.5]]])
+def test_slowest_side_state_in_both_orders(values):
+    assert sc.slowest_of(values) == [0.3, 0.5]
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(sc.FlopError):
+        sc.slowest_of([])
+
+
+# Control code run in ngspice on stand-in benches
+
+def control_run(tmp_path, lines, names):
+    text = "\n".join(["* control code alone", "r1 a 0 1", ".control", "set noaskquit", *lines,
+                      "quit", ".endc", ".end"]) + "\n"
+    return spice.run(text, tmp_path, names)
+
+
+class StandIn(sc.FlopDeck):
+    # Each transient passes from the threshold (s) up
+    threshold = 0.0
+
+    def race_transient(self, item):
+        self.lines += [f"let ok = x ge {self.threshold:.12g}", "let ntran = ntran + 1"]
+
+
+def search(tmp_path, threshold, lazy=True, kind="setup", half=sc.HALF_WINDOW, guess=0.0):
+    deck = StandIn(flop(), TT, SCHEMATIC)
+    deck.threshold = threshold
+    item = next(item for item in sc.races(deck.cell) if item.kind == kind)
+    deck.start()
+    deck.lines.append(f"let guess = {guess:g}")
+    deck.bisection(item, "k0p0", half, lazy)
+    deck.expect("transients", "ntran")
+    names = ["ntran", "x", "lo", "hi", "width", "look", "hiok", "phase", "grow", "flag", "steps",
+             "busy", "next", "ok", "guess"]
+    lines = [f"let {name} = 0" for name in names] + deck.lines
+    values = control_run(tmp_path, lines, deck.expected)
+    print(f"threshold {threshold * 1e12:g} ps: {values['k0p0'] * 1e12:g} ps, flag "
+          f"{values['k0p0flag']:g}, {values['k0p0steps']:g} steps")
+    return values
+
+
+@pytest.mark.parametrize("lazy", [True, False])
+@pytest.mark.parametrize("threshold", [37.3e-12, -63.2e-12, 1.4e-9, -2.2e-9])
+def test_bisection_finds_the_least_pass(tmp_path, threshold, lazy):
+    values = search(tmp_path, threshold, lazy)
+    assert values["k0p0flag"] == sc.FOUND
+    assert threshold <= values["k0p0"] <= threshold + sc.RESOLUTION * 1.001
+
+
+def test_trusted_window_takes_seven_steps(tmp_path):
+    values = search(tmp_path, 37.3e-12, lazy=True)
+    assert values["k0p0steps"] == 7
+
+
+@pytest.mark.parametrize("threshold, flag", [(-1.0, sc.NO_FAILURE), (1.0, sc.NO_PASS)])
+def test_window_with_no_failure_or_no_pass_says_so(tmp_path, threshold, flag):
+    values = search(tmp_path, threshold)
+    assert values["k0p0flag"] == flag
+    deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
+    item = sc.races(deck.cell)[0]
+    values["r0j0ok"] = 1
+    with pytest.raises(sc.FlopError, match=sc.FLAG_TEXT[flag]):
+        sc.point_value(deck, values, 0, item, 0, 0)
+
+
+def reach():
+    # Furthest threshold below the guess that the widenings reach
+    windows = [2 * sc.HALF_WINDOW * 2 ** count for count in range(1, sc.MOST_WIDENINGS + 1)]
+    return sc.HALF_WINDOW + sum(windows)
+
+
+@pytest.mark.parametrize("beyond, flag", [(-2e-12, sc.FOUND), (2e-12, sc.NO_FAILURE)])
+def test_widenings_stop_just_past_their_count(tmp_path, beyond, flag):
+    values = search(tmp_path, -(reach() + beyond))
+    assert values["k0p0flag"] == flag
+
+
+@pytest.mark.parametrize("most, flag", [(9, sc.FOUND), (8, sc.TOO_MANY)])
+def test_steps_stop_just_past_their_count(tmp_path, monkeypatch, most, flag):
+    # An eager search of a trusted window: two ends and seven halvings
+    monkeypatch.setattr(sc, "MOST_STEPS", most)
+    values = search(tmp_path, 10.3e-12, lazy=False)
+    assert values["k0p0flag"] == flag
+
+
+def test_pulse_of_no_width_fails_without_a_transient(tmp_path):
+    values = search(tmp_path, -1e-12, kind="pulse", guess=0.0)
+    assert values["k0p0flag"] == sc.FOUND
+    assert 0 < values["k0p0"] <= sc.RESOLUTION * 1.001
+
+
+def judged(tmp_path, item, waves, refs=(100e-12, 100e-12)):
+    # The criterion on stand-in outputs: PWL sources in place of Q and Q_N
+    deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
+    deck.start()
+    deck.judge(item)
+    deck.expect("judged", "ok")
+    lines = ["let ok = 0", "let t1 = 0.5e-9", "let t2 = 1e-9", f"let refq = {refs[0]:g}",
+             f"let refq_n = {refs[1]:g}", "let stop = 2e-9", "tran 1p 2n",
+             "let tend = stop - 1e-12", *deck.lines]
+    text = "\n".join(["* criterion alone", f"vq q 0 pwl({waves[0]})", f"vqn q_n 0 pwl({waves[1]})",
+                      "rq q 0 1k", "rqn q_n 0 1k", ".control", "set noaskquit", *lines, "quit",
+                      ".endc", ".end"]) + "\n"
+    return spice.run(text, tmp_path, ["judged"])["judged"]
+
+
+def edge(start, end, cross, low=0.0, high=1.8, ramp=40e-12):
+    # A straight edge from start to end level whose 50% point is at cross
+    begin = cross - ramp / 2
+    return f"0 {start} {begin:.6g} {start} {begin + ramp:.6g} {end} 9e-9 {end}"
+
+
+CAPTURE = sc.Race("setup", "D", 1, {}, 0, (("D", 1), ("CLK", 1)), 1, {"Q": 1, "Q_N": 0})
+STANDING = sc.Race("removal", "RESET_B", 1, {}, 0, (("CLK", 1), ("RESET_B", 1)), None,
+                   {"Q": 0, "Q_N": 1})
+
+
+@pytest.mark.parametrize("delay, passes", [(109.8e-12, 1), (110.2e-12, 0)])
+def test_push_out_just_inside_and_just_outside(tmp_path, delay, passes):
+    waves = (edge(0, 1.8, 1e-9 + delay), edge(1.8, 0, 1e-9 + 90e-12))
+    assert judged(tmp_path, CAPTURE, waves) == passes
+
+
+@pytest.mark.parametrize("delay, passes", [(109.8e-12, 1), (110.2e-12, 0)])
+def test_push_out_of_the_other_output(tmp_path, delay, passes):
+    waves = (edge(0, 1.8, 1e-9 + 90e-12), edge(1.8, 0, 1e-9 + delay))
+    assert judged(tmp_path, CAPTURE, waves) == passes
+
+
+@pytest.mark.parametrize("level, passes", [(1.625, 1), (1.615, 0)])
+def test_end_level_just_inside_and_just_outside(tmp_path, level, passes):
+    waves = (edge(0, level, 1e-9 + 50e-12), edge(1.8, 0, 1e-9 + 50e-12))
+    assert judged(tmp_path, CAPTURE, waves) == passes
+
+
+@pytest.mark.parametrize("glitch, passes", [(0.175, 1), (0.185, 0)])
+def test_standing_output_glitch_just_inside_and_just_outside(tmp_path, glitch, passes):
+    waves = (f"0 0 1e-9 0 1.05e-9 {glitch} 1.1e-9 0", "0 1.8 3e-9 1.8")
+    assert judged(tmp_path, STANDING, waves) == passes
+
+
+@pytest.mark.parametrize("delays", [(120e-12, 150e-12), (150e-12, 120e-12)])
+def test_reference_settles_by_the_slower_output(tmp_path, delays):
+    # Q and Q_N stand-ins switch at fixed times; the clock's 50% point is t2
+    deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
+    deck.start()
+    ramp = sc.ramp_of(0.01)
+    t2 = sc.QUIET + ramp / 2 + ramp + sc.LONG
+    deck.lines += [f"let ramp1 = {ramp:g}", f"let ramp2 = {ramp:g}"]
+    deck.reference(sc.races(deck.cell)[0], "r0j0")
+    deck.expect("settled", "settle")
+    deck.expect("slowest", "slowest")
+    names = ["ok", "x", "t1", "t2", "tlast", "stop", "tmax", "tend", "ntran", "settle", "slowest"]
+    lines = [f"let {name} = 0" for name in names] + [f"let quiet = {sc.QUIET:g}"] + deck.lines
+    waves = (edge(0, 1.8, t2 + delays[0]), edge(1.8, 0, t2 + delays[1]))
+    text = "\n".join(["* reference alone", "vd d 0 pwl(0 0 1 0)", "vclk clk 0 pwl(0 0 1 0)",
+                      f"vq q 0 pwl({waves[0]})", f"vqn q_n 0 pwl({waves[1]})", "rq q 0 1k",
+                      "rqn q_n 0 1k", ".control", "set noaskquit", *lines, "quit", ".endc",
+                      ".end"]) + "\n"
+    values = spice.run(text, tmp_path, [name.lower() for name in deck.expected])
+    print(values)
+    assert values["r0j0ok"] == 1
+    assert values["r0j0q"] == pytest.approx(delays[0], abs=0.5e-12)
+    assert values["slowest"] == pytest.approx(max(delays), abs=0.5e-12)
+    assert values["settled"] == pytest.approx(sc.SETTLE_DELAYS * max(delays) + sc.QUIET,
+                                              abs=1e-12)
+
+
+# Results
+
+def made_up_results(deck):
+    # A plausible figure for every name the deck prints
+    results = {}
+    for index in range(deck.state_count):
+        for output, level in deck.states[index].items():
+            results[f"s{index}{output.lower()}"] = level * TT.vdd
+    for name in deck.expected:
+        name = name.lower()
+        if name in results:
+            continue
+        if name.startswith("leak"):
+            results[name] = 0.03
+        elif name.endswith("flag"):
+            results[name] = sc.FOUND
+        elif re.fullmatch(r"r\d+j\d+ok", name):
+            results[name] = 1
+        elif re.fullmatch(r"c\d+[ab]", name):
+            results[name] = 2e-15 * TT.vdd
+        elif re.fullmatch(r"w\d+s\d+[ab]", name):
+            results[name] = -10e-15
+        else:
+            results[name] = 100e-12
+    return results
+
+
+def test_every_printed_figure_is_read(tmp_path):
+    deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
+    deck.text()
+    results = made_up_results(deck)
+    tables = sc.tables(deck, results)
+    print(f"{len(deck.expected)} figures, {len(tables.arcs)} arcs, "
+          f"{len(tables.constraints)} constraint tables")
+    assert len(tables.arcs) == 8
+    assert {kind for _, _, kind, _ in tables.constraints} == set(sc.TIMING_TYPES)
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("s0q", 0.9, "shows Q"),
+    ("r0j0ok", 0, "no reference delay"),
+    ("k3p4flag", sc.NO_FAILURE, "holds no failure"),
+    ("a0p0dq", -1e-12, "not positive"),
+    ("leak3", -1e-3, "beyond the residue"),
+])
+def test_wrong_figures_fail(name, value, words):
+    deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
+    deck.text()
+    results = made_up_results(deck)
+    results[name] = value
+    with pytest.raises(ch.CharacterizeError, match=words):
+        sc.tables(deck, results)
+
+
+def test_missing_figure_fails():
+    deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
+    deck.text()
+    results = made_up_results(deck)
+    del results["k0p0"]
+    with pytest.raises(sc.FlopError, match="no figure k0p0"):
+        sc.tables(deck, results)
+
+
+def test_garbled_ngspice_output_fails():
+    log = (CASES / "garbled_ngspice.txt").read_text()
+    with pytest.raises(spice.SpiceError, match="k0p0"):
+        spice.parse(log, ["s0q", "s0q_n", "leak0", "r0j0ok", "k0p0", "k0p0flag", "transients"])
+
+
+def test_deck_runs_one_process_with_a_loop():
+    deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
+    text = deck.text()
+    print(f"{len(text.splitlines())} lines, {text.count('while busy')} searches")
+    assert text.splitlines()[0] == "* ep12_dfbbp_1 sequential characterisation at tt_025C_1v80"
+    assert text.count(".control") == 1
+    assert text.count("while busy") == 8 * 9 + 12 * 3
+    assert re.search(r"^\.ic .*v\(xdut\.m\)=\{ic_m\}", text, re.M)
+
+
+# Liberty of a made-up result set
+
+def small_tables():
+    values = [0.1 * (index + 1) for index in range(len(ch.SLEWS) * len(ch.LOADS))]
+    arcs = [("CLK", "Q", 1, {"cell_rise": values, "rise_transition": values}),
+            ("CLK", "Q", 0, {"cell_fall": values, "fall_transition": values}),
+            ("SET_B", "Q", 1, {"cell_rise": values, "rise_transition": values}),
+            ("RESET_B", "Q", 0, {"cell_fall": values, "fall_transition": values}),
+            ("CLK", "Q_N", 0, {"cell_fall": values, "fall_transition": values}),
+            ("CLK", "Q_N", 1, {"cell_rise": values, "rise_transition": values}),
+            ("SET_B", "Q_N", 0, {"cell_fall": values, "fall_transition": values}),
+            ("RESET_B", "Q_N", 1, {"cell_rise": values, "rise_transition": values})]
+    square = [0.01 * (index + 1) for index in range(9)]
+    constraints = [("D", "CLK", "setup", {1: square, 0: square}),
+                   ("D", "CLK", "hold", {1: square, 0: square}),
+                   ("RESET_B", "CLK", "recovery", {1: square}),
+                   ("RESET_B", "CLK", "removal", {1: square}),
+                   ("SET_B", "CLK", "recovery", {1: square}),
+                   ("SET_B", "CLK", "removal", {1: square}),
+                   ("CLK", "CLK", "pulse", {1: [0.3, 0.4, 2.0], 0: [0.35, 0.45, 2.1]}),
+                   ("RESET_B", "RESET_B", "pulse", {0: [0.3, 0.4, 2.0]}),
+                   ("SET_B", "SET_B", "pulse", {0: [0.3, 0.4, 2.0]})]
+    capacitance = {pin: (0.002, 0.003) for pin in PORTS[:4]}
+    power = [("!D&SET_B&RESET_B", [0.02] * 7, [0.03] * 7),
+             ("D&SET_B&RESET_B", [0.02] * 7, [0.03] * 7)]
+    leakage = [("D&!CLK&SET_B&RESET_B&Q&!Q_N", 0.03), ("D&!CLK&SET_B&RESET_B&!Q&Q_N", 0.02)]
+    return sc.FlopTables(leakage, capacitance, arcs, constraints, power)
+
+
+def timing_groups(text, pin):
+    body = liberty.block(text, 'cell ("ep12_dfbbp_1")', "ep12_dfbbp_1")
+    pin_body = liberty.block(body, f'pin ("{pin}")', pin)
+    return liberty.groups(pin_body, "timing", pin)
+
+
+def test_ff_group_and_arcs_are_written():
+    cell = flop()
+    text = ch.liberty(TT, [cell], {cell.name: small_tables()})
+    body = liberty.block(text, 'cell ("ep12_dfbbp_1")', "ep12_dfbbp_1")
+    ff = liberty.block(body, "ff (", "ff")
+    for key, value in FLIPFLOP.items():
+        assert f'{key} : "{value}";' in ff
+    assert 'clock : "true";' in liberty.block(body, 'pin ("CLK")', "CLK")
+    assert [pin for pin, _, _ in liberty.cell_pins(text, cell.name)] == PORTS[:6]
+    kinds = {}
+    for pin in ("Q", "Q_N"):
+        for group in timing_groups(text, pin):
+            related = re.search(r'related_pin : "(\w+)"', group).group(1)
+            kind = re.search(r'timing_type : "(\w+)"', group).group(1)
+            sense = re.search(r'timing_sense : "(\w+)"', group).group(1)
+            tables = re.findall(r"(cell_rise|cell_fall) \(", group)
+            kinds[pin, related] = (kind, sense, tables)
+    print(kinds)
+    assert kinds["Q", "CLK"] == ("rising_edge", "non_unate", ["cell_rise", "cell_fall"])
+    assert kinds["Q", "SET_B"] == ("preset", "negative_unate", ["cell_rise"])
+    assert kinds["Q", "RESET_B"] == ("clear", "positive_unate", ["cell_fall"])
+    assert kinds["Q_N", "SET_B"] == ("clear", "positive_unate", ["cell_fall"])
+    assert kinds["Q_N", "RESET_B"] == ("preset", "negative_unate", ["cell_rise"])
+    setup = [group for group in timing_groups(text, "D") if "setup_rising" in group][0]
+    assert liberty.table_value(setup, "rise_constraint", (2, 0), "setup") == pytest.approx(0.07)
+    pulse = [group for group in timing_groups(text, "CLK") if "min_pulse_width" in group][0]
+    assert 'rise_constraint ("pulse_3")' in pulse and 'fall_constraint ("pulse_3")' in pulse
+
+
+def test_opensta_reads_the_flop_without_warning(tmp_path):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    cell = flop()
+    path = tmp_path / "flop.lib"
+    path.write_text(ch.liberty(TT, [cell], {cell.name: small_tables()}))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    assert not re.search(r"warning|error", result.stdout + result.stderr, re.I)
+
+
+def test_missing_results_fail():
+    with pytest.raises(sc.FlopError, match="no results"):
+        sc.cell_text(flop(), None)
+
+
+# A figure sign-off never simulates again, against a bench of its own
+
+def scan(tmp_path, offsets, name, step):
+    # Each offset of D's 50% point before CLK's, Q's and Q_N's end levels and last crossings
+    vdd, ramp, clock = TT.vdd, sc.ramp_of(1.5), 3e-9
+    clock_ramp = sc.ramp_of(0.01)
+    starts = [clock - offset - ramp / 2 for offset in offsets]
+    text = (CASES / "setup_scan.sp").read_text().format(
+        models="\n".join(spice.model_lines(TT)), netlist=SCHEMATIC, vdd=f"{vdd:g}",
+        clock_start=f"{clock - clock_ramp / 2:.6g}", clock_end=f"{clock + clock_ramp / 2:.6g}",
+        starts=" ".join(f"{start:.6g}" for start in starts), ramp=f"{ramp:.6g}",
+        step=f"{step:g}", stop=f"{clock + 1e-9:.6g}", read=f"{clock + 1e-9 - 1e-12:.6g}",
+        half=f"{vdd / 2:g}")
+    work = tmp_path / name
+    work.mkdir()
+    (work / ".spiceinit").write_text(spice.SPICEINIT)
+    (work / "scan.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "scan.sp"], cwd=work, capture_output=True,
+                            text=True, timeout=600)
+    rows = re.findall(r"^scan(\d+) = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", result.stdout, re.M)
+    assert result.returncode == 0 and len(rows) == len(offsets), result.stdout[-2000:]
+    found = []
+    for offset, (_, _, q, q_n, rise, fall) in zip(offsets, rows):
+        captured = float(q) > 0.9 * vdd and float(q_n) < 0.1 * vdd and float(rise) > 0
+        found.append((offset, captured, float(rise) - clock, float(fall) - clock))
+    return found
+
+
+def test_setup_at_a_point_signoff_never_takes(tmp_path):
+    # D rising at 1.5 ns against a 10 ps clock: the last row, which sign-off's
+    # constraint check never draws. The scan steps 20 ps with 10 ps time steps,
+    # then 1 ps with 2 ps time steps. The two agree within 5 ps, the spread that
+    # the characteriser's longer time steps give; twice the setup, or the
+    # falling edge's, lies hundreds of ps away.
+    cell = sc.model_of(build.CellSource(ch.ROOT / "cells" / "ep12_dfbbp_1.py"), 48.7968)
+    item = next(item for item in sc.races(cell) if (item.kind, item.edge) == ("setup", 1))
+    figure = sc.measure_point(cell, TT, SCHEMATIC, tmp_path / "point", item, 2, 0) * 1e-9
+    print(f"characteriser: setup {figure * 1e12:.1f} ps")
+
+    (_, _, reference_q, reference_q_n), = scan(tmp_path, [1.6e-9], "reference", 2e-12)
+    assert reference_q > 0 and reference_q_n > 0
+
+    def passing(row):
+        offset, captured, delay_q, delay_q_n = row
+        return captured and delay_q <= 1.1 * reference_q and delay_q_n <= 1.1 * reference_q_n
+
+    coarse = scan(tmp_path, [step * 20e-12 for step in range(-10, 41)], "coarse", 10e-12)
+    first = next(row[0] for row in coarse if passing(row))
+    assert not passing(coarse[0])
+    fine = scan(tmp_path, [first - step * 1e-12 for step in range(26)], "fine", 2e-12)
+    least = min(row[0] for row in fine if passing(row))
+    assert not passing(fine[-1])
+    print(f"scan: setup {least * 1e12:.1f} ps, clock to Q {reference_q * 1e12:.1f} ps")
+    assert abs(figure - least) <= 5e-12
