@@ -622,6 +622,102 @@ leakage state within a factor of 1.35 with no absolute margin, so a logic cell
 with a state at the floor would fail there. The tie has no input and is not
 compared, and the cells with no logic stand on their own benches.
 
+Flip-flops
+~~~~~~~~~~
+
+A cell whose source gives a ``FLIPFLOP`` is characterised by
+``epstick.seqchar``, with one deck for each corner that runs in a single ngspice
+process. Every bench starts from a stored state. An operating point with clear
+or preset asserted stores the value, a second one at the bench's own input
+levels gives every inner net, and ``alterparam`` and ``reset`` pass these nets
+to the ``.ic`` of the transients that follow. The Liberty entry of
+ep12_dfbbp_1 holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Pins
+     - Table
+   * - ``ff ("IQ", "IQN")``
+     - next_state, clocked_on, clear, preset and both clear_preset_var from
+       ``FLIPFLOP``
+     -
+   * - rising_edge, non_unate
+     - CLK to Q and Q_N
+     - 7 by 7, clock slew by load
+   * - preset, negative_unate
+     - SET_B to Q, RESET_B to Q_N
+     - 7 by 7, rise only
+   * - clear, positive_unate
+     - RESET_B to Q, SET_B to Q_N
+     - 7 by 7, fall only
+   * - setup_rising, hold_rising
+     - D against CLK, both edges of D
+     - 3 by 3, data slew by clock slew (10, 122 and 1500 ps)
+   * - recovery_rising, removal_rising
+     - SET_B and RESET_B against CLK
+     - 3 by 3
+   * - min_pulse_width
+     - CLK high and low, SET_B and RESET_B low
+     - one value for each of the three slews
+   * - internal_power
+     - CLK, with D held at the stored value and SET_B and RESET_B high
+     - rise and fall energy by clock slew
+   * - leakage_power
+     - every input vector with each value it can store (20 states)
+     -
+
+SET_B to Q_N is a clear arc and RESET_B to Q_N a preset arc, as in the kit's
+Liberty, because a preset arc times an output that rises and a clear arc one
+that falls. The set and reset tables are the slowest of the four clock and
+data levels. The states with SET_B and RESET_B both low are left out of them,
+as sign-off's arcs check leaves them out. Pin capacitance is the largest of
+two states for each pin: D reads 5.6 fF at tt while the master latch is open
+and 1.3 fF while it is closed.
+
+A constraint is the least offset between the 50% points of its two edges at
+which the cell passes. A capture passes when every output ends within 10% of
+VDD of its rail, with a delay no more than 10% above the delay at an offset
+1.5 ns beyond both ramps. A removal passes when neither output moves by more
+than 10% of VDD. A pulse width is found the same way on the width of the
+pulse, and a pulse shorter than its ramp is the triangle of its two ramps.
+Each race starts from a stored value that the other order of its edges would
+leave different, and each table is the largest over the races that fill it.
+The search is a bisection with counts, never times, as its limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Resolution
+     - 1 ps
+   * - Window
+     - 64 ps either side of a guess from the neighbouring grid points (seven
+       steps); 256 ps, with the window's ends checked first, for the first
+       point of a table, a step onto the 1.5 ns slew and each new slew of a
+       pulse
+   * - Window with no failure or no pass
+     - doubled outwards, at most 8 times; then the characteriser stops and
+       names the table and grid point
+   * - Transients
+     - at most 60 for one grid point
+
+Each deck prints its count of transients and its time, and the workers take
+the decks with the most transients first. At commit cb902a4, on the layout of
+commit 9b5a123, ``python -m epstick.characterize tt_025C_1v80 ss_100C_1v60
+--cells ep12_dfbbp_1 --workers 1`` ran 1498 transients in 136 s at tt and 1577
+in 142 s at ss, one deck after the other on one core of a shared machine.
+Each deck must finish within 4 minutes on one core.
+
+The constraint transients step at most 1/150 of their length, but never less
+than 20 ps, which can move a constraint by a few ps. ``tests/test_seqchar.py``
+compares the setup of D rising at a data slew of 1.5 ns and a clock slew of
+10 ps, a grid point that sign-off's check never draws, with a scan of its own
+at 1 ps offsets and 2 ps time steps on the schematic netlist. The
+characteriser gives 175 ps and the scan 177 ps, and the test allows 5 ps.
+
 ``epstick.verilog`` writes the functional models with a ``specify`` block whose
 delays are the tt Liberty's cell_rise and cell_fall at the third slew (53 ps)
 and the third load (3.6 fF).
