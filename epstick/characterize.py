@@ -427,6 +427,8 @@ def cell_text(cell, results):
 
 
 def liberty(corner, cells, results):
+    from epstick import seqchar
+
     name = f"{LIBRARY}__{corner.name}"
     axes = [f"        variable_1 : \"input_net_transition\";",
             f"        variable_2 : \"total_output_net_capacitance\";",
@@ -464,8 +466,6 @@ def liberty(corner, cells, results):
              "    default_max_transition : 1.5;",
              "    lu_table_template (\"delay_7_7\") {"] + axes + ["    }",
              "    power_lut_template (\"power_7_7\") {"] + power_axes + ["    }"]
-    from epstick import seqchar
-
     lines += seqchar.templates()
     for cell in cells:
         if isinstance(cell, seqchar.FlopModel):
