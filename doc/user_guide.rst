@@ -722,6 +722,24 @@ characteriser gives 175 ps and the scan 177 ps, and the test allows 5 ps.
 delays are the tt Liberty's cell_rise and cell_fall at the third slew (53 ps)
 and the third load (3.6 fF).
 
+A flip-flop's ``specify`` block is read from the timing groups of its tt
+Liberty entry. The clock, preset and clear arcs use the same point as the
+logic cells. ``$setuphold`` and ``$recrem`` take the middle of their 3 by 3
+tables, where both pins have a slew of 122 ps, and ``$width`` takes the middle
+slew of its table. Each check on the clock is guarded by ``&&& enabled``,
+which is low while SET_B or RESET_B is asserted, as in the kit's models. The
+checks carry no notifier, so a violation never drives Q to x. Icarus Verilog
+applies the path delays under ``-gspecify`` but skips the timing checks with a
+warning.
+
+``tests/test_release_orders.py`` drives the model with the 31 phases of the
+schematic bench of ep12_dfbbp_1 and compares Q and Q_N at the end of each
+phase with ngspice on the schematic netlist at tt. Both release orders (RESET_B
+released first while SET_B is low, and the reverse) must agree, and a model
+that wakes only on the edges of SET_B and RESET_B
+(``tests/cases/verilog/ep12_dfbbp_1_edge.v``) must first depart from the
+circuit at exactly those two phases.
+
 ``make datasheets`` takes the nearest sky130_fd_sc_hd cells through ``signoff
 extract`` too, runs the same benches on them at tt, and writes a page for every
 ep12 cell with a plot of delay against load. Every figure is read at the third

@@ -1,6 +1,7 @@
 # Reading Liberty files
 
 import re
+from dataclasses import dataclass
 
 # Specify delays and datasheet figures are read at this table point, the third
 # slew (53 ps) and the third load (3.6 fF), near a fanout of one
@@ -122,3 +123,55 @@ def pin_number(text, cell, pin, name):
     if not value:
         raise LibertyError(f"{cell}: pin {pin} has no {name}")
     return float(value.group(1))
+
+
+@dataclass(frozen=True)
+class Timing:
+    pin: str
+    related: str
+    kind: str
+    sense: str
+    tables: dict
+
+
+def attribute(body, name):
+    match = re.search(rf"(?<!\w){name}\s*:\s*\"?([\w.+-]+)\"?\s*;", body)
+    return match.group(1) if match else None
+
+
+def table_rows(body, name, where):
+    # Every row of a values table, one row for a one-index table
+    values = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)
+    if not values:
+        raise LibertyError(f"{where}: the {name} table has no values")
+    rows = re.findall(r"\"([^\"]*)\"", values.group(1))
+    try:
+        table = [[float(value) for value in row.split(",")] for row in rows]
+    except ValueError as error:
+        raise LibertyError(f"{where}: cannot read the {name} table") from error
+    if not table or any(len(row) != len(table[0]) for row in table):
+        raise LibertyError(f"{where}: the {name} table is not rectangular")
+    return table
+
+
+def timing_groups(text, cell):
+    # Every timing group of a cell's output and input pins, with its tables
+    body = block(text, f"cell (\"{cell}\")", cell)
+    found = []
+    for match in PIN.finditer(body):
+        pin = match.group(1)
+        pin_body = block(body[match.start():], match.group(0), cell)
+        for timing in groups(pin_body, "timing", f"{cell} pin {pin}"):
+            related = attribute(timing, "related_pin")
+            if not related:
+                raise LibertyError(f"{cell}: a timing group of {pin} has no related_pin")
+            where = f"{cell} {related} to {pin}"
+            tables = {}
+            for head in re.finditer(r"(\w+)\s*\(\s*\"[^\"]*\"\s*\)\s*\{", timing):
+                end = closing(timing, head.end() - 1, f"{where}: {head.group(1)}")
+                tables[head.group(1)] = table_rows(timing[head.end():end], head.group(1), where)
+            if not tables:
+                raise LibertyError(f"{where}: the timing group has no table")
+            found.append(Timing(pin, related, attribute(timing, "timing_type") or "combinational",
+                                attribute(timing, "timing_sense") or "", tables))
+    return found

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from epstick.liberty import LibertyError, delays as liberty_delays
+from epstick.liberty import SPECIFY_POINT, LibertyError, delays as liberty_delays, timing_groups
 
 ROOT = Path(__file__).resolve().parent.parent
 DIRECTIONS = {
@@ -91,16 +91,127 @@ def state_lines(module, flipflop):
     return primitives, lines
 
 
-def write_model(module, function=None, delays=None, flipflop=None):
+# Constraints are read at the middle of their 3 by 3 tables (122 ps on both pins) and
+# pulse widths at the middle slew; delays at the logic cells' point
+CONSTRAINT_POINT = (1, 1)
+PULSE_POINT = 1
+CLOCK_EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+SETUP_HOLD = {"setup_rising": "posedge", "setup_falling": "negedge"}
+RECOVERY = {"recovery_rising": "posedge", "recovery_falling": "negedge"}
+
+
+def asserting_edge(module, flipflop, pin):
+    # The edge of pin that asserts clear or preset, from the ff group's expressions
+    for key in ("clear", "preset"):
+        text = flipflop.get(key, "").replace(" ", "")
+        if text == f"!{pin}":
+            return "negedge"
+        if text == pin:
+            return "posedge"
+    raise VerilogError(f"{module.name}: {pin} is neither the clear nor the preset of the ff group")
+
+
+def data_source(module, flipflop):
+    # The first input named by next_state, the data pin of the clock arcs
+    for name in re.findall(r"[A-Za-z_]\w*", flipflop["next_state"]):
+        if name in module.ports:
+            return name
+    raise VerilogError(f"{module.name}: next_state names no input")
+
+
+def table_entry(timing, name, point, module):
+    table = timing.tables.get(name)
+    if table is None:
+        raise VerilogError(f"{module.name}: {timing.related} to {timing.pin} "
+                           f"({timing.kind}) has no {name} table")
+    try:
+        return table[point[0]][point[1]] if len(table) > 1 else table[0][point[1]]
+    except IndexError as error:
+        raise VerilogError(f"{module.name}: the {name} table of {timing.related} to "
+                           f"{timing.pin} is smaller than the point {point}") from error
+
+
+def flipflop_specify(module, flipflop, function, timings):
+    # Arcs, then setup and hold, recovery and removal, and pulse widths
+    polarity = {"IQ": "+:", "IQN": "-:"}
+    source = data_source(module, flipflop)
+    paths, checks = [], []
+    constraints = {}
+    for timing in timings:
+        if timing.kind in CLOCK_EDGES:
+            if function.get(timing.pin) not in polarity:
+                raise VerilogError(f"{module.name}: {timing.pin} is neither IQ nor IQN")
+            rise = table_entry(timing, "cell_rise", SPECIFY_POINT, module)
+            fall = table_entry(timing, "cell_fall", SPECIFY_POINT, module)
+            paths.append(f"    ({CLOCK_EDGES[timing.kind]} {timing.related} => ({timing.pin} "
+                         f"{polarity[function[timing.pin]]} {source})) = ({rise:.4f}, {fall:.4f});")
+        elif timing.kind in ("clear", "preset"):
+            sense = {"positive_unate": "+:", "negative_unate": "-:"}.get(timing.sense)
+            if not sense:
+                raise VerilogError(f"{module.name}: {timing.related} to {timing.pin} has the "
+                                   f"sense {timing.sense!r}, not a unate one")
+            values = [table_entry(timing, name, SPECIFY_POINT, module)
+                      for name in ("cell_rise", "cell_fall") if name in timing.tables]
+            if not values:
+                raise VerilogError(f"{module.name}: {timing.related} to {timing.pin} has no delay")
+            edge = asserting_edge(module, flipflop, timing.related)
+            paths.append(f"    ({edge} {timing.related} => ({timing.pin} {sense} {timing.related})) = "
+                         f"({', '.join(f'{value:.4f}' for value in values)});")
+        elif timing.kind in ("min_pulse_width", "combinational"):
+            if timing.kind == "combinational":
+                raise VerilogError(f"{module.name}: {timing.related} to {timing.pin} is "
+                                   f"combinational in a flip-flop")
+            for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                if name in timing.tables:
+                    width = table_entry(timing, name, (0, PULSE_POINT), module)
+                    guard = " &&& enabled" if timing.pin == flipflop["clocked_on"] else ""
+                    checks.append(f"    $width({edge} {timing.pin}{guard}, {width:.4f});")
+        else:
+            constraints[(timing.pin, timing.related, timing.kind)] = timing
+
+    # Pair setup with hold and recovery with removal
+    for (pin, related, kind), setup in sorted(constraints.items()):
+        if kind in SETUP_HOLD:
+            hold = constraints.get((pin, related, kind.replace("setup", "hold")))
+            if hold is None:
+                raise VerilogError(f"{module.name}: {pin} has a setup but no hold on {related}")
+            for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                checks.append(f"    $setuphold({SETUP_HOLD[kind]} {related} &&& enabled, "
+                              f"{edge} {pin}, "
+                              f"{table_entry(setup, name, CONSTRAINT_POINT, module):.4f}, "
+                              f"{table_entry(hold, name, CONSTRAINT_POINT, module):.4f});")
+        elif kind in RECOVERY:
+            removal = constraints.get((pin, related, kind.replace("recovery", "removal")))
+            if removal is None:
+                raise VerilogError(f"{module.name}: {pin} has a recovery but no removal on "
+                                   f"{related}")
+            release = {"negedge": "posedge", "posedge": "negedge"}[
+                asserting_edge(module, flipflop, pin)]
+            checks.append(f"    $recrem({release} {pin}, {RECOVERY[kind]} {related}, "
+                          f"{table_entry(setup, 'rise_constraint', CONSTRAINT_POINT, module):.4f}, "
+                          f"{table_entry(removal, 'rise_constraint', CONSTRAINT_POINT, module):.4f});")
+        elif not kind.startswith(("hold", "removal")):
+            raise VerilogError(f"{module.name}: no Verilog check for the timing type {kind}")
+    if not paths:
+        raise VerilogError(f"{module.name}: the Liberty gives the flip-flop no arcs")
+
+    # Checks on the clock apply only while neither clear nor preset is asserted
+    return (["  wire enabled = ~clear & ~preset;", "  specify"] + paths + checks
+            + ["  endspecify"])
+
+
+def write_model(module, function=None, delays=None, flipflop=None, timings=None):
     # Ports and directions from the Hdl21 source, supplies included
     function = function or {}
     names = list(module.ports)
     primitives, states = [], []
     if flipflop:
         if delays:
-            raise VerilogError(f"{module.name}: a flip-flop's specify block comes with its "
-                               f"characterisation, so it takes no delays yet")
+            raise VerilogError(f"{module.name}: a flip-flop takes its specify block from "
+                               f"its timing groups, not from combinational delays")
         primitives, states = state_lines(module, flipflop)
+        if timings is not None:
+            states += flipflop_specify(module, flipflop, function, timings)
     lines = [f"// {module.name} model, written by epstick.verilog",
              "`timescale 1ns / 1ps",
              *primitives,
@@ -139,10 +250,12 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         for source in find_cells(ROOT / "cells", args.cells or None):
             if source.flipflop:
+                timings = timing_groups(text, source.name)
                 (out / f"{source.name}.v").write_text(
-                    write_model(source.module, source.function, flipflop=source.flipflop))
-                print(f"{source.name}: functional model, no specify block until the flip-flop "
-                      f"is characterised", flush=True)
+                    write_model(source.module, source.function, flipflop=source.flipflop,
+                                timings=timings))
+                print(f"{source.name}: specify block from {len(timings)} timing groups",
+                      flush=True)
                 continue
             delays = liberty_delays(text, source.name) if source.function else {}
             (out / f"{source.name}.v").write_text(

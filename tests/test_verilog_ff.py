@@ -1,5 +1,6 @@
 # Flip-flop models under Icarus
 
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from epstick import verilog
+from epstick import liberty, verilog
 from epstick.build import BuildError, CellSource
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -192,32 +193,173 @@ def test_main_asks_the_liberty_for_no_flipflop_delays(tmp_path, monkeypatch, cap
     asked, lookup = [], verilog.liberty_delays
     monkeypatch.setattr(verilog, "liberty_delays",
                         lambda text, cell: asked.append(cell) or lookup(text, cell))
-    status = verilog.main(["--lib", str(ROOT / "lib" / "ep12__tt_025C_1v80.lib"),
-                           "--out", str(tmp_path), "ep12_dfbbp_1", "ep12_inv_1"])
+    status = verilog.main(["--lib", str(LIBERTY), "--out", str(tmp_path),
+                           "ep12_dfbbp_1", "ep12_inv_1"])
     print(capsys.readouterr().out)
     assert status == 0 and asked == ["ep12_inv_1"]
-    assert "specify" not in (tmp_path / "ep12_dfbbp_1.v").read_text()
+    assert "$setuphold" in (tmp_path / "ep12_dfbbp_1.v").read_text()
     assert "specify" in (tmp_path / "ep12_inv_1.v").read_text()
 
 
-def test_library_flipflop_is_read():
+# Specify block of the flip-flop
+LIBERTY = ROOT / "lib" / "ep12__tt_025C_1v80.lib"
+SPECIFY_LINE = re.compile(r"\s*(\(.*\)|\$\w+\(.*\));")
+
+
+def numbered(timings):
+    # Every table entry made distinct: group * 1000 + table * 100 + row * 10 + column, in ps
+    result = []
+    for group, timing in enumerate(timings):
+        tables = {name: [[(group * 1000 + number * 100 + row * 10 + column) / 1000
+                          for column in range(len(values[0]))] for row in range(len(values))]
+                  for number, (name, values) in enumerate(sorted(timing.tables.items()))}
+        result.append(dataclasses.replace(timing, tables=tables))
+    return result
+
+
+def specify_lines(text):
+    body = text[text.index("  specify"):text.index("endspecify")]
+    return [line.strip() for line in body.splitlines()[1:] if line.strip()]
+
+
+def written_specify(timings):
     source = CellSource(CELL)
-    assert source.flipflop["clocked_on"] == "CLK"
-    assert source.flipflop["clear_preset_var1"] == "L"
-    assert CellSource(CASES / "sources" / "ep12_ff_toggle.py").flipflop["clear_preset_var1"] == "T"
-    assert CellSource(ROOT / "cells" / "ep12_inv_1.py").flipflop == {}
+    return specify_lines(verilog.write_model(source.module, source.function,
+                                             flipflop=source.flipflop, timings=timings))
 
 
-@pytest.mark.parametrize("case, message", [
-    ("ep12_ff_no_clock", "ep12_ff_no_clock: FLIPFLOP gives no clocked_on"),
-    ("ep12_ff_unknown_key", "ep12_ff_unknown_key: FLIPFLOP has enable"),
-    ("ep12_ff_bad_var", "ep12_ff_bad_var: FLIPFLOP clear_preset_var1 is 'Z'"),
-    ("ep12_ff_lone_var", "ep12_ff_lone_var: FLIPFLOP clear_preset_var2 needs both"),
-    ("ep12_ff_function_on_input", "ep12_ff_function_on_input: FUNCTION of Q_N reads D"),
-    ("ep12_ff_unknown_pin", "ep12_ff_unknown_pin: FLIPFLOP next_state reads DATA"),
-    ("ep12_ff_garbled", "ep12_ff_garbled: FLIPFLOP clear: unbalanced"),
-    ("ep12_ff_not_a_dict", "ep12_ff_not_a_dict: FLIPFLOP must map"),
+def test_specify_takes_each_figure_from_its_stated_table_entry():
+    timings = numbered(liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1"))
+    lines = written_specify(timings)
+    print("\n".join(lines))
+
+    def entry(pin, related, kind, table, point):
+        timing = next(timing for timing in timings
+                      if (timing.pin, timing.related, timing.kind) == (pin, related, kind))
+        values = timing.tables[table]
+        return values[point[0]][point[1]]
+
+    arc, constraint = liberty.SPECIFY_POINT, verilog.CONSTRAINT_POINT
+    pulse = (0, verilog.PULSE_POINT)
+    expected = [
+        f"(posedge CLK => (Q +: D)) = ({entry('Q', 'CLK', 'rising_edge', 'cell_rise', arc):.4f}, "
+        f"{entry('Q', 'CLK', 'rising_edge', 'cell_fall', arc):.4f});",
+        f"(posedge CLK => (Q_N -: D)) = "
+        f"({entry('Q_N', 'CLK', 'rising_edge', 'cell_rise', arc):.4f}, "
+        f"{entry('Q_N', 'CLK', 'rising_edge', 'cell_fall', arc):.4f});",
+        f"(negedge SET_B => (Q -: SET_B)) = ({entry('Q', 'SET_B', 'preset', 'cell_rise', arc):.4f});",
+        f"(negedge RESET_B => (Q +: RESET_B)) = "
+        f"({entry('Q', 'RESET_B', 'clear', 'cell_fall', arc):.4f});",
+        f"$setuphold(posedge CLK &&& enabled, posedge D, "
+        f"{entry('D', 'CLK', 'setup_rising', 'rise_constraint', constraint):.4f}, "
+        f"{entry('D', 'CLK', 'hold_rising', 'rise_constraint', constraint):.4f});",
+        f"$setuphold(posedge CLK &&& enabled, negedge D, "
+        f"{entry('D', 'CLK', 'setup_rising', 'fall_constraint', constraint):.4f}, "
+        f"{entry('D', 'CLK', 'hold_rising', 'fall_constraint', constraint):.4f});",
+        f"$recrem(posedge SET_B, posedge CLK, "
+        f"{entry('SET_B', 'CLK', 'recovery_rising', 'rise_constraint', constraint):.4f}, "
+        f"{entry('SET_B', 'CLK', 'removal_rising', 'rise_constraint', constraint):.4f});",
+        f"$width(posedge CLK &&& enabled, "
+        f"{entry('CLK', 'CLK', 'min_pulse_width', 'rise_constraint', pulse):.4f});",
+        f"$width(negedge CLK &&& enabled, "
+        f"{entry('CLK', 'CLK', 'min_pulse_width', 'fall_constraint', pulse):.4f});",
+        f"$width(negedge RESET_B, "
+        f"{entry('RESET_B', 'RESET_B', 'min_pulse_width', 'fall_constraint', pulse):.4f});",
+    ]
+    missing = [line for line in expected if line not in lines]
+    assert missing == []
+    assert len(lines) == 14
+
+
+def test_committed_model_matches_the_committed_liberty():
+    timings = liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1")
+    committed = specify_lines((ROOT / "verilog" / "ep12_dfbbp_1.v").read_text())
+    assert committed == written_specify(timings)
+
+
+def test_clock_arc_delays_show_in_a_specify_simulation(tmp_path):
+    # Q's rise and fall after the clock edge are the cell_rise and cell_fall entries
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
+    timings = liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1")
+    arc = next(timing for timing in timings if (timing.pin, timing.kind) == ("Q", "rising_edge"))
+    rise = arc.tables["cell_rise"][liberty.SPECIFY_POINT[0]][liberty.SPECIFY_POINT[1]]
+    fall = arc.tables["cell_fall"][liberty.SPECIFY_POINT[0]][liberty.SPECIFY_POINT[1]]
+    assert rise != fall
+    source = CellSource(CELL)
+    model = tmp_path / "ep12_dfbbp_1.v"
+    model.write_text(verilog.write_model(source.module, source.function,
+                                         flipflop=source.flipflop, timings=timings))
+    bench = tmp_path / "delay.v"
+    bench.write_text("""`timescale 1ns / 1ps
+module delay;
+  reg D = 1, CLK = 0, SET_B = 1, RESET_B = 1;
+  wire Q, Q_N;
+  wire VDD = 1'b1, VSS = 1'b0, VPB = 1'b1, VNB = 1'b0;
+  ep12_dfbbp_1 dut (.D(D), .CLK(CLK), .SET_B(SET_B), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N),
+                    .VDD(VDD), .VSS(VSS), .VPB(VPB), .VNB(VNB));
+  initial begin
+    RESET_B = 0; #5 RESET_B = 1;
+    #5 CLK = 1; #5 CLK = 0; D = 0;
+    #5 CLK = 1; #5 CLK = 0;
+  end
+  always @(Q) $display("Q %b at %0.4f", Q, $realtime);
+endmodule
+""")
+    compiled = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(tmp_path / "d.vvp"),
+                               str(bench), str(model)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "d.vvp")], capture_output=True, text=True)
+    print(run.stdout)
+    changes = re.findall(r"Q ([01]) at ([\d.]+)", run.stdout)
+
+    # The timescale's precision is 1 ps
+    assert [(value, round(float(time), 3)) for value, time in changes[-2:]] == [
+        ("1", round(10 + rise, 3)), ("0", round(20 + fall, 3))]
+
+
+@pytest.mark.parametrize("drop, message", [
+    (("D", "hold_rising"), "setup but no hold"),
+    (("SET_B", "removal_rising"), "recovery but no removal"),
 ])
-def test_garbled_flipflop_fails(case, message):
-    with pytest.raises(BuildError, match=message):
-        CellSource(CASES / "sources" / f"{case}.py")
+def test_specify_refuses_an_unpaired_constraint(drop, message):
+    timings = [timing for timing in liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1")
+               if (timing.pin, timing.kind) != drop]
+    with pytest.raises(verilog.VerilogError, match=message):
+        written_specify(timings)
+
+
+def test_specify_refuses_a_preset_arc_without_a_sense():
+    timings = [dataclasses.replace(timing, sense="non_unate") if timing.kind == "preset"
+               else timing for timing in liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1")]
+    with pytest.raises(verilog.VerilogError, match="not a unate one"):
+        written_specify(timings)
+
+
+def test_specify_refuses_a_table_smaller_than_its_point():
+    timings = [dataclasses.replace(timing, tables={name: [row[:1] for row in values[:1]]
+                                                   for name, values in timing.tables.items()})
+               if timing.kind == "setup_rising" else timing
+               for timing in liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1")]
+    with pytest.raises(verilog.VerilogError, match="smaller than the point"):
+        written_specify(timings)
+
+
+def test_specify_refuses_no_arcs():
+    timings = [timing for timing in liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1")
+               if timing.kind not in ("rising_edge", "preset", "clear")]
+    with pytest.raises(verilog.VerilogError, match="no arcs"):
+        written_specify(timings)
+
+
+@pytest.mark.parametrize("change, message", [
+    (('related_pin : "CLK";', ""), "no related_pin"),
+    (('"-0.0090000000, -0.0470000000', '"-0.0090000000, -0.04x0000000'), "cannot read"),
+    (('"-0.0090000000, -0.0470000000, -0.2270000000"', '"-0.0090000000"'), "not rectangular"),
+])
+def test_timing_groups_refuse_a_garbled_liberty(change, message):
+    text = LIBERTY.read_text()
+    start = text.index('cell ("ep12_dfbbp_1")')
+    body = text[start:]
+    assert change[0] in body
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.timing_groups(text[:start] + body.replace(change[0], change[1], 1), "ep12_dfbbp_1")

@@ -45,6 +45,23 @@ module ep12_dfbbp_1 (D, CLK, SET_B, RESET_B, Q, Q_N, VDD, VSS, VPB, VNB);
   wire IQ, IQN;
   ep12_udp_dff_pr_L iq (IQ, clear, preset, clocked_on, next_state);
   ep12_udp_dff_pr_L iqn (IQN, preset, clear, clocked_on, next_state_n);
+  wire enabled = ~clear & ~preset;
+  specify
+    (posedge CLK => (Q +: D)) = (0.4687, 0.4221);
+    (negedge SET_B => (Q -: SET_B)) = (0.5805);
+    (negedge RESET_B => (Q +: RESET_B)) = (0.4427);
+    (posedge CLK => (Q_N -: D)) = (0.6151, 0.6310);
+    (negedge SET_B => (Q_N +: SET_B)) = (0.2284);
+    (negedge RESET_B => (Q_N -: RESET_B)) = (0.6354);
+    $width(posedge CLK &&& enabled, 0.3490);
+    $width(negedge CLK &&& enabled, 0.3790);
+    $width(negedge SET_B, 0.3670);
+    $width(negedge RESET_B, 0.4400);
+    $setuphold(posedge CLK &&& enabled, posedge D, -0.0190, 0.1210);
+    $setuphold(posedge CLK &&& enabled, negedge D, 0.1470, -0.0250);
+    $recrem(posedge RESET_B, posedge CLK, -0.0960, 0.1490);
+    $recrem(posedge SET_B, posedge CLK, -0.1870, 0.2620);
+  endspecify
   assign Q = IQ;
   assign Q_N = IQN;
 endmodule
