@@ -169,6 +169,12 @@ bench-order: | $(NEEDS_VENV)
 bench-dfbbp: | $(NEEDS_VENV)
 	$(PYTHON) -m epstick.ffbench tt_025C_1v80 ss_100C_1v60 --report reports/ep12_dfbbp_1_bench.md
 
+# Capture from D and from SCD, hold, set, reset and both release orders of ep12_sdfbbp_1, on its schematic
+.PHONY: bench-sdfbbp
+bench-sdfbbp: | $(NEEDS_VENV)
+	$(PYTHON) -m epstick.ffbench --cell ep12_sdfbbp_1 tt_025C_1v80 ss_100C_1v60 \
+		--report reports/ep12_sdfbbp_1_bench.md
+
 # The tie's outputs during a supply ramp, on its extracted netlist
 tie-powerup: extract
 	$(TIE_POWERUP)
@@ -188,6 +194,7 @@ check: | $(NEEDS_VENV)
 	@$(call timed,datasheet benches,$(DATASHEETS))
 	@$(call timed,tie power-up,$(TIE_POWERUP))
 	@$(call timed,flip-flop schematic bench,$(MAKE) --no-print-directory bench-dfbbp)
+	@$(call timed,scan flip-flop schematic bench,$(MAKE) --no-print-directory bench-sdfbbp)
 	@$(call timed,block platform and mapping,$(FLOW_PLATFORM) && $(BLOCK_SYNTH))
 	@$(call timed,block through ORFS,$(LISTED) epstick:block:flow '$(BLOCK_FLOW)')
 	@$(call timed,block instances and function,$(LISTED) epstick:block:function '$(BLOCK_CHECK)')
