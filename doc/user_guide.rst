@@ -443,6 +443,16 @@ In the same run, clock to Q (50% of CLK to 50% of Q) is 212 ps when Q rises
 and 226 ps when it falls at tt_025C_1v80, and 345 ps and 382 ps at
 ss_100C_1v60. The captures after each release give the same figures.
 
+``make bench-sdfbbp`` runs the same bench on the schematic of ep12_sdfbbp_1 in
+41 phases, written to ``reports/ep12_sdfbbp_1_bench.md``. It captures from D
+with SCE low while SCD holds the opposite level, and from SCD with SCE high
+while D holds the opposite level, both polarities each. It holds while SCE or
+SCD moves with the clock low and high, and then repeats the set, reset and
+release phases of ep12_dfbbp_1. Every phase passes at both corners in the run
+of commit f17b428, where clock to Q is 211 ps (Q rising) and 225 ps (falling)
+at tt_025C_1v80, and 344 ps and 381 ps at ss_100C_1v60, whether D or SCD is
+captured.
+
 Adding a cell
 -------------
 
