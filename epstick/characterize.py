@@ -503,18 +503,6 @@ def estimate(cell):
     return transient_count(cell)
 
 
-def combinational(sources, stream=None):
-    # Leave out the flip-flops, for callers that have no sequential benches
-    kept = []
-    for source in sources:
-        if source.flipflop:
-            print(f"{source.name}: sequential, not characterised; listed in signoff/pending",
-                  file=stream or sys.stdout, flush=True)
-        else:
-            kept.append(source)
-    return kept
-
-
 def cell_models(lef_dir, names=None):
     # Every cell, or the named ones, with its area from the built LEF
     from epstick import seqchar

@@ -1,14 +1,16 @@
 # Datasheets: each ep12 cell beside its nearest sky130_fd_sc_hd cell
 
 import argparse
+import bisect
 import math
 import os
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-from epstick import characterize, liberty, logic, spice
+from epstick import characterize, liberty, logic, seqchar, spice
 from epstick.build import BuildError, cell_names, find_cells
 from epstick.liberty import LibertyError, SPECIFY_POINT
 
@@ -41,6 +43,10 @@ HAND_RATIO = (1.0, 1.5)
 # and gate-drain overlap move: short-circuit current and channel charge add to it,
 # and the hand figure may run up to a tenth high on the junction perimeters
 ENERGY_HAND_RATIO = (0.9, 1.6)
+# A flip-flop's own Liberty against the clock bench on the same extracted
+# netlist: the same models, thresholds and ramp, so only the way the state is
+# stored and the integration windows differ
+FLOP_BENCH_RATIO = (0.9, 1.1)
 
 # Datasheet point: the third slew and the third load of the tables
 SLEW = characterize.SLEWS[SPECIFY_POINT[0]]
@@ -375,6 +381,416 @@ def judge(problems, listed):
     return failures, misses
 
 
+# Flip-flops
+
+CONSTRAINT_NAMES = {"setup_rising": "Setup", "hold_rising": "Hold",
+                    "recovery_rising": "Recovery", "removal_rising": "Removal",
+                    "min_pulse_width": "Minimum pulse width"}
+FF_KEYS = ("next_state", "clocked_on", "clear", "preset")
+TEST_CELL = re.compile(r"(?<!\w)test_cell\s*\(\s*\)\s*\{")
+FF_HEAD = re.compile(r"(?<!\w)ff\s*\(\s*\"(\w+)\"\s*,\s*\"(\w+)\"\s*\)\s*\{")
+
+
+def without_test_cell(body, where):
+    # Drop test_cell groups, whose pins and ff repeat the cell's own
+    for match in reversed(list(TEST_CELL.finditer(body))):
+        end = liberty.closing(body, match.end() - 1, f"{where}: test_cell")
+        body = body[:match.start()] + body[end + 1:]
+    return body
+
+
+def cell_alone(text, cell):
+    # The cell's group, test_cell dropped, as a text the Liberty readers take
+    body = without_test_cell(liberty.block(text, f"cell (\"{cell}\")", cell), cell)
+    return f"cell (\"{cell}\") {{{body}}}"
+
+
+def ff_group(body, cell):
+    # ((state, inverted state), attributes) of the cell's one ff group
+    heads = list(FF_HEAD.finditer(body))
+    count = len(re.findall(r"(?<!\w)ff\s*\(", body))
+    if count != 1 or len(heads) != 1:
+        raise DatasheetError(f"{cell}: {count} ff heads and {len(heads)} readable ff groups, "
+                             f"not one")
+    end = liberty.closing(body, heads[0].end() - 1, f"{cell}: ff")
+    attributes = dict(re.findall(r"(\w+)\s*:\s*\"([^\"]*)\"\s*;", body[heads[0].end():end]))
+    return (heads[0].group(1), heads[0].group(2)), attributes
+
+
+def same_function(first, second, rename=None):
+    # Equal truth tables; rename maps the second's names onto the first's
+    if first is None or second is None:
+        return first is None and second is None
+    rename = rename or {}
+    try:
+        left, right = logic.parse(first), logic.parse(second)
+    except logic.FunctionError as error:
+        raise DatasheetError(f"cannot read {first!r} or {second!r}: {error}") from error
+    names = sorted(logic.pins(left) | {rename.get(pin, pin) for pin in logic.pins(right)})
+    for state in logic.states(names):
+        renamed = {pin: state[rename.get(pin, pin)] for pin in logic.pins(right)}
+        if logic.evaluate(left, state) != logic.evaluate(right, renamed):
+            return False
+    return True
+
+
+def kit_flops(kit_text):
+    # Kit cells with an ff group, each with its text up to the next cell head.
+    # The patterns begin with a literal and the word edge is checked apart,
+    # because a look-behind slows each search of the 13 MB file fortyfold.
+    def heads(pattern):
+        return [match for match in re.finditer(pattern, kit_text)
+                if match.start() == 0 or not re.match(r"\w", kit_text[match.start() - 1])]
+
+    cells = heads(r"cell\s*\(\s*\"(\w+)\"\s*\)")
+    flops = [match.start() for match in heads(r"ff\s*\(")]
+    found = {}
+    for index, head in enumerate(cells):
+        end = cells[index + 1].start() if index + 1 < len(cells) else len(kit_text)
+        position = bisect.bisect_left(flops, head.start())
+        if position < len(flops) and flops[position] < end:
+            found[head.group(1)] = kit_text[head.start():end]
+    return found
+
+
+def flop_partner(source, kit_text):
+    # The kit cell with the same ff functions, pins and drive, or None
+    ours = {key: source.flipflop.get(key) for key in FF_KEYS}
+    inputs = {pin for pin, direction in source.directions.items() if direction == "INPUT"}
+    outputs = {pin for pin, direction in source.directions.items() if direction == "OUTPUT"}
+    drive = re.search(r"_\d+$", source.name)
+    found = []
+    for name, region in kit_flops(kit_text).items():
+        region = without_test_cell(region, name)
+        variables, attributes = ff_group(region, name)
+        if not all(same_function(ours[key], attributes.get(key)) for key in FF_KEYS):
+            continue
+        pins = liberty.cell_pins(region, name)
+        if ({pin for pin, direction, _ in pins if direction == "input"} != inputs
+                or {pin for pin, direction, _ in pins if direction == "output"} != outputs):
+            continue
+        rename = {variables[0]: "IQ", variables[1]: "IQN"}
+        if all(same_function(source.function[pin], function, rename)
+               for pin, direction, function in pins if direction == "output"):
+            found.append(name)
+    if drive:
+        found = [name for name in found if name.endswith(drive.group(0))]
+    return found[0] if len(found) == 1 else None
+
+
+def constraint_at(body, name, where):
+    # A constraint table at the datasheet slew on each of its axes
+    match = re.search(rf"(?<!\w){name}\s*\(\s*\"[^\"]*\"\s*\)\s*{{(.*?)}}", body, re.S)
+    if not match:
+        raise DatasheetError(f"{where}: no {name} table")
+    if re.search(r"index_2\s*\(", match.group(1)):
+        return interpolate(body, name, where, SLEW, SLEW)
+    found = {}
+    for key in ("index_1", "values"):
+        part = re.search(rf"{key}\s*\(\s*\"([^\"]*)\"\s*\)\s*;", match.group(1))
+        if not part:
+            raise DatasheetError(f"{where}: the {name} table has no single-row {key}")
+        try:
+            found[key] = [float(value) for value in part.group(1).split(",")]
+        except ValueError as error:
+            raise DatasheetError(f"{where}: cannot read the {name} table") from error
+    if len(found["index_1"]) != len(found["values"]):
+        raise DatasheetError(f"{where}: the {name} table does not fit its index")
+    index, share = bracket(found["index_1"], SLEW, where)
+    return found["values"][index] * (1 - share) + found["values"][index + 1] * share
+
+
+def keep_worst(found, key, edge, value):
+    entry = found.setdefault(key, {})
+    entry[edge] = max(entry.get(edge, value), value)
+
+
+def pin_groups(body, cell, head):
+    # (pin, body) of every group named head in the cell's pins
+    found = []
+    for match in liberty.PIN.finditer(body):
+        pin_body = liberty.block(body[match.start():], match.group(0), cell)
+        found += [(match.group(1), group)
+                  for group in liberty.groups(pin_body, head, f"{cell} pin {match.group(1)}")]
+    return found
+
+
+def flop_figures(text, cell):
+    # A flip-flop's figures as its Liberty gives them, read at the datasheet point.
+    # Where groups repeat a key, the greatest value is kept.
+    text = cell_alone(text, cell)
+    body = liberty.block(text, f"cell (\"{cell}\")", cell)
+    variables, ff = ff_group(body, cell)
+    pins = liberty.cell_pins(text, cell)
+    inputs = [pin for pin, direction, _ in pins if direction == "input"]
+    outputs = [pin for pin, direction, _ in pins if direction == "output"]
+    clock = seqchar.control_of(ff.get("clocked_on"), inputs, "clocked_on").pin
+    delays, constraints, energy = {}, {}, {}
+    for pin, group in pin_groups(body, cell, "timing"):
+        related = re.search(r"related_pin\s*:\s*\"(\w+)\"", group)
+        if not related:
+            raise DatasheetError(f"{cell}: a timing group of {pin} has no related_pin")
+        kind = re.search(r"timing_type\s*:\s*\"?(\w+)\"?\s*;", group)
+        kind = kind.group(1) if kind else "combinational"
+        where = f"{cell} {related.group(1)} to {pin}"
+        if pin in outputs:
+            for edge in ("rise", "fall"):
+                if re.search(rf"(?<!\w)cell_{edge}\s*\(", group):
+                    keep_worst(delays, (related.group(1), pin), edge,
+                               interpolate(group, f"cell_{edge}", where))
+        elif kind in CONSTRAINT_NAMES:
+            for edge in ("rise", "fall"):
+                if re.search(rf"(?<!\w){edge}_constraint\s*\(", group):
+                    keep_worst(constraints, (pin, related.group(1), kind), edge,
+                               constraint_at(group, f"{edge}_constraint", f"{where} {kind}"))
+    for pin, group in pin_groups(body, cell, "internal_power"):
+        if pin == clock:
+            where = f"{cell} {pin} power"
+            keep_worst(energy, pin, "total", constraint_at(group, "rise_power", where)
+                       + constraint_at(group, "fall_power", where))
+    if clock not in energy:
+        raise DatasheetError(f"{cell}: no internal_power on the clock pin {clock}")
+    missing = [output for output in outputs if (clock, output) not in delays]
+    if missing:
+        raise DatasheetError(f"{cell}: no delay from {clock} to {', '.join(missing)}")
+    return {
+        "area": liberty.number(text, cell, "area"),
+        "leakage": liberty.number(text, cell, "cell_leakage_power"),
+        "capacitance": {pin: liberty.pin_number(text, cell, pin, "capacitance") for pin in inputs},
+        "delays": delays,
+        "constraints": constraints,
+        "energy": {pin: values["total"] for pin, values in energy.items()},
+        "clock": clock,
+        "ff": ff,
+        "variables": variables,
+    }
+
+
+# Clock bench
+
+@dataclass
+class Flop:
+    name: str
+    ports: list
+    inputs: list
+    outputs: dict              # output: function of the ff variables
+    variables: tuple
+    clock: str
+    data: str
+    clear: seqchar.Control = None
+    preset: seqchar.Control = None
+
+    def shown(self, stored):
+        state = {self.variables[0]: bool(stored), self.variables[1]: not stored}
+        return {output: int(logic.evaluate(logic.parse(function), state))
+                for output, function in self.outputs.items()}
+
+
+def data_pin(next_state, levels):
+    # The one input that moves next_state from the held levels
+    tree = logic.parse(next_state)
+    base = logic.evaluate(tree, levels)
+    moving = [pin for pin in sorted(logic.pins(tree)) if pin in levels
+              and logic.evaluate(tree, dict(levels, **{pin: not levels[pin]})) != base]
+    if len(moving) != 1:
+        raise DatasheetError(f"next_state {next_state!r} has {len(moving)} data pins at "
+                             f"{levels}, not one")
+    return moving[0]
+
+
+def flop_of(cell, netlist, text):
+    # Pins of a flip-flop from its netlist and its Liberty
+    ports = netlist_ports(netlist, cell)
+    text = cell_alone(text, cell)
+    variables, ff = ff_group(text, cell)
+    pins = {pin: (direction, function)
+            for pin, direction, function in liberty.cell_pins(text, cell)}
+    inputs = [port for port in ports if pins.get(port, ("",))[0] == "input"]
+    outputs = {port: pins[port][1] for port in ports if pins.get(port, ("",))[0] == "output"}
+    strays = [port for port in ports if port not in inputs and port not in outputs
+              and port not in characterize.POWERS + characterize.GROUNDS]
+    if strays:
+        raise DatasheetError(f"{cell}: ports {', '.join(strays)} are no signal pin of its Liberty")
+    if not outputs or None in outputs.values():
+        raise DatasheetError(f"{cell}: an output without a function")
+    clock = seqchar.control_of(ff.get("clocked_on"), inputs, "clocked_on")
+    if not clock.active:
+        raise DatasheetError(f"{cell}: clocked on a falling edge, which the bench does not drive")
+    controls = {key: seqchar.control_of(ff[key], inputs, key) for key in ("clear", "preset")
+                if key in ff}
+    held = {pin: False for pin in inputs + list(variables)}
+    held.update({control.pin: not control.active for control in controls.values()})
+    return Flop(cell, ports, inputs, outputs, variables, clock.pin,
+                data_pin(ff.get("next_state", ""), held), controls.get("clear"),
+                controls.get("preset"))
+
+
+# Clock bench timeline (ns). A clear held over the operating point keeps it off
+# a balanced latch, and the first clock pulse stores 0 for cells without one.
+RELEASE = 0.5
+CLOCK_RISES = (1.0, 4.0, 9.0, 13.0, 18.0)
+CLOCK_HIGH = 2.0
+DATA_EDGES = ((8.0, 1), (17.0, 0))
+CAPTURES = ((9.0, 1), (18.0, 0))
+ENERGY_WINDOWS = ((3.5, 7.5, 0), (12.5, 16.5, 1))
+BENCH_STOP = 22.0
+BENCH_STEP = 0.005
+
+
+class ClockBench:
+    def __init__(self, flop, corner, netlist):
+        self.flop = flop
+        self.corner = corner
+        self.netlist = Path(netlist).resolve()
+        self.expected = []
+
+    def volts(self, level):
+        return f"{self.corner.vdd if level else 0:g}"
+
+    def source(self, pin, start, edges):
+        # A straight ramp centred on each edge time
+        ramp = SLEW / (characterize.SLEW_HIGH - characterize.SLEW_LOW)
+        points, level = [f"0 {self.volts(start)}"], start
+        for time, new in edges:
+            points += [f"{time - ramp / 2:.4f}n {self.volts(level)}",
+                       f"{time + ramp / 2:.4f}n {self.volts(new)}"]
+            level = new
+        return f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})"
+
+    def sources(self):
+        flop = self.flop
+        lines = []
+        for pin in flop.inputs:
+            if pin == flop.clock:
+                edges = [edge for rise in CLOCK_RISES
+                         for edge in ((rise, 1), (rise + CLOCK_HIGH, 0))]
+                lines.append(self.source(pin, 0, edges))
+            elif pin == flop.data:
+                lines.append(self.source(pin, 0, DATA_EDGES))
+            elif flop.clear and pin == flop.clear.pin:
+                active = flop.clear.active
+                lines.append(self.source(pin, active, [(RELEASE, 1 - active)]))
+            elif flop.preset and pin == flop.preset.pin:
+                lines.append(self.source(pin, 1 - flop.preset.active, []))
+            else:
+                lines.append(self.source(pin, 0, []))
+        return lines
+
+    def expect(self, lines, name, measure):
+        self.expected.append(name)
+        lines += [measure, f'echo "{name} = $&m_{name}"']
+
+    def text(self):
+        flop, vdd = self.flop, self.corner.vdd
+        powers = [port for port in flop.ports if port in characterize.POWERS]
+        if not powers:
+            raise DatasheetError(f"{flop.name}: no supply port among "
+                                 f"{', '.join(characterize.POWERS)}")
+        lines = [f"* {flop.name} clock bench at {self.corner.name}"]
+        lines += spice.model_lines(self.corner)
+        lines += [f".include {self.netlist}",
+                  f"xdut {' '.join(port.lower() for port in flop.ports)} {flop.name}"]
+        lines += [f"vsup_{port.lower()} {port.lower()} 0 {vdd:g}" for port in powers]
+        lines += [f"vsup_{port.lower()} {port.lower()} 0 0" for port in flop.ports
+                  if port in characterize.GROUNDS]
+        lines += self.sources()
+        lines += [f"cload_{output.lower()} {output.lower()} 0 {LOAD * 1000:g}f"
+                  for output in flop.outputs]
+        control = [".control", "set noaskquit", f"tran 1p {BENCH_STOP:g}n 0 {BENCH_STEP:g}n"]
+        clock, mid = flop.clock.lower(), vdd * characterize.DELAY_SHARE
+
+        # Clock to output of both captures
+        for index, (time, stored) in enumerate(CAPTURES):
+            before, after = flop.shown(1 - stored), flop.shown(stored)
+            for output in flop.outputs:
+                if before[output] == after[output]:
+                    continue
+                edge = "rise" if after[output] else "fall"
+                self.expect(control, f"d{index}{output.lower()}",
+                            f"meas tran m_d{index}{output.lower()} trig v({clock}) val={mid:g} "
+                            f"td={time - 0.5:g}n rise=1 targ v({output.lower()}) val={mid:g} "
+                            f"td={time - 0.5:g}n {edge}=1")
+
+        # Supply charge of each clock pulse with data held
+        supply = " + ".join(f"i(vsup_{port.lower()})" for port in powers)
+        control.append(f"let supply = {supply}")
+        for index, (start, stop, _) in enumerate(ENERGY_WINDOWS):
+            self.expect(control, f"q{index}",
+                        f"meas tran m_q{index} integ supply from={start:g}n to={stop:g}n")
+
+        # Output levels after each stored value
+        for index, time in enumerate(self.level_times()):
+            for output in flop.outputs:
+                self.expect(control, f"l{index}{output.lower()}",
+                            f"meas tran m_l{index}{output.lower()} find v({output.lower()}) "
+                            f"at={time:g}n")
+        control += ["quit", ".endc", ".end"]
+        return "\n".join(lines + control) + "\n"
+
+    @staticmethod
+    def level_times():
+        return [stop for _, stop, _ in ENERGY_WINDOWS] + [BENCH_STOP - 0.01]
+
+    def figures(self, results):
+        # Clock to output (ns) and the larger clock energy (pJ) of the two stored values.
+        # Leakage stays in: 4 ns of it is under 0.001 fJ.
+        flop, vdd = self.flop, self.corner.vdd
+        stored = [window[2] for window in ENERGY_WINDOWS] + [CAPTURES[-1][1]]
+        for index, value in enumerate(stored):
+            for output, level in flop.shown(value).items():
+                seen = bench_value(results, f"l{index}{output.lower()}")
+                if abs(seen - level * vdd) > 0.1 * vdd:
+                    raise DatasheetError(f"{flop.name}: the clock bench shows {output} at "
+                                         f"{seen:.3f} V where {value} is stored")
+        delays = {}
+        for index, (_, value) in enumerate(CAPTURES):
+            before, after = flop.shown(1 - value), flop.shown(value)
+            for output in flop.outputs:
+                if before[output] != after[output]:
+                    edge = "rise" if after[output] else "fall"
+                    delays.setdefault((flop.clock, output), {})[edge] = \
+                        bench_value(results, f"d{index}{output.lower()}") * 1e9
+        energies = [-bench_value(results, f"q{index}") * vdd * 1e12
+                    for index in range(len(ENERGY_WINDOWS))]
+        return {"delays": delays, "energy": {flop.clock: max(energies)}}
+
+
+def bench_value(results, name):
+    value = results.get(name)
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise DatasheetError(f"no usable {name} in the clock bench ({value!r})")
+    return value
+
+
+def run_clock_bench(cell, netlist, text, work_dir):
+    flop = flop_of(cell, netlist, text)
+    bench = ClockBench(flop, spice.CORNERS[CORNER], netlist)
+    deck = bench.text()
+    results = spice.run(deck, work_dir, bench.expected)
+    return cell, bench.figures(results)
+
+
+def compare_flop(bench, table, cell):
+    # Problems where a flip-flop's Liberty strays from the clock bench on its own netlist
+    problems = []
+    for arc, edges in bench["delays"].items():
+        for edge, value in edges.items():
+            reference = table["delays"].get(arc, {}).get(edge)
+            name = f"{cell}/{arc[0]}-{arc[1]}/{edge}"
+            if reference is None:
+                problems.append((name, f"{cell} {arc[0]} to {arc[1]} {edge}: not in the Liberty"))
+            elif not within(reference, value, FLOP_BENCH_RATIO):
+                problems.append((name, f"{cell} {arc[0]} to {arc[1]} {edge}: Liberty "
+                                 f"{reference * 1000:.1f} ps, clock bench {value * 1000:.1f} ps"))
+    for pin, value in bench["energy"].items():
+        reference = table["energy"].get(pin)
+        if reference is None or not within(reference, value, FLOP_BENCH_RATIO):
+            shown = "none" if reference is None else f"{reference * 1000:.2f} fJ"
+            problems.append((f"{cell}/{pin}/energy", f"{cell} {pin} energy: Liberty {shown}, "
+                             f"clock bench {value * 1000:.2f} fJ"))
+    return problems
+
+
 # Pages
 
 def figures(text, cell):
@@ -484,14 +900,97 @@ def page(name, partner, ours, theirs, table, kit_cell_area):
     return "\n".join(lines)
 
 
+def constraint_label(pin, related, kind, edge):
+    if kind == "min_pulse_width":
+        return f"Minimum pulse width {pin} {'high' if edge == 'rise' else 'low'}, 53 ps slew"
+    sense = "rising" if edge == "rise" else "falling"
+    return f"{CONSTRAINT_NAMES.get(kind, kind)} {pin} {sense} to {related} rising, 53 ps slews"
+
+
+def flop_page(name, partner, ours, own_bench, kit_bench, table, kit_cell_area):
+    # ours and table are the two Liberty files, the benches the clock bench on each netlist
+    source = f"`make lib`, {CORNER}"
+    benched = f"`make lib` and `{TARGET}`, {CORNER}"
+
+    def cell(value, scale, form):
+        return "-" if value is None else format(value * scale, form)
+
+    def row(figure, unit, values, scale, form, where=source):
+        return (f"| {figure} | {unit} | "
+                + " | ".join(cell(value, scale, form) for value in values) + f" | {where} |")
+
+    ff, kit_ff = ours["ff"], table["ff"]
+    both = ""
+    if "clear_preset_var1" in ff and "clear_preset_var1" in kit_ff:
+        both = (f" With clear and preset both asserted, the ff group of {name} gives "
+                f"{ff['clear_preset_var1']} and {ff.get('clear_preset_var2')} "
+                f"(clear_preset_var1 and clear_preset_var2), where {partner} gives "
+                f"{kit_ff['clear_preset_var1']} and {kit_ff.get('clear_preset_var2')}.")
+    lines = [f"# {name}", "",
+             f"Figures of {name} beside {partner}, the kit's flip-flop of the same function, "
+             f"at {CORNER}. The ep12 column is the ep12 tt Liberty and the kit table column the "
+             f"kit's own tt Liberty. Delays are read at a clock slew of 53 ps and a load of "
+             f"3.6 fF, and constraints at 53 ps on both pins, interpolated between table points "
+             f"(the kit's constraint tables step from 10 ps to 500 ps). The two bench columns come "
+             f"from one ngspice transient on each netlist that `signoff extract` wrote, with two "
+             f"captures for clock to output and two clock pulses with the data held at the "
+             f"stored value. Clock energy is rise plus fall drawn from the supplies, the larger "
+             f"of the two stored values.{both} This page is generated by "
+             f"`python -m epstick.datasheet`; do not edit it.", "",
+             "| Figure | Unit | ep12 | ep12 bench | kit bench | kit table | Source |",
+             "|---|---|---|---|---|---|---|"]
+    lines.append(row("Area", "um2", (ours["area"], None, kit_cell_area, table["area"]), 1, "g",
+                     "LEF, kit table from Liberty"))
+    lines.append(row("Leakage, mean of the states", "pW",
+                     (ours["leakage"], None, None, table["leakage"]), 1000, ".3g"))
+    for pin, value in ours["capacitance"].items():
+        lines.append(row(f"Input capacitance {pin}", "fF",
+                         (value, None, None, table["capacitance"].get(pin)), 1000, ".3f"))
+    clock = ours["clock"]
+    arcs = sorted(ours["delays"].items(), key=lambda item: item[0][0] != clock)
+    for arc, edges in arcs:
+        for edge in ("rise", "fall"):
+            if edge not in edges:
+                continue
+            values = (edges[edge], own_bench["delays"].get(arc, {}).get(edge),
+                      kit_bench["delays"].get(arc, {}).get(edge),
+                      table["delays"].get(arc, {}).get(edge))
+            lines.append(row(f"Delay {arc[0]} to {arc[1]}, output {edge}, 53 ps slew, 3.6 fF",
+                             "ps", values, 1000, ".1f",
+                             benched if values[1] is not None else source))
+    for key, edges in ours["constraints"].items():
+        for edge in ("rise", "fall"):
+            if edge in edges:
+                lines.append(row(constraint_label(*key, edge), "ps",
+                                 (edges[edge], None, None,
+                                  table["constraints"].get(key, {}).get(edge)), 1000, ".1f"))
+    lines.append(row(f"Energy {clock}, rise plus fall, 53 ps slew, data held", "fJ",
+                     (ours["energy"][clock], own_bench["energy"].get(clock),
+                      kit_bench["energy"].get(clock), table["energy"].get(clock)),
+                     1000, ".2f", benched))
+    lines.append("")
+    return "\n".join(lines)
+
+
 def partners(names=None):
-    # Each selected cell that has a kit cell beside it, in the order of PARTNERS
-    sources = characterize.combinational(find_cells(ROOT / "cells", names), sys.stderr)
-    selected = [source.name for source in sources]
-    for name in selected:
-        if name not in PARTNERS:
-            print(f"{name}: no kit cell to compare with, so no page", file=sys.stderr)
-    return {name: partner for name, partner in PARTNERS.items() if name in selected}
+    # Each selected cell that has a kit cell beside it: logic cells in the order of
+    # PARTNERS, then flip-flops by their ff function
+    sources = find_cells(ROOT / "cells", names)
+    kit_text = kit_liberty() if any(source.flipflop for source in sources) else None
+    flops = {}
+    for source in sources:
+        if source.flipflop:
+            partner = flop_partner(source, kit_text)
+            if partner:
+                flops[source.name] = partner
+        else:
+            partner = PARTNERS.get(source.name)
+        if partner is None:
+            print(f"{source.name}: no kit cell to compare with, so no page", file=sys.stderr)
+    selected = {source.name for source in sources}
+    found = {name: partner for name, partner in PARTNERS.items() if name in selected}
+    found.update(flops)
+    return found
 
 
 def main(argv=None):
@@ -525,28 +1024,82 @@ def main(argv=None):
     return 1 if failures else 0
 
 
+def clock_arcs(delays, clock, where):
+    # (rise, fall) of every arc from the clock
+    found = {}
+    for arc, edges in delays.items():
+        if arc[0] != clock:
+            continue
+        if "rise" not in edges or "fall" not in edges:
+            raise DatasheetError(f"{where} {arc[0]} to {arc[1]}: no rise and fall delays")
+        found[arc] = (edges["rise"], edges["fall"])
+    return found
+
+
+def flop_sheet(name, partner, ours_text, kit_text, clock, out):
+    # Write a flip-flop's page; problems of both Liberty files against the clock bench
+    ours, table = flop_figures(ours_text, name), flop_figures(kit_text, partner)
+    for cell, read in ((name, ours), (partner, table)):
+        for arc, edges in clock[cell]["delays"].items():
+            for edge, value in edges.items():
+                reference = read["delays"].get(arc, {}).get(edge, float("nan"))
+                print(f"  {cell} {arc[0]} to {arc[1]} {edge}: clock bench {value * 1000:.1f} ps, "
+                      f"Liberty {reference * 1000:.1f} ps")
+        for pin, value in clock[cell]["energy"].items():
+            print(f"  {cell} {pin} energy: clock bench {value * 1000:.2f} fJ, Liberty "
+                  f"{read['energy'].get(pin, float('nan')) * 1000:.2f} fJ")
+    problems = compare_flop(clock[name], ours, name)
+    problems += compare_kit(clock_arcs(clock[partner]["delays"], table["clock"], partner),
+                            clock_arcs(table["delays"], table["clock"], partner), partner)
+    (out / f"{name}.md").write_text(flop_page(name, partner, ours, clock[name], clock[partner],
+                                              table, kit_area(partner)))
+    print(f"{name}: page written", flush=True)
+    return problems
+
+
 def build(args, pairs):
     ours_text = Path(args.lib).read_text() if Path(args.lib).is_file() else None
     if ours_text is None:
         raise DatasheetError(f"{args.lib}: no ep12 Liberty; run make lib first")
     kit_text = kit_liberty()
     extracted, work = Path(args.extracted), Path(args.work)
+    kit_flop_names = set(kit_flops(kit_text))
+    flop_pairs = {name: partner for name, partner in pairs.items() if partner in kit_flop_names}
     logic_pairs = {name: partner for name, partner in pairs.items()
-                   if f'cell ("{partner}")' in kit_text and liberty.cell_pins(kit_text, partner)}
+                   if name not in flop_pairs and f'cell ("{partner}")' in kit_text
+                   and liberty.cell_pins(kit_text, partner)}
     energy_cells = [(name, ours_text) for name in logic_pairs if f'cell ("{name}")' in ours_text]
     energy_cells += [(partner, kit_text) for partner in logic_pairs.values()]
+    unlisted = [name for name in flop_pairs if f'cell ("{name}")' not in ours_text]
+    if unlisted:
+        raise DatasheetError(f"{', '.join(unlisted)}: not in {args.lib}; run make lib first")
+    clock_cells = [(name, ours_text) for name in flop_pairs]
+    clock_cells += [(partner, kit_text) for partner in flop_pairs.values()]
 
-    # Run the kit benches and the energy benches of both sides in one pool
-    print(f"running the benches on {len(logic_pairs)} kit cells and the energy benches on "
-          f"{len(energy_cells)} cells", flush=True)
-    kit_libraries, energy = {}, {}
-    if logic_pairs:
+    # Run the kit, energy and clock benches in one pool
+    print(f"running the benches on {len(logic_pairs)} kit cells, the energy benches on "
+          f"{len(energy_cells)} cells and the clock benches on {len(clock_cells)} flip-flops",
+          flush=True)
+    kit_libraries, energy, clock = {}, {}, {}
+    if logic_pairs or clock_cells:
         with ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
             kit_jobs = [pool.submit(run_kit, partner, extracted / f"{partner}.spice", work / partner)
                         for partner in logic_pairs.values()]
             energy_jobs = [pool.submit(run_energy, cell, extracted / f"{cell}.spice", text,
                                        work / "energy" / cell)
                            for cell, text in energy_cells]
+            clock_jobs = [pool.submit(run_clock_bench, cell, extracted / f"{cell}.spice", text,
+                                      work / "clock" / cell)
+                          for cell, text in clock_cells]
+            for job in clock_jobs:
+                cell, values = job.result()
+                clock[cell] = values
+                print(f"  {cell} clock bench: "
+                      + ", ".join(f"{arc[0]} to {arc[1]} {edge} {value * 1000:.1f} ps"
+                                  for arc, edges in values["delays"].items()
+                                  for edge, value in edges.items())
+                      + ", " + ", ".join(f"{pin} {value * 1000:.2f} fJ"
+                                         for pin, value in values["energy"].items()), flush=True)
             for job in energy_jobs:
                 cell, values = job.result()
                 energy[cell] = values
@@ -562,6 +1115,9 @@ def build(args, pairs):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, partner in pairs.items():
+        if name in flop_pairs:
+            problems += flop_sheet(name, partner, ours_text, kit_text, clock, out)
+            continue
         ours = figures(ours_text, name) if f'cell ("{name}")' in ours_text else None
         theirs = figures(kit_libraries[partner], partner) if partner in kit_libraries else None
         table = liberty_figures(kit_text, partner)
