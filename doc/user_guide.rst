@@ -752,12 +752,13 @@ circuit at exactly those two phases.
 
 ``make datasheets`` takes the nearest sky130_fd_sc_hd cells through ``signoff
 extract`` too, runs the same benches on them at tt, and writes a page for every
-ep12 cell with a plot of delay against load. Every figure is read at the third
-slew and the third load of the tables (53 ps and 3.6 fF) and given in three
-columns: the ep12 cell, the kit cell on the same benches, and the kit's own tt
-Liberty, interpolated between its table points because its loads differ from
-cell to cell. You will find the kit's tables faster than its cells simulate
-with the current models, mostly on the rising edges.
+ep12 cell, with a plot of delay against load for the logic cells. Every figure
+of a logic cell is read at the third slew and the third load of the tables
+(53 ps and 3.6 fF) and given in three columns: the ep12 cell, the kit cell on
+the same benches, and the kit's own tt Liberty, interpolated between its table
+points because its loads differ from cell to cell. You will find the kit's
+tables faster than its cells simulate with the current models, mostly on the
+rising edges.
 
 The energy of an input is the supply energy of one rising and one falling
 output edge, less the leakage over both windows and the load's
@@ -769,7 +770,30 @@ edge alone differs from ours. The kit's input pins also carry tables of their
 own for edges that leave the output still, which the kit table column leaves
 out.
 
-Three figures guard what sign-off does not simulate again. Any one failing
+A flip-flop needs no entry in ``PARTNERS``. Its kit cell is the one whose ff
+group has the same next_state, clocked_on, clear and preset functions, with
+the same pin names and the same drive suffix, so ep12_dfbbp_1 is paired with
+sky130_fd_sc_hd__dfbbp_1 and ep12_sdfbbp_1 with sky130_fd_sc_hd__sdfbbp_1.
+Its page reads both Liberty files at the datasheet point. Clock to output and
+the preset and clear delays are read at 53 ps and 3.6 fF, setup, hold,
+recovery and removal at 53 ps on both the constrained pin and the clock, and
+pulse widths and the clock pin's rise plus fall energy at 53 ps. Where a
+figure has more than one group (the clock energy with D held low and high),
+the page gives the greater. The kit's constraint tables have points at 10,
+500 and 1500 ps only, so its constraints at 53 ps are interpolated across a
+wide step.
+
+A flip-flop's page has four columns: its Liberty, a clock bench on it and on
+the kit's cell, and the kit's Liberty. The clock bench is one ngspice transient
+of 22 ns on each extracted netlist with 53 ps ramps and 3.6 fF on every output.
+A clear held through the operating point and a first clock pulse store 0. Two
+captures, of 1 and then of 0, give clock to output, and two clock pulses with D
+held at the stored value give the supply energy of a rising and a falling clock
+edge. The bench sets its state through the cell's own pins, so it runs
+unchanged on the kit's cell. ``python -m epstick.datasheet ep12_dfbbp_1`` takes
+about 7 s.
+
+Four figures guard what sign-off does not simulate again. Any one failing
 stops ``make datasheets``, unless it has a row ``epstick:datasheet:KEY`` in
 ``signoff/pending``.
 
@@ -779,9 +803,14 @@ stops ``make datasheets``, unless it has a row ``epstick:datasheet:KEY`` in
    * - Figure
      - Reference
      - Bound
-   * - Bench delay on every kit cell
+   * - Bench delay on every kit cell, and clock to output of every kit
+       flip-flop on the clock bench
      - the kit's tt Liberty at the same point, rise and fall not exchanged
      - 0.75 to 4/3
+   * - Clock to output and clock energy in the Liberty of every ep12
+       flip-flop
+     - the clock bench on its own extracted netlist
+     - 0.9 to 1.1
    * - Input capacitance of ep12_inv_1
      - gate oxide over its channels, eps_ox / tox W L with the kit's tox of the
        1.8 V devices
@@ -798,6 +827,26 @@ figures are the kit's tt model parameters, which are the same in every bin.
 In the run of ``python -m epstick.datasheet`` at commit 1470205 on the build of
 its Liberty and extracted netlists, ep12_inv_1 drew 6.14 fJ against 5.53 fJ by
 hand.
+
+The bound on a flip-flop's own Liberty is tight because the clock bench uses
+the same netlist, models, thresholds and ramps as the characteriser, and
+differs only in how the state is stored and in its windows. In the run of
+``python -m epstick.datasheet ep12_dfbbp_1`` at commit 800318f, the four
+clock-to-output delays of ep12_dfbbp_1 on the bench agreed with its Liberty
+within 0.1 ps, and the bench drew 54.62 fJ of clock energy against 53.72 fJ
+in the Liberty. On sky130_fd_sc_hd__dfbbp_1 the bench gave 1% to 7% more
+delay than the kit's table, and 42.61 fJ of clock energy against the table's
+49.94 fJ. The kit's clock energy is shown but not held to a bound, as for the
+logic cells.
+
+The constraints and the preset and clear delays on a flip-flop's page are
+read from the Liberty files alone. Sign-off's arcs check simulates each
+constraint of the ep12 Liberty again at one grid point, where the cell must
+work at the table's value and be disturbed 30% short of it, but nothing
+simulates them at 53 ps, and the kit's constraints are not simulated at all.
+Note that the schematic bench of ``make bench-dfbbp`` gives 212 ps and 226 ps
+from CLK to Q, less than half the extracted figures, so it cannot stand in for
+the clock bench.
 
 Planted faults
 --------------
