@@ -107,8 +107,12 @@ class FlopModel:
     area: float
     inputs: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
-    data: str = ""
+    data: str = ""             # the pin that next_state follows in normal operation
     clock: str = ""
+    captures: list = field(default_factory=list)     # every pin that next_state reads
+    next_state: tuple = None   # its parsed function
+    scan_in: str = None
+    scan_enable: str = None    # high selects scan_in
     clear: Control = None
     preset: Control = None
     both: tuple = None         # stored values shown while clear and preset are both asserted
@@ -153,6 +157,11 @@ class FlopModel:
         return {output: int(logic.evaluate(logic.parse(self.function[output]), states))
                 for output in self.outputs}
 
+    def captured(self, levels):
+        # Value that a rising clock stores from these levels
+        values = {pin: bool(levels[pin]) for pin in self.captures}
+        return int(logic.evaluate(self.next_state, values))
+
     def step(self, levels, stored, pin, level):
         # Move one pin and store as Liberty's ff does
         after = dict(levels, **{pin: level})
@@ -160,7 +169,7 @@ class FlopModel:
         if forced is not None:
             return after, forced
         if pin == self.clock and levels[pin] == 0 and level == 1:
-            return after, levels[self.data]
+            return after, self.captured(levels)
         return after, stored
 
 
@@ -177,6 +186,48 @@ def control_of(text, inputs, key):
     return Control(match.group(2), 0 if match.group(1) else 1)
 
 
+def reads_pin(tree, pins, fixed, pin, inverted=False):
+    # Whether the function, with the fixed levels, is pin (or its inverse) in every state
+    free = [name for name in pins if name not in fixed]
+    return all(logic.evaluate(tree, dict(state, **fixed)) == (state[pin] != inverted)
+               for state in logic.states(free))
+
+
+def read_next_state(cell, text, reserved):
+    # Take next_state as one data pin, or as a scan multiplexer whose enable
+    # selects the scan input when high
+    try:
+        tree = logic.parse(text or "")
+    except logic.FunctionError as error:
+        raise FlopError(f"{cell.name}: next_state {text!r} cannot be read: {error}") from error
+    read = logic.pins(tree)
+    unknown = read - set(cell.inputs)
+    if unknown:
+        raise FlopError(f"{cell.name}: next_state {text!r} reads {', '.join(sorted(unknown))}, "
+                        f"which is no input")
+    pins = [pin for pin in cell.inputs if pin in read]
+    cell.next_state, cell.captures = tree, pins
+    if len(pins) == 1 and reads_pin(tree, pins, {}, pins[0]):
+        cell.data = pins[0]
+    elif len(pins) == 1 and reads_pin(tree, pins, {}, pins[0], inverted=True):
+        raise FlopError(f"{cell.name}: next_state {text!r} is inverted; only a plain data pin "
+                        f"is characterised")
+    elif len(pins) == 3:
+        for select in pins:
+            others = [pin for pin in pins if pin != select]
+            for data, scan in (others, others[::-1]):
+                if (reads_pin(tree, pins, {select: False}, data)
+                        and reads_pin(tree, pins, {select: True}, scan)):
+                    cell.data, cell.scan_in, cell.scan_enable = data, scan, select
+    if not cell.data:
+        raise FlopError(f"{cell.name}: next_state {text!r} is neither a single input nor a scan "
+                        f"multiplexer of two inputs; only those are characterised")
+    clash = set(pins) & reserved
+    if clash:
+        raise FlopError(f"{cell.name}: next_state {text!r} reads {', '.join(sorted(clash))}, "
+                        f"the clock, clear or preset")
+
+
 def flop_model(name, ports, directions, function, flipflop, area):
     inputs = [pin for pin in ports if directions[pin] == "INPUT"]
     outputs = [pin for pin in ports if directions[pin] == "OUTPUT"]
@@ -185,16 +236,14 @@ def flop_model(name, ports, directions, function, flipflop, area):
     if not clock.active:
         raise FlopError(f"{name}: clocked_on {flipflop['clocked_on']!r} is a falling edge; "
                         f"only rising edges are characterised")
-    data = control_of(flipflop.get("next_state"), inputs, "next_state")
-    if not data.active:
-        raise FlopError(f"{name}: next_state {flipflop['next_state']!r} is inverted; only a "
-                        f"plain data pin is characterised")
-    cell.clock, cell.data = clock.pin, data.pin
+    cell.clock = clock.pin
     if "clear" in flipflop:
         cell.clear = control_of(flipflop["clear"], inputs, "clear")
     if "preset" in flipflop:
         cell.preset = control_of(flipflop["preset"], inputs, "preset")
-    others = set(inputs) - {cell.clock, cell.data} - {control.pin for control in cell.controls}
+    controls = {control.pin for control in cell.controls}
+    read_next_state(cell, flipflop.get("next_state"), controls | {cell.clock})
+    others = set(inputs) - {cell.clock} - set(cell.captures) - controls
     if others:
         raise FlopError(f"{name}: inputs {', '.join(sorted(others))} are neither clock, data, "
                         f"clear nor preset")
@@ -209,6 +258,8 @@ def flop_model(name, ports, directions, function, flipflop, area):
         if not pins <= {"IQ", "IQN"}:
             raise FlopError(f"{name}: the function of {output} reads "
                             f"{', '.join(sorted(pins - {'IQ', 'IQN'}))}, not IQ or IQN")
+        if cell.scan_enable is not None:
+            scan_output(cell, output)
     return cell
 
 
@@ -252,16 +303,44 @@ def launch(cell, pin, start, stored, level):
     return Launch(pin, start, stored, level, switching)
 
 
+def deciding_sides(cell, pin):
+    # Levels of the other pins of next_state under which pin decides it
+    others = [name for name in cell.captures if name != pin]
+    found = []
+    for state in logic.states(others):
+        side = {name: int(level) for name, level in state.items()}
+        if cell.captured(dict(side, **{pin: 0})) != cell.captured(dict(side, **{pin: 1})):
+            found.append(side)
+    return found
+
+
+def moving_sides(cell, pin, edge):
+    # The first side state for each way an edge of pin moves the captured value
+    kept = {}
+    for side in deciding_sides(cell, pin):
+        move = (cell.captured(dict(side, **{pin: 1 - edge})),
+                cell.captured(dict(side, **{pin: edge})))
+        kept.setdefault(move, side)
+    return list(kept.values())
+
+
 def races(cell):
     # Every constraint bench, each from a stored value that the other order of
-    # its two edges would leave different, with an output switching if it can
+    # its two edges would leave different, with an output switching if it can.
+    # Races that fill one table follow each other, so each starts from the last.
     found = []
     clock, data = cell.clock, cell.data
-    for edge in (1, 0):
-        start = base_levels(cell, **{data: 1 - edge})
-        found.append(race(cell, "setup", data, edge, start, 1 - edge,
-                          ((data, edge), (clock, 1)), 1))
-        found.append(race(cell, "hold", data, edge, start, edge, ((clock, 1), (data, edge)), 0))
+    for pin in cell.captures:
+        for edge in (1, 0):
+            starts = [base_levels(cell, **dict(side, **{pin: 1 - edge}))
+                      for side in moving_sides(cell, pin, edge)]
+            for start in starts:
+                found.append(race(cell, "setup", pin, edge, start, cell.captured(start),
+                                  ((pin, edge), (clock, 1)), 1))
+            for start in starts:
+                stored = cell.captured(dict(start, **{pin: edge}))
+                found.append(race(cell, "hold", pin, edge, start, stored,
+                                  ((clock, 1), (pin, edge)), 0))
     for control in cell.controls:
         forced = 1 if control is cell.preset else 0
         start = base_levels(cell, **{control.pin: control.active, data: 1 - forced})
@@ -317,11 +396,14 @@ def leakage_states(cell):
 
 
 def capacitance_states(cell):
-    # Move each input from the base state and from one other
+    # Move each input from the base state and from one other, a pin of
+    # next_state where it decides the captured value
     found = []
     for pin in cell.inputs:
-        if pin == cell.data:
-            starts = [(base_levels(cell), 0), (base_levels(cell, **{cell.clock: 1}), 0)]
+        if pin in cell.captures:
+            side = deciding_sides(cell, pin)[0]
+            starts = [(base_levels(cell, **side), 0),
+                      (base_levels(cell, **dict(side, **{cell.clock: 1})), 0)]
         elif pin == cell.clock:
             starts = [(base_levels(cell), 0), (base_levels(cell, **{cell.data: 1}), 0)]
         else:
@@ -331,8 +413,14 @@ def capacitance_states(cell):
 
 
 def clock_power_states(cell):
-    # Hold data at the stored value
-    return [(base_levels(cell, **{cell.data: level}), level) for level in (0, 1)]
+    # Hold every data pin at the stored value, in both modes of a scan flip-flop
+    modes = [{}] if cell.scan_enable is None else [{cell.scan_enable: 0}, {cell.scan_enable: 1}]
+    found = []
+    for mode in modes:
+        for level in (0, 1):
+            held = {pin: level for pin in cell.captures if pin not in mode}
+            found.append((base_levels(cell, **held, **mode), level))
+    return found
 
 
 def when_text(cell, levels, stored=None):
@@ -1051,13 +1139,7 @@ def cell_text(cell, tables):
     for when, value in tables.leakage:
         lines += ["        leakage_power () {", f"            value : {ch.number(value)};",
                   f"            when : \"{when}\";", "        }"]
-    flipflop = cell.flipflop
-    lines.append("        ff (\"IQ\", \"IQN\") {")
-    for key in ("next_state", "clocked_on", "clear", "preset", "clear_preset_var1",
-                "clear_preset_var2"):
-        if key in flipflop:
-            lines.append(f"            {key} : \"{flipflop[key]}\";")
-    lines.append("        }")
+    lines += ff_text(cell.flipflop, 8)
     lines += ch.pg_pins(cell)
     power = "VDD" if "VDD" in cell.ports else None
     ground = "VSS" if "VSS" in cell.ports else None
@@ -1113,5 +1195,46 @@ def cell_text(cell, tables):
                         lines += ch.table_text(name, "delay_7_7", table[name], 16)
                 lines.append("            }")
         lines.append("        }")
+    if cell.scan_enable is not None:
+        lines += test_cell_text(cell)
     lines.append("    }")
     return lines
+
+
+def ff_text(flipflop, indent):
+    pad = " " * indent
+    lines = [f"{pad}ff (\"IQ\", \"IQN\") {{"]
+    for key in ("next_state", "clocked_on", "clear", "preset", "clear_preset_var1",
+                "clear_preset_var2"):
+        if key in flipflop:
+            lines.append(f"{pad}    {key} : \"{flipflop[key]}\";")
+    return lines + [f"{pad}}}"]
+
+
+def scan_output(cell, output):
+    # Name an output test_scan_out if it shows the stored value, or its inverse
+    tree = logic.parse(cell.function[output])
+    shown = [logic.evaluate(tree, {"IQ": value, "IQN": not value}) for value in (False, True)]
+    if shown == [False, True]:
+        return "test_scan_out"
+    if shown == [True, False]:
+        return "test_scan_out_inverted"
+    raise FlopError(f"{cell.name}: {output} shows neither the stored value nor its inverse, "
+                    f"so it cannot end a scan chain")
+
+
+def test_cell_text(cell):
+    # The flip-flop without its scan multiplexer, as the kit's scan cells give it
+    signals = {cell.scan_in: "test_scan_in", cell.scan_enable: "test_scan_enable"}
+    lines = ["        test_cell () {"] + ff_text(dict(cell.flipflop, next_state=cell.data), 12)
+    for pin in cell.inputs:
+        lines += [f"            pin (\"{pin}\") {{", "                direction : \"input\";"]
+        if pin in signals:
+            lines.append(f"                signal_type : \"{signals[pin]}\";")
+        lines.append("            }")
+    for output in cell.outputs:
+        lines += [f"            pin (\"{output}\") {{", "                direction : \"output\";",
+                  f"                function : \"{cell.function[output]}\";",
+                  f"                signal_type : \"{scan_output(cell, output)}\";",
+                  "            }"]
+    return lines + ["        }"]

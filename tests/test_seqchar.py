@@ -3,10 +3,11 @@
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
-from epstick import build, liberty, spice
+from epstick import build, liberty, netlist, spice
 from epstick import characterize as ch
 from epstick import seqchar as sc
 
@@ -21,9 +22,31 @@ FLIPFLOP = {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B", "preset
 FUNCTION = {"Q": "IQ", "Q_N": "IQN"}
 
 
+SCAN_PORTS = ["D", "SCD", "SCE", "CLK", "SET_B", "RESET_B", "Q", "Q_N", "VDD", "VSS", "VPB",
+              "VNB"]
+SCAN_DIRECTIONS = dict.fromkeys(SCAN_PORTS[:6], "INPUT") | dict.fromkeys(
+    SCAN_PORTS[6:8], "OUTPUT") | dict.fromkeys(SCAN_PORTS[8:], "INOUT")
+SCAN_FLIPFLOP = dict(FLIPFLOP, next_state="(D&!SCE)|(SCD&SCE)")
+
+
 def flop(**changes):
     flipflop = dict(FLIPFLOP, **changes)
     return sc.flop_model("ep12_dfbbp_1", PORTS, DIRECTIONS, FUNCTION, flipflop, 48.7968)
+
+
+def scan_flop(function=FUNCTION, **changes):
+    flipflop = dict(SCAN_FLIPFLOP, **changes)
+    return sc.flop_model("ep12_sdfbbp_1", SCAN_PORTS, SCAN_DIRECTIONS, function, flipflop,
+                         58.2080)
+
+
+@pytest.fixture(scope="module")
+def scan_schematic(tmp_path_factory):
+    # The scan flip-flop's schematic as epstick.netlist writes it
+    source = build.CellSource(ch.ROOT / "cells" / "ep12_sdfbbp_1.py")
+    path = tmp_path_factory.mktemp("sdfbbp") / "ep12_sdfbbp_1.spice"
+    path.write_text(netlist.write(source.module))
+    return path
 
 
 # Model of the source
@@ -42,11 +65,55 @@ def test_source_gives_the_flop():
     ("clocked_on", "!CLK", "falling edge"),
     ("next_state", "D&CLK", "single input"),
     ("next_state", "!D", "inverted"),
+    ("next_state", "CLK", "the clock, clear or preset"),
     ("clear", "!NOPIN", "single input"),
 ])
 def test_unsupported_flipflop_fails(key, value, words):
     with pytest.raises(sc.FlopError, match=words):
         flop(**{key: value})
+
+
+def test_scan_source_gives_the_multiplexer():
+    source = build.CellSource(ch.ROOT / "cells" / "ep12_sdfbbp_1.py")
+    cell = sc.model_of(source, 58.2080)
+    print(f"{cell.name}: data {cell.data}, scan in {cell.scan_in}, enable {cell.scan_enable}")
+    assert (cell.data, cell.scan_in, cell.scan_enable) == ("D", "SCD", "SCE")
+    assert cell.captures == ["D", "SCD", "SCE"]
+
+
+@pytest.mark.parametrize("next_state, reading", [
+    ("(D&!SCE)|(SCD&SCE)", ("D", "SCD", "SCE")),
+    ("(SCE&SCD) | (!SCE&D)", ("D", "SCD", "SCE")),
+    ("(SCD&!SCE)|(D&SCE)", ("SCD", "D", "SCE")),
+    ("(D&SCE)|(SCD&!SCE)", ("SCD", "D", "SCE")),
+])
+def test_multiplexer_read_in_any_order(next_state, reading):
+    cell = scan_flop(next_state=next_state)
+    assert (cell.data, cell.scan_in, cell.scan_enable) == reading
+
+
+@pytest.mark.parametrize("next_state, words", [
+    ("(D&!SCE)|(SCD&", "cannot be read"),
+    ("", "cannot be read"),
+    (None, "cannot be read"),
+    ("(D&SCE)|(SCD&SCE)", "neither a single input nor a scan multiplexer"),
+    ("(D&!SCE)|(!SCD&SCE)", "neither a single input nor a scan multiplexer"),
+    ("D^SCD^SCE", "neither a single input nor a scan multiplexer"),
+    ("(D&!SCE)|(NOPIN&SCE)", "NOPIN, which is no input"),
+    ("(D&!CLK)|(SCD&CLK)", "the clock, clear or preset"),
+    ("D", "SCD, SCE are neither clock, data"),
+])
+def test_unreadable_next_state_fails(next_state, words):
+    flipflop = dict(SCAN_FLIPFLOP, next_state=next_state)
+    if next_state is None:
+        del flipflop["next_state"]
+    with pytest.raises(sc.FlopError, match=re.escape(words)):
+        sc.flop_model("ep12_sdfbbp_1", SCAN_PORTS, SCAN_DIRECTIONS, FUNCTION, flipflop, 58.2080)
+
+
+def test_scan_output_that_shows_no_state_fails():
+    with pytest.raises(sc.FlopError, match="cannot end a scan chain"):
+        scan_flop(function={"Q": "IQ", "Q_N": "IQ&IQN"})
 
 
 def test_states_follow_liberty():
@@ -70,6 +137,69 @@ def test_races_start_where_the_late_order_loses():
     assert removal.timed is None and removal.expect == {"Q": 0, "Q_N": 1}
     pulses = [item for item in items if item.kind == "pulse" and item.pin == "SET_B"]
     assert len(pulses) == 4 and len(items) == 20
+
+
+def test_scan_races_let_the_pin_under_test_decide():
+    cell = scan_flop()
+    items = [item for item in sc.races(cell) if item.kind in ("setup", "hold")]
+    for item in items:
+        print(f"{item.kind} {item.pin} {sc.EDGE_NAMES[item.edge]}: "
+              f"{sc.when_text(cell, item.start)}, stored {item.stored} -> {item.expect}")
+    found = {}
+    for item in items:
+        others = {pin: item.start[pin] for pin in cell.captures if pin != item.pin}
+        found.setdefault((item.kind, item.pin, item.edge), []).append(others)
+    for kind in ("setup", "hold"):
+        for edge in (1, 0):
+            assert found[kind, "D", edge] == [{"SCD": 0, "SCE": 0}]
+            assert found[kind, "SCD", edge] == [{"D": 0, "SCE": 1}]
+            assert found[kind, "SCE", edge] == [{"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}]
+    assert len(items) == 16
+
+    # The captured value moves with the pin's edge, away from the stored one
+    for item in items:
+        before = cell.captured(item.start)
+        after = cell.captured(dict(item.start, **{item.pin: item.edge}))
+        assert before != after
+        assert item.stored == (before if item.kind == "setup" else after)
+        assert item.expect["Q"] == (after if item.kind == "setup" else before)
+
+
+def test_scan_races_of_one_table_follow_each_other():
+    tables = [(item.kind, item.pin, item.edge) for item in sc.races(scan_flop())]
+    runs = [table for index, table in enumerate(tables) if index == 0 or table != tables[index - 1]]
+    assert len(runs) == len(set(runs))
+
+
+def test_scan_benches_outside_the_multiplexer_are_the_plain_ones():
+    cell = scan_flop()
+    plain = [item for item in sc.races(cell) if item.kind not in ("setup", "hold")]
+    reference = [item for item in sc.races(flop()) if item.kind not in ("setup", "hold")]
+    assert [(item.kind, item.pin, item.edge, item.stored, item.events) for item in plain] == [
+        (item.kind, item.pin, item.edge, item.stored, item.events) for item in reference]
+    assert all(item.start["SCE"] == 0 and item.start["SCD"] == 0 for item in plain)
+    assert len(sc.launches(cell)) == len(sc.launches(flop())) == 10
+
+
+def test_scan_leakage_and_clock_power_states():
+    cell = scan_flop()
+    leakage = sc.leakage_states(cell)
+    assert len(leakage) == 80
+    assert len({(tuple(levels.items()), stored) for levels, stored in leakage}) == 80
+    power = sc.clock_power_states(cell)
+    texts = [sc.when_text(cell, levels) for levels, _ in power]
+    print(texts)
+    assert texts == ["!D&!SCD&!SCE&!CLK&SET_B&RESET_B", "D&SCD&!SCE&!CLK&SET_B&RESET_B",
+                     "!D&!SCD&SCE&!CLK&SET_B&RESET_B", "D&SCD&SCE&!CLK&SET_B&RESET_B"]
+    assert all(cell.captured(levels) == stored for levels, stored in power)
+
+
+def test_scan_capacitance_benches_where_each_pin_decides():
+    cell = scan_flop()
+    for pin, levels, stored in sc.capacitance_states(cell):
+        if pin in cell.captures:
+            moved = cell.captured(dict(levels, **{pin: 1 - levels[pin]}))
+            assert moved != cell.captured(levels), pin
 
 
 def test_launches_cover_every_clock_and_data_level():
@@ -285,6 +415,34 @@ def made_up_results(deck):
     return results
 
 
+def test_scan_figures_fill_a_table_for_each_pin(scan_schematic):
+    deck = sc.FlopDeck(scan_flop(), TT, scan_schematic)
+    deck.text()
+    tables = sc.tables(deck, made_up_results(deck))
+    found = {(pin, kind): sorted(edges) for pin, _, kind, edges in tables.constraints}
+    print(found)
+    for pin in ("D", "SCD", "SCE"):
+        assert found[pin, "setup"] == found[pin, "hold"] == [0, 1]
+    assert len(tables.leakage) == 80 and len(tables.clock_power) == 4
+
+
+@pytest.mark.parametrize("values", [(100e-12, 150e-12), (150e-12, 100e-12)])
+def test_scan_enable_takes_the_slower_side(scan_schematic, values):
+    deck = sc.FlopDeck(scan_flop(), TT, scan_schematic)
+    deck.text()
+    results = made_up_results(deck)
+    sides = [index for index, item in enumerate(deck.race_items)
+             if (item.kind, item.pin, item.edge) == ("setup", "SCE", 1)]
+    assert len(sides) == 2
+    for index, value in zip(sides, values):
+        for point in range(9):
+            results[f"k{index}p{point}"] = value
+    tables = sc.tables(deck, results)
+    setup = next(edges for pin, _, kind, edges in tables.constraints
+                 if (pin, kind) == ("SCE", "setup"))
+    assert setup[1] == pytest.approx([0.15] * 9)
+
+
 def test_every_printed_figure_is_read(tmp_path):
     deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
     deck.text()
@@ -416,6 +574,116 @@ def test_opensta_reads_the_flop_without_warning(tmp_path):
     assert not re.search(r"warning|error", result.stdout + result.stderr, re.I)
 
 
+def scan_tables(schematic):
+    deck = sc.FlopDeck(scan_flop(), TT, schematic)
+    deck.text()
+    return sc.tables(deck, made_up_results(deck))
+
+
+def test_test_cell_is_the_flop_without_its_multiplexer(scan_schematic):
+    cell = scan_flop()
+    text = ch.liberty(TT, [cell], {cell.name: scan_tables(scan_schematic)})
+    body = liberty.block(text, 'cell ("ep12_sdfbbp_1")', "ep12_sdfbbp_1")
+    test_cell = liberty.block(body, "test_cell ()", "test_cell")
+    print(test_cell)
+    outer = body[:body.find("test_cell")]
+
+    # Outer ff with the multiplexer, test_cell's without
+    assert 'next_state : "(D&!SCE)|(SCD&SCE)";' in liberty.block(outer, "ff (", "ff")
+    inner_ff = liberty.block(test_cell, "ff (", "test ff")
+    assert 'next_state : "D";' in inner_ff
+    for key in ("clocked_on", "clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        assert f'{key} : "{SCAN_FLIPFLOP[key]}";' in inner_ff
+
+    # Signal types in test_cell only
+    signals = {}
+    for match in liberty.PIN.finditer(test_cell):
+        pin_body = liberty.block(test_cell[match.start():], match.group(0), match.group(1))
+        kind = re.search(r'signal_type : "(\w+)"', pin_body)
+        signals[match.group(1)] = kind.group(1) if kind else None
+        assert "timing" not in pin_body and "capacitance" not in pin_body
+    assert signals == {"D": None, "SCD": "test_scan_in", "SCE": "test_scan_enable", "CLK": None,
+                       "SET_B": None, "RESET_B": None, "Q": "test_scan_out",
+                       "Q_N": "test_scan_out_inverted"}
+    assert "signal_type" not in outer
+    assert [match.group(1) for match in liberty.PIN.finditer(outer)] == SCAN_PORTS[:8]
+
+    # Setup and hold on every pin of next_state
+    for pin in ("D", "SCD", "SCE"):
+        pin_body = liberty.block(outer, f'pin ("{pin}")', pin)
+        kinds = re.findall(r'timing_type : "(\w+)"', pin_body)
+        assert kinds == ["setup_rising", "hold_rising"], pin
+
+
+def test_plain_flop_has_no_test_cell():
+    cell = flop()
+    text = ch.liberty(TT, [cell], {cell.name: small_tables()})
+    assert "test_cell" not in text and "signal_type" not in text
+
+
+def test_opensta_and_yosys_read_the_scan_flop_without_warning(tmp_path, scan_schematic):
+    sta, yosys = shutil.which("sta"), shutil.which("yosys")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    assert yosys, "yosys is not on PATH"
+    cell = scan_flop()
+    path = tmp_path / "scan.lib"
+    path.write_text(ch.liberty(TT, [cell], {cell.name: scan_tables(scan_schematic)}))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    for command in ([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                    [yosys, "-p", f"read_liberty -lib {path}"]):
+        result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+        print(result.stdout[-2000:] + result.stderr)
+        assert result.returncode == 0
+        assert not re.search(r"warning|error", result.stdout + result.stderr, re.I)
+
+
+# The plain flip-flop as it was before the scan cell, from tests/cases/seqchar
+
+def schedule_text(cell):
+    # Every bench of the deck in order, a line each
+    lines = [f"race {item.kind} {item.pin} {item.edge} {item.start} stored {item.stored} "
+             f"{item.events} timed {item.timed} {item.expect}" for item in sc.races(cell)]
+    lines += [f"launch {item.pin} {item.start} stored {item.stored} to {item.level} "
+              f"{item.switching}" for item in sc.launches(cell)]
+    lines += [f"leakage {levels} stored {stored}" for levels, stored in sc.leakage_states(cell)]
+    lines += [f"capacitance {pin} {levels} stored {stored}"
+              for pin, levels, stored in sc.capacitance_states(cell)]
+    lines += [f"clock power {levels} stored {stored}"
+              for levels, stored in sc.clock_power_states(cell)]
+    lines.append(f"estimate {sc.estimate(cell)}")
+    return "\n".join(lines) + "\n"
+
+
+def plain_schedule():
+    return schedule_text(flop())
+
+
+def small_liberty():
+    cell = flop()
+    return ch.liberty(TT, [cell], {cell.name: small_tables()})
+
+
+FROZEN = {"ep12_dfbbp_1_schedule.txt": plain_schedule, "ep12_dfbbp_1_small.lib": small_liberty}
+FROZEN_NOTE = ("Written by python tests/test_seqchar.py --write-frozen with the characteriser of "
+               "commit bcb515e, before the scan flip-flop.")
+
+
+def frozen(name):
+    # A case file's text below its note
+    first, _, rest = (CASES / name).read_text().partition("\n")
+    assert FROZEN_NOTE in first, f"{name} has no note of its origin"
+    return rest
+
+
+def test_plain_flop_schedule_unchanged():
+    assert plain_schedule() == frozen("ep12_dfbbp_1_schedule.txt")
+
+
+def test_plain_flop_liberty_unchanged():
+    assert small_liberty() == frozen("ep12_dfbbp_1_small.lib")
+
+
 def test_missing_results_fail():
     with pytest.raises(sc.FlopError, match="no results"):
         sc.cell_text(flop(), None)
@@ -475,3 +743,16 @@ def test_setup_at_a_point_signoff_never_takes(tmp_path):
     assert not passing(fine[-1])
     print(f"scan: setup {least * 1e12:.1f} ps, clock to Q {reference_q * 1e12:.1f} ps")
     assert abs(figure - least) <= 5e-12
+
+
+def write_frozen():
+    for name, writer in FROZEN.items():
+        comment = ("# {}" if name.endswith(".txt") else "/* {} */").format(FROZEN_NOTE)
+        (CASES / name).write_text(comment + "\n" + writer())
+        print(f"wrote {CASES / name}")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] != ["--write-frozen"]:
+        sys.exit("usage: python tests/test_seqchar.py --write-frozen")
+    write_frozen()
