@@ -239,6 +239,12 @@ def test_combinational_block_fails_to_compile(tmp_path):
         blockcheck.simulate(netlist, MODELS, tmp_path / "work")
 
 
+def test_simulation_past_its_time_fails():
+    with pytest.raises(blockcheck.BlockError, match="sleep ran past 0.2 s"):
+        blockcheck.run_tool(["sleep", "5"], timeout=0.2)
+    assert blockcheck.run_tool(["true"], timeout=5).returncode == 0
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(blockcheck.BlockError, match="no final netlist"):
         blockcheck.simulate(tmp_path / "none.v", MODELS, tmp_path)
