@@ -640,8 +640,8 @@ A cell whose source gives a ``FLIPFLOP`` is characterised by
 process. Every bench starts from a stored state. An operating point with clear
 or preset asserted stores the value, a second one at the bench's own input
 levels gives every inner net, and ``alterparam`` and ``reset`` pass these nets
-to the ``.ic`` of the transients that follow. The Liberty entry of
-ep12_dfbbp_1 holds:
+to the ``.ic`` of the transients that follow. The Liberty entries of
+ep12_dfbbp_1 and ep12_sdfbbp_1 hold:
 
 .. list-table::
    :header-rows: 1
@@ -663,7 +663,8 @@ ep12_dfbbp_1 holds:
      - RESET_B to Q, SET_B to Q_N
      - 7 by 7, fall only
    * - setup_rising, hold_rising
-     - D against CLK, both edges of D
+     - every pin of next_state against CLK, both edges (D; D, SCD and SCE
+       of ep12_sdfbbp_1)
      - 3 by 3, data slew by clock slew (10, 122 and 1500 ps)
    * - recovery_rising, removal_rising
      - SET_B and RESET_B against CLK
@@ -672,10 +673,16 @@ ep12_dfbbp_1 holds:
      - CLK high and low, SET_B and RESET_B low
      - one value for each of the three slews
    * - internal_power
-     - CLK, with D held at the stored value and SET_B and RESET_B high
+     - CLK, with D (and SCD) held at the stored value and SET_B and RESET_B
+       high, at both levels of SCE
      - rise and fall energy by clock slew
    * - leakage_power
-     - every input vector with each value it can store (20 states)
+     - every input vector with each value it can store (20 states, 80 for
+       ep12_sdfbbp_1)
+     -
+   * - ``test_cell``
+     - ep12_sdfbbp_1 only: the ff group with next_state D, and the pins with
+       the signal_type of the table below
      -
 
 SET_B to Q_N is a clear arc and RESET_B to Q_N a preset arc, as in the kit's
@@ -727,6 +734,54 @@ compares the setup of D rising at a data slew of 1.5 ns and a clock slew of
 10 ps, a grid point that sign-off's check never draws, with a scan of its own
 at 1 ps offsets and 2 ps time steps on the schematic netlist. The
 characteriser gives 175 ps and the scan 177 ps, and the test allows 5 ps.
+
+The characteriser reads next_state either as one data pin or as a scan
+multiplexer of three inputs, in any equivalent form. The pin selected while the
+third is low is the data pin, the other is the scan input, and the third is
+the scan enable. For ep12_sdfbbp_1, ``(D&!SCE)|(SCD&SCE)`` gives D, SCD and SCE.
+Any other next_state stops the characteriser before its deck is written, as
+does one that reads the clock, clear or preset.
+
+Each setup and hold bench holds the other pins of next_state at levels where
+the pin under test decides the captured value, and there is one bench for
+each way that an edge of the pin can move that value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Other pins
+     - Benches for each edge, setup and hold each
+   * - D
+     - SCE low, SCD low
+     - 1
+   * - SCD
+     - SCE high, D low
+     - 1
+   * - SCE
+     - D low and SCD high, then D high and SCD low
+     - 2, and the table is the larger of the two
+
+Recovery, removal, pulse width and the set and reset arcs are measured with
+SCE and SCD low, as in ep12_dfbbp_1. The clock arcs are measured in the same
+mode, through D. The ``test_cell`` group follows the kit's scan cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - signal_type in test_cell
+   * - SCD
+     - test_scan_in
+   * - SCE
+     - test_scan_enable
+   * - Q
+     - test_scan_out
+   * - Q_N
+     - test_scan_out_inverted
+
+Its other pins carry only their direction. The cell's own pins carry no
+signal_type, as in the kit's Liberty.
 
 ``epstick.verilog`` writes the functional models with a ``specify`` block whose
 delays are the tt Liberty's cell_rise and cell_fall at the third slew (53 ps)
