@@ -1,0 +1,81 @@
+* SPICE netlist written by epstick.netlist
+* Top cell: ep12_sdfbbp_1
+
+.subckt ep12_sdfbbp_1 D SCD SCE CLK SET_B RESET_B Q Q_N VDD VSS VPB VNB
+Xsce_n_up sce_n SCE VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xsce_n_down sce_n SCE VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xtg_data_up dm SCE D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xtg_data_down dm sce_n D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xtg_scan_up dm sce_n SCD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xtg_scan_down dm SCE SCD VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xclkn_up clkn CLK VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xclkn_down clkn CLK VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xclkp_up clkp clkn VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xclkp_down clkp clkn VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xtg_d_up m clkp dm VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xtg_d_down m clkn dm VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xmn_up_m mn m VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xmn_up_r mn RESET_B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xmn_down_m mn m mn_down VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xmn_down_r mn_down RESET_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ sa=0 sb=0 sd=0 mult=1 m=1
+Xmf_up_mn mf mn VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xmf_up_s mf SET_B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xmf_down_mn mf mn mf_down VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xmf_down_s mf_down SET_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xtg_mf_up m clkn mf VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xtg_mf_down m clkp mf VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xtg_s_up s clkn mn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xtg_s_down s clkp mn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xsn_up_s sn s VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xsn_up_set sn SET_B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xsn_down_s sn s sn_down VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xsn_down_set sn_down SET_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ sa=0 sb=0 sd=0 mult=1 m=1
+Xsf_up_sn sf sn VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xsf_up_r sf RESET_B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xsf_down_sn sf sn sf_down VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0
++ sb=0 sd=0 mult=1 m=1
+Xsf_down_r sf_down RESET_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ sa=0 sb=0 sd=0 mult=1 m=1
+Xtg_sf_up s clkp sf VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xtg_sf_down s clkn sf VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xq_up Q s VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 sa=0 sb=0 sd=0
++ mult=1 m=1
+Xq_down Q s VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 sa=0 sb=0 sd=0
++ mult=1 m=1
+Xq_n_up Q_N sn VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+Xq_n_down Q_N sn VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 sa=0 sb=0
++ sd=0 mult=1 m=1
+.ends ep12_sdfbbp_1
