@@ -347,7 +347,12 @@ between the strip's centre and each gate's centre. This is the only way in
 which a net without a gate of its own can cross the two pad tracks, because a
 li1 wire in a plain slot lies 0.21 um from the neighbouring gates and meets
 their pads. ep12_dfbbp_1 routes with shared slots and row ends joined, in 26
-sites, and ep12_tgmux2_1 with its breaks joined too, in 8 sites. A net that
+sites, and ep12_tgmux2_1 with its breaks joined too, in 8 sites.
+ep12_sdfbbp_1 has 19 columns and 5 breaks, the Euler bound of its p row. Its
+first order is 26 sites wide with no through strips, 31 with shared slots and
+row ends joined and 35 with the breaks joined too. Negotiated routing fails at
+26 and 31 sites on each of its first four orders, so the cell is built at 35
+sites, 4 more than the kit's sdfbbp_1, and its area goal is a listed miss. A net that
 routes on neither layer stops the cell with an error naming the cell, the
 net and both layers, for example
 ``ep12_crossed: route: net Y cannot be routed on li1 or met1``.
