@@ -351,8 +351,9 @@ sites, and ep12_tgmux2_1 with its breaks joined too, in 8 sites.
 ep12_sdfbbp_1 has 19 columns and 5 breaks, the Euler bound of its p row. Its
 first order is 26 sites wide with no through strips, 31 with shared slots and
 row ends joined and 35 with the breaks joined too. Negotiated routing fails at
-26 and 31 sites on each of its first four orders, so the cell is built at 35
-sites, 4 more than the kit's sdfbbp_1, and its area goal is a listed miss. A net that
+26 sites on the first order and at 31 sites on each of the first four, so the
+cell is built at 35 sites, 4 more than the kit's sdfbbp_1, and its area goal
+is a listed miss. A net that
 routes on neither layer stops the cell with an error naming the cell, the
 net and both layers, for example
 ``ep12_crossed: route: net Y cannot be routed on li1 or met1``.
