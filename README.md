@@ -62,6 +62,7 @@ The build calls Magic with the kit's tech file, ngspice for the characterisation
 | ep12_fill_4 | rails, wells and implants, four sites |
 | ep12_diode_2 | antenna diode on DIODE |
 | ep12_dfbbp_1 | rising-edge D flip-flop with SET_B and RESET_B (active low), outputs Q and Q_N |
+| ep12_sdfbbp_1 | ep12_dfbbp_1 with a scan multiplexer in front of D: SCE high captures SCD |
 
 The proving block, an 8-bit parity-and-compare circuit in `block/`, is placed and routed by OpenROAD-flow-scripts on the ep12 platform with `make block`, and checked in its instances and in its function over every input pair (`doc/block.rst`).
 
