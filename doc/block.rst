@@ -192,16 +192,16 @@ flip-flops itself, so the mapping does not depend on their Liberty.
 ``abc -liberty`` then maps the logic on the ep12 tt Liberty, and ``hilomap``
 gives every constant to ep12_tie. The script fails if any cell is left unmapped
 or if the block does not hold exactly 16 ep12_sdfbbp_1 and 3 ep12_dfbbp_1. The
-mapped netlist reaches the flow as SYNTH_NETLIST_FILES.
+mapped netlist reaches the flow as SYNTH_NETLIST_FILES. ABC chooses ep12_inv_1,
+ep12_nand2_1, ep12_nor2_1 and ep12_a21oi_1, and the flow adds ep12_buf_2 on
+the ports and in the clock tree.
 
 The scan cells are mapped here because the flow has no scan step that would
 leave the result registers alone. ORFS has no DFT step, and OpenROAD's
 ``scan_replace`` takes no arguments and replaces every flip-flop that has a
 scan equivalent, so it would make all 19 registers ep12_sdfbbp_1. Mapping by
-module, not by a register's name, keeps the choice in the RTL, where a renamed
-register cannot fall out of the chain unnoticed. ABC chooses ep12_inv_1,
-ep12_nand2_1, ep12_nor2_1 and ep12_a21oi_1, and the flow adds ep12_buf_2 on
-the ports and in the clock tree.
+module rather than by register name keeps the choice in the RTL, so renaming a
+register does not change the mapping.
 
 Before ep12_nand2_1 and ep12_nor2_1 existed, ABC refused the Liberty, which had
 only two logic cell classes, and the block was mapped with ``abc -g cmos2`` and
