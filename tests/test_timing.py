@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases" / "timing"
 
 
 def report(name):
-    return (CASES / f"{name}.log").read_text()
+    return (CASES / f"{name}.rpt").read_text()
 
 
 def test_real_reports_pass():
@@ -98,12 +98,12 @@ def test_worst_of_unequal_slacks(slacks):
 
 
 def test_main_on_saved_reports(capsys):
-    paths = [str(CASES / f"{corner}.log") for corner in timing.CORNERS]
+    paths = [str(CASES / f"{corner}.rpt") for corner in timing.CORNERS]
     assert timing.main(["--reports"] + paths) == 0
     output = capsys.readouterr().out
     print(output)
     assert "worst setup:" in output and "worst hold:" in output
-    assert timing.main(["--reports", str(CASES / "setup_minus_1ps.log")] + paths) == 1
+    assert timing.main(["--reports", str(CASES / "setup_minus_1ps.rpt")] + paths) == 1
     output = capsys.readouterr().out
     assert "fail: setup_minus_1ps: negative setup slack -1.0 ps" in output
     assert "worst setup: -1.0 ps at setup_minus_1ps" in output
@@ -112,7 +112,7 @@ def test_main_on_saved_reports(capsys):
 def test_main_fails_on_missing_or_garbled_input(tmp_path, capsys):
     assert timing.main(["--reports", str(tmp_path / "none.log")]) == 1
     assert "none.log" in capsys.readouterr().err
-    assert timing.main(["--reports", str(CASES / "garbled.log")]) == 1
+    assert timing.main(["--reports", str(CASES / "garbled.rpt")]) == 1
     assert "not a number" in capsys.readouterr().err
 
 
