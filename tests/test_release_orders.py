@@ -11,22 +11,20 @@ from epstick.build import CellSource
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "verilog"
-CELL = "ep12_dfbbp_1"
-SOURCE = ROOT / "cells" / f"{CELL}.py"
+CELLS = ("ep12_dfbbp_1", "ep12_sdfbbp_1")
 CORNER = "tt_025C_1v80"
 RELEASES = ("reset released first", "set released first")
-BENCH = ffbench.BENCHES[CELL]
 
 
-def bench_text(phases):
+def bench_text(bench, phases):
     # The bench's input steps at the same times, with Q and Q_N read at each phase's end
-    steps = ffbench.levels(BENCH, phases)
-    inputs = BENCH.inputs
+    steps = ffbench.levels(bench, phases)
+    inputs = bench.inputs
     pins = [*inputs, "Q", "Q_N", "VDD", "VSS", "VPB", "VNB"]
     lines = ["`timescale 1ns / 1ps", "module release_orders;",
              f"  reg {', '.join(inputs)};", "  wire Q, Q_N;",
              "  wire VDD = 1'b1, VSS = 1'b0, VPB = 1'b1, VNB = 1'b0;",
-             f"  {CELL} dut ({', '.join(f'.{pin}({pin})' for pin in pins)});",
+             f"  {bench.cell} dut ({', '.join(f'.{pin}({pin})' for pin in pins)});",
              "  initial begin"]
     read = ffbench.PHASE - ffbench.READ_BEFORE_END
     for number, levels in enumerate(steps, 1):
@@ -37,12 +35,12 @@ def bench_text(phases):
     return "\n".join(lines)
 
 
-def verilog_levels(folder, model, phases):
+def verilog_levels(folder, model, bench, phases):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
-    bench = folder / "release_orders.v"
-    bench.write_text(bench_text(phases))
+    path = folder / "release_orders.v"
+    path.write_text(bench_text(bench, phases))
     compiled = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(folder / "sim.vvp"),
-                               str(bench), str(model)], capture_output=True, text=True)
+                               str(path), str(model)], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(folder / "sim.vvp")], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
@@ -83,46 +81,55 @@ def first_disagreements(model_levels, circuit_levels, phases):
             if value and (index == 0 or not wrong[index - 1])]
 
 
-@pytest.fixture(scope="module")
-def circuit(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("release_orders")
-    phases = BENCH.schedule(ffbench.both_asserted(SOURCE))
+@pytest.fixture(scope="module", params=CELLS)
+def circuit(request, tmp_path_factory):
+    bench = ffbench.BENCHES[request.param]
+    folder = tmp_path_factory.mktemp(bench.name)
+    phases = bench.schedule(ffbench.both_asserted(bench.source))
     corner = spice.CORNERS[CORNER]
-    print(f"simulating the schematic of {CELL} at {CORNER}: {len(phases)} phases")
-    netlist_path = ffbench.write_netlist(BENCH, SOURCE, folder)
-    rows = ffbench.run_corner(BENCH, phases, netlist_path, corner, folder)
-    return phases, transistor_levels(rows, corner.vdd)
+    print(f"simulating the schematic of {bench.cell} at {CORNER}: {len(phases)} phases")
+    netlist_path = ffbench.write_netlist(bench, bench.source, folder)
+    rows = ffbench.run_corner(bench, phases, netlist_path, corner, folder)
+    return bench, phases, transistor_levels(rows, corner.vdd)
 
 
 def test_schedule_holds_both_release_orders(circuit):
-    phases, levels = circuit
+    _, phases, levels = circuit
     names = [phase.name for phase in phases]
     assert all(name in names for name in RELEASES)
     assert "?" not in "".join(levels.values())
 
 
 def test_written_model_agrees_with_the_transistor_netlist(circuit, tmp_path):
-    phases, levels = circuit
-    source = CellSource(SOURCE)
-    timings = liberty.timing_groups((ROOT / "lib" / "ep12__tt_025C_1v80.lib").read_text(), CELL)
-    model = tmp_path / f"{CELL}.v"
+    bench, phases, levels = circuit
+    source = CellSource(bench.source)
+    timings = liberty.timing_groups((ROOT / "lib" / "ep12__tt_025C_1v80.lib").read_text(),
+                                    bench.cell)
+    model = tmp_path / f"{bench.cell}.v"
     model.write_text(verilog.write_model(source.module, source.function,
                                          flipflop=source.flipflop, timings=timings))
     print(f"comparing {model} with the schematic, phase by phase")
-    assert disagreements(verilog_levels(tmp_path, model, phases), levels, phases) == []
+    assert disagreements(verilog_levels(tmp_path, model, bench, phases), levels, phases) == []
+
+
+def test_committed_model_agrees_with_the_transistor_netlist(circuit, tmp_path):
+    bench, phases, levels = circuit
+    model = ROOT / "verilog" / f"{bench.cell}.v"
+    print(f"comparing {model} with the schematic, phase by phase")
+    assert disagreements(verilog_levels(tmp_path, model, bench, phases), levels, phases) == []
 
 
 def test_edge_triggered_model_disagrees_on_the_release_orders(circuit, tmp_path):
-    phases, levels = circuit
-    model = CASES / "ep12_dfbbp_1_edge.v"
+    bench, phases, levels = circuit
+    model = CASES / f"{bench.cell}_edge.v"
     print(f"comparing the wrong model {model} with the schematic")
-    found = verilog_levels(tmp_path, model, phases)
+    found = verilog_levels(tmp_path, model, bench, phases)
     print(f"disagreements: {disagreements(found, levels, phases)}")
     assert first_disagreements(found, levels, phases) == list(RELEASES)
 
 
 def test_comparison_refuses_a_short_or_garbled_simulation(circuit):
-    phases, _ = circuit
+    _, phases, _ = circuit
     assert disagreements({1: "01"}, {1: "01", 2: "10"}, phases) == [phases[1].name]
     assert disagreements({1: "10", 2: "10"}, {1: "01", 2: "10"}, phases) == [phases[0].name]
     assert first_disagreements({1: "10", 2: "10", 3: "01"}, {1: "01", 2: "01", 3: "10"},
