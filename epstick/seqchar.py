@@ -327,20 +327,22 @@ def moving_sides(cell, pin, edge):
 def races(cell):
     # Every constraint bench, each from a stored value that the other order of
     # its two edges would leave different, with an output switching if it can.
-    # Races that fill one table follow each other, so each starts from the last.
+    # Races of one kind and edge follow each other, so that a table can start
+    # from the one before it (see chain_key).
     found = []
     clock, data = cell.clock, cell.data
-    for pin in cell.captures:
-        for edge in (1, 0):
-            starts = [base_levels(cell, **dict(side, **{pin: 1 - edge}))
-                      for side in moving_sides(cell, pin, edge)]
-            for start in starts:
-                found.append(race(cell, "setup", pin, edge, start, cell.captured(start),
-                                  ((pin, edge), (clock, 1)), 1))
-            for start in starts:
-                stored = cell.captured(dict(start, **{pin: edge}))
-                found.append(race(cell, "hold", pin, edge, start, stored,
-                                  ((clock, 1), (pin, edge)), 0))
+    for edge in (1, 0):
+        for kind in ("setup", "hold"):
+            for pin in cell.captures:
+                for side in moving_sides(cell, pin, edge):
+                    start = base_levels(cell, **dict(side, **{pin: 1 - edge}))
+                    if kind == "setup":
+                        found.append(race(cell, kind, pin, edge, start, cell.captured(start),
+                                          ((pin, edge), (clock, 1)), 1))
+                    else:
+                        stored = cell.captured(dict(start, **{pin: edge}))
+                        found.append(race(cell, kind, pin, edge, start, stored,
+                                          ((clock, 1), (pin, edge)), 0))
     for control in cell.controls:
         forced = 1 if control is cell.preset else 0
         start = base_levels(cell, **{control.pin: control.active, data: 1 - forced})
@@ -365,6 +367,18 @@ def races(cell):
     return found
 
 
+def chain_key(cell, item):
+    # Races with one key start from the results of the race before them. The
+    # data pin and the scan input share a key, because their paths through the
+    # multiplexer are alike. The scan enable's two side states differ by more
+    # than a trusted window at tt, so each starts afresh.
+    if item.kind in ("setup", "hold") and item.pin in (cell.data, cell.scan_in):
+        return (item.kind, cell.data, item.edge)
+    if item.kind in ("setup", "hold"):
+        return (item.kind, item.pin, item.edge, tuple(sorted(item.start.items())))
+    return (item.kind, item.pin, item.edge)
+
+
 def race(cell, kind, pin, edge, start, stored, events, timed):
     levels, value = start, stored
     for event_pin, level in events:
@@ -379,11 +393,22 @@ def race(cell, kind, pin, edge, start, stored, events, timed):
     return item
 
 
+def unselected(cell, levels):
+    # The data pin that the scan enable leaves out, or None
+    if cell.scan_enable is None:
+        return None
+    return cell.data if levels[cell.scan_enable] else cell.scan_in
+
+
 def leakage_states(cell):
-    # Every input vector with each value it can store
+    # Every input vector with each value it can store. The data pin that the
+    # scan enable leaves out is held low, to halve a scan flip-flop's states,
+    # because each state costs two operating points and two resets.
     found = []
     for state in logic.states(cell.inputs):
         levels = {pin: int(level) for pin, level in state.items()}
+        if unselected(cell, levels) and levels[unselected(cell, levels)]:
+            continue
         forced = cell.forced(levels)
         if forced == "both":
             if cell.both is not None:
@@ -413,13 +438,14 @@ def capacitance_states(cell):
 
 
 def clock_power_states(cell):
-    # Hold every data pin at the stored value, in both modes of a scan flip-flop
+    # Hold the selected data pin at the stored value, in both modes of a scan flip-flop
     modes = [{}] if cell.scan_enable is None else [{cell.scan_enable: 0}, {cell.scan_enable: 1}]
     found = []
     for mode in modes:
         for level in (0, 1):
-            held = {pin: level for pin in cell.captures if pin not in mode}
-            found.append((base_levels(cell, **held, **mode), level))
+            levels = base_levels(cell, **mode)
+            selected = cell.scan_in if mode.get(cell.scan_enable) else cell.data
+            found.append((dict(levels, **{selected: level}), level))
     return found
 
 
@@ -745,7 +771,7 @@ class FlopDeck:
             self.lines += [self.constant(pin, level) for pin, level in item.start.items()]
             self.lines += self.loads(ch.LOADS[0])
             same = item.events[0][0] == item.events[1][0]
-            table = (item.kind, item.pin, item.edge)
+            table = chain_key(self.cell, item)
             again, previous = table == previous, table
             rows = [0] if same else range(len(CONSTRAINT_SLEWS))
             for column, related in enumerate(CONSTRAINT_SLEWS):
@@ -911,8 +937,19 @@ class FlopDeck:
                   for column in range(len(CONSTRAINT_SLEWS))]
         constants = [f"let {name} = 0" for name in names] + [f"let quiet = {QUIET:g}"]
         constants += [f"let ref{output.lower()} = 1" for output in self.cell.outputs]
-        body = [".control", "set noaskquit"] + constants + self.lines + ["quit", ".endc", ".end"]
+        body = [".control", "set noaskquit", self.saved()] + constants + self.lines
+        body += ["quit", ".endc", ".end"]
         return "\n".join(self.header() + body) + "\n"
+
+    def saved(self):
+        # Store only the vectors that the benches read. Storing every node of
+        # every transient takes time, and no figure depends on what is stored.
+        cell = self.cell
+        vectors = [f"v({name.lower()})" for name in cell.inputs + cell.outputs]
+        vectors += [f"i({self.source(pin)})" for pin in cell.inputs]
+        vectors += [f"i(vsup_{name.lower()})" for name in cell.powers]
+        vectors += [f"v(xdut.{node})" for node in self.nodes]
+        return "save " + " ".join(vectors)
 
 
 # Results

@@ -171,6 +171,29 @@ def test_scan_races_of_one_table_follow_each_other():
     assert len(runs) == len(set(runs))
 
 
+def chained(cell):
+    # Whether each race starts from the one before it
+    keys = [sc.chain_key(cell, item) for item in sc.races(cell)]
+    return [index > 0 and key == keys[index - 1] for index, key in enumerate(keys)]
+
+
+def test_plain_flop_chains_only_within_a_table():
+    items = sc.races(flop())
+    tables = [(item.kind, item.pin, item.edge) for item in items]
+    assert chained(flop()) == [index > 0 and table == tables[index - 1]
+                               for index, table in enumerate(tables)]
+
+
+def test_scan_input_starts_from_the_data_pin_and_the_enable_afresh():
+    cell = scan_flop()
+    items = sc.races(cell)
+    for item, follows in zip(items, chained(cell)):
+        if item.kind in ("setup", "hold"):
+            print(f"{item.kind} {item.pin} {sc.EDGE_NAMES[item.edge]}: "
+                  f"{'from the one before' if follows else 'afresh'}")
+            assert follows == (item.pin == "SCD")
+
+
 def test_scan_benches_outside_the_multiplexer_are_the_plain_ones():
     cell = scan_flop()
     plain = [item for item in sc.races(cell) if item.kind not in ("setup", "hold")]
@@ -184,13 +207,17 @@ def test_scan_benches_outside_the_multiplexer_are_the_plain_ones():
 def test_scan_leakage_and_clock_power_states():
     cell = scan_flop()
     leakage = sc.leakage_states(cell)
-    assert len(leakage) == 80
-    assert len({(tuple(levels.items()), stored) for levels, stored in leakage}) == 80
+    assert len(leakage) == 40
+    assert len({(tuple(levels.items()), stored) for levels, stored in leakage}) == 40
+    assert all(levels["SCD" if levels["SCE"] == 0 else "D"] == 0 for levels, _ in leakage)
+    released = [(levels["SCE"], levels["SCD" if levels["SCE"] else "D"], levels["CLK"], stored)
+                for levels, stored in leakage if levels["SET_B"] and levels["RESET_B"]]
+    assert len(set(released)) == len(released) == 16
     power = sc.clock_power_states(cell)
     texts = [sc.when_text(cell, levels) for levels, _ in power]
     print(texts)
-    assert texts == ["!D&!SCD&!SCE&!CLK&SET_B&RESET_B", "D&SCD&!SCE&!CLK&SET_B&RESET_B",
-                     "!D&!SCD&SCE&!CLK&SET_B&RESET_B", "D&SCD&SCE&!CLK&SET_B&RESET_B"]
+    assert texts == ["!D&!SCD&!SCE&!CLK&SET_B&RESET_B", "D&!SCD&!SCE&!CLK&SET_B&RESET_B",
+                     "!D&!SCD&SCE&!CLK&SET_B&RESET_B", "!D&SCD&SCE&!CLK&SET_B&RESET_B"]
     assert all(cell.captured(levels) == stored for levels, stored in power)
 
 
@@ -423,7 +450,7 @@ def test_scan_figures_fill_a_table_for_each_pin(scan_schematic):
     print(found)
     for pin in ("D", "SCD", "SCE"):
         assert found[pin, "setup"] == found[pin, "hold"] == [0, 1]
-    assert len(tables.leakage) == 80 and len(tables.clock_power) == 4
+    assert len(tables.leakage) == 40 and len(tables.clock_power) == 4
 
 
 @pytest.mark.parametrize("values", [(100e-12, 150e-12), (150e-12, 100e-12)])
