@@ -679,12 +679,12 @@ ep12_dfbbp_1 and ep12_sdfbbp_1 hold:
      - CLK high and low, SET_B and RESET_B low
      - one value for each of the three slews
    * - internal_power
-     - CLK, with D (and SCD) held at the stored value and SET_B and RESET_B
-       high, at both levels of SCE
+     - CLK, with the selected data pin held at the stored value and SET_B and
+       RESET_B high, at both levels of SCE in ep12_sdfbbp_1
      - rise and fall energy by clock slew
    * - leakage_power
-     - every input vector with each value it can store (20 states, 80 for
-       ep12_sdfbbp_1)
+     - every input vector with each value it can store (20 states; 40 for
+       ep12_sdfbbp_1, whose unselected data pin is held low)
      -
    * - ``test_cell``
      - ep12_sdfbbp_1 only: the ff group with next_state D, and the pins with
@@ -732,7 +732,14 @@ the decks with the most transients first. At commit cb902a4, on the layout of
 commit 9b5a123, ``python -m epstick.characterize tt_025C_1v80 ss_100C_1v60
 --cells ep12_dfbbp_1 --workers 1`` ran 1498 transients in 136 s at tt and 1577
 in 142 s at ss, one deck after the other on one core of a shared machine.
-Each deck must finish within 4 minutes on one core.
+At commit b0d0f29, on the layout of commit 0551d37, the same command with
+``--cells ep12_sdfbbp_1`` ran 2422 transients in 155 s at tt and 2497 in 219 s
+at ss. Each deck must finish within 4 minutes on one core. The deck of commit
+fc208a2, with 80 leakage states, SCD's tables started afresh and the second
+side state of SCE started from the first, took 239 s and 256 s at tt and 265 s
+and 274 s at ss in two runs of the same command, so one figure from that
+machine can be off by several percent and the scan flip-flop's ss deck has
+little margin.
 
 The constraint transients step at most 1/150 of their length, but never less
 than 20 ps, which can move a constraint by a few ps. ``tests/test_seqchar.py``
@@ -767,6 +774,14 @@ each way that an edge of the pin can move that value:
    * - SCE
      - D low and SCD high, then D high and SCD low
      - 2, and the table is the larger of the two
+
+The tables of SCD start from those of D, with the trusted window of 64 ps,
+because the two paths through the multiplexer are alike. The two benches of
+SCE each start afresh, because the results of one side state are a poor guess
+for the other. Each leakage state costs two operating points and two ``reset``
+commands, so the scan flip-flop's leakage states hold the data pin that SCE
+leaves out low. That halves them from 80 to 40, and every SCE, CLK, SET_B,
+RESET_B and selected data level is still covered.
 
 Recovery, removal, pulse width and the set and reset arcs are measured with
 SCE and SCD low, as in ep12_dfbbp_1. The clock arcs are measured in the same
