@@ -58,6 +58,20 @@ def groups(text, name, where):
     return found
 
 
+TEST_CELL = re.compile(r"(?<!\w)test_cell\s*\(\s*\)\s*\{")
+
+
+def cell_body(text, cell):
+    # A cell's group without its test_cell, whose pins and ff repeat the cell's own
+    body = block(text, f"cell (\"{cell}\")", cell)
+    while True:
+        match = TEST_CELL.search(body)
+        if not match:
+            return body
+        end = closing(body, match.end() - 1, f"{cell}: test_cell")
+        body = body[:match.start()] + body[end + 1:]
+
+
 def table_value(body, name, point, where):
     match = re.search(rf"{name}\s*\(\s*\"[^\"]*\"\s*\)\s*{{(.*?)}}", body, re.S)
     if not match:
@@ -75,7 +89,7 @@ def table_value(body, name, point, where):
 
 def delays(text, cell, point=SPECIFY_POINT):
     # (pin, output) -> (rise, fall) in ns
-    body = block(text, f"cell (\"{cell}\")", cell)
+    body = cell_body(text, cell)
     found = {}
     for pin_body, output in ((block(body[match.start():], match.group(0), cell), match.group(1))
                              for match in PIN.finditer(body)):
@@ -91,7 +105,7 @@ def delays(text, cell, point=SPECIFY_POINT):
 
 def cell_pins(text, cell):
     # (pin, direction, function or None) of a cell's signal pins, in file order
-    body = block(text, f"cell (\"{cell}\")", cell)
+    body = cell_body(text, cell)
     pins = []
     for match in PIN.finditer(body):
         pin_body = block(body[match.start():], match.group(0), cell)
@@ -106,7 +120,7 @@ def cell_pins(text, cell):
 
 def number(text, cell, name):
     # A simple attribute of a cell, such as area or cell_leakage_power
-    body = block(text, f"cell (\"{cell}\")", cell)
+    body = cell_body(text, cell)
     match = re.search(rf"(?<!\w){name}\s*:\s*([-\d.eE+]+)", body)
     if not match:
         raise LibertyError(f"{cell}: no {name}")
@@ -114,7 +128,7 @@ def number(text, cell, name):
 
 
 def pin_number(text, cell, pin, name):
-    body = block(text, f"cell (\"{cell}\")", cell)
+    body = cell_body(text, cell)
     match = next((match for match in PIN.finditer(body) if match.group(1) == pin), None)
     if not match:
         raise LibertyError(f"{cell}: no pin {pin}")
@@ -156,7 +170,7 @@ def table_rows(body, name, where):
 
 def timing_groups(text, cell):
     # Every timing group of a cell's output and input pins, with its tables
-    body = block(text, f"cell (\"{cell}\")", cell)
+    body = cell_body(text, cell)
     found = []
     for match in PIN.finditer(body):
         pin = match.group(1)

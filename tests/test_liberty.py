@@ -78,3 +78,24 @@ def test_groups_by_hand(text, bodies):
 def test_missing_cell_fails():
     with pytest.raises(liberty.LibertyError, match="no cell"):
         liberty.delays(COMPACT.read_text(), "ep12_none")
+
+
+def test_readers_leave_out_the_test_cell():
+    # The scan cell's test_cell repeats its pins, which must be read once
+    from epstick import liberty as reader
+
+    text = (Path(__file__).resolve().parent.parent / "lib" / "ep12__tt_025C_1v80.lib").read_text()
+    whole = reader.block(text, 'cell ("ep12_sdfbbp_1")', "scan cell")
+    assert "test_cell" in whole
+    pins = [pin for pin, _, _ in reader.cell_pins(text, "ep12_sdfbbp_1")]
+    print(f"pins read: {pins}")
+    assert pins == ["D", "SCD", "SCE", "CLK", "SET_B", "RESET_B", "Q", "Q_N"]
+    assert "test_cell" not in reader.cell_body(text, "ep12_sdfbbp_1")
+
+
+def test_an_unclosed_test_cell_fails():
+    from epstick import liberty as reader
+
+    text = 'cell ("ep12_x") { area : 1; test_cell () { pin ("D") { direction : input; } }'
+    with pytest.raises(reader.LibertyError, match="never closed"):
+        reader.cell_body(text, "ep12_x")
