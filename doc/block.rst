@@ -323,6 +323,65 @@ again without the flow:
 The SPEF comes from one extraction with the kit's RC rules, so both corners
 use the same parasitics.
 
+Results
+-------
+
+These figures come from the steps of ``make block`` run at commit 753dacb on
+the layouts and Liberty committed there, with the flow on three cores (99 s).
+Detailed routing left no DRC error and the antenna check no violation. The
+final design area is 2213 um\ :sup:`2` (45% of the core).
+
+.. list-table:: Instances of the routed block
+   :header-rows: 1
+
+   * - Cell
+     - Instances
+   * - ep12_sdfbbp_1
+     - 16
+   * - ep12_dfbbp_1
+     - 3
+   * - ep12_nand2_1
+     - 38
+   * - ep12_buf_2
+     - 27
+   * - ep12_nor2_1
+     - 23
+   * - ep12_inv_1
+     - 22
+   * - ep12_tie
+     - 21
+   * - ep12_diode_2
+     - 19
+   * - ep12_a21oi_1
+     - 9
+   * - ep12_tap
+     - 47
+   * - ep12_decap_8
+     - 120
+   * - ep12_decap_4
+     - 54
+   * - ep12_fill_4
+     - 1
+   * - ep12_fill_1
+     - 242
+
+.. list-table:: Worst slack at a 5 ns clock
+   :header-rows: 1
+
+   * - Corner
+     - Setup (ps)
+     - Hold (ps)
+   * - tt_025C_1v80
+     - 2887.4
+     - 557.8
+   * - ss_100C_1v60
+     - 2052.9
+     - 472.8
+
+At both corners the worst setup path is the recovery check from rst_n to an
+operand register. The function check compared 4 reset values, 127 scan
+outputs and all 65,536 operand pairs with no mismatch.
+
 Every library cell
 ------------------
 
