@@ -488,7 +488,8 @@ kept there rather than in ``cells/``.
    width of the nearest sky130_fd_sc_hd cell times 4.08 um, plus 0.0005 um2.
 6. Name the nearest kit cell in ``PARTNERS`` in ``epstick/datasheet.py``, so
    the datasheet compares the two. The kit cell must have a SPICE netlist and
-   a tt Liberty entry.
+   a tt Liberty entry. A flip-flop needs no entry, because its kit cell is
+   found by its ff function.
 7. Run ``make views`` and then ``make check``, and commit the source, the
    configuration and every view together.
 
@@ -818,13 +819,14 @@ checks carry no notifier, so a violation never drives Q to x. Icarus Verilog
 applies the path delays under ``-gspecify`` but skips the timing checks with a
 warning.
 
-``tests/test_release_orders.py`` drives the model with the 31 phases of the
-schematic bench of ep12_dfbbp_1 and compares Q and Q_N at the end of each
-phase with ngspice on the schematic netlist at tt. Both release orders (RESET_B
-released first while SET_B is low, and the reverse) must agree, and a model
-that wakes only on the edges of SET_B and RESET_B
-(``tests/cases/verilog/ep12_dfbbp_1_edge.v``) must first depart from the
-circuit at exactly those two phases.
+``tests/test_release_orders.py`` drives each flip-flop's model with the
+phases of its schematic bench (31 for ep12_dfbbp_1 and 41 for ep12_sdfbbp_1)
+and compares Q and Q_N at the end of each phase with ngspice on the schematic
+netlist at tt. Every phase must agree, both release orders (RESET_B released
+first while SET_B is low, and the reverse) among them, for the written and the
+committed model. A model that wakes only on the edges of SET_B and RESET_B
+(``tests/cases/verilog/ep12_dfbbp_1_edge.v`` and its scan twin) must first
+depart from the circuit at exactly those two phases.
 
 ``make datasheets`` takes the nearest sky130_fd_sc_hd cells through ``signoff
 extract`` too, runs the same benches on them at tt, and writes a page for every
