@@ -387,22 +387,12 @@ CONSTRAINT_NAMES = {"setup_rising": "Setup", "hold_rising": "Hold",
                     "recovery_rising": "Recovery", "removal_rising": "Removal",
                     "min_pulse_width": "Minimum pulse width"}
 FF_KEYS = ("next_state", "clocked_on", "clear", "preset")
-TEST_CELL = re.compile(r"(?<!\w)test_cell\s*\(\s*\)\s*\{")
 FF_HEAD = re.compile(r"(?<!\w)ff\s*\(\s*\"(\w+)\"\s*,\s*\"(\w+)\"\s*\)\s*\{")
-
-
-def without_test_cell(body, where):
-    # Drop test_cell groups, whose pins and ff repeat the cell's own
-    for match in reversed(list(TEST_CELL.finditer(body))):
-        end = liberty.closing(body, match.end() - 1, f"{where}: test_cell")
-        body = body[:match.start()] + body[end + 1:]
-    return body
 
 
 def cell_alone(text, cell):
     # The cell's group, test_cell dropped, as a text the Liberty readers take
-    body = without_test_cell(liberty.block(text, f"cell (\"{cell}\")", cell), cell)
-    return f"cell (\"{cell}\") {{{body}}}"
+    return f"cell (\"{cell}\") {{{liberty.cell_body(text, cell)}}}"
 
 
 def ff_group(body, cell):
@@ -461,7 +451,7 @@ def flop_partner(source, kit_text):
     drive = re.search(r"_\d+$", source.name)
     found = []
     for name, region in kit_flops(kit_text).items():
-        region = without_test_cell(region, name)
+        region = liberty.without_test_cell(region, name)
         variables, attributes = ff_group(region, name)
         if not all(same_function(ours[key], attributes.get(key)) for key in FF_KEYS):
             continue

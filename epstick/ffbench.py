@@ -40,9 +40,43 @@ class Phase:
     capture: bool = False
 
 
+def set_and_reset(both, data):
+    # Set, reset, both low and both release orders, with every data pin at one
+    # level on each clock edge
+    both_q, both_q_n = both
+
+    def moves(direction, q, q_n):
+        level = 1 if direction == "rises" else 0
+        return [Phase(f"hold, clock low, {pin} {direction}", {pin: level}, q, q_n)
+                for pin in data]
+
+    return [
+        Phase("set", {"SET_B": 0}, 1, 0),
+        Phase("set, clock rises", {"CLK": 1}, 1, 0),
+        Phase("set, clock falls", {"CLK": 0}, 1, 0),
+        Phase("set released", {"SET_B": 1}, 1, 0),
+        *moves("rises", 1, 0),
+        Phase("reset", {"RESET_B": 0}, 0, 1),
+        Phase("reset, clock rises", {"CLK": 1}, 0, 1),
+        Phase("set and reset, clock high", {"SET_B": 0}, both_q, both_q_n),
+        Phase("set and reset, clock falls", {"CLK": 0}, both_q, both_q_n),
+        Phase("reset released first", {"RESET_B": 1}, 1, 0),
+        Phase("set released", {"SET_B": 1}, 1, 0),
+        *moves("falls", 1, 0),
+        Phase("capture 0 after set", {"CLK": 1}, 0, 1, capture=True),
+        Phase("hold, clock falls", {"CLK": 0}, 0, 1),
+        Phase("set", {"SET_B": 0}, 1, 0),
+        Phase("set and reset, clock low", {"RESET_B": 0}, both_q, both_q_n),
+        Phase("set released first", {"SET_B": 1}, 0, 1),
+        Phase("reset released", {"RESET_B": 1}, 0, 1),
+        *moves("rises", 0, 1),
+        Phase("capture 1 after reset", {"CLK": 1}, 1, 0, capture=True),
+        Phase("hold, clock falls", {"CLK": 0}, 1, 0),
+    ]
+
+
 def dfbbp_schedule(both):
     # The inputs start at D=0, CLK=0, SET_B=1 with RESET_B low from the first phase
-    both_q, both_q_n = both
     return [
         Phase("reset at start", {"RESET_B": 0}, 0, 1),
         Phase("reset released", {"RESET_B": 1}, 0, 1),
@@ -54,33 +88,12 @@ def dfbbp_schedule(both):
         Phase("hold, clock high, D rises", {"D": 1}, 0, 1),
         Phase("hold, clock falls", {"CLK": 0}, 0, 1),
         Phase("hold, clock low, D falls", {"D": 0}, 0, 1),
-        Phase("set", {"SET_B": 0}, 1, 0),
-        Phase("set, clock rises", {"CLK": 1}, 1, 0),
-        Phase("set, clock falls", {"CLK": 0}, 1, 0),
-        Phase("set released", {"SET_B": 1}, 1, 0),
-        Phase("hold, clock low, D rises", {"D": 1}, 1, 0),
-        Phase("reset", {"RESET_B": 0}, 0, 1),
-        Phase("reset, clock rises", {"CLK": 1}, 0, 1),
-        Phase("set and reset, clock high", {"SET_B": 0}, both_q, both_q_n),
-        Phase("set and reset, clock falls", {"CLK": 0}, both_q, both_q_n),
-        Phase("reset released first", {"RESET_B": 1}, 1, 0),
-        Phase("set released", {"SET_B": 1}, 1, 0),
-        Phase("hold, clock low, D falls", {"D": 0}, 1, 0),
-        Phase("capture 0 after set", {"CLK": 1}, 0, 1, capture=True),
-        Phase("hold, clock falls", {"CLK": 0}, 0, 1),
-        Phase("set", {"SET_B": 0}, 1, 0),
-        Phase("set and reset, clock low", {"RESET_B": 0}, both_q, both_q_n),
-        Phase("set released first", {"SET_B": 1}, 0, 1),
-        Phase("reset released", {"RESET_B": 1}, 0, 1),
-        Phase("hold, clock low, D rises", {"D": 1}, 0, 1),
-        Phase("capture 1 after reset", {"CLK": 1}, 1, 0, capture=True),
-        Phase("hold, clock falls", {"CLK": 0}, 1, 0),
+        *set_and_reset(both, ("D",)),
     ]
 
 
 def sdfbbp_schedule(both):
     # The inputs start at D=0, SCD=0, SCE=0, CLK=0, SET_B=1 with RESET_B low from the first phase
-    both_q, both_q_n = both
     return [
         Phase("reset at start", {"RESET_B": 0}, 0, 1),
         Phase("reset released", {"RESET_B": 1}, 0, 1),
@@ -101,32 +114,7 @@ def sdfbbp_schedule(both):
         Phase("hold, clock falls", {"CLK": 0}, 0, 1),
         Phase("hold, clock low, SCE rises", {"SCE": 1}, 0, 1),
         Phase("hold, clock low, SCD falls", {"SCD": 0}, 0, 1),
-
-        # Set and reset as on ep12_dfbbp_1, with D and SCD at one level on every clock edge
-        Phase("set", {"SET_B": 0}, 1, 0),
-        Phase("set, clock rises", {"CLK": 1}, 1, 0),
-        Phase("set, clock falls", {"CLK": 0}, 1, 0),
-        Phase("set released", {"SET_B": 1}, 1, 0),
-        Phase("hold, clock low, D rises", {"D": 1}, 1, 0),
-        Phase("hold, clock low, SCD rises", {"SCD": 1}, 1, 0),
-        Phase("reset", {"RESET_B": 0}, 0, 1),
-        Phase("reset, clock rises", {"CLK": 1}, 0, 1),
-        Phase("set and reset, clock high", {"SET_B": 0}, both_q, both_q_n),
-        Phase("set and reset, clock falls", {"CLK": 0}, both_q, both_q_n),
-        Phase("reset released first", {"RESET_B": 1}, 1, 0),
-        Phase("set released", {"SET_B": 1}, 1, 0),
-        Phase("hold, clock low, D falls", {"D": 0}, 1, 0),
-        Phase("hold, clock low, SCD falls", {"SCD": 0}, 1, 0),
-        Phase("capture 0 after set", {"CLK": 1}, 0, 1, capture=True),
-        Phase("hold, clock falls", {"CLK": 0}, 0, 1),
-        Phase("set", {"SET_B": 0}, 1, 0),
-        Phase("set and reset, clock low", {"RESET_B": 0}, both_q, both_q_n),
-        Phase("set released first", {"SET_B": 1}, 0, 1),
-        Phase("reset released", {"RESET_B": 1}, 0, 1),
-        Phase("hold, clock low, D rises", {"D": 1}, 0, 1),
-        Phase("hold, clock low, SCD rises", {"SCD": 1}, 0, 1),
-        Phase("capture 1 after reset", {"CLK": 1}, 1, 0, capture=True),
-        Phase("hold, clock falls", {"CLK": 0}, 1, 0),
+        *set_and_reset(both, ("D", "SCD")),
     ]
 
 

@@ -61,15 +61,16 @@ def groups(text, name, where):
 TEST_CELL = re.compile(r"(?<!\w)test_cell\s*\(\s*\)\s*\{")
 
 
-def cell_body(text, cell):
-    # A cell's group without its test_cell, whose pins and ff repeat the cell's own
-    body = block(text, f"cell (\"{cell}\")", cell)
-    while True:
-        match = TEST_CELL.search(body)
-        if not match:
-            return body
-        end = closing(body, match.end() - 1, f"{cell}: test_cell")
+def without_test_cell(body, where):
+    # Drop test_cell groups, whose pins and ff repeat the cell's own
+    for match in reversed(list(TEST_CELL.finditer(body))):
+        end = closing(body, match.end() - 1, f"{where}: test_cell")
         body = body[:match.start()] + body[end + 1:]
+    return body
+
+
+def cell_body(text, cell):
+    return without_test_cell(block(text, f"cell (\"{cell}\")", cell), cell)
 
 
 def table_value(body, name, point, where):
