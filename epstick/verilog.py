@@ -125,7 +125,7 @@ def table_entry(timing, name, point, module):
         raise VerilogError(f"{module.name}: {timing.related} to {timing.pin} "
                            f"({timing.kind}) has no {name} table")
     try:
-        return table[point[0]][point[1]] if len(table) > 1 else table[0][point[1]]
+        return table[point[0]][point[1]]
     except IndexError as error:
         raise VerilogError(f"{module.name}: the {name} table of {timing.related} to "
                            f"{timing.pin} is smaller than the point {point}") from error
@@ -157,10 +157,10 @@ def flipflop_specify(module, flipflop, function, timings):
             edge = asserting_edge(module, flipflop, timing.related)
             paths.append(f"    ({edge} {timing.related} => ({timing.pin} {sense} {timing.related})) = "
                          f"({', '.join(f'{value:.4f}' for value in values)});")
-        elif timing.kind in ("min_pulse_width", "combinational"):
-            if timing.kind == "combinational":
-                raise VerilogError(f"{module.name}: {timing.related} to {timing.pin} is "
-                                   f"combinational in a flip-flop")
+        elif timing.kind == "combinational":
+            raise VerilogError(f"{module.name}: {timing.related} to {timing.pin} is "
+                               f"combinational in a flip-flop")
+        elif timing.kind == "min_pulse_width":
             for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
                 if name in timing.tables:
                     width = table_entry(timing, name, (0, PULSE_POINT), module)
@@ -170,7 +170,7 @@ def flipflop_specify(module, flipflop, function, timings):
             constraints[(timing.pin, timing.related, timing.kind)] = timing
 
     # Pair setup with hold and recovery with removal
-    for (pin, related, kind), setup in sorted(constraints.items()):
+    for (pin, related, kind), first in sorted(constraints.items()):
         if kind in SETUP_HOLD:
             hold = constraints.get((pin, related, kind.replace("setup", "hold")))
             if hold is None:
@@ -178,7 +178,7 @@ def flipflop_specify(module, flipflop, function, timings):
             for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
                 checks.append(f"    $setuphold({SETUP_HOLD[kind]} {related} &&& enabled, "
                               f"{edge} {pin}, "
-                              f"{table_entry(setup, name, CONSTRAINT_POINT, module):.4f}, "
+                              f"{table_entry(first, name, CONSTRAINT_POINT, module):.4f}, "
                               f"{table_entry(hold, name, CONSTRAINT_POINT, module):.4f});")
         elif kind in RECOVERY:
             removal = constraints.get((pin, related, kind.replace("recovery", "removal")))
@@ -188,7 +188,7 @@ def flipflop_specify(module, flipflop, function, timings):
             release = {"negedge": "posedge", "posedge": "negedge"}[
                 asserting_edge(module, flipflop, pin)]
             checks.append(f"    $recrem({release} {pin}, {RECOVERY[kind]} {related}, "
-                          f"{table_entry(setup, 'rise_constraint', CONSTRAINT_POINT, module):.4f}, "
+                          f"{table_entry(first, 'rise_constraint', CONSTRAINT_POINT, module):.4f}, "
                           f"{table_entry(removal, 'rise_constraint', CONSTRAINT_POINT, module):.4f});")
         elif not kind.startswith(("hold", "removal")):
             raise VerilogError(f"{module.name}: no Verilog check for the timing type {kind}")

@@ -344,6 +344,23 @@ def test_specify_refuses_a_table_smaller_than_its_point():
         written_specify(timings)
 
 
+def test_specify_refuses_a_constraint_table_of_one_row():
+    # One row of a 3 by 3 table must not be read as if it were the middle one
+    timings = [dataclasses.replace(timing, tables={name: values[:1]
+                                                   for name, values in timing.tables.items()})
+               if timing.kind == "hold_rising" else timing
+               for timing in liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1")]
+    with pytest.raises(verilog.VerilogError, match="smaller than the point"):
+        written_specify(timings)
+
+
+def test_specify_refuses_a_combinational_arc():
+    timings = [dataclasses.replace(timing, kind="combinational") if timing.kind == "preset"
+               else timing for timing in liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1")]
+    with pytest.raises(verilog.VerilogError, match="combinational in a flip-flop"):
+        written_specify(timings)
+
+
 def test_specify_refuses_no_arcs():
     timings = [timing for timing in liberty.timing_groups(LIBERTY.read_text(), "ep12_dfbbp_1")
                if timing.kind not in ("rising_edge", "preset", "clear")]
