@@ -1,6 +1,7 @@
 # Least diffusion breaks, apart from epstick.order
 
 import argparse
+import dataclasses
 import importlib.util
 import itertools
 import sys
@@ -80,8 +81,16 @@ def cell_bound(fingers):
 #
 # A column holds at most one p finger and one n finger, of any gates. A row
 # breaks where it starts a new chain of fingers after an earlier one, and a
-# place counts once whichever rows break there. The fingers of one device stay
-# in neighbouring columns of their row, in finger order.
+# place counts once whichever rows break there. The fingers of a folded device
+# are parallel devices on the same nets, each free to stand anywhere in its row.
+
+def free(fingers):
+    # Each finger as a device of its own
+    return [fold.Finger(dataclasses.replace(finger.device,
+                                            name=f"{finger.device.name}.{finger.index}",
+                                            width=finger.width), 0, finger.width)
+            for finger in fingers]
+
 
 def row_break_sets(sequence):
     # Every set of break places one row can have over the flips of its fingers
@@ -97,21 +106,6 @@ def row_break_sets(sequence):
             last_end, last_index = right, index
         results.add(frozenset(places))
     return results
-
-
-def keeps_devices_together(row):
-    placed = {}
-    for index, finger in enumerate(row):
-        if finger is None:
-            continue
-        name = finger.device.name
-        if name in placed:
-            if placed[name] != (index - 1, finger.index - 1):
-                return False
-        elif finger.index != 0:
-            return False
-        placed[name] = (index, finger.index)
-    return True
 
 
 def columnings(p_fingers, n_fingers):
@@ -136,6 +130,7 @@ def enumerate_least(fingers, most_fingers=ENUMERATION_FINGERS):
     # Least breaks over every order, and the count of orders tried
     if len(fingers) > most_fingers:
         raise BreaksError(f"{len(fingers)} fingers, past the {most_fingers} that enumeration takes")
+    fingers = free(fingers)
     p_fingers = [finger for finger in fingers if finger.kind == "p"]
     n_fingers = [finger for finger in fingers if finger.kind == "n"]
     counts, orders = [], 0
@@ -144,8 +139,6 @@ def enumerate_least(fingers, most_fingers=ENUMERATION_FINGERS):
             orders += 1
             p_row = [columns[index][0] for index in order]
             n_row = [columns[index][1] for index in order]
-            if not keeps_devices_together(p_row) or not keeps_devices_together(n_row):
-                continue
             counts.append(min(len(p | n) for p in row_break_sets(p_row)
                               for n in row_break_sets(n_row)))
     return least(counts), orders
@@ -164,10 +157,10 @@ def least_breaks(fingers):
 # Each row is searched alone, finger by finger from the left. The row with
 # fewer chains can always be lined up with the other by columns that hold one
 # finger, so its break places fall on the other row's, and the cell's least is
-# the larger of the two rows' leasts. A row's state is the mask of its devices
-# placed whole, the device it is part way through with its next finger, and the
-# net at its right end. Devices alike in gate, nets and finger count are taken
-# in one order only.
+# the larger of the two rows' leasts. Every finger is a device of its own here.
+# A row's state is the mask of its devices placed whole, the device it is part
+# way through with its next finger, and the net at its right end. Devices alike
+# in gate, nets and finger count are taken in one order only.
 
 @dataclass(frozen=True)
 class RowDevice:
@@ -319,6 +312,7 @@ def search(fingers, most_states=MOST_STATES, known=None):
     # The cell's least from both rows, within one count of states. Known is the
     # break count of an order known to exist, such as the built sticks.
     results, states = [], 0
+    fingers = free(fingers)
     for kind in ("p", "n"):
         row = Row([finger for finger in fingers if finger.kind == kind])
         results.append(search_row(row, most_states - states, known))
@@ -480,7 +474,8 @@ def fits(sizes, runs):
 
 
 def check_fingers(rows, fingers, where):
-    # The sticks must hold the cell's own fingers, each device's side by side
+    # The sticks must hold the cell's own fingers
+    fingers = free(fingers)
     for row, kind in (("P", "p"), ("N", "n")):
         sizes = {}
         for finger in fingers:

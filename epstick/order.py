@@ -5,8 +5,8 @@
 # finger's left net differs from the right net of the finger before it, or a
 # column with no finger in that row lies between them. The break's place is
 # the column where the new chain starts, and a place counts once whichever
-# rows break there. Fingers of one device stay in neighbouring columns of
-# their row, in finger order.
+# rows break there. The fingers of a folded device are parallel devices on the
+# same nets, so they may stand apart in their row.
 #
 # The search places columns from left to right. A state is the set of placed
 # fingers and the open net at the end of each row; its lower bound is the
@@ -27,7 +27,12 @@ MOST_STATES = 200_000         # expanded states over every budget of one search
 MOST_ORDERS = 2_000           # orders of the least budget kept for ranking
 EXTRA_BREAKS = 2              # breaks past the least that a cell may take to route
 RAILS = ("VDD", "VSS")
+ROWS = ("P", "N")
 START, GAP = "start", "gap"
+# Orders found for each end choice of a part, and kept for the join to combine
+PART_FOUND = 64
+PART_ORDERS = 8
+JOINED_ORDERS = 256           # joined orders ranked, after the whole search's own
 
 
 class OrderError(Exception):
@@ -82,38 +87,22 @@ class Row:
         self.fingers = fingers
         self.full = (1 << len(fingers)) - 1
         self.nets = [(finger.device.source, finger.device.drain) for finger in fingers]
-        self.next_of = {}
-        starts, classes = [], {}
+        # Fingers alike in nets, gate and width are placed in name order; the
+        # fingers of one device are parallel devices and may stand apart
+        classes = {}
         for index, finger in enumerate(fingers):
-            if finger.index > 0:
-                self.next_of[index - 1] = index
-            else:
-                # Devices alike in nets, gate and finger widths are placed in name order
-                siblings = [f.width for f in fingers if f.device is finger.device]
-                likeness = (finger.gate, frozenset(self.nets[index]), tuple(siblings))
-                classes.setdefault(likeness, []).append(index)
-                starts.append(index)
+            likeness = (finger.gate, frozenset(self.nets[index]), finger.width)
+            classes.setdefault(likeness, []).append(index)
         self.earlier = {}
         for members in classes.values():
             for before, after in zip(members, members[1:]):
                 self.earlier[after] = before
-        self.starts = starts
         self._bounds = {}
-
-    def open_finger(self, placed):
-        # The next finger of a device whose fingers are placed only in part
-        for index, following in self.next_of.items():
-            if placed >> index & 1 and not placed >> following & 1:
-                return following
-        return None
 
     def choices(self, placed):
         # Fingers that may fill this row of the next column, with each flip
-        following = self.open_finger(placed)
-        if following is not None:
-            return [(following, False), (following, True)]
         found = []
-        for index in self.starts:
+        for index in range(len(self.fingers)):
             if placed >> index & 1:
                 continue
             before = self.earlier.get(index)
@@ -185,9 +174,14 @@ class Search:
         self.expanded = 0
         self.found = []
         self.most_columns = None
+        # Rails that the first column must start each row on and the last
+        # column end it on, where a part is ordered for one choice of its ends
+        self.first = {}
+        self.last = {}
         # The most breaks left with which each state is known to hold no
         # order, for each count of columns left
         self.dead = {}
+        self._options = {}
 
     def fewest_columns(self, state):
         # Columns still needed: each takes at most one finger of a row
@@ -199,41 +193,56 @@ class Search:
         p_placed, n_placed, p_end, n_end = state
         return max(self.rows["P"].bound(p_placed, p_end), self.rows["N"].bound(n_placed, n_end))
 
-    def moves(self, state):
-        # Every next column, least bound after it and shared columns first
+    def moves(self, state, limit=None):
+        # Every next column, least bound after it and shared columns first;
+        # with a limit, none whose breaks and bound after it exceed the limit
         p_placed, n_placed, p_end, n_end = state
-        p_row, n_row = self.rows["P"], self.rows["N"]
-        p_choices = p_row.choices(p_placed)
-        n_choices = n_row.choices(n_placed)
-        if p_row.open_finger(p_placed) is None:
-            p_choices = p_choices + [None]
-        if n_row.open_finger(n_placed) is None:
-            n_choices = n_choices + [None]
+        p_options = self.options("P", p_placed, p_end)
+        n_options = self.options("N", n_placed, n_end)
+        if limit is not None:
+            p_options = [option for option in p_options if option[4] <= limit]
+            n_options = [option for option in n_options if option[4] <= limit]
         found = []
-        for p_choice in p_choices:
-            p_ends = None if p_choice is None else p_row.ends(*p_choice)
-            new_p, p_broken = advance(p_end, p_ends)
-            for n_choice in n_choices:
+        for p_choice, new_p, p_broken, p_next, p_bound, p_gate, p_mate in p_options:
+            p_index = None if p_choice is None else p_choice[0]
+            for n_choice, new_n, n_broken, n_next, n_bound, n_gate, n_mate in n_options:
                 if p_choice is None and n_choice is None:
                     continue
-                if self.partner.get(("P", p_choice and p_choice[0]), n_choice and n_choice[0]) \
-                        != (n_choice and n_choice[0]) or \
-                        self.partner.get(("N", n_choice and n_choice[0]),
-                                         p_choice and p_choice[0]) != (p_choice and p_choice[0]):
+                n_index = None if n_choice is None else n_choice[0]
+                # Both halves of a transmission gate share their column
+                if (p_mate is not None and p_mate != n_index) or \
+                        (n_mate is not None and n_mate != p_index):
                     continue
-                n_ends = None if n_choice is None else n_row.ends(*n_choice)
-                new_n, n_broken = advance(n_end, n_ends)
-                p_next = p_placed if p_choice is None else p_placed | 1 << p_choice[0]
-                n_next = n_placed if n_choice is None else n_placed | 1 << n_choice[0]
                 cost = 1 if p_broken or n_broken else 0
-                following = (p_next, n_next, new_p, new_n)
-                cut = (p_choice is not None and n_choice is not None
-                       and p_row.fingers[p_choice[0]].gate != n_row.fingers[n_choice[0]].gate)
-                rank = (cost + self.bound(following), (p_choice is None) + (n_choice is None),
-                        cut, p_choice or (-1, False), n_choice or (-1, False))
-                found.append((rank, cost, (p_choice, n_choice), following))
+                total = cost + max(p_bound, n_bound)
+                if limit is not None and total > limit:
+                    continue
+                cut = p_choice is not None and n_choice is not None and p_gate != n_gate
+                rank = (total, (p_choice is None) + (n_choice is None), cut,
+                        p_choice or (-1, False), n_choice or (-1, False))
+                found.append((rank, cost, (p_choice, n_choice), (p_next, n_next, new_p, new_n)))
         found.sort(key=lambda entry: entry[0])
         return [(cost, column, following) for _, cost, column, following in found]
+
+    def options(self, row_name, placed, end):
+        # Each finger that may fill this row of the next column, or none, with
+        # the row's end, break, mask and bound after it
+        key = (row_name, placed, end)
+        if key not in self._options:
+            self._options[key] = self._row_options(row_name, placed, end)
+        return self._options[key]
+
+    def _row_options(self, row_name, placed, end):
+        row = self.rows[row_name]
+        found = []
+        for choice in row.choices(placed) + [None]:
+            new_end, broken = advance(end, None if choice is None else row.ends(*choice))
+            following = placed if choice is None else placed | 1 << choice[0]
+            gate = None if choice is None else row.fingers[choice[0]].gate
+            mate = None if choice is None else self.partner.get((row_name, choice[0]))
+            found.append((choice, new_end, broken, following, row.bound(following, new_end),
+                          gate, mate))
+        return found
 
     def finished(self, state):
         return state[0] == self.rows["P"].full and state[1] == self.rows["N"].full
@@ -267,6 +276,8 @@ class Search:
             if self.fewest_columns(state) > columns_left:
                 return False
         if self.finished(state):
+            if any(state[2 + ROWS.index(row)] != rail for row, rail in self.last.items()):
+                return False
             self.found.append(tuple(path))
             return True
         left = budget - spent
@@ -279,7 +290,9 @@ class Search:
         if self.expanded > self.most_states:
             raise _StateLimit
         any_order = False
-        for cost, column, following in self.moves(state):
+        for cost, column, following in self.moves(state, left):
+            if not path and not self.starts_on(column):
+                continue
             path.append(column)
             if self._walk(following, spent + cost, budget, path):
                 any_order = True
@@ -287,6 +300,14 @@ class Search:
         if not any_order:
             self.dead[key] = max(self.dead.get(key, -1), left)
         return any_order
+
+    def starts_on(self, column):
+        # Whether a first column starts each constrained row on its rail
+        for row, rail in self.first.items():
+            choice = column[ROWS.index(row)]
+            if choice is None or self.rows[row].ends(*choice)[0] != rail:
+                return False
+        return True
 
     def columns(self, path):
         p_row, n_row = self.rows["P"], self.rows["N"]
@@ -334,6 +355,17 @@ def search(cell, fingers, most_states=MOST_STATES, most_orders=MOST_ORDERS):
     strange = sorted(finger.label for finger in fingers if finger.kind not in ("p", "n"))
     if strange:
         raise OrderError(f"{cell}: {', '.join(strange)} neither p nor n")
+    groups = parts(fingers)
+    if len(groups) > 1 and all({finger.kind for finger in group} == {"p", "n"}
+                               for group in groups):
+        joined = split_search(cell, groups, most_states, most_orders)
+        if joined is not None:
+            return held_to_whole(cell, fingers, *joined, most_states, most_orders)
+    return whole_search(cell, fingers, most_states, most_orders)
+
+
+def whole_search(cell, fingers, most_states, most_orders):
+    # Every finger of the cell in one search
     engine = Search(cell, fingers, most_states, most_orders)
     start = (0, 0, START, START)
     lowest = engine.bound(start)
@@ -354,6 +386,186 @@ def search(cell, fingers, most_states=MOST_STATES, most_orders=MOST_ORDERS):
     candidates = rank(cell, [engine.columns(path) for path in paths])
     return Result(cell, tuple(candidates), candidates[0].breaks, lowest, proved,
                   engine.expanded)
+
+
+# Split search
+#
+# Parts of a cell that share no diffusion net but the rails are ordered apart.
+# Two parts can meet with no break only where both rows end on a rail in the
+# one and start on that rail in the next, so each part is searched once for
+# each choice of rail or none at its four ends. A join then places the parts
+# one after another, counting a break at every meeting whose ends differ. Its
+# best order is proved least where it meets the Euler bound of the whole cell,
+# or where the whole search finds no order below it within the state count.
+
+def parts(fingers):
+    # Groups of fingers joined by diffusion nets other than the rails
+    parent = {}
+
+    def root(key):
+        while parent.setdefault(key, key) != key:
+            parent[key] = parent[parent[key]]
+            key = parent[key]
+        return key
+
+    for finger in fingers:
+        own = root(("finger", finger.device.name, finger.index))
+        for net in (finger.device.source, finger.device.drain):
+            if net not in RAILS:
+                parent[root(("net", net))] = own
+    groups = {}
+    for finger in fingers:
+        groups.setdefault(root(("finger", finger.device.name, finger.index)), []).append(finger)
+    return sorted(groups.values(), key=lambda group: sorted(f.label for f in group))
+
+
+def end_choices(group):
+    # None, or a rail that each row can start or end on
+    choices = []
+    for kind in ("p", "n"):
+        nets = {net for finger in group if finger.kind == kind
+                for net in (finger.device.source, finger.device.drain)}
+        choices.append([None] + [rail for rail in RAILS if rail in nets])
+    return choices
+
+
+def part_table(cell, group, most_states, most_orders):
+    # The least breaks and columns of a part for each choice of its ends, with
+    # its best orders, and the states spent; None where the count ran out
+    p_ends, n_ends = end_choices(group)
+    table, expanded, ceiling = {}, 0, None
+    for choice in [(sp, sn, ep, en) for sp in p_ends for sn in n_ends
+                   for ep in p_ends for en in n_ends]:
+        engine = Search(cell, group, max(0, most_states - expanded), most_orders)
+        engine.first = {row: rail for row, rail in zip(ROWS, choice[:2]) if rail}
+        engine.last = {row: rail for row, rail in zip(ROWS, choice[2:]) if rail}
+        lowest = engine.bound((0, 0, START, START))
+        if ceiling is None:
+            ceiling = engine.dive()[0]
+        paths, budget = [], None
+        for trial in range(lowest, ceiling + 1):
+            complete = engine.within(trial)
+            if engine.found:
+                paths, budget = engine.found, trial
+                break
+            if not complete:
+                break
+        if paths:
+            paths = fewest_columns(engine, budget, paths)
+        expanded += engine.expanded
+        if not any(choice) and not paths:
+            return None, expanded
+        if not any(choice):
+            # Past two breaks over the free choice, an end choice saves nothing
+            ceiling = budget + 2
+        if paths:
+            best = rank(cell, [engine.columns(path) for path in paths])[:PART_ORDERS]
+            table[choice] = ((best[0].breaks, len(best[0].columns)),
+                             [candidate.columns for candidate in best])
+    return table, expanded
+
+
+def meeting(end, start):
+    # A break where two parts meet unless both rows join on a rail
+    if end is None:
+        return 0
+    return 0 if all(one is not None and one == two for one, two in zip(end, start)) else 1
+
+
+def join(tables, most_orders):
+    # Every placing of the parts of least breaks, then fewest columns, up to the count
+    full = (1 << len(tables)) - 1
+    rest = {}
+
+    def least(done, end):
+        if done == full:
+            return (0, 0)
+        key = (done, end)
+        if key not in rest:
+            best = None
+            for index, table in enumerate(tables):
+                if done >> index & 1:
+                    continue
+                for choice, (cost, _) in table.items():
+                    after = least(done | 1 << index, choice[2:])
+                    total = (cost[0] + meeting(end, choice[:2]) + after[0], cost[1] + after[1])
+                    best = total if best is None or total < best else best
+            rest[key] = best
+        return rest[key]
+
+    found = []
+
+    def place(done, end, prefix):
+        if len(found) >= most_orders:
+            return
+        if done == full:
+            found.append(prefix)
+            return
+        target = least(done, end)
+        for index, table in enumerate(tables):
+            if done >> index & 1:
+                continue
+            for choice, (cost, orders) in table.items():
+                after = least(done | 1 << index, choice[2:])
+                total = (cost[0] + meeting(end, choice[:2]) + after[0], cost[1] + after[1])
+                if total != target:
+                    continue
+                for columns in orders:
+                    place(done | 1 << index, choice[2:], prefix + columns)
+
+    place(0, None, ())
+    return found, len(rest)
+
+
+def split_search(cell, groups, most_states, most_orders):
+    # The parts apart, then joined: ranked orders and the states spent, or
+    # None where a part found no order within the count
+    tables, expanded = [], 0
+    for group in groups:
+        table, states = part_table(cell, group, most_states - expanded,
+                                   min(most_orders, PART_FOUND))
+        expanded += states
+        if table is None:
+            return None
+        tables.append(table)
+    orders, states = join(tables, min(most_orders, JOINED_ORDERS))
+    return rank(cell, orders), expanded + states
+
+
+def held_to_whole(cell, fingers, joined, expanded, most_states, most_orders):
+    # Prove the joined count against the whole cell, or find fewer breaks, and
+    # take the whole search's orders at the least breaks and columns first:
+    # they may share a column between parts, which a join never does
+    engine = Search(cell, fingers, max(0, most_states - expanded), most_orders)
+    start = (0, 0, START, START)
+    lowest, best, proved = engine.bound(start), joined[0].breaks, True
+    paths = []
+    for trial in range(lowest, best):
+        complete = engine.within(trial)
+        if engine.found:
+            paths, best = engine.found, trial
+            break
+        if not complete:
+            lowest, proved = trial, False
+            break
+    else:
+        lowest = best
+    if proved:
+        narrowest = min([len(path) for path in paths] or [
+            len(candidate.columns) for candidate in joined if candidate.breaks == best])
+        for columns in range(engine.fewest_columns(start), narrowest + 1):
+            if engine.expanded >= engine.most_states:
+                break
+            engine.within(best, columns)
+            if engine.found:
+                paths = engine.found
+                break
+    whole = rank(cell, [engine.columns(path) for path in paths])
+    taken = {sticks_key(candidate.sticks, candidate.columns) for candidate in whole}
+    candidates = whole + [candidate for candidate in joined
+                          if sticks_key(candidate.sticks, candidate.columns) not in taken]
+    return Result(cell, tuple(candidates), candidates[0].breaks, lowest, proved,
+                  expanded + engine.expanded)
 
 
 def fewest_columns(engine, budget, paths):

@@ -218,26 +218,27 @@ def test_one_finger_past_the_enumeration_size():
 
 # Own search
 
-@pytest.mark.parametrize("folder, used, status", [("sticks", 1, "at the least"),
-                                                  ("sticks_two_breaks", 2, "miss")])
-def test_own_search_decides_above_the_bound(folder, used, status):
+@pytest.mark.parametrize("folder, used", [("sticks", 1), ("sticks_two_breaks", 2)])
+def test_own_search_decides_above_the_bound(folder, used):
+    # Hand sticks above the Euler bound leave the least to the own search,
+    # which finds the bound with M's fingers apart
     rows = breaks.study(CASES, CASES / folder, names=["ep12_bridge_wide"])
     print(breaks.describe(rows[0]))
     row = rows[0]
     assert (row["epstick"], row["least"], row["bound"], row["decided"]) == (
-        used, 1, 0, "own search")
-    assert breaks.status(row) == status
+        used, 0, 0, "own search")
+    assert breaks.status(row) == "miss"
     fingers = fingers_of(CASES / "ep12_bridge_wide.py")
-    assert breaks.enumerate_least(fingers, len(fingers))[0] == 1
+    assert breaks.enumerate_least(fingers, len(fingers))[0] == 0
 
 
 def test_state_count_just_past():
-    # The p row is searched out at the sticks' one break in 7 states, which decides the cell
+    # The p row is searched out at no break in 7 states, which decides the cell
     fingers = fingers_of(CASES / "ep12_bridge_wide.py")
     enough = breaks.decide(fingers, 1, most_states=7)
     short = breaks.decide(fingers, 1, most_states=6)
     print(f"7 states: {enough}\n6 states: {short}")
-    assert (enough.decided, enough.least, enough.states) == ("own search", 1, 7)
+    assert (enough.decided, enough.least, enough.states) == ("own search", 0, 7)
     assert (short.decided, short.least, short.states) == ("undecided", None, 6)
     assert "stopped at its count of 6 states" in short.reason
 
@@ -286,13 +287,16 @@ def swap_rows(fingers):
 
 @pytest.mark.parametrize("swap", [False, True], ids=["p_harder", "n_harder"])
 def test_the_harder_row_decides(swap):
-    # ep12_bridge's pull-up needs one break and its pull-down none, then the other way round
-    fingers = fingers_of(CASES / "ep12_bridge.py")
-    fingers = swap_rows(fingers) if swap else fingers
+    # ep12_star's pull-up needs one break and ep12_chain_swapped's pull-down
+    # none, then the other way round
+    star = [finger for finger in fingers_of(CASES / "ep12_star.py") if finger.kind == "p"]
+    chain = [finger for finger in fingers_of(CASES / "ep12_chain_swapped.py")
+             if finger.kind == "n"]
+    fingers = swap_rows(star + chain) if swap else star + chain
     searched = breaks.search(fingers)
     print(f"swapped {swap}: {searched}")
     assert searched.finished and searched.least == 1
-    assert breaks.least_breaks(fingers) == (1, 0)
+    assert breaks.least_breaks(fingers) == (1, 1)
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["p_higher", "n_higher"])
@@ -306,8 +310,7 @@ def test_cell_bound_takes_the_higher_row(swap):
 
 
 def random_cell(rng, total):
-    # Mostly pull-ups of one or two fingers among few nets, where folding often keeps the
-    # Euler bound out of reach
+    # Mostly pull-ups of one or two fingers among few nets
     nets, gates = ["VDD", "a", "b", "c", "d"], ["A", "B", "C", "D"]
     fingers, count = [], 0
     while count < total:
@@ -323,6 +326,8 @@ def random_cell(rng, total):
 
 
 def test_search_agrees_with_enumeration_on_random_cells():
+    # With every finger free, each row's least is its Euler bound, and the
+    # row with fewer chains lines up with the other, so no cell lies above it
     rng = random.Random(20240611)
     above = 0
     for trial in range(200):
@@ -335,7 +340,7 @@ def test_search_agrees_with_enumeration_on_random_cells():
         assert known.finished and known.least == least, f"trial {trial}"
         above += least > bound
     print(f"200 random cells, {above} of them above the Euler bound")
-    assert above >= 5
+    assert above == 0
 
 
 # Garbled and missing sticks
@@ -346,6 +351,15 @@ N_ROW = "N  VSS X A M VSS . . . . . ."
 
 def bridge_wide_sticks(p_row=P_ROW, n_row=N_ROW, header="* ep12_bridge_wide sticks, by hand"):
     return f"{header}\n{p_row}\n{n_row}\n"
+
+
+def test_fingers_of_one_device_apart_are_read(tmp_path):
+    # M's two fingers stand apart with the loop Y, Z between them: no break
+    (tmp_path / "ep12_bridge_wide.stk").write_text(
+        bridge_wide_sticks(p_row="P  VDD X A M B Y C Z B M A"))
+    rows = breaks.study(CASES, tmp_path, names=["ep12_bridge_wide"])
+    print(breaks.describe(rows[0]))
+    assert (rows[0]["epstick"], rows[0]["least"], rows[0]["decided"]) == (0, 0, "Euler bound")
 
 
 @pytest.mark.parametrize("text", [
@@ -364,13 +378,12 @@ def bridge_wide_sticks(p_row=P_ROW, n_row=N_ROW, header="* ep12_bridge_wide stic
     bridge_wide_sticks(header="* ep12_bridge sticks, by hand"),
     bridge_wide_sticks(p_row="P  VDD X A M B M A | B W C Z B"),
     bridge_wide_sticks(p_row="P  VDD X A M B M A | B Y C Z VDD"),
-    bridge_wide_sticks(p_row="P  VDD X A M B Y C Z B M A"),
     bridge_wide_sticks(p_row="P  VDD X A M B M A | B Y C . ."),
     bridge_wide_sticks(p_row="P  VDD X A X VDD X A M B M A | B Y C Z B",
                        n_row="N  VSS X A M VSS . . . . . . . ."),
 ], ids=["empty", "header_only", "no_header", "one_row", "rows_swapped", "ends_on_gate",
         "break_first", "break_of_one_net", "unequal_columns", "empty_column", "net_with_no_finger",
-        "finger_with_no_net", "other_header", "other_gate", "other_net", "device_split",
+        "finger_with_no_net", "other_header", "other_gate", "other_net",
         "finger_missing", "finger_extra"])
 def test_garbled_sticks_fail(text, tmp_path):
     (tmp_path / "ep12_bridge_wide.stk").write_text(text)

@@ -18,25 +18,40 @@ def device(name, kind, drain, gate, source, width=1.0):
                   width, 0.15)
 
 
-def test_euler_bound_out_of_reach():
-    # ep12_bridge's pull-up has an Euler trail only through the middle of its folded device
+def test_free_fingers_reach_the_euler_bound():
+    # ep12_bridge's pull-up has an Euler trail only through the middle of its
+    # folded device, which free fingers allow
     fingers = fingers_of(CASES / "ep12_bridge.py")
-    assert breaks.least_breaks(fingers) == (1, 0)
+    assert breaks.least_breaks(fingers) == (0, 0)
     result = order.search("ep12_bridge", fingers)
     print(f"ep12_bridge: {result.breaks} breaks, bound {result.bound}, "
           f"{result.expanded} states")
-    assert (result.breaks, result.bound, result.proved) == (1, 1, True)
-    assert len(result[0].sticks.breaks()) == 1
+    assert (result.breaks, result.bound, result.proved) == (0, 0, True)
+    assert not result[0].sticks.breaks()
+    up_m = [index for index, column in enumerate(result[0].columns)
+            if column.p and column.p.device.name == "up_m"]
+    assert len(up_m) == 2 and up_m[1] - up_m[0] > 1
+
+
+def detour():
+    # Eight fingers whose first dive takes a break above the Euler bound
+    rows = [("n", "a", "C", "c"), ("n", "b", "D", "VSS"), ("p", "VDD", "B", "c"),
+            ("p", "c", "A", "a"), ("p", "c", "D", "b"), ("p", "a", "A", "VDD"),
+            ("n", "VSS", "A", "a"), ("n", "a", "A", "b")]
+    return [fold.Finger(device(f"m{index}", kind, drain, gate, source), 0, 1.0)
+            for index, (kind, drain, gate, source) in enumerate(rows)]
 
 
 def test_count_reached_is_not_proved():
-    fingers = fingers_of(CASES / "ep12_bridge.py")
-    result = order.search("ep12_bridge", fingers, most_states=3)
-    print(f"ep12_bridge within 3 states: {result.breaks} breaks, bound {result.bound}")
+    fingers = detour()
+    result = order.search("ep12_detour", fingers, most_states=3)
+    print(f"ep12_detour within 3 states: {result.breaks} breaks, bound {result.bound}")
     assert not result.proved
     assert result.bound == 0 and result.breaks >= 1
     assert result.expanded == 4
     assert len(result[0].sticks.breaks()) == result.breaks
+    full = order.search("ep12_detour", fingers)
+    assert (full.breaks, full.bound, full.proved) == (0, 0, True)
 
 
 def test_count_reached_at_the_bound_is_proved():
@@ -179,3 +194,73 @@ def test_fewer_cuts_rank_before_lower_density(reverse):
     cuts = [sum(1 for column in candidate.columns if column.p.gate != column.n.gate)
             for candidate in ranked]
     assert cuts == [0, 2]
+
+
+# Split search and free fingers
+
+def test_buf_2_splits_and_keeps_no_break():
+    fingers = fingers_of(ROOT / "cells" / "ep12_buf_2.py")
+    groups = order.parts(fingers)
+    assert sorted(len(group) for group in groups) == [2, 4]
+    joined, states = order.split_search("ep12_buf_2", groups, order.MOST_STATES,
+                                        order.MOST_ORDERS)
+    print(f"ep12_buf_2 split: {joined[0].breaks} breaks in {states} states")
+    assert joined[0].breaks == 0 and len(joined[0].sticks.breaks()) == 0
+    result = order.search("ep12_buf_2", fingers)
+    assert (result.breaks, result.bound, result.proved) == (0, 0, True)
+
+
+def test_flip_flop_parts_share_only_the_rails():
+    fingers = fingers_of(ROOT / "cells" / "ep12_dfbbp_1.py")
+    groups = order.parts(fingers)
+    assert sorted(len(group) for group in groups) == [2, 2, 2, 2, 4, 8, 12]
+    for group in groups:
+        own = {net for finger in group for net in (finger.device.source, finger.device.drain)}
+        others = {net for other in groups if other is not group for finger in other
+                  for net in (finger.device.source, finger.device.drain)}
+        assert own & others <= {"VDD", "VSS"}
+
+
+def part(name, p_source, p_drain, n_source, n_drain, gate):
+    return [fold.Finger(device(f"{name}_up", "p", p_drain, gate, p_source), 0, 1.0),
+            fold.Finger(device(f"{name}_down", "n", n_drain, gate, n_source, 0.65), 0, 0.65)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_join_takes_the_rail_meeting_in_either_order(reverse):
+    # Two inverters meet with no break only where the one ends on the rails
+    # and the other starts on them
+    first = part("first", "VDD", "X", "VSS", "X", "A")
+    second = part("second", "VDD", "Y", "VSS", "Y", "B")
+    groups = [first, second][::-1] if reverse else [first, second]
+    tables = []
+    for group in groups:
+        table, _ = order.part_table("ep12_test", group, 1000, 100)
+        tables.append(table)
+    orders, _ = order.join(tables, 100)
+    ranked = order.rank("ep12_test", orders)
+    assert ranked[0].breaks == 0 and len(ranked[0].columns) == 2
+    assert order.meeting(("VDD", "VSS"), ("VDD", "VSS")) == 0
+    assert order.meeting(("VDD", "VSS"), ("VDD", None)) == 1
+    assert order.meeting((None, "VSS"), ("VDD", "VSS")) == 1
+
+
+def test_two_alike_pairs_order_with_no_break():
+    # The second of two alike devices may only follow the first; an order
+    # that never places it is no order at all
+    fingers = fingers_of(CASES / "ep12_inv_pairs.py")
+    result = order.search("ep12_inv_pairs", fingers)
+    print(sticks.write(result[0].sticks))
+    assert (result.breaks, result.proved) == (0, True)
+    assert len(result[0].columns) == 2
+
+
+def test_folded_fingers_stand_apart_in_a21oi_2():
+    # Held to neighbouring columns, a21oi_2 needs a break; free fingers need none
+    fingers = fingers_of(LARGER / "ep12_a21oi_2.py")
+    result = order.search("ep12_a21oi_2", fingers)
+    print(sticks.write(result[0].sticks))
+    assert (result.breaks, result.bound, result.proved) == (0, 0, True)
+    apart = [[index for index, column in enumerate(result[0].columns)
+              if column.n and column.n.device.name == name] for name in ("down_a1", "down_a2", "down_b1")]
+    assert any(places[1] - places[0] > 1 for places in apart)

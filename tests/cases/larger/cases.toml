@@ -17,7 +17,7 @@ temp = 100
 
 [library]
 cells = ["ep12_nand4_1", "ep12_a31oi_1", "ep12_a22oi_1", "ep12_mux2i_1", "ep12_inv_3u",
-         "ep12_o22ai_1", "ep12_tgmux2_1", "ep12_tgxor2_1"]
+         "ep12_o22ai_1", "ep12_tgmux2_1", "ep12_tgxor2_1", "ep12_a21oi_2"]
 layout = "build/cases/gds/{cell}.gds"
 schematic = "build/cases/spice/{cell}.spice"
 lef = ["build/cases/lef/{cell}.lef", "build/cases/lef/ep12_site.lef"]
