@@ -199,7 +199,7 @@ def draw_logic(source, template):
           f"{len(found.candidates)} orders", flush=True)
     cache = []
     orders = itertools.chain(found, order.fallbacks(source.name, fingers, found))
-    first_error, attempts = {}, 0
+    first_error, first_bound, attempts, skipped = {}, {}, 0, 0
     for layers, limit in ((("li1",), LI1_ATTEMPTS), (("li1", "met1"), MOST_ATTEMPTS)):
         # With met1, each layout is tried with li1 first net by net, then
         # with li1 kept to the columns where it can, then with every net
@@ -228,24 +228,33 @@ def draw_logic(source, template):
                     drawn = layout.draw(source.name, diagram, candidate.columns, source.ports,
                                         int(phase), template, contact_last, sparse, layers,
                                         directed, corridors, negotiated)
+                except layout.ChannelBound as error:
+                    first_bound.setdefault(layers, error)
+                    skipped += 1
+                    continue
                 except RouteError as error:
                     first_error.setdefault(layers, error)
                     continue
                 drawn.attempts = attempts
+                drawn.skipped = skipped
                 drawn.search = found
                 drawn.variant = {"layers": layers, "directed": directed,
                                  "corridors": corridors, "negotiated": negotiated}
                 print(f"{source.name}: routed at attempt {attempts} on {' and '.join(layers)}"
                       f"{', negotiated' if negotiated else ''}"
                       f"{', through the channel' if corridors else ''}"
-                      f"{' at the breaks too' if corridors > 1 else ''}", flush=True)
+                      f"{' at the breaks too' if corridors > 1 else ''}"
+                      f"{f', {skipped} skipped by a routing bound' if skipped else ''}",
+                      flush=True)
                 return drawn, text
             if len(cache) % 4 == 0:
                 print(f"{source.name}: {attempts} routing attempts on {len(cache)} orders",
                       flush=True)
-    error = first_error.get(("li1", "met1")) or first_error.get(("li1",))
+    # A router's own error names the net that failed; a bound's, the nets at one place
+    error = (first_error.get(("li1", "met1")) or first_bound.get(("li1", "met1"))
+             or first_error.get(("li1",)) or first_bound.get(("li1",)))
     raise BuildError(f"{error} ({attempts} routing attempts: {LI1_ATTEMPTS} on li1, the rest "
-                     f"on li1 and met1)")
+                     f"on li1 and met1; {skipped} skipped by a routing bound)")
 
 
 def build_cell(source, out, stop, template):

@@ -24,6 +24,11 @@ class LayoutError(Exception):
     pass
 
 
+class ChannelBound(RouteError):
+    # A layout that the li1 crossing bound shows cannot route
+    pass
+
+
 @dataclass
 class Drawn:
     cell: object                         # gdstk.Cell
@@ -34,6 +39,7 @@ class Drawn:
     li1: list = field(default_factory=list)
     met1: list = field(default_factory=list)       # wires and via pads, rails aside
     attempts: int = 0                               # routing attempts of the build
+    skipped: int = 0                                # of them, refused by the li1 crossing bound
     search: object = None                           # order.Result the build took its order from
     variant: dict = field(default_factory=dict)     # how the build drew and routed it
 
@@ -393,6 +399,20 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=Fals
             terminals.setdefault(net, []).append(pad)
 
     merge_npc(cell, t)
+
+    # No routing can succeed where more nets must cross one track on li1 than
+    # it has room for, or, on li1 alone, cross one x than it has tracks for
+    short = router.rows_shortfall(terminals)
+    if short is not None:
+        y, nets, room = short
+        raise ChannelBound(f"{name}: {len(nets)} nets ({', '.join(nets)}) must cross "
+                           f"y = {y:.3f} on li1, where {room} of them have room")
+    if "met1" not in layers:
+        short = router.shortfall(terminals)
+        if short is not None:
+            x, nets, tracks = short
+            raise ChannelBound(f"{name}: {len(nets)} nets ({', '.join(nets)}) must cross "
+                               f"x = {x:.3f} on li1, where {tracks} of them can have a track")
 
     # Nets across the cell, then a crossing for every signal pin
     router.layers = tuple(layers)

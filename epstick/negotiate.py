@@ -14,6 +14,14 @@ import math
 from epstick.route import ACROSS, BEND, BIN, EPS, PIN_PAD, VIA, RouteError, rect
 
 ROUNDS = 40                   # rounds before the cell is given up
+# Rounds with no new least count of shared places before the cell is given
+# up. A round that ends with one pair of shared places or none is still going:
+# a profile of 50 negotiations (eight orders each of ep12_dfbbp_1,
+# ep12_sdfbbp_1 and ep12_tgmux2_1) held 21 that routed, one after 12 rounds
+# with nothing shared but a failing fill and one after 16 rounds at one pair.
+# Apart from those, none went more than 3 rounds without a new least.
+STALL_ROUNDS = 6
+NEAR_DONE = 2
 FIRST_PRESSURE = 0.5          # price of a conflict in the first round, per net met
 PRESSURE_GROWTH = 1.6
 HISTORY_STEP = 1.0            # added for good to a place shared at the end of a round
@@ -268,20 +276,29 @@ class Negotiation:
                                 found.add(other_resource)
         return found
 
-    def run(self, rounds=ROUNDS):
-        # Rounds until no place is shared and every net lays clean
+    def run(self, rounds=ROUNDS, stall=STALL_ROUNDS):
+        # Rounds until no place is shared and every net lays clean, or until
+        # the count of shared places has not reached a new least for a while
         nets = [net for net in self.order if len(self.terminals[net]) > 1]
-        for _ in range(rounds):
+        self.counts_by_round = []
+        for number in range(1, rounds + 1):
             for net in nets:
                 self.release(net)
                 self.route_net(net)
             shared = self.conflicts()
+            self.counts_by_round.append(len(shared))
             if not shared:
                 laid, failing = self.lay()
                 if laid is not None:
                     return laid
                 # A fill that is not clean makes the whole net dearer
                 shared = set(self.used[failing])
+            if stalled(self.counts_by_round, stall):
+                owners = sorted({net for net, used in self.used.items() if set(used) & shared})
+                raise RouteError(f"{self.router.cell}: nets {', '.join(owners)} still share "
+                                 f"{len(shared)} places after {number} rounds of negotiated "
+                                 f"routing, and no round of the last {stall} had fewer than "
+                                 f"{min(self.counts_by_round[:-stall])}")
             for resource in shared:
                 self.history[resource] = self.history.get(resource, 0.0) + HISTORY_STEP
             self.pressure *= PRESSURE_GROWTH
@@ -298,6 +315,16 @@ class Negotiation:
         return router, None
 
 
-def negotiate(router, terminals, order, rounds=ROUNDS, ports=()):
+def stalled(counts, stall=STALL_ROUNDS):
+    # Whether the last stall counts hold none below the least before them; a
+    # round that ends near done is still going
+    if stall < 1:
+        raise ValueError(f"a stall of {stall} rounds; it must be at least 1")
+    if len(counts) <= stall or counts[-1] <= NEAR_DONE:
+        return False
+    return min(counts[-stall:]) >= min(counts[:-stall])
+
+
+def negotiate(router, terminals, order, rounds=ROUNDS, ports=(), stall=STALL_ROUNDS):
     # Route the nets in order, round after round, and lay them on a copy of the router
-    return Negotiation(router, terminals, order, ports).run(rounds)
+    return Negotiation(router, terminals, order, ports).run(rounds, stall)

@@ -25,6 +25,7 @@ CASE_PARTNERS = {
     "ep12_o22ai_1": f"{KIT}__o22ai_1",
     "ep12_tgxor2_1": f"{KIT}__xor2_1",
     "ep12_tgmux2_1": f"{KIT}__mux2_1",
+    "ep12_a21oi_2": f"{KIT}__a21oi_2",
 }
 
 
@@ -36,7 +37,7 @@ def kit_sites(cell, template):
 def measure(path, out, template=EP12):
     # The whole build of the cell, timed, and the figures of its order search
     row = {"cell": Path(path).stem, "states": "", "proved": "", "breaks": "", "bound": "",
-           "attempts": "", "layers": "", "sites": "", "kit": "", "kit_sites": "",
+           "attempts": "", "skipped": "", "layers": "", "sites": "", "kit": "", "kit_sites": "",
            "seconds": "", "result": "built"}
     try:
         source = build.CellSource(path)
@@ -58,7 +59,7 @@ def measure(path, out, template=EP12):
             layers += ", through the channel"
         if drawn.variant.get("corridors", 0) > 1:
             layers += " at the breaks too"
-        row.update(attempts=drawn.attempts, layers=layers)
+        row.update(attempts=drawn.attempts, skipped=drawn.skipped, layers=layers)
     except build.KNOWN_ERRORS as error:
         row["result"] = f"fails: {error}"
     row["seconds"] = f"{time.monotonic() - started:.1f}"
@@ -82,13 +83,13 @@ def measure(path, out, template=EP12):
 
 
 def table(rows):
-    lines = ["| Cell | States | Proved | Breaks | Bound | Routing attempts | Layers | Sites | "
-             "Kit cell | Kit sites | Build (s) | Result |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Cell | States | Proved | Breaks | Bound | Routing attempts | Skipped by a bound | "
+             "Layers | Sites | Kit cell | Kit sites | Build (s) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append("| " + " | ".join(str(row[key]) for key in (
-            "cell", "states", "proved", "breaks", "bound", "attempts", "layers", "sites", "kit",
-            "kit_sites", "seconds", "result")) + " |")
+            "cell", "states", "proved", "breaks", "bound", "attempts", "skipped", "layers",
+            "sites", "kit", "kit_sites", "seconds", "result")) + " |")
     return "\n".join(lines)
 
 
@@ -113,7 +114,8 @@ def main(argv=None):
             row = measure(path, Path(folder) / path.stem)
             print(f"[{index}/{len(paths)}] {row['cell']}: {row['states']} states, proved "
                   f"{row['proved']}, {row['breaks']} breaks, {row['attempts']} routing attempts "
-                  f"on {row['layers'] or 'no layer'}, {row['sites']} sites, "
+                  f"({row['skipped'] or 0} skipped by a bound) on {row['layers'] or 'no layer'}, "
+                  f"{row['sites']} sites, "
                   f"{row['seconds']} s, {row['result']}", flush=True)
             rows.append(row)
     print(table(rows))

@@ -261,6 +261,80 @@ class Router:
                     heapq.heappush(queue, (total, other, step))
         return None
 
+    def shortfall(self, terminals):
+        # A lower bound for li1 alone: every li1 path visits a node at each
+        # grid x between its ends, so the nets that must cross one x need as
+        # many tracks there that each can use. Gives (x, nets, tracks) at the
+        # first x where they cannot all cross, or None.
+        xs, _ = self.grid()
+        spans = {}
+        for net, shapes in terminals.items():
+            if net in self.rails or len(shapes) < 2:
+                continue
+            spans[net] = [self.node_span(xs, group) for group in touching(shapes)]
+        for x in xs:
+            crossing = []
+            for net, groups in spans.items():
+                if any(low is None for low, _ in groups):
+                    continue
+                if any(low <= x + EPS and x <= high + EPS for low, high in groups):
+                    continue
+                if any(high < x for _, high in groups) and any(low > x for low, _ in groups):
+                    crossing.append(net)
+            if not crossing:
+                continue
+            usable = {net: [y for y in self.rows if self.clean([self.square(x, y, net)], net)]
+                      for net in crossing}
+            tracks = matching(usable)
+            if tracks < len(crossing):
+                return x, sorted(crossing), tracks
+        return None
+
+    def rows_shortfall(self, terminals):
+        # A lower bound for li1 with met1: met1 runs along the tracks only, so
+        # a net with terminals both below and above a track must take li1
+        # through a node on it, and the li1 nodes of two nets on one track lie
+        # a wire and a space apart. Gives (y, nets, room) at the first track
+        # where they cannot all cross, or None.
+        xs, ys = self.grid()
+        pitch = self.template.li_width + self.template.li_space
+        spans = {}
+        for net, shapes in terminals.items():
+            if net in self.rails or len(shapes) < 2:
+                continue
+            spans[net] = [self.node_span(ys, group, vertical=True) for group in touching(shapes)]
+        for y in ys:
+            crossing = []
+            for net, groups in spans.items():
+                if any(low is None for low, _ in groups):
+                    continue
+                if any(low <= y + EPS and y <= high + EPS for low, high in groups):
+                    continue
+                if any(high < y for _, high in groups) and any(low > y for low, _ in groups):
+                    crossing.append(net)
+            if not crossing:
+                continue
+            room, last = 0, None
+            for x in xs:
+                if last is not None and x < last + pitch - EPS:
+                    continue
+                if any(self.clean([self.square(x, y, net)], net) for net in crossing):
+                    room, last = room + 1, x
+            if room < len(crossing):
+                return y, sorted(crossing), room
+        return None
+
+    def node_span(self, places, shapes, vertical=False):
+        # Least and greatest x (or y) of the grid nodes that a group of li1 shapes covers
+        found = []
+        for shape in shapes:
+            if shape.layer != "li1":
+                continue
+            low, high = (shape.y0, shape.y1) if vertical else (shape.x0, shape.x1)
+            found += [place for place in places
+                      if low + self.half <= place + EPS and place <= high - self.half + EPS]
+        return (min(found), max(found)) if found else (None, None)
+
     def wires(self, points, net, layer="li1"):
         # Straight runs of a path on one layer as rectangles
         half = self.half if layer == "li1" else self.template.met1_width / 2
@@ -375,3 +449,31 @@ class Router:
             if points is not None and self.lay(net, points) is not None:
                 return points[-1][:2]
         raise RouteError(f"{self.cell}: pin {net} reaches no track crossing on li1")
+
+
+def touching(shapes):
+    # Groups of shapes of one layer that touch, as the router joins terminals
+    groups = []
+    for shape in shapes:
+        joined = [group for group in groups
+                  if any(shape.layer == other.layer and shape.touches(other) for other in group)]
+        merged = [shape] + [other for group in joined for other in group]
+        groups = [group for group in groups if group not in joined] + [merged]
+    return groups
+
+
+def matching(usable):
+    # Most nets that can cross on tracks of their own (augmenting paths)
+    owner = {}
+
+    def take(net, seen):
+        for track in usable[net]:
+            if track in seen:
+                continue
+            seen.add(track)
+            if track not in owner or take(owner[track], seen):
+                owner[track] = net
+                return True
+        return False
+
+    return sum(1 for net in usable if take(net, set()))

@@ -93,7 +93,10 @@ def test_cut_column_has_two_poly_pieces(slice_cell):
 
 def test_unroutable_cell_stops_the_build(tmp_path):
     source = build.CellSource(CASES / "unroutable" / "ep12_crossed.py")
-    with pytest.raises(build.BuildError, match=r"ep12_crossed: route: net \w+ cannot be routed on li1 or met1"):
+    # The greedy router names the net it could not route; a stalled negotiation
+    # names the nets that still share places
+    with pytest.raises(build.BuildError, match=r"ep12_crossed: route: (net \w+ cannot be "
+                       r"routed on li1 or met1|nets [\w, ]+ still share \d+ places)"):
         build.build_cell(source, tmp_path, "all", EP12)
     assert not any(path.is_file() for path in tmp_path.rglob("*"))
 

@@ -3,7 +3,7 @@
 import pytest
 
 from epstick.layout import check_spacing
-from epstick.negotiate import Negotiation, negotiate
+from epstick.negotiate import NEAR_DONE, STALL_ROUNDS, Negotiation, negotiate, stalled
 from epstick.route import RouteError, Router, rect
 from test_route import joined_through_layers
 
@@ -82,3 +82,48 @@ def test_met1_over_a_ports_li1_costs_more():
     # Near a's terminals at y = 1.87, nowhere near b's at the rows' ends
     assert all(abs(y - 1.87) < 0.5 for _, y in priced)
     assert not Negotiation(router, terminals, ["a", "b"]).history
+
+
+# Stalled negotiation
+
+def test_one_round_short_of_the_stall_goes_on():
+    counts = [9, 5] + [5] * (STALL_ROUNDS - 1)
+    assert not stalled(counts)
+
+
+def test_the_stall_count_of_rounds_with_no_new_least_stops():
+    counts = [9, 5] + [5] * STALL_ROUNDS
+    assert stalled(counts)
+
+
+@pytest.mark.parametrize("first, second", [(7, 4), (4, 7)])
+def test_a_new_least_restarts_the_count(first, second):
+    # The least of the two counts before the run decides, whichever comes first
+    run = [min(first, second)] * (STALL_ROUNDS - 1)
+    assert not stalled([first, second] + [min(first, second) - 1] + run)
+    assert stalled([first, second] + [min(first, second)] * STALL_ROUNDS)
+
+
+def test_rounds_near_done_never_stall():
+    # Nothing shared but a failing fill, or one pair shared: the negotiation goes on
+    for near in (0, NEAR_DONE):
+        assert not stalled([9, near] + [near] * (3 * STALL_ROUNDS))
+        assert not stalled([9, near] + [near + 1] * (STALL_ROUNDS - 1) + [near])
+    assert stalled([9, NEAR_DONE] + [NEAR_DONE + 1] * STALL_ROUNDS)
+
+
+def test_a_stall_below_one_round_fails():
+    with pytest.raises(ValueError, match="a stall of 0 rounds"):
+        stalled([3, 2, 1], 0)
+
+
+def test_negotiation_that_stalls_stops_before_its_rounds():
+    # The first net takes the straight path of the second on li1 alone, which
+    # never clears, so the conflict count stalls
+    router, terminals = crossing()
+    router.layers = ("li1",)
+    negotiation = Negotiation(router, terminals, ["a", "b"])
+    with pytest.raises(RouteError, match="nets a, b still share .* no round of the last 2 "):
+        negotiation.run(rounds=40, stall=2)
+    print(f"counts: {negotiation.counts_by_round}")
+    assert len(negotiation.counts_by_round) < 40
