@@ -43,8 +43,9 @@ BUILD_CELLS = rm -f $(CELL_VIEWS) $(SITE_LEF) && \
 	$(MAKE) --no-print-directory -k $(PARALLEL) --output-sync=target cells
 BREAKS = $(PYTHON) -m epstick.breaks $(CELLS)
 CHECK_PINS = $(PYTHON) -m epstick.pins $(CELLS:%=build/lef/%.lef)
-LARGER_CASES = $(PYTHON) tests/test_larger.py build/cases && \
-	$(SIGNOFF) run tests/cases/larger/cases.toml --only drc,lvs,lef
+BUILD_CASES = $(PYTHON) tests/test_larger.py build/cases
+SIGNOFF_CASES = $(SIGNOFF) run tests/cases/larger/cases.toml --only drc,lvs,lef
+LARGER_CASES = $(BUILD_CASES) && $(SIGNOFF_CASES)
 EXTRACT = $(SIGNOFF) extract signoff/ep12.toml $(CELLS) $(KIT_CELLS)
 characterize = $(PYTHON) -m epstick.characterize $(1) --cells $(CELLS)
 WRITE_VERILOG = $(PYTHON) -m epstick.verilog $(CELLS)
@@ -143,8 +144,11 @@ $(VENV_DONE): requirements.txt
 		-r requirements.txt
 	cp requirements.txt $@
 
+# One worker a core that this process may use, each file on one worker
+TEST_WORKERS = $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
+
 test: | $(NEEDS_VENV)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
 
 # The schematic writer's tests alone, for the planted fault
 test-netlist: | $(NEEDS_VENV)
@@ -185,9 +189,11 @@ signoff: block
 # A rebuild from source, the tests on that build, then the whole sign-off
 check: | $(NEEDS_VENV)
 	@$(call timed,cells to GDS and LEF,$(BUILD_CELLS))
-	@$(call timed,pytest,EPSTICK_BUILT=$(CURDIR)/build $(MAKE) --no-print-directory test)
+	@$(call timed,larger cases,$(BUILD_CASES))
+	@$(call timed,pytest,EPSTICK_BUILT=$(CURDIR)/build EPSTICK_CASES=$(CURDIR)/build/cases \
+		$(MAKE) --no-print-directory test)
 	@$(call timed,pin check,$(CHECK_PINS))
-	@$(call timed,larger cases,$(LARGER_CASES))
+	@$(call timed,larger cases sign-off,$(SIGNOFF_CASES))
 	@$(call timed,signoff extract,$(EXTRACT))
 	@$(call timed,characterisation,$(call characterize,$(CORNERS)))
 	@$(call timed,Verilog,$(WRITE_VERILOG))

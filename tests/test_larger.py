@@ -65,13 +65,6 @@ def judge(name, error, rows):
     return None
 
 
-@pytest.fixture(scope="module")
-def built_cases(tmp_path_factory):
-    # Every case once, into one folder of the test run's own
-    out = tmp_path_factory.mktemp("cases")
-    return out, {path.stem: build_case(path, out) for path in CASES}
-
-
 @pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
 def test_case_builds_or_is_listed(path, built_cases):
     error = built_cases[1][path.stem]
