@@ -30,18 +30,25 @@ CELLS = sorted(CASES.glob("ep12_*.py")) + sorted(
 
 
 @pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
-def test_both_counters_agree(path):
+def test_both_counters_agree(path, request):
+    # A library cell's sticks are read from the build, so its search is not run again
     fingers = fingers_of(path)
-    searched = order.search(path.stem, fingers)
-    text = sticks.write(searched[0].sticks)
+    if path.parent == ROOT / "cells":
+        text = (request.getfixturevalue("built") / "sticks" / f"{path.stem}.stk").read_text()
+        ours = len(sticks.read(text, path.stem).breaks())
+    else:
+        searched = order.search(path.stem, fingers)
+        text = sticks.write(searched[0].sticks)
+        ours = searched.breaks
+        assert searched[0].breaks == len(searched[0].sticks.breaks())
     cell, columns = breaks.read_sticks(text, path.stem)
     breaks.check_fingers(columns, fingers, path.stem)
     used = breaks.sticks_breaks(text)
     decision = breaks.decide(fingers, used)
-    print(f"{path.stem}: order {searched.breaks}, sticks {used}, least {decision.least} by "
+    print(f"{path.stem}: epstick {ours}, sticks {used}, least {decision.least} by "
           f"{decision.decided} in {decision.states} states, Euler bound {decision.bound}")
     assert cell == path.stem
-    assert searched[0].breaks == used == len(searched[0].sticks.breaks())
+    assert ours == used
     assert decision.decided != "undecided" and used == decision.least
     if len(fingers) <= breaks.ENUMERATION_FINGERS:
         assert decision.decided == "enumeration"

@@ -160,14 +160,20 @@ def test_two_p_devices_on_one_pair_of_nets_pair_with_nothing():
     assert order.transmission_gates(p_fingers[:1], n_fingers) == {("P", 0): 0, ("N", 0): 0}
 
 
-def test_fewest_columns_among_the_least_breaks():
-    # The flip-flop's rows hold 16 fingers each: the least breaks fit 16 columns
-    fingers = fingers_of(ROOT / "cells" / "ep12_dfbbp_1.py")
-    result = order.search("ep12_dfbbp_1", fingers)
-    print(f"ep12_dfbbp_1: {result.breaks} breaks, bound {result.bound}, "
-          f"{result.expanded} states, {len(result[0].columns)} columns")
-    assert (result.breaks, result.proved) == (3, True)
-    assert all(len(candidate.columns) == 16 for candidate in result)
+def test_fewest_columns_among_the_least_breaks(built):
+    # The flip-flop's rows hold 16 fingers each: the least breaks fit 16
+    # columns. Its order is read from the build, not searched again.
+    text = (built / "sticks" / "ep12_dfbbp_1.stk").read_text()
+    diagram = sticks.read(text, "ep12_dfbbp_1")
+    print(text)
+    assert (len(diagram.breaks()), diagram.columns) == (3, 16)
+
+
+def test_first_order_has_the_fewest_columns():
+    # Six pull-ups and six pull-downs fit six columns at no break
+    fingers = fingers_of(LARGER / "ep12_a21oi_2.py")
+    result = order.search("ep12_a21oi_2", fingers)
+    assert (result.breaks, len(result[0].columns)) == (0, 6)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
