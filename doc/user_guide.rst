@@ -209,8 +209,10 @@ breaks where it starts a new chain of fingers after an earlier one, because
 the finger's left net differs from the right net of the finger before it or
 because a column with no finger in that row lies between them. The break's
 place is the column where the new chain starts, and a place counts once
-whichever rows break there. The fingers of one device stay in neighbouring
-columns, in finger order.
+whichever rows break there. The fingers of a folded device are parallel
+devices on the same nets, so each may stand anywhere in its row, as the kit's
+_2 cells place them. Fingers alike in gate, nets and width are placed in one
+order only.
 
 The search is a branch-and-bound over columns from left to right. A state is
 the set of fingers placed so far and the open net at the end of each row, and
@@ -239,11 +241,30 @@ least budget are found, and both are counts, never times. A search that stops
 on the count before a budget is searched out returns the best order it has,
 says that its break count is not proved, and gives the budget it reached as the
 lower bound. ``make bench-order`` prints the states, the proof, the breaks and
-the width of every cell. Under this column model the Euler bound can be out of
-reach only where a folded device must keep its fingers together:
-``tests/cases/breaks/ep12_bridge.py`` has an Euler trail in its pull-up graph
-that passes between the two fingers of a folded device, and its least count is
-one break.
+the width of every cell. With every finger free, a row's least is the Euler
+bound of its graph, and only the transmission gates' shared columns can hold a
+cell above it. ``tests/cases/breaks/ep12_bridge.py`` has an Euler trail in its
+pull-up graph that passes between the two fingers of a folded device, which
+free fingers reach at no break. ``tests/cases/larger/ep12_a21oi_2.py`` (two
+fingers a device) needs a break with its fingers side by side, and reaches
+none, at the kit's seven sites, with them apart.
+
+A cell whose devices fall into parts that share no diffusion net but VDD and
+VSS, such as the stages of a buffer or a flip-flop, is first ordered part by
+part. Two parts can meet with no break only where both rows of the one end on
+a rail and both rows of the next start on it, so each part is searched once
+for each choice of rail, or none, at each of its four ends, for its least
+breaks and then its fewest columns. A small search over the parts then places
+them one after another, counting a break at each meeting whose ends differ,
+and keeps every placing of least breaks and columns. The whole cell is then
+searched with that count as its ceiling: the joined count is proved where it
+meets the Euler bound of the whole cell or where the whole search finds no
+order below it, and the whole search's own orders at the least breaks and
+columns rank first. A joined order never shares a column between two parts,
+and the flip-flops route only on orders that do: ep12_sdfbbp_1's pull-ups of
+sn stand in the middle of the slave latch's. The joined orders follow as
+fallbacks. A cell with a part that holds fingers of one row only, such as the
+tie, is searched whole.
 
 Cells larger than the library's are kept as cases in ``tests/cases/larger/``:
 a four-input nand, a three-stack AOI (a31oi), a four-input AOI (a22oi), a
@@ -312,7 +333,22 @@ one unless the cell has a row ``epstick:pins:CELL`` in ``signoff/pending``.
 A cell is first laid out on li1 alone, in the ranked orders and their eight
 variants (pad phase, group contact at either end, full or sparse contacts),
 for up to 64 routing attempts. Only when none of those routes may the router
-use met1, for up to 128 attempts in all. met1 runs along the horizontal tracks
+use met1, for up to 128 attempts in all.
+
+Two lower bounds refuse a layout before it is wired, and the build counts it as
+an attempt that a bound skipped. met1 runs only along the tracks, so a net
+with terminals both below and above a track must pass through an li1 node on
+that track, and the nodes of two nets on one track lie at least a wire and a
+space (0.34 um) apart. Where more nets must cross one track than the nodes
+that are clean for them allow, no router can wire the layout on either layer.
+On li1 alone, every path passes through a node at each grid x between its
+ends, so the nets that must cross one x need as many tracks there, each clean
+for its own net (a matching of nets to tracks). Both bounds take the shapes
+drawn before routing (contacts, pads and through strips) and nothing else, so
+they never refuse a layout that routes. Over the first eight orders of every
+library cell and larger case, with every variant of the ladder, they refused
+no attempt that routed. They refuse every attempt of both flip-flops before
+the negotiated ones with through strips. met1 runs along the horizontal tracks
 between the rails (y = 0.51 to 3.57 um), 0.14 um wide (met1.1), and meets li1
 through an mcon whose met1 pad reaches met1.5 (0.06 um) along the track and
 met1.4 (0.03 um) across it. Every mcon keeps ct.2 (0.19 um) from every other,
@@ -332,7 +368,13 @@ routing (``epstick.negotiate``) routes every net in rounds. In each round a
 wire may overlap or come too close to another net's wire at a price that grows
 by 1.6 times a round, and every place still shared at the end of a round
 costs more in all later rounds. Routing ends when no place is shared and the
-fills of every net are clean, or fails after 40 rounds. met1 over a port's
+fills of every net are clean. It fails after 40 rounds, or after six rounds in
+which the count of shared places found no new least, unless the last round
+ended with one pair of places shared or none. The six rounds come from a
+profile of 50 negotiations, eight orders each of ep12_dfbbp_1, ep12_sdfbbp_1
+and ep12_tgmux2_1 with 40 rounds each. Of the 21 that routed, one spent 12
+rounds with nothing shared but a failing fill and one 16 rounds at one pair,
+and none of the others went more than 3 rounds without a new least. met1 over a port's
 li1 costs 2.0 um of wire more from the first round, so that the pin keeps a
 crossing that the block's router can reach. The clocked block found this: its
 first run stopped in global routing because ep12_dfbbp_1's CLK lay under the
@@ -960,7 +1002,16 @@ bind those benches, and their reasons, are in ``doc/spec.rst``.
 Sign-off
 --------
 
-``make check`` runs the tests, rebuilds every view and runs ``signoff run
-signoff/ep12.toml``. Only a last line of SIGNOFF PASS is signed off. Whatever
+``make check`` rebuilds every view, builds the larger cases, runs the tests
+on that build and runs ``signoff run signoff/ep12.toml``. pytest runs one
+worker for each core that the process may use (``os.sched_getaffinity``, so a
+run under ``taskset`` takes its own share), with each test file on one worker
+and each worker in a temporary folder of its own. The tests read the library
+and the larger cases from the build (``EPSTICK_BUILT`` and ``EPSTICK_CASES``),
+so no flip-flop is searched or built again; run alone, ``make test`` builds
+them once in each worker that needs them. ``tests/test_no_worse.py`` holds
+every logic cell and larger case to its width, breaks and met1 use at 0f64306
+(``tests/cases/layout_before.toml``): a cell may come out different, but never
+wider, with more breaks, or with met1 where it had li1 alone. Only a last line of SIGNOFF PASS is signed off. Whatever
 is not met yet has a row in ``signoff/pending``, keyed ``ep12:CHECK:ITEM`` for
 an item of a sign-off check and ``epstick:WHAT:ITEM`` for the project's own.
