@@ -400,3 +400,96 @@ the test or run that must cover it, and the pending list holds the cells.
        project's own flow.
      - The every-cell test, counting each flip-flop master, and ``signoff``
        routed (``epstick:next:sdfbbp`` until the scan cell is built).
+
+Review of the third release
+---------------------------
+
+The section on the third release was reviewed once before any of it was built,
+by one reviewer who saw only the requirements and the plan. Two probes were
+run for it: a full search of finger orders for a21oi_2 (720 orders by 64
+flips), and ``signoff extract`` on 21 kit cells on one core. Each finding is
+fixed in the plan. The last column names the test or run that covers it, or
+the issue that builds the part it covers.
+
+.. list-table:: Findings of the review of the third release
+   :header-rows: 1
+   :widths: 3 14 24 6 24 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - gcd could not pass its block sign-off.
+     - ORFS's SDC has a 1.1 ns clock that ep12 misses by 3.33 ns and sky130hd
+       by 1.53 ns, and it sets no derates, driver or load. Block sign-off asks
+       for no negative slack, 5% early and late derates and a fast corner
+       with minimum RC, while CI characterised tt and ss only.
+     - high
+     - A project SDC for gcd under ``flow/`` with a period that both
+       libraries meet, derates, a driver and a load. ORFS's SDC is kept for
+       the comparison alone (1.1 ns on sky130hd, 1.4 ns on sky130hs). ep12 is
+       characterised at ff in CI, and gcd on ep9 runs outside CI.
+     - ``signoff run signoff/gcd_ep12.toml`` in CI and the comparison table of
+       ``make compare-gcd``, built in issue 30 (ff characterisation in
+       issue 26).
+   * - T2
+     - Fingers held to neighbouring columns cost a21oi_2 its width.
+     - With two fingers a device, the n row's pairs A1 (Y, n1), A2 (n1, VSS)
+       and B1 (Y, VSS) have no net common to all three as outer ends, so an
+       unbroken row is impossible. The full search finds 1 break with
+       neighbouring fingers and 0 with free ones, and the cell takes 8 sites
+       against the kit's 7.
+     - high
+     - The fingers of a folded device may stand apart in their row, in
+       ``epstick.order`` and in the independent counter of
+       ``epstick.breaks`` alike.
+     - The larger case ``tests/cases/larger/ep12_a21oi_2.py``, built at 0
+       breaks and 7 sites (8 sites and 1 break at 0f64306), with ``signoff``
+       drc, lvs and lef through ``tests/cases/larger/cases.toml``, and
+       ``tests/test_order.py::test_folded_fingers_stand_apart_in_a21oi_2``.
+   * - T3
+     - The split order search either never splits or loses the proof.
+     - Counted with VDD and VSS, every static stage touches both, so no cell
+       splits. Without them, buf_2's output stage has two exact orders (X VDD
+       X and VDD X VDD), and the first joined to the input stage breaks both
+       rows, 1 break against a least of 0.
+     - medium
+     - The rails are left out of the split. Each part is solved once for each
+       choice of its end nets in each row, and a join search counts a break
+       wherever adjoining ends differ. Built, this was not enough: a join
+       never shares a column between two parts, and neither flip-flop routes
+       on a joined order (none of ep12_sdfbbp_1's first six did, even with
+       40 rounds), so the whole search's orders at the joined count rank
+       first.
+     - ``tests/test_order.py::test_buf_2_splits_and_keeps_no_break``, the
+       independent break check on every cell (``make cells``) and case
+       (``tests/test_breaks.py``), and the no-worse table of
+       ``tests/test_no_worse.py``.
+   * - T4
+     - Nothing in the plan brought a flip-flop deck to 60 s.
+     - About 1,000 of ep12_sdfbbp_1's 1,200 transients are bisection steps
+       (756 setup and hold, 252 recovery and removal), at 0.13 s at tt and
+       0.18 s at ss. Copies for each load help only the delay tables, and the
+       models are already loaded once a process.
+     - medium
+     - Several copies at different offsets in one transient, and step control
+       measured on the ss deck first. If the best method stays above 60 s,
+       the budget takes the measured figure from the margin and the figure is
+       listed.
+     - The characteriser's printed deck times in CI and the throughput table,
+       in issue 26.
+   * - T5
+     - Two budget lines disagreed with the plan's own figures.
+     - ``signoff extract`` takes about 2 s a cell on one core, so about 120
+       cells need 130 s on two cores against a line of 1 minute. The
+       characterisation line counted 37 cells where the lists gave 38, 18.7
+       minutes against 18.
+     - medium
+     - The library trimmed to the 19 cells that ABC and the clock tree reach
+       for most (33 a library), extract given 3 minutes, and characterisation
+       recomputed for five library corners (17.5 minutes).
+     - The step times that ``.ci/run`` prints, against the budget table, in
+       issues 26, 28 and 29.
