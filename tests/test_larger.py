@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from epstick import platform  # noqa: E402
+from epstick import platform, sticks  # noqa: E402
 from epstick.build import BuildError, CellSource, build_cell  # noqa: E402
 from epstick.template import EP12  # noqa: E402
 
@@ -108,6 +108,18 @@ def test_met1_case_has_its_met1_in_obs(built_cases):
     for (x0, y0), (x1, y1) in inner:
         assert any(a <= x0 + 1e-6 and b <= y0 + 1e-6 and x1 <= c + 1e-6 and y1 <= d + 1e-6
                    for a, b, c, d in obstructions), (x0, y0, x1, y1)
+
+
+def test_a21oi_2_takes_the_kits_width_with_no_break(built_cases):
+    # Two fingers a device: free fingers reach no break and sky130_fd_sc_hd__a21oi_2's 7 sites
+    out, errors = built_cases
+    assert errors["ep12_a21oi_2"] is None, errors["ep12_a21oi_2"]
+    lef = (out / "lef" / "ep12_a21oi_2.lef").read_text()
+    size = next(line.split() for line in lef.splitlines() if line.strip().startswith("SIZE"))
+    sites = round(float(size[1]) / EP12.site_width)
+    diagram = sticks.read((out / "sticks" / "ep12_a21oi_2.stk").read_text(), "ep12_a21oi_2")
+    print(f"ep12_a21oi_2: {sites} sites, {len(diagram.breaks())} breaks")
+    assert (sites, len(diagram.breaks())) == (7, 0)
 
 
 def test_every_row_names_a_case():
