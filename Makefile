@@ -168,6 +168,13 @@ cases: build/gds/ep12_tap.gds build/lef/ep12_tap.lef $(SITE_LEF) | $(NEEDS_VENV)
 bench-order: | $(NEEDS_VENV)
 	$(PYTHON) -m epstick.orderbench
 
+# Every ladder attempt of the first eight orders of each logic cell and larger
+# case, routed with the routing bounds only watched; fails where a bound refused
+# a layout that routes
+.PHONY: bench-bounds
+bench-bounds: | $(NEEDS_VENV)
+	$(PYTHON) -m epstick.boundbench
+
 # Capture, hold, set, reset and both release orders of ep12_dfbbp_1, on its schematic
 .PHONY: bench-dfbbp
 bench-dfbbp: | $(NEEDS_VENV)

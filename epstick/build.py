@@ -189,6 +189,23 @@ def write(path, text):
     return path
 
 
+LADDER = ((("li1",), LI1_ATTEMPTS), (("li1", "met1"), MOST_ATTEMPTS))
+
+
+def ladder_variants(layers):
+    # Each layout as (sparse, contact last, phase, directed, corridors,
+    # negotiated). With met1 it is tried with li1 first net by net, then with
+    # li1 kept to the columns where it can, then with every net routed at once
+    # by negotiation, and last with the rows joined straight through the
+    # channel at shared slots and row ends (1), then at the breaks as well (2)
+    variants = [(sparse, last, phase, directed, 0, False)
+                for directed in ((False, True) if "met1" in layers else (False,))
+                for sparse, last, phase in itertools.product((False, True), repeat=3)]
+    if "met1" in layers:
+        variants += [(False, False, False, True, corridors, True) for corridors in range(3)]
+    return variants
+
+
 def draw_logic(source, template):
     # The first order and variant whose layout routes: on li1 alone first,
     # then with met1 where li1 fails, within one count of routing attempts
@@ -200,17 +217,8 @@ def draw_logic(source, template):
     cache = []
     orders = itertools.chain(found, order.fallbacks(source.name, fingers, found))
     first_error, first_bound, attempts, skipped = {}, {}, 0, 0
-    for layers, limit in ((("li1",), LI1_ATTEMPTS), (("li1", "met1"), MOST_ATTEMPTS)):
-        # With met1, each layout is tried with li1 first net by net, then
-        # with li1 kept to the columns where it can, then with every net
-        # routed at once by negotiation, and last with the rows joined
-        # straight through the channel at shared slots and row ends (1), then
-        # at the breaks as well (2)
-        variants = [(sparse, last, phase, directed, False, False)
-                    for directed in ((False, True) if "met1" in layers else (False,))
-                    for sparse, last, phase in itertools.product((False, True), repeat=3)]
-        if "met1" in layers:
-            variants += [(False, False, False, True, corridors, True) for corridors in range(3)]
+    for layers, limit in LADDER:
+        variants = ladder_variants(layers)
         index = 0
         while attempts < limit:
             if index == len(cache):
