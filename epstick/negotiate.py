@@ -39,13 +39,14 @@ class Negotiation:
         self.xs, self.ys = router.grid()
         self.upper = "met1" in router.layers
         self.fixed = {}
+        self._shapes = {}
         self.history = {}
         if self.upper:
             self.keep_pins_open(ports)
         self.pressure = FIRST_PRESSURE
         self.used = {}                  # net -> {resource: shapes}
         self.paths = {}                 # net -> [points]
-        self.bins = {}                  # (layer, bin) -> [(shape, net, resource)]
+        self.bins = {}                  # (layer, column, row) -> [(shape, net, resource)]
         self.counts = {}
 
     def keep_pins_open(self, ports):
@@ -64,6 +65,11 @@ class Negotiation:
     # Resources: a node, an edge between two nodes, or a via
 
     def shapes(self, resource):
+        if resource not in self._shapes:
+            self._shapes[resource] = self._resource_shapes(resource)
+        return self._shapes[resource]
+
+    def _resource_shapes(self, resource):
         kind = resource[0]
         router, xs, ys = self.router, self.xs, self.ys
         if kind == "node":
@@ -86,7 +92,7 @@ class Negotiation:
                     continue
                 space = self.router.space(shape.layer)
                 for other in self.router.near(shape, space):
-                    if shape.distance(other) < space - EPS:
+                    if shape.closer(other, space - EPS):
                         nets.add(other.net)
             self.fixed[resource] = nets
         nets = self.fixed[resource]
@@ -95,9 +101,11 @@ class Negotiation:
     # Occupancy by the other nets
 
     def bins_of(self, shape, reach=0.0):
-        low = math.floor((shape.x0 - reach) / BIN)
-        high = math.floor((shape.x1 + reach) / BIN)
-        return [(shape.layer, index) for index in range(low, high + 1)]
+        # Squares of BIN on a side that the shape, grown by reach, meets
+        left, right = math.floor((shape.x0 - reach) / BIN), math.floor((shape.x1 + reach) / BIN)
+        low, high = math.floor((shape.y0 - reach) / BIN), math.floor((shape.y1 + reach) / BIN)
+        return [(shape.layer, column, row) for column in range(left, right + 1)
+                for row in range(low, high + 1)]
 
     def occupy(self, net, resource):
         shapes = self.shapes(resource)
@@ -125,7 +133,7 @@ class Negotiation:
             for key in self.bins_of(shape, space):
                 for other, owner, _ in self.bins.get(key, ()):
                     if owner != net and owner not in found and \
-                            shape.distance(other) < space - EPS:
+                            shape.closer(other, space - EPS):
                         found.add(owner)
         self.counts[resource] = len(found)
         return len(found)
@@ -214,7 +222,7 @@ class Negotiation:
             return False
         cut = self.shapes(via)[0]
         space = self.router.space("mcon")
-        return any(cut.distance(self.shapes(other)[0]) < space - EPS for other in own_vias)
+        return any(cut.closer(self.shapes(other)[0], space - EPS) for other in own_vias)
 
     def resources(self, points):
         found = []
@@ -271,7 +279,7 @@ class Negotiation:
                     space = self.router.space(shape.layer)
                     for key in self.bins_of(shape, space):
                         for other, owner, other_resource in self.bins.get(key, ()):
-                            if owner != net and shape.distance(other) < space - EPS:
+                            if owner != net and shape.closer(other, space - EPS):
                                 found.add(resource)
                                 found.add(other_resource)
         return found

@@ -35,6 +35,16 @@ class Rect:
         dy = max(other.y0 - self.y1, self.y0 - other.y1, 0.0)
         return (dx * dx + dy * dy) ** 0.5
 
+    def closer(self, other, limit):
+        # distance(other) < limit, without the square root for pairs far apart
+        dx = max(other.x0 - self.x1, self.x0 - other.x1, 0.0)
+        if dx >= limit:
+            return False
+        dy = max(other.y0 - self.y1, self.y0 - other.y1, 0.0)
+        if dy >= limit:
+            return False
+        return (dx * dx + dy * dy) ** 0.5 < limit
+
     def touches(self, other):
         return (self.x0 <= other.x1 + EPS and other.x0 <= self.x1 + EPS and
                 self.y0 <= other.y1 + EPS and other.y0 <= self.y1 + EPS)
@@ -117,7 +127,7 @@ class Router:
             space = self.space(shape.layer)
             for other in self.near(shape, space):
                 if ((other.net != net or shape.layer == "mcon")
-                        and shape.distance(other) < space - EPS):
+                        and shape.closer(other, space - EPS)):
                     return False
         return True
 
