@@ -277,27 +277,12 @@ class Router:
         # many tracks there that each can use. Gives (x, nets, tracks) at the
         # first x where they cannot all cross, or None.
         xs, _ = self.grid()
-        spans = {}
-        for net, shapes in terminals.items():
-            if net in self.rails or len(shapes) < 2:
-                continue
-            spans[net] = [self.node_span(xs, group) for group in touching(shapes)]
-        for x in xs:
-            crossing = []
-            for net, groups in spans.items():
-                if any(low is None for low, _ in groups):
-                    continue
-                if any(low <= x + EPS and x <= high + EPS for low, high in groups):
-                    continue
-                if any(high < x for _, high in groups) and any(low > x for low, _ in groups):
-                    crossing.append(net)
-            if not crossing:
-                continue
+        for x, crossing in self.crossings_at(terminals, xs):
             usable = {net: [y for y in self.rows if self.clean([self.square(x, y, net)], net)]
                       for net in crossing}
             tracks = matching(usable)
             if tracks < len(crossing):
-                return x, sorted(crossing), tracks
+                return x, crossing, tracks
         return None
 
     def rows_shortfall(self, terminals):
@@ -308,22 +293,7 @@ class Router:
         # where they cannot all cross, or None.
         xs, ys = self.grid()
         pitch = self.template.li_width + self.template.li_space
-        spans = {}
-        for net, shapes in terminals.items():
-            if net in self.rails or len(shapes) < 2:
-                continue
-            spans[net] = [self.node_span(ys, group, vertical=True) for group in touching(shapes)]
-        for y in ys:
-            crossing = []
-            for net, groups in spans.items():
-                if any(low is None for low, _ in groups):
-                    continue
-                if any(low <= y + EPS and y <= high + EPS for low, high in groups):
-                    continue
-                if any(high < y for _, high in groups) and any(low > y for low, _ in groups):
-                    crossing.append(net)
-            if not crossing:
-                continue
+        for y, crossing in self.crossings_at(terminals, ys, vertical=True):
             room, last = 0, None
             for x in xs:
                 if last is not None and x < last + pitch - EPS:
@@ -331,8 +301,29 @@ class Router:
                 if any(self.clean([self.square(x, y, net)], net) for net in crossing):
                     room, last = room + 1, x
             if room < len(crossing):
-                return y, sorted(crossing), room
+                return y, crossing, room
         return None
+
+    def crossings_at(self, terminals, places, vertical=False):
+        # Each grid x (or y) with the signal nets whose terminals lie wholly
+        # on both sides of it and none across it
+        spans = {}
+        for net, shapes in terminals.items():
+            if net in self.rails or len(shapes) < 2:
+                continue
+            spans[net] = [self.node_span(places, group, vertical) for group in touching(shapes)]
+        for place in places:
+            crossing = []
+            for net, groups in spans.items():
+                if any(low is None for low, _ in groups):
+                    continue
+                if any(low <= place + EPS and place <= high + EPS for low, high in groups):
+                    continue
+                if any(high < place for _, high in groups) and \
+                        any(low > place for low, _ in groups):
+                    crossing.append(net)
+            if crossing:
+                yield place, sorted(crossing)
 
     def node_span(self, places, shapes, vertical=False):
         # Least and greatest x (or y) of the grid nodes that a group of li1 shapes covers
