@@ -548,9 +548,8 @@ def held_to_whole(cell, fingers, joined, expanded, most_states, most_orders):
         if not complete:
             lowest, proved = trial, False
             break
-    else:
-        lowest = best
     if proved:
+        lowest = best
         narrowest = min([len(path) for path in paths] or [
             len(candidate.columns) for candidate in joined if candidate.breaks == best])
         for columns in range(engine.fewest_columns(start), narrowest + 1):
