@@ -270,3 +270,23 @@ def test_folded_fingers_stand_apart_in_a21oi_2():
     apart = [[index for index, column in enumerate(result[0].columns)
               if column.n and column.n.device.name == name] for name in ("down_a1", "down_a2", "down_b1")]
     assert any(places[1] - places[0] > 1 for places in apart)
+
+
+def test_whole_search_finds_a_part_set_inside_another():
+    # A's n row passes through VSS in the middle and ends on x and y, and B's
+    # rows close on the rails, so B fits inside A with no break, which placing
+    # whole parts one after the other never reaches
+    fingers = [fold.Finger(device(name, kind, drain, gate, source, width), 0, width)
+               for name, kind, drain, gate, source, width in (
+                   ("a1", "p", "x", "A", "VDD", 1.0), ("a2", "p", "y", "C", "VDD", 1.0),
+                   ("a5", "p", "x", "E", "y", 1.0), ("a3", "n", "y", "A", "VSS", 0.65),
+                   ("a4", "n", "x", "C", "VSS", 0.65),
+                   ("b1", "p", "z", "B", "VDD", 1.0), ("b2", "p", "z", "D", "VDD", 1.0),
+                   ("b3", "n", "z", "B", "VSS", 0.65), ("b4", "n", "z", "D", "VSS", 0.65))]
+    groups = order.parts(fingers)
+    assert sorted(len(group) for group in groups) == [4, 5]
+    joined, _ = order.split_search("ep12_nested", groups, order.MOST_STATES, order.MOST_ORDERS)
+    result = order.search("ep12_nested", fingers)
+    print(sticks.write(result[0].sticks))
+    assert joined[0].breaks == 1
+    assert (result.breaks, result.bound, result.proved) == (0, 0, True)
