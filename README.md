@@ -24,7 +24,7 @@ Each cell is a make target of its own, named after the cell, and its views are r
 | `make lib`, `make verilog`, `make datasheets` | Liberty at tt and ss, Verilog models, datasheets |
 | `make views` | the built schematics, sticks, LEF, Liberty, Verilog, datasheets and breaks report copied into the committed folders |
 | `make cases` | the larger cases of `tests/cases/larger/` built into `build/cases/`, with `signoff` drc, lvs and lef on them |
-| `make bench-order` | for every logic cell and larger case, the order search's states, proof and breaks, the width in sites beside the kit's cell, and the build time |
+| `make bench-order` | for every logic cell and larger case, the order search's states, proof and breaks, the routing attempts and those a bound skipped, the width in sites beside the kit's cell, and the build time |
 | `make bench-bounds` | every routing attempt of the first eight orders of each logic cell and larger case, routed with the two routing bounds only watched; fails where a bound refused a layout that routes |
 | `make bench-dfbbp` | ep12_dfbbp_1's schematic through capture, hold, set, reset, both low and both release orders at tt and ss, into `reports/ep12_dfbbp_1_bench.md` |
 | `make bench-sdfbbp` | the same for ep12_sdfbbp_1, with captures from D and SCD and holds while SCE and SCD move, into `reports/ep12_sdfbbp_1_bench.md` |
