@@ -345,10 +345,14 @@ On li1 alone, every path passes through a node at each grid x between its
 ends, so the nets that must cross one x need as many tracks there, each clean
 for its own net (a matching of nets to tracks). Both bounds take the shapes
 drawn before routing (contacts, pads and through strips) and nothing else, so
-they never refuse a layout that routes. Over the first eight orders of every
-library cell and larger case, with every variant of the ladder, they refused
-no attempt that routed. They refuse every attempt of both flip-flops before
-the negotiated ones with through strips. met1 runs along the horizontal tracks
+they never refuse a layout that routes. ``make bench-bounds`` routes every
+attempt of the ladder on the first eight orders of each logic cell and larger
+case with the bounds only watched, and fails where one refused a layout that
+routed. Run cell by cell with ``python -m epstick.boundbench`` at 089db0a, it
+found 460 of 3,672 attempts refused and none of them routed. The bounds refuse
+every attempt of both flip-flops before the negotiated ones with through
+strips (200 of 216 each), 54 of ep12_a31oi_1's and 6 of ep12_tgmux2_1's, and
+none of the other cells', whose layouts route early in the ladder. met1 runs along the horizontal tracks
 between the rails (y = 0.51 to 3.57 um), 0.14 um wide (met1.1), and meets li1
 through an mcon whose met1 pad reaches met1.5 (0.06 um) along the track and
 met1.4 (0.03 um) across it. Every mcon keeps ct.2 (0.19 um) from every other,
