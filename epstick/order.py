@@ -371,14 +371,11 @@ def whole_search(cell, fingers, most_states, most_orders):
     lowest = engine.bound(start)
     dive_breaks, dive_path = engine.dive()
     paths, budget, proved = [dive_path], dive_breaks, False
-    for trial in range(lowest, dive_breaks + 1):
-        complete = engine.within(trial)
-        if engine.found:
-            paths, budget, proved = engine.found, trial, True
-            break
-        if not complete:
-            lowest = trial
-            break
+    found, reached = least_budget(engine, lowest, dive_breaks)
+    if found:
+        paths, budget, proved = found, reached, True
+    elif reached is not None:
+        lowest = reached
     if proved or lowest == dive_breaks:
         lowest, proved = budget, True
     if proved:
@@ -442,14 +439,7 @@ def part_table(cell, group, most_states, most_orders):
         lowest = engine.bound((0, 0, START, START))
         if ceiling is None:
             ceiling = engine.dive()[0]
-        paths, budget = [], None
-        for trial in range(lowest, ceiling + 1):
-            complete = engine.within(trial)
-            if engine.found:
-                paths, budget = engine.found, trial
-                break
-            if not complete:
-                break
+        paths, budget = least_budget(engine, lowest, ceiling)
         if paths:
             paths = fewest_columns(engine, budget, paths)
         expanded += engine.expanded
@@ -539,15 +529,11 @@ def held_to_whole(cell, fingers, joined, expanded, most_states, most_orders):
     engine = Search(cell, fingers, max(0, most_states - expanded), most_orders)
     start = (0, 0, START, START)
     lowest, best, proved = engine.bound(start), joined[0].breaks, True
-    paths = []
-    for trial in range(lowest, best):
-        complete = engine.within(trial)
-        if engine.found:
-            paths, best = engine.found, trial
-            break
-        if not complete:
-            lowest, proved = trial, False
-            break
+    paths, reached = least_budget(engine, lowest, best - 1)
+    if paths:
+        best = reached
+    elif reached is not None:
+        lowest, proved = reached, False
     if proved:
         lowest = best
         narrowest = min([len(path) for path in paths] or [
@@ -565,6 +551,19 @@ def held_to_whole(cell, fingers, joined, expanded, most_states, most_orders):
                           if sticks_key(candidate.sticks, candidate.columns) not in taken]
     return Result(cell, tuple(candidates), candidates[0].breaks, lowest, proved,
                   expanded + engine.expanded)
+
+
+def least_budget(engine, low, high):
+    # The first break budget from low to high that holds an order, as (orders,
+    # budget); ([], budget) where the state count stopped the search within
+    # that budget, and ([], None) where every budget was searched out empty
+    for trial in range(low, high + 1):
+        complete = engine.within(trial)
+        if engine.found:
+            return engine.found, trial
+        if not complete:
+            return [], trial
+    return [], None
 
 
 def fewest_columns(engine, budget, paths):
