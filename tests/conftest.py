@@ -41,17 +41,12 @@ def built_cases(tmp_path_factory):
     # Take the larger cases that make check has just built, or build each
     # once into a folder of the test run's own; a case with no views is a
     # failed build
-    from test_larger import CASES, VIEWS, build_case
+    from test_larger import CASES, build_case, missing_views
 
     given = os.environ.get("EPSTICK_CASES")
     if given:
         out = Path(given)
         print(f"\nusing the larger cases built in {out}")
-        errors = {}
-        for path in CASES:
-            missing = [view.format(path.stem) for view in VIEWS
-                       if not (out / view.format(path.stem)).is_file()]
-            errors[path.stem] = f"no view {', '.join(missing)}" if missing else None
-        return out, errors
+        return out, {path.stem: missing_views(out, path.stem) for path in CASES}
     out = tmp_path_factory.mktemp("cases")
     return out, {path.stem: build_case(path, out) for path in CASES}

@@ -34,6 +34,12 @@ def pending_rows(prefix=PREFIX):
     return rows
 
 
+def missing_views(out, name):
+    # The views of a case that its build left out, as an error, or None
+    missing = [view.format(name) for view in VIEWS if not (out / view.format(name)).is_file()]
+    return f"no view {', '.join(missing)}" if missing else None
+
+
 def build_case(path, out):
     # Any exception is a failed build; one that is no BuildError keeps its type
     name = path.stem
@@ -42,9 +48,7 @@ def build_case(path, out):
     error = None
     try:
         build_cell(CellSource(path), out, "all", EP12)
-        missing = [view.format(name) for view in VIEWS if not (out / view.format(name)).is_file()]
-        if missing:
-            error = f"no view {', '.join(missing)}"
+        error = missing_views(out, name)
     except BuildError as exception:
         error = str(exception)
     except Exception as exception:
