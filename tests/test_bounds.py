@@ -16,12 +16,11 @@ def walled(count):
     # there; count nets run from x 0.23 to 2.07, the last below the wall
     router = Router("ep12_test", 2.30)
     router.add(rect(1.065, 0.34, 1.235, 2.29, "wall"))
-    ys = list(TRACKS_ABOVE_WALL[:count]) + [0.51] * max(0, count - len(TRACKS_ABOVE_WALL))
+    ys = list(TRACKS_ABOVE_WALL[:count]) + [0.85] * max(0, count - len(TRACKS_ABOVE_WALL))
     terminals = {"wall": [router.shapes[0]]}
     for index, y in enumerate(ys):
         net = f"n{index}"
-        terminals[net] = [square(0.23, y + (0.34 if index >= 4 else 0.0), net),
-                          square(2.07, y + (0.34 if index >= 4 else 0.0), net)]
+        terminals[net] = [square(0.23, y, net), square(2.07, y, net)]
         for shape in terminals[net]:
             router.add(shape)
     return router, terminals
