@@ -1,8 +1,6 @@
 # Liberty from ngspice on the extracted netlists
 
 import argparse
-import math
-import os
 import re
 import sys
 import time
@@ -10,32 +8,15 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from epstick import logic, spice
+from epstick import logic, seqchar, spice
 from epstick.build import BuildError, find_cells
+from epstick.charbase import (CAP_LOAD, CAP_SLEW, DELAY_SHARE, GROUNDS, LEAKAGE_FLOOR,  # noqa: F401
+                              LOADS, POWERS, ROOT, SLEW_HIGH, SLEW_LOW, SLEWS, CharacterizeError,
+                              check_netlist, leakage_figure, number, pg_pins, ramp_of, row_text,
+                              slowest, table_text, when_text)
+from epstick.charbase import workers as count_workers
 
-ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "ep12"
-
-# Table axes: input slew (ns, 20% to 80%) by output load (pF)
-SLEWS = (0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5)
-LOADS = (0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813)
-
-# The kit's thresholds, with a straight input ramp
-DELAY_SHARE = 0.5
-SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-
-# Pin capacitance is taken on this slew and load
-CAP_SLEW, CAP_LOAD = SLEWS[2], LOADS[0]
-
-# Least leakage written, in nW (1 fW). The operating point leaves a rounding
-# residue of up to 0.11 fW of either sign on a cell with no leakage path, so a
-# figure under the floor is written at the floor, and one further below zero
-# than the floor is a broken bench.
-LEAKAGE_FLOOR = 1e-6
-
-
-class CharacterizeError(Exception):
-    pass
 
 
 @dataclass
@@ -44,10 +25,6 @@ class Arc:
     output: str
     sense: str                 # negative_unate or positive_unate
     sides: list                # side states that let the pin switch the output
-
-
-POWERS = ("VDD", "VPWR", "VPB")
-GROUNDS = ("VSS", "VGND", "VNB")
 
 
 @dataclass
@@ -111,22 +88,6 @@ def model(name, ports, directions, function, area):
 
 # Decks
 
-def check_netlist(path, cell):
-    # The extracted subcircuit must exist with the schematic's ports in order
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterizeError(f"{path}: no extracted netlist for {cell.name}; "
-                                f"run signoff extract first")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    match = re.search(rf"^\.subckt\s+{cell.name}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise CharacterizeError(f"{path}: no .subckt {cell.name}")
-    ports = match.group(1).split()
-    if ports != cell.ports:
-        raise CharacterizeError(f"{path}: ports {' '.join(ports)} differ from "
-                                f"{' '.join(cell.ports)}")
-    if not re.search(rf"^\.ends", text, re.M | re.I):
-        raise CharacterizeError(f"{path}: the subcircuit never ends")
 
 
 def window(slew, load):
@@ -259,22 +220,8 @@ class Deck:
 
 # Results
 
-def slowest(values):
-    # The largest of the side states' values; both orders give the same
-    if not values:
-        raise CharacterizeError("no side state to choose from")
-    return max(values)
 
 
-def leakage_figure(results, name):
-    # One input state's leakage in nW, raised to the floor
-    value = results.get(name)
-    if value is None:
-        raise CharacterizeError(f"no leakage measure {name}")
-    if not math.isfinite(value) or value < -LEAKAGE_FLOOR:
-        raise CharacterizeError(f"{name} is {value:g} nW, beyond the residue of the "
-                                f"operating point")
-    return max(value, LEAKAGE_FLOOR)
 
 
 def tables(cell, corner, results):
@@ -339,46 +286,14 @@ def transient_count(cell):
 
 # Liberty
 
-def number(value):
-    return f"{value:.10f}"
 
 
-def row_text(values):
-    return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table_text(kind, template, values, indent):
-    pad = " " * indent
-    rows = [values[index * len(LOADS):(index + 1) * len(LOADS)] for index in range(len(SLEWS))]
-    lines = [f"{pad}{kind} (\"{template}\") {{",
-             f"{pad}    index_1({row_text(SLEWS)});",
-             f"{pad}    index_2({row_text(LOADS)});",
-             f"{pad}    values(" + (", \\\n" + pad + "        ").join(row_text(row) for row in rows)
-             + ");",
-             f"{pad}}}"]
-    return lines
 
 
-def pg_pins(cell):
-    kinds = {"VDD": ("primary_power", "VPB"), "VSS": ("primary_ground", "VNB"),
-             "VPB": ("nwell", None), "VNB": ("pwell", None)}
-    lines = []
-    for name in cell.ports:
-        if name not in kinds:
-            continue
-        kind, bias = kinds[name]
-        lines += [f"        pg_pin (\"{name}\") {{", f"            pg_type : \"{kind}\";",
-                  f"            voltage_name : \"{name}\";"]
-        if bias and bias in cell.ports:
-            lines.append(f"            related_bias_pin : \"{bias}\";")
-        if kind in ("nwell", "pwell"):
-            lines.append("            physical_connection : \"device_layer\";")
-        lines.append("        }")
-    return lines
 
 
-def when_text(state):
-    return "&".join(name if level else f"!{name}" for name, level in state.items())
 
 
 def cell_text(cell, results):
@@ -427,8 +342,6 @@ def cell_text(cell, results):
 
 
 def liberty(corner, cells, results):
-    from epstick import seqchar
-
     name = f"{LIBRARY}__{corner.name}"
     axes = [f"        variable_1 : \"input_net_transition\";",
             f"        variable_2 : \"total_output_net_capacitance\";",
@@ -487,8 +400,6 @@ def lef_area(name, lef_dir):
 
 
 def work_item(cell, corner, netlist, work_dir):
-    from epstick import seqchar
-
     if isinstance(cell, seqchar.FlopModel):
         return cell.name, corner.name, *seqchar.run_cell(cell, corner, netlist, work_dir)
     return cell.name, corner.name, *run_cell(cell, corner, netlist, work_dir), transient_count(cell)
@@ -496,8 +407,6 @@ def work_item(cell, corner, netlist, work_dir):
 
 def estimate(cell):
     # Transients a deck is expected to run, to start the longest first
-    from epstick import seqchar
-
     if isinstance(cell, seqchar.FlopModel):
         return seqchar.estimate(cell)
     return transient_count(cell)
@@ -505,8 +414,6 @@ def estimate(cell):
 
 def cell_models(lef_dir, names=None):
     # Every cell, or the named ones, with its area from the built LEF
-    from epstick import seqchar
-
     models = []
     for source in find_cells(ROOT / "cells", names):
         area = lef_area(source.name, lef_dir)
@@ -526,7 +433,7 @@ def characterize(corner_names, out_dir, extracted_dir, lef_dir, work_root, worke
             raise CharacterizeError(f"unknown corner {name}")
         corners.append(spice.CORNERS[name])
     jobs = [(cell, corner) for corner in corners for cell in cells]
-    workers = workers or min(len(jobs), os.cpu_count() or 1) or 1
+    workers = count_workers(len(jobs), workers)
     print(f"characterising {len(jobs)} cell corners with {workers} workers", flush=True)
 
     # Submit the longest decks first, so that no flip-flop starts last

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from epstick import characterize as ch
+from epstick import charbase as ch
 from epstick import logic, spice
 
 # Constraint and pulse table axes (ns), from the delay tables' slews
@@ -461,7 +461,7 @@ def when_text(cell, levels, stored=None):
 
 def ramp_of(slew):
     # Full ramp (s) of a 20% to 80% slew (ns)
-    return slew * 1e-9 / (ch.SLEW_HIGH - ch.SLEW_LOW)
+    return ch.ramp_of(slew) * 1e-9
 
 
 def internal_nodes(path, cell):

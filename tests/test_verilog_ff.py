@@ -380,3 +380,24 @@ def test_timing_groups_refuse_a_garbled_liberty(change, message):
     assert change[0] in body
     with pytest.raises(liberty.LibertyError, match=message):
         liberty.timing_groups(text[:start] + body.replace(change[0], change[1], 1), "ep12_dfbbp_1")
+
+
+class Named:
+    name = "ep12_nokit_1"
+
+
+@pytest.mark.parametrize("flipflop, pin, edge", [
+    ({"clear": "!RESET_B", "preset": "!SET_B"}, "RESET_B", "negedge"),
+    ({"clear": "!RESET_B", "preset": "!SET_B"}, "SET_B", "negedge"),
+    ({"clear": "CLR", "preset": "PRE"}, "CLR", "posedge"),
+    ({"clear": "CLR", "preset": "PRE"}, "PRE", "posedge"),
+    ({"clear": "!RESET_B", "preset": "PRE"}, "PRE", "posedge"),
+    ({"clear": "CLR", "preset": "!SET_B"}, "SET_B", "negedge"),
+])
+def test_asserting_edge_of_both_senses(flipflop, pin, edge):
+    assert verilog.asserting_edge(Named, flipflop, pin) == edge
+
+
+def test_asserting_edge_of_no_control_fails():
+    with pytest.raises(verilog.VerilogError, match="neither"):
+        verilog.asserting_edge(Named, {"clear": "!RESET_B", "preset": "!SET_B"}, "D")
