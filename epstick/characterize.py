@@ -183,10 +183,17 @@ class Deck:
             f"let supply = {self.supply_current()}",
             f"meas tran qa_{tag} integ supply from={t1}n to={t2:.6g}n",
             f"meas tran qb_{tag} integ supply from={t2:.6g}n to={stop:.6g}n",
+            f"meas tran la_{tag} find v({out}) at={t1}n",
+            f"meas tran lb_{tag} find v({out}) at={t2:.6g}n",
+            f"meas tran lc_{tag} find v({out}) at={stop - 0.001:.6g}n",
         ]
         for name in (f"dfall_{tag}", f"drise_{tag}", f"sfall_{tag}", f"srise_{tag}",
                      f"qa_{tag}", f"qb_{tag}"):
             self.expect(name, name)
+
+        # Echo the output levels under names of their own; a find measure prints its own
+        for name in ("a", "b", "c"):
+            self.expect(f"y{name}_{tag}", f"l{name}_{tag}")
 
     def capacitance(self, pin_index, pin, side_index, side):
         t1, t2, stop = self.edges(pin, side, CAP_SLEW, CAP_LOAD)
@@ -253,10 +260,17 @@ def tables(cell, corner, results):
                 values["fall_transition"].append(results[f"sfall_{tag}"] * 1e9)
                 first_energy = -results[f"qa_{tag}"] * vdd * 1e12
                 second_energy = -results[f"qb_{tag}"] * vdd * 1e12
-                # The supply charges the load on the output's rising edge
-                rise_energy, fall_energy = ((second_energy, first_energy) if first == "fall"
-                                            else (first_energy, second_energy))
-                values["rise_power"].append(rise_energy - load * vdd * vdd)
+                levels = [results[f"{name}_{tag}"] for name in ("ya", "yb", "yc")]
+
+                # The supply charges the load on the output's rising edge. The
+                # load's share is taken from the output's own swing over the
+                # window, because at the largest loads the output is still a few
+                # millivolts short of the rail when the window ends.
+                if first == "fall":
+                    rise_energy, fall_energy, swing = second_energy, first_energy, levels[2] - levels[1]
+                else:
+                    rise_energy, fall_energy, swing = first_energy, second_energy, levels[1] - levels[0]
+                values["rise_power"].append(rise_energy - load * vdd * swing)
                 values["fall_power"].append(fall_energy)
             for name in table:
                 table[name].append(slowest(values[name]))

@@ -70,7 +70,8 @@ def fake_results(cell, slow_side):
             tag = f"a0s{side}p{point}"
             results.update({f"drise_{tag}": 50e-12 + extra, f"dfall_{tag}": 30e-12 + extra,
                             f"srise_{tag}": 40e-12, f"sfall_{tag}": 20e-12,
-                            f"qa_{tag}": -1e-15, f"qb_{tag}": -2e-15})
+                            f"qa_{tag}": -1e-15, f"qb_{tag}": -2e-15,
+                            f"ya_{tag}": TT.vdd, f"yb_{tag}": 0.0, f"yc_{tag}": TT.vdd})
     return results
 
 
@@ -98,6 +99,28 @@ def test_energy_takes_the_load_off_the_rising_edge():
     load = ch.LOADS[0]
     assert table["rise_power"][0] == pytest.approx(2e-15 * TT.vdd * 1e12 - load * TT.vdd ** 2)
     assert table["fall_power"][0] == pytest.approx(1e-15 * TT.vdd * 1e12)
+
+
+@pytest.mark.parametrize("sense, function, window", [("negative_unate", "!A", 2),
+                                                     ("positive_unate", "A", 1)])
+def test_load_energy_follows_the_output_swing(sense, function, window):
+    # An output 5 mV short of the rail when its rising window ends was charged
+    # by 5 mV less, so its load took C V (V - 5 mV) from the supply
+    cell = ch.model("ep12_nokit_1", ["A", "Y", "VDD", "VSS"],
+                    {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
+                    {"Y": function}, 1.0)
+    assert cell.arcs[0].sense == sense
+    vdd, load = TT.vdd, ch.LOADS[-1]
+    results = fake_results(cell, 0)
+    for point in range(len(ch.SLEWS) * len(ch.LOADS)):
+        levels = [vdd, 0.0, vdd - 0.005] if window == 2 else [0.0, vdd - 0.005, 0.0]
+        for name, level in zip(("ya", "yb", "yc"), levels):
+            results[f"{name}_a0s0p{point}"] = level
+    table = ch.tables(cell, TT, results)[2][0][1]
+    supply = (2e-15 if window == 2 else 1e-15) * vdd * 1e12
+    hand = supply - 0.1813 * 1.8 * 1.795
+    assert table["rise_power"][6] == pytest.approx(hand, rel=1e-9)
+    assert table["rise_power"][6] != pytest.approx(supply - load * vdd * vdd, rel=1e-3)
 
 
 def inverter():

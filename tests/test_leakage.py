@@ -84,7 +84,8 @@ def test_mean_and_states_of_an_inverter(order):
     for point in range(len(ch.SLEWS) * len(ch.LOADS)):
         tag = f"a0s0p{point}"
         results.update({f"drise_{tag}": 5e-11, f"dfall_{tag}": 3e-11, f"srise_{tag}": 4e-11,
-                        f"sfall_{tag}": 2e-11, f"qa_{tag}": -1e-15, f"qb_{tag}": -2e-15})
+                        f"sfall_{tag}": 2e-11, f"qa_{tag}": -1e-15, f"qb_{tag}": -2e-15,
+                            f"ya_{tag}": TT.vdd, f"yb_{tag}": 0.0, f"yc_{tag}": TT.vdd})
     mean, states = written_leakage(cell, results)
     assert states == [pytest.approx(max(value, FLOOR)) for value in order]
     assert mean == pytest.approx((3e-3 + FLOOR) / 2)
