@@ -48,6 +48,10 @@ SIGNOFF_CASES = $(SIGNOFF) run tests/cases/larger/cases.toml --only drc,lvs,lef
 LARGER_CASES = $(BUILD_CASES) && $(SIGNOFF_CASES)
 EXTRACT = $(SIGNOFF) extract signoff/ep12.toml $(CELLS) $(KIT_CELLS)
 characterize = $(PYTHON) -m epstick.characterize $(1) --cells $(CELLS)
+COMPARE_LIBERTY = $(PYTHON) -m epstick.libcompare $(foreach corner,$(CORNERS),\
+	build/lib/ep12__$(corner).lib lib/ep12__$(corner).lib)
+SECOND_SIMULATION = $(PYTHON) -m epstick.second --lib build/lib/ep12__tt_025C_1v80.lib \
+	--extracted build/extracted --work build/second
 WRITE_VERILOG = $(PYTHON) -m epstick.verilog $(CELLS)
 DATASHEETS = $(PYTHON) -m epstick.datasheet $(CELLS)
 TIE_POWERUP = $(PYTHON) -m epstick.powerup ss_100C_1v60 tt_025C_1v80 ff_n40C_1v95
@@ -72,7 +76,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time of $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all cells platform extract lib lib-corners verilog datasheets block layout views venv test \
-	test-netlist pins tie-powerup signoff check clean $(LIBRARY_CELLS)
+	test-netlist pins tie-powerup signoff check clean compare-lib second $(LIBRARY_CELLS)
 .DELETE_ON_ERROR:
 
 # Every cell and view, under build/
@@ -108,6 +112,14 @@ lib: extract
 
 lib-corners: extract
 	$(call characterize,$(MORE_CORNERS))
+
+# Every entry of the built Liberty against the committed one, within 1% or its floor
+compare-lib: | $(NEEDS_VENV)
+	$(COMPARE_LIBERTY)
+
+# Four a21oi figures and one dfbbp setup from hand-written decks at a fine step
+second: | $(NEEDS_VENV)
+	$(SECOND_SIMULATION)
 
 # Verilog models with specify delays from the tt Liberty
 verilog: lib
@@ -203,6 +215,8 @@ check: | $(NEEDS_VENV)
 	@$(call timed,larger cases sign-off,$(SIGNOFF_CASES))
 	@$(call timed,signoff extract,$(EXTRACT))
 	@$(call timed,characterisation,$(call characterize,$(CORNERS)))
+	@$(call timed,Liberty against the committed,$(COMPARE_LIBERTY))
+	@$(call timed,second simulation,$(SECOND_SIMULATION))
 	@$(call timed,Verilog,$(WRITE_VERILOG))
 	@$(call timed,datasheet benches,$(DATASHEETS))
 	@$(call timed,tie power-up,$(TIE_POWERUP))

@@ -13,7 +13,7 @@ from epstick.build import BuildError, find_cells
 from epstick.charbase import (CAP_LOAD, CAP_SLEW, DELAY_SHARE, GROUNDS, LEAKAGE_FLOOR,  # noqa: F401
                               LOADS, POWERS, ROOT, SLEW_HIGH, SLEW_LOW, SLEWS, CharacterizeError,
                               check_netlist, leakage_figure, number, pg_pins, ramp_of, row_text,
-                              slowest, table_text, when_text)
+                              slowest, table_text, when_text, RUN_STEPS, STEP_OPTIONS)
 from epstick.charbase import workers as count_workers
 
 LIBRARY = "ep12"
@@ -95,9 +95,9 @@ def window(slew, load):
     return 2.0 + 50.0 * load + 2.0 * slew
 
 
-def source_line(pin):
-    return (f"v{pin.lower()} {pin.lower()} 0 pwl(0 {{{pin}_lo}} {{t1}} {{{pin}_lo}} "
-            f"{{t1+tr}} {{{pin}_hi}} {{t2}} {{{pin}_hi}} {{t2+tr}} {{{pin}_lo}})")
+def pwl(points):
+    # An alter of a source's PWL from (ns, V) points
+    return "[ " + " ".join(f"{time * 1e-9:.6g} {volts:g}" for time, volts in points) + " ]"
 
 
 class Deck:
@@ -109,13 +109,10 @@ class Deck:
         self.expected = []
 
     def levels(self, values):
-        # Steady levels of every input, as .param changes
+        # Hold each named input at its level
         vdd = self.corner.vdd
-        lines = []
-        for pin, level in values.items():
-            lines += [f"alterparam {pin}_lo={vdd if level else 0}",
-                      f"alterparam {pin}_hi={vdd if level else 0}"]
-        return lines
+        return [f"alter @v{pin.lower()}[pwl] = {pwl([(0, vdd if level else 0), (1, vdd if level else 0)])}"
+                for pin, level in values.items()]
 
     def expect(self, name, expression):
         self.expected.append(name)
@@ -123,19 +120,14 @@ class Deck:
 
     def header(self):
         cell, vdd = self.cell, self.corner.vdd
-        params = ["t1=0.05n", "t2=2n", "tr=0.1n", "cl=1f"]
-        for pin in cell.inputs:
-            params += [f"{pin}_lo=0", f"{pin}_hi=0"]
         nodes = " ".join(name.lower() for name in cell.ports)
         lines = [f"* {cell.name} characterisation at {self.corner.name}"]
         lines += spice.model_lines(self.corner)
-        lines += [f".include {self.netlist}",
-                  f".param {' '.join(params)}",
-                  f"xdut {nodes} {cell.name}"]
+        lines += [f".option {STEP_OPTIONS}", f".include {self.netlist}", f"xdut {nodes} {cell.name}"]
         lines += [f"vsup_{name.lower()} {name.lower()} 0 {vdd:g}" for name in cell.powers]
         lines += [f"vsup_{name.lower()} {name.lower()} 0 0" for name in cell.grounds]
-        lines += [source_line(pin) for pin in cell.inputs]
-        lines += [f"cload_{out.lower()} {out.lower()} 0 {{cl}}" for out in cell.outputs]
+        lines += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+        lines += [f"cload_{out.lower()} {out.lower()} 0 1f" for out in cell.outputs]
         return lines
 
     def supply_current(self):
@@ -146,23 +138,25 @@ class Deck:
     def leakage(self):
         # Supply power in each input state, in nW
         for index, state in enumerate(logic.states(self.cell.inputs)):
-            self.lines += self.levels(state) + ["reset", "op",
+            self.lines += self.levels(state) + ["op",
                                                 f"let leak{index} = -({self.supply_current()}) "
                                                 f"* {self.corner.vdd:g} * 1e9"]
             self.expect(f"leak{index}", f"leak{index}")
+            self.lines.append("destroy all")
 
     def edges(self, pin, side, slew, load):
         # A rising then a falling ramp on pin, each with time to settle: (t1, t2, stop)
         vdd = self.corner.vdd
-        ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        ramp = ramp_of(slew)
         settle = window(slew, load)
         t1, t2 = 0.05, 0.05 + ramp + settle
         stop = t2 + ramp + settle
+        step = stop / RUN_STEPS
+        ramps = pwl([(0, 0), (t1, 0), (t1 + ramp, vdd), (t2, vdd), (t2 + ramp, 0)])
         self.lines += self.levels(side) + [
-            f"alterparam {pin}_lo=0", f"alterparam {pin}_hi={vdd:g}",
-            f"alterparam tr={ramp:.6g}n", f"alterparam t2={t2:.6g}n",
-            f"alterparam cl={load:g}p", "reset",
-            f"tran {min(slew / 20, 0.005):.4g}n {stop:.6g}n"]
+            f"alter @v{pin.lower()}[pwl] = {ramps}",
+            *(f"alter cload_{out.lower()} = {load * 1e-12:g}" for out in self.cell.outputs),
+            f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n"]
         return t1, t2, stop
 
     def timing(self, arc_index, arc, side_index, side, slew, load, point):
@@ -194,6 +188,7 @@ class Deck:
         # Echo the output levels under names of their own; a find measure prints its own
         for name in ("a", "b", "c"):
             self.expect(f"y{name}_{tag}", f"l{name}_{tag}")
+        self.lines.append("destroy all")
 
     def capacitance(self, pin_index, pin, side_index, side):
         t1, t2, stop = self.edges(pin, side, CAP_SLEW, CAP_LOAD)
@@ -204,6 +199,7 @@ class Deck:
         ]
         self.expect(f"qrise_{tag}", f"qrise_{tag}")
         self.expect(f"qfall_{tag}", f"qfall_{tag}")
+        self.lines.append("destroy all")
 
     def text(self):
         cell = self.cell
@@ -221,8 +217,19 @@ class Deck:
                     for load in LOADS:
                         self.timing(arc_index, arc, side_index, side, slew, load, point)
                         point += 1
-        body = [".control", "set noaskquit"] + self.lines + ["quit", ".endc", ".end"]
+        return self.whole()
+
+    def whole(self):
+        body = [".control", "set noaskquit", self.saved()] + self.lines + ["quit", ".endc", ".end"]
         return "\n".join(self.header() + body) + "\n"
+
+    def saved(self):
+        # Store only what the measures read, which takes a fifth off the run
+        cell = self.cell
+        vectors = [f"v({name.lower()})" for name in cell.inputs + cell.outputs]
+        vectors += [f"i(v{pin.lower()})" for pin in cell.inputs]
+        vectors += [f"i(vsup_{name.lower()})" for name in cell.powers]
+        return "save " + " ".join(vectors)
 
 
 # Results

@@ -31,6 +31,12 @@ CAP_SLEW, CAP_LOAD = SLEWS[2], LOADS[0]
 # than the floor is a broken bench.
 LEAKAGE_FLOOR = 1e-6
 
+# Step control. ngspice picks each step from its error estimate. The charge
+# tolerance is far below the default 10 fC, because a _1 cell moves about
+# 2 fC, and no step is longer than a fiftieth of the run.
+STEP_OPTIONS = "chgtol=1e-18 trtol=1 reltol=5e-5"
+RUN_STEPS = 50
+
 POWERS = ("VDD", "VPWR", "VPB")
 GROUNDS = ("VSS", "VGND", "VNB")
 

@@ -233,8 +233,7 @@ class EnergyDeck(characterize.Deck):
             for side_index, side in enumerate(arc.sides):
                 self.timing(arc_index, arc, side_index, side, SLEW, LOAD, 0)
                 self.windows[(arc_index, side_index)] = self.times
-        body = [".control", "set noaskquit"] + self.lines + ["quit", ".endc", ".end"]
-        return "\n".join(self.header() + body) + "\n"
+        return self.whole()
 
 
 def measured(record, name):
