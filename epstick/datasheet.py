@@ -2,6 +2,7 @@
 
 import argparse
 import bisect
+import hashlib
 import math
 import os
 import re
@@ -10,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from epstick import characterize, liberty, logic, seqchar, spice
+from epstick import characterize, charbase, liberty, logic, seqchar, spice
 from epstick.build import BuildError, cell_names, find_cells
 from epstick.liberty import LibertyError, SPECIFY_POINT
 
@@ -124,11 +125,24 @@ def netlist_model(cell, netlist, text):
                               liberty.number(text, cell, "area"))
 
 
-def run_kit(cell, netlist, work_dir):
+def run_kit(cell, netlist, work_dir, store):
+    # Characterise a kit cell, or take its tables from the store when the deck
+    # and the netlist are the same as when they were made; every library
+    # compares with the same kit cells
     model = netlist_model(cell, netlist, kit_liberty())
     corner = spice.CORNERS[CORNER]
+    characterize.check_netlist(netlist, model)
+    deck = characterize.Deck(model, corner, netlist).text()
+    key = hashlib.sha256((deck + Path(netlist).read_text()).encode()).hexdigest()
+    stored, stored_key = Path(store) / f"{cell}.lib", Path(store) / f"{cell}.key"
+    if stored.is_file() and stored_key.is_file() and stored_key.read_text().strip() == key:
+        return cell, model, stored.read_text(), True
     results, _ = characterize.run_cell(model, corner, netlist, work_dir)
-    return cell, model, characterize.liberty(corner, [model], {cell: results})
+    text = characterize.liberty(corner, [model], {cell: results})
+    stored.parent.mkdir(parents=True, exist_ok=True)
+    stored.write_text(text)
+    stored_key.write_text(key + "\n")
+    return cell, model, text, False
 
 
 def hand_input_capacitance(widths, length):
@@ -988,6 +1002,8 @@ def main(argv=None):
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--work", default=str(ROOT / "build" / "datasheets"))
     parser.add_argument("--out", default=str(ROOT / "build" / "datasheets" / "pages"))
+    parser.add_argument("--kit-store", default=str(ROOT / "build" / "kit" / CORNER),
+                        help="kit cells' tables, kept for every library")
     parser.add_argument("--partners", action="store_true", help="print the kit cells and stop")
     parser.add_argument("cells", nargs="*", help="cells to compare (default: every cell)")
     args = parser.parse_args(argv)
@@ -1071,8 +1087,10 @@ def build(args, pairs):
           flush=True)
     kit_libraries, energy, clock = {}, {}, {}
     if logic_pairs or clock_cells:
-        with ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-            kit_jobs = [pool.submit(run_kit, partner, extracted / f"{partner}.spice", work / partner)
+        jobs = len(logic_pairs) + len(energy_cells) + len(clock_cells)
+        with ProcessPoolExecutor(max_workers=charbase.workers(jobs)) as pool:
+            kit_jobs = [pool.submit(run_kit, partner, extracted / f"{partner}.spice", work / partner,
+                                    args.kit_store)
                         for partner in logic_pairs.values()]
             energy_jobs = [pool.submit(run_energy, cell, extracted / f"{cell}.spice", text,
                                        work / "energy" / cell)
@@ -1096,9 +1114,9 @@ def build(args, pairs):
                                                         for pin, value in values.items())
                                                or "no input"), flush=True)
             for job in kit_jobs:
-                cell, _, text = job.result()
+                cell, _, text, kept = job.result()
                 kit_libraries[cell] = text
-                print(f"  {cell} done", flush=True)
+                print(f"  {cell} {'taken from ' + args.kit_store if kept else 'done'}", flush=True)
 
     problems = []
     out = Path(args.out)

@@ -481,3 +481,50 @@ def test_flop_page_rows():
     assert rows[-1].startswith("| Delay RESET_B to Q, output fall")
     assert ("| Setup D rising to CLK rising, 53 ps slews | ps | 164.5 | - | - | - |" in text)
     assert "| Energy CLK, rise plus fall, 53 ps slew, data held | fJ | 46.30 | 50.00 |" in text
+
+
+def kit_netlist(tmp_path, body=""):
+    path = tmp_path / "sky130_fd_sc_hd__inv_1.spice"
+    path.write_text(f".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n{body}.ends\n")
+    return path
+
+
+def test_kit_tables_are_taken_from_the_store_when_nothing_changed(tmp_path, monkeypatch):
+    netlist, store = kit_netlist(tmp_path), tmp_path / "store"
+    runs = []
+
+    def characterised(model, corner, path, work):
+        runs.append(model.name)
+        raise RuntimeError("ran")
+
+    monkeypatch.setattr(datasheet.characterize, "run_cell", characterised)
+    monkeypatch.setattr(datasheet.characterize, "liberty", lambda *args: "tables\n")
+    with pytest.raises(RuntimeError, match="ran"):
+        datasheet.run_kit("sky130_fd_sc_hd__inv_1", netlist, tmp_path / "work", store)
+
+    # Store a result by hand under the key that the deck and netlist give
+    monkeypatch.setattr(datasheet.characterize, "run_cell", lambda *args: ({}, 0.0))
+    cell, _, text, kept = datasheet.run_kit("sky130_fd_sc_hd__inv_1", netlist, tmp_path / "work",
+                                            store)
+    assert (text, kept) == ("tables\n", False)
+    monkeypatch.setattr(datasheet.characterize, "run_cell", characterised)
+    cell, _, text, kept = datasheet.run_kit("sky130_fd_sc_hd__inv_1", netlist, tmp_path / "work",
+                                            store)
+    assert (text, kept) == ("tables\n", True)
+
+    # A changed netlist runs again
+    kit_netlist(tmp_path, "* re-extracted\n")
+    with pytest.raises(RuntimeError, match="ran"):
+        datasheet.run_kit("sky130_fd_sc_hd__inv_1", netlist, tmp_path / "work", store)
+    assert runs == ["sky130_fd_sc_hd__inv_1"] * 2
+
+
+def test_garbled_kit_key_runs_again(tmp_path, monkeypatch):
+    netlist, store = kit_netlist(tmp_path), tmp_path / "store"
+    store.mkdir()
+    (store / "sky130_fd_sc_hd__inv_1.lib").write_text("old tables\n")
+    (store / "sky130_fd_sc_hd__inv_1.key").write_text("not a key\n")
+    monkeypatch.setattr(datasheet.characterize, "run_cell", lambda *args: ({}, 0.0))
+    monkeypatch.setattr(datasheet.characterize, "liberty", lambda *args: "new tables\n")
+    assert datasheet.run_kit("sky130_fd_sc_hd__inv_1", netlist, tmp_path / "w", store)[2:] == (
+        "new tables\n", False)
