@@ -18,15 +18,22 @@ CONSTRAINT_SLEWS = (ch.SLEWS[0], ch.SLEWS[3], ch.SLEWS[6])
 PUSH_OUT = 1.10
 SETTLED_SHARE = 0.10
 
-# Bisection: 7 steps over 64 ps either side of the neighbour's result reach
-# 1 ps. A guess that is not trusted gets 256 ps either side and has its ends
-# checked first. A window with no failure (or no pass) is doubled away from
-# the guess at most 8 times, and a grid point takes at most 60 transients.
+# Search for the least passing offset, to 1 ps. Each transient also gives a
+# margin, the log of the worst output's push-out (or glitch) over its limit.
+# The margin is smooth near the limit, so the search steps to where a line
+# through two margins crosses zero instead of halving, and its first step
+# follows the slope of the margins at the point before. Without a margin it
+# walks from the guess towards the missing side in steps that double from
+# 4 ps for a guess from three neighbours, 16 ps from one and 64 ps from none
+# or from the longer step of the ramps, at most 10 times. A grid point takes
+# at most 60 transients. A transient whose outputs end at the wrong rails
+# gives no margin, and the search halves there.
 RESOLUTION = 1e-12
-HALF_WINDOW = 64e-12
-UNTRUSTED_HALF_WINDOW = 256e-12
-MOST_WIDENINGS = 8
+FIRST_STEPS = {"near": 4e-12, "next": 16e-12, "far": 64e-12}
+MOST_WIDENINGS = 10
 MOST_STEPS = 60
+NO_MARGIN = 1e3
+LEAST_SHARE = 1e-4
 
 # First guess of each table (s). A pulse is guessed to grow by three quarters
 # of its ramp's growth, because the triangle of two long ramps must still
@@ -46,7 +53,9 @@ STEPS_PER_RUN = 150
 
 # A delay table's transient steps at most a tenth of the output slew that its
 # load gives a _1 output (about 40 ps and 10 ps per fF). At the 20 ps steps of
-# the constraint runs a 40 ps slew reads 4 ps long.
+# the constraint runs a 40 ps slew reads 4 ps long. The combinational decks'
+# error control was tried here too, and took ep12_dfbbp_1's ss deck from 73 s
+# to 137 s.
 LAUNCH_STEP = 4e-12
 LAUNCH_STEP_PER_LOAD = 1e-9   # s per pF
 
@@ -371,7 +380,7 @@ def chain_key(cell, item):
     # Races with one key start from the results of the race before them. The
     # data pin and the scan input share a key, because their paths through the
     # multiplexer are alike. The scan enable's two side states differ by more
-    # than a trusted window at tt, so each starts afresh.
+    # than 64 ps at tt, so each starts afresh.
     if item.kind in ("setup", "hold") and item.pin in (cell.data, cell.scan_in):
         return (item.kind, cell.data, item.edge)
     if item.kind in ("setup", "hold"):
@@ -654,27 +663,40 @@ class FlopDeck:
         self.lines.append(f"let ok = {near}")
 
     def judge(self, item):
-        # Leave ok at 1 if the race passes, else 0
+        # Leave ok at 1 if the race passes, else 0, and gm at its margin
         self.ends(item)
+        self.lines.append(f"let gm = {NO_MARGIN:g}")
         if item.timed is None:
             band = SETTLED_SHARE * self.corner.vdd
             spans = []
+            self.lines.append("let worst = 0")
             for output in item.expect:
                 name = output.lower()
                 self.lines += [f"meas tran top{name} max v({name})",
-                               f"meas tran bot{name} min v({name})"]
+                               f"meas tran bot{name} min v({name})",
+                               f"if (top{name} - bot{name}) / {band:g} gt worst",
+                               f"  let worst = (top{name} - bot{name}) / {band:g}", "end"]
                 spans.append(f"top{name} - bot{name} le {band:g}")
+            self.margin("worst", 1.0)
             self.lines.append(f"let ok = ok and {' and '.join(spans)}")
             return
         timed = "t1" if item.timed == 0 else "t2"
-        self.lines.append("if ok")
+        self.lines += ["if ok", "  let worst = -1"]
         for output in item.expect:
             name = output.lower()
-            self.lines.append(f"  meas tran c{name} when v({name})="
-                              f"{self.corner.vdd / 2:g} cross=last")
+            self.lines += [f"  meas tran c{name} when v({name})={self.corner.vdd / 2:g} cross=last",
+                           f"  if (c{name} - {timed}) / ref{name} - 1 gt worst",
+                           f"    let worst = (c{name} - {timed}) / ref{name} - 1", "  end"]
         delays = " and ".join(f"c{output.lower()} - {timed} le {PUSH_OUT:g} * ref{output.lower()}"
                               for output in item.expect)
+        self.margin("worst", PUSH_OUT - 1)
         self.lines += [f"  let ok = {delays}", "end"]
+
+    def margin(self, worst, limit):
+        # Log of the worst share over its limit, where the outputs end right
+        self.lines += ["if ok",
+                       f"  if {worst} lt {LEAST_SHARE:g}", f"    let {worst} = {LEAST_SHARE:g}", "  end",
+                       f"  let gm = ln({worst}) - ln({limit:g})", "end"]
 
     def race_transient(self, item):
         self.race_edges(item)
@@ -704,56 +726,98 @@ class FlopDeck:
         for output in item.expect:
             self.expect(f"{tag}{output.lower()}", f"ref{output.lower()}")
 
-    def bisection(self, item, tag, half, lazy):
-        # Find the least passing offset near guess, to RESOLUTION. A lazy search
-        # bisects first and checks the window's ends after; an eager one checks
-        # the ends first. An end on the wrong side doubles the window outwards.
-        first = ["let phase = 0", "let x = guess"] if lazy else ["let phase = 1", "let x = lo"]
+    def search(self, item, tag, first_step):
+        # Find the least passing offset near guess, to RESOLUTION. Walk from
+        # the guess until a pass and a failure are both found, then narrow
+        # the window where the margins cross zero, or halve it where they do
+        # not help. Each step lands just past the crossing on the side that
+        # did not move last, so that a good line closes the window at once.
+        resolution = RESOLUTION
         self.lines += [
-            f"let lo = guess - {half:g}", f"let hi = guess + {half:g}",
-            f"let width = {2 * half:g}", "let look = 0", "let hiok = 0",
-            "let grow = 0", "let flag = 0", "let steps = 0", "let busy = 1", *first,
+            "let x = guess", f"let wstep = {first_step:g}", "let look = 0", "let hiok = 0",
+            "let lo = guess", "let hi = guess", f"let glo = {NO_MARGIN:g}",
+            f"let ghi = {NO_MARGIN:g}", "let xp = guess", f"let gp = {NO_MARGIN:g}",
+            "let lp = guess", "let hp = guess", f"let glp = {NO_MARGIN:g}",
+            f"let ghp = {NO_MARGIN:g}",
+            "let grow = 0", "let flag = 0", "let steps = 0", "let wide = 0", "let wider = 0",
+            "let side = 0", "let busy = 1",
             "while busy"]
         if item.kind == "pulse":
             self.lines.append("if x gt 0")
             self.race_transient(item)
-            self.lines += ["else", "let ok = 0", "end"]
+            self.lines += ["else", "let ok = 0", f"let gm = {NO_MARGIN:g}", "end"]
         else:
             self.race_transient(item)
-        bisect = [f"if next eq 0 and hi - lo gt {RESOLUTION * 1.001:g}",
-                  "  let phase = 0", "  let x = (lo + hi) / 2", "  let next = 1", "end"]
-        ends = ["if next eq 0 and look eq 0", "  let phase = 1", "  let x = lo", "  let next = 1",
-                "end",
-                "if next eq 0 and hiok eq 0", "  let phase = 2", "  let x = hi", "  let next = 1",
-                "end"]
         self.lines += [
             "let steps = steps + 1",
+            "if ok",
+            "  let hp = hi", "  let ghp = ghi",
+            "  let hi = x", "  let ghi = gm", "  let hiok = 1", "  let side = 1",
+            "else",
+            "  let lp = lo", "  let glp = glo",
+            "  let lo = x", "  let glo = gm", "  let look = 1", "  let side = 0",
+            "end",
             "let next = 0",
-            "if phase eq 0",
-            "  if ok", "    let hi = x", "    let hiok = 1",
-            "  else", "    let lo = x", "    let look = 1", "  end",
-            "end",
-            "if phase eq 1",
-            "  if ok",
-            "    let grow = grow + 1", "    let width = 2 * width", "    let hi = lo",
-            "    let hiok = 1", "    let lo = hi - width", "    let x = lo", "    let next = 1",
-            "  else", "    let look = 1", "  end",
-            "end",
-            "if phase eq 2",
-            "  if ok", "    let hiok = 1",
-            "  else",
-            "    let grow = grow + 1", "    let width = 2 * width", "    let lo = hi",
-            "    let look = 1", "    let hi = lo + width", "    let x = hi", "    let next = 1",
+
+            # Walk towards the missing side, or along the line of two margins
+            "if look eq 0 or hiok eq 0",
+            "  let grow = grow + 1",
+            "  let dir = 1 - 2 * hiok",
+            "  let nx = x + dir * wstep",
+            f"  if steps eq 1 and slope lt 0 and gm lt {NO_MARGIN:g}",
+            f"    let jump = dir * (x - gm / slope - x) + {resolution / 2:g}",
+            "    if jump gt 0 and jump lt 4 * wstep", "      let nx = x + dir * jump", "    end",
             "  end",
+            f"  if steps gt 1 and gp lt {NO_MARGIN:g} and gm lt {NO_MARGIN:g} and gp ne gm",
+            "    let jump = dir * (x - gm * (x - xp) / (gm - gp) - x)",
+            "    if jump gt 0",
+            f"      let jump = 1.1 * jump + {resolution:g}",
+            "      if jump gt 4 * wstep", "        let jump = 4 * wstep", "      end",
+            "      let nx = x + dir * jump",
+            "    end",
+            "  end",
+            "  let wstep = 2 * wstep",
+            "  let xp = x", "  let gp = gm", "  let x = nx", "  let next = 1",
             "end",
-            *(bisect + ends if lazy else ends + bisect),
+
+            # Narrow the window
+            f"if next eq 0 and hi - lo gt {resolution * 1.001:g}",
+            "  let width = hi - lo",
+            "  let nx = (lo + hi) / 2",
+            "  let cross = nx",
+            f"  if glo lt {NO_MARGIN:g} and ghi lt {NO_MARGIN:g}",
+            "    let cross = lo + width * glo / (glo - ghi)",
+            f"  else",
+            f"    if side eq 1 and ghi lt {NO_MARGIN:g} and ghp lt {NO_MARGIN:g} and ghi ne ghp",
+            "      let cross = hi - ghi * (hi - hp) / (ghi - ghp)",
+            "    end",
+            f"    if side eq 0 and glo lt {NO_MARGIN:g} and glp lt {NO_MARGIN:g} and glo ne glp",
+            "      let cross = lo - glo * (lo - lp) / (glo - glp)",
+            "    end",
+            "  end",
+            f"  if width gt {2 * resolution:g} and (wider eq 0 or width le wider / 2)",
+            f"    let nx = cross + {resolution / 2:g} * (1 - 2 * side)",
+            f"    if nx lt lo + {resolution / 2:g}", f"      let nx = lo + {resolution / 2:g}",
+            "    end",
+            f"    if nx gt hi - {resolution / 2:g}", f"      let nx = hi - {resolution / 2:g}",
+            "    end",
+            "  end",
+            "  let wider = wide", "  let wide = width",
+            "  let xp = x", "  let gp = gm", "  let x = nx", "  let next = 1",
+            "end",
             "if next eq 0", "  let busy = 0", "end",
-            f"if grow gt {MOST_WIDENINGS}",
-            "  let flag = phase", "  let busy = 0",
+            f"if busy and grow gt {MOST_WIDENINGS}",
+            f"  let flag = {NO_FAILURE} + look * {NO_PASS - NO_FAILURE}",
+            "  let busy = 0",
             "end",
             f"if busy and steps ge {MOST_STEPS}",
             f"  let flag = {TOO_MANY}", "  let busy = 0",
             "end",
+            "end",
+
+            # Keep the slope of the margins for the next point's first step
+            f"if glo lt {NO_MARGIN:g} and ghi lt {NO_MARGIN:g} and hi gt lo and ghi lt glo",
+            "  let slope = (ghi - glo) / (hi - lo)",
             "end"]
         self.expect(tag, "hi")
         self.expect(f"{tag}flag", "flag")
@@ -769,7 +833,7 @@ class FlopDeck:
             self.lines.append(f"* race {index}: {item.kind} of {item.pin} "
                               f"{EDGE_NAMES[item.edge]}")
             self.lines += [self.constant(pin, level) for pin, level in item.start.items()]
-            self.lines += self.loads(ch.LOADS[0])
+            self.lines += self.loads(ch.LOADS[0]) + ["let slope = 0"]
             same = item.events[0][0] == item.events[1][0]
             table = chain_key(self.cell, item)
             again, previous = table == previous, table
@@ -788,30 +852,40 @@ class FlopDeck:
                     elif row == 0 or only is not None:
                         self.reference(item, f"r{index}j{column}")
                     if only is not None:
-                        guess, trusted = f"{FIRST_GUESS[item.kind]:g}", False
+                        guess, nearness = f"{FIRST_GUESS[item.kind]:g}", "far"
                     elif again:
-                        guess, trusted = f"v{row}{column}", True
+                        guess, nearness = f"v{row}{column}", "near"
                     else:
-                        guess, trusted = self.guess(item, row, column)
-                    half = HALF_WINDOW if trusted else UNTRUSTED_HALF_WINDOW
+                        guess, nearness = self.guess(item, row, column)
+                    first_step = FIRST_STEPS[nearness]
                     self.lines.append(f"let guess = {guess}")
                     point = column if same else row * len(CONSTRAINT_SLEWS) + column
-                    self.bisection(item, f"k{index}p{point}", half, trusted)
+                    self.search(item, f"k{index}p{point}", first_step)
                     self.lines.append(f"let v{row}{column} = hi")
 
     def guess(self, item, row, column):
         # Start from a neighbour's result, moved as the finished rows and columns
-        # moved. The guess is trusted unless it steps onto the longest slew.
+        # moved, and say how near it is likely to be
         if row == 0 and column == 0:
-            return f"{FIRST_GUESS[item.kind]:g}", False
+            return f"{FIRST_GUESS[item.kind]:g}", "far"
         if item.kind == "pulse":
             step = ramp_of(CONSTRAINT_SLEWS[column]) - ramp_of(CONSTRAINT_SLEWS[column - 1])
-            return f"v0{column - 1} + {PULSE_SHARE * step:g}", False
+            return f"v0{column - 1} + {PULSE_SHARE * step:g}", "far"
         if row > 0 and column > 0:
-            return f"v{row - 1}{column} + v{row}{column - 1} - v{row - 1}{column - 1}", True
+            return f"v{row - 1}{column} + v{row}{column - 1} - v{row - 1}{column - 1}", "near"
+        if row == 2 or column == 2:
+            return self.along(row, column), "far"
         if column == 0:
-            return f"v{row - 1}0", row == 1
-        return f"v0{column - 1}", column == 1
+            return f"v{row - 1}0", "next"
+        return f"v0{column - 1}", "next"
+
+    @staticmethod
+    def along(row, column):
+        # Carry the first step's change on in proportion to the ramps
+        ramps = [ramp_of(slew) for slew in CONSTRAINT_SLEWS]
+        share = (ramps[2] - ramps[1]) / (ramps[1] - ramps[0])
+        first, second = ("v00", "v10") if column == 0 else ("v00", "v01")
+        return f"{second} + ({second} - {first}) * {share:g}"
 
     def launches_block(self, items):
         vdd = self.corner.vdd
@@ -932,7 +1006,9 @@ class FlopDeck:
         self.expect("transients", "ntran")
         names = ["ntran", "ok", "slowest", "guess", "x", "lo", "hi", "width", "look", "hiok",
                  "phase", "grow", "flag", "steps", "busy", "stop", "tmax", "tend", "t1", "t2",
-                 "tlast", "ramp1", "ramp2", "next", "settle", "base"]
+                 "tlast", "ramp1", "ramp2", "next", "settle", "base", "gm", "worst", "wstep",
+                 "glo", "ghi", "xp", "gp", "wide", "wider", "side", "dir", "nx", "jump", "cross",
+                 "lp", "hp", "glp", "ghp", "slope"]
         names += [f"v{row}{column}" for row in range(len(CONSTRAINT_SLEWS))
                   for column in range(len(CONSTRAINT_SLEWS))]
         constants = [f"let {name} = 0" for name in names] + [f"let quiet = {QUIET:g}"]
@@ -1085,7 +1161,8 @@ def tables(deck, results):
 
 
 def estimate(cell):
-    # Count tables, references and about nine steps a grid point
+    # Weigh a deck by its tables, references and nine steps a grid point, to
+    # start the longest first
     points = len(ch.SLEWS) * len(ch.LOADS)
     count = len(launches(cell)) * points
     for item in races(cell):

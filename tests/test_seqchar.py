@@ -1,5 +1,6 @@
 # Flip-flop characteriser: model, bisection, criterion, results and Liberty
 
+import math
 import re
 import shutil
 import subprocess
@@ -264,41 +265,92 @@ def control_run(tmp_path, lines, names):
 
 
 class StandIn(sc.FlopDeck):
-    # Each transient passes from the threshold (s) up
+    # Each transient passes from the threshold (s) up, with a margin of the
+    # given form: none, a line, or a curve that bends like a push-out
     threshold = 0.0
+    form = "none"
 
     def race_transient(self, item):
-        self.lines += [f"let ok = x ge {self.threshold:.12g}", "let ntran = ntran + 1"]
+        threshold = f"{self.threshold:.12g}"
+        self.lines += [f"let ok = x ge {threshold}", f"let gm = {sc.NO_MARGIN:g}"]
+        if self.form == "line":
+            self.lines.append(f"let gm = ({threshold} - x) / 20e-12")
+        elif self.form == "curve":
+            # No capture 29 ps below the threshold, and a log that flattens above it
+            self.lines += [f"if x gt {threshold} - 29e-12",
+                           f"  let gm = -ln(1 + (x - {threshold}) / 30e-12)", "end"]
+        elif self.form == "pass side":
+            # A margin on the passing side alone, as where the other value is captured
+            self.lines += [f"if x ge {threshold}",
+                           f"  let gm = -ln(1 + (x - {threshold}) / 30e-12)", "end"]
+        self.lines.append("let ntran = ntran + 1")
 
 
-def search(tmp_path, threshold, lazy=True, kind="setup", half=sc.HALF_WINDOW, guess=0.0):
+def search(tmp_path, threshold, kind="setup", first=sc.FIRST_STEPS["near"], guess=0.0,
+           form="none", slope=0.0):
     deck = StandIn(flop(), TT, SCHEMATIC)
-    deck.threshold = threshold
+    deck.threshold, deck.form = threshold, form
     item = next(item for item in sc.races(deck.cell) if item.kind == kind)
     deck.start()
     deck.lines.append(f"let guess = {guess:g}")
-    deck.bisection(item, "k0p0", half, lazy)
+    deck.search(item, "k0p0", first)
     deck.expect("transients", "ntran")
-    names = ["ntran", "x", "lo", "hi", "width", "look", "hiok", "phase", "grow", "flag", "steps",
-             "busy", "next", "ok", "guess"]
-    lines = [f"let {name} = 0" for name in names] + deck.lines
+    names = ["ntran", "x", "lo", "hi", "width", "look", "hiok", "grow", "flag", "steps", "busy",
+             "next", "ok", "guess", "gm", "wstep", "glo", "ghi", "xp", "gp", "wide", "wider",
+             "side", "dir", "nx", "jump", "cross", "lp", "hp", "glp", "ghp", "slope"]
+    lines = [f"let {name} = 0" for name in names] + [f"let slope = {slope:g}"] + deck.lines
     values = control_run(tmp_path, lines, deck.expected)
-    print(f"threshold {threshold * 1e12:g} ps: {values['k0p0'] * 1e12:g} ps, flag "
+    print(f"threshold {threshold * 1e12:g} ps, {form} margin: {values['k0p0'] * 1e12:g} ps, flag "
           f"{values['k0p0flag']:g}, {values['k0p0steps']:g} steps")
     return values
 
 
-@pytest.mark.parametrize("lazy", [True, False])
+@pytest.mark.parametrize("form", ["none", "line", "curve", "pass side"])
 @pytest.mark.parametrize("threshold", [37.3e-12, -63.2e-12, 1.4e-9, -2.2e-9])
-def test_bisection_finds_the_least_pass(tmp_path, threshold, lazy):
-    values = search(tmp_path, threshold, lazy)
+def test_search_finds_the_least_pass(tmp_path, threshold, form):
+    values = search(tmp_path, threshold, form=form)
     assert values["k0p0flag"] == sc.FOUND
     assert threshold <= values["k0p0"] <= threshold + sc.RESOLUTION * 1.001
 
 
-def test_trusted_window_takes_seven_steps(tmp_path):
-    values = search(tmp_path, 37.3e-12, lazy=True)
-    assert values["k0p0steps"] == 7
+@pytest.mark.parametrize("guess", [-20.1e-12, 20.1e-12])
+def test_margins_close_the_window_sooner_than_halving(tmp_path, guess):
+    # A guess 20 ps out takes eight transients by halving, and six or fewer on margins
+    threshold = 20.4e-12
+    halved = search(tmp_path / "none", threshold, guess=threshold + guess)
+    assert halved["k0p0steps"] == 8
+    for form in ("line", "curve"):
+        values = search(tmp_path / form, threshold, guess=threshold + guess, form=form)
+        assert values["k0p0flag"] == sc.FOUND
+        assert threshold <= values["k0p0"] <= threshold + sc.RESOLUTION * 1.001
+        assert values["k0p0steps"] <= 6
+
+
+@pytest.mark.parametrize("guess", [-10.3e-12, 10.3e-12])
+def test_first_step_follows_the_slope_of_the_point_before(tmp_path, guess):
+    # The line margin falls by 1 every 20 ps; with that slope known, the first
+    # step lands half a ps past the threshold and the window closes on the third
+    threshold = 20.4e-12
+    values = search(tmp_path / "known", threshold, guess=threshold + guess, form="line",
+                    slope=-1 / 20e-12)
+    assert values["k0p0flag"] == sc.FOUND
+    assert threshold <= values["k0p0"] <= threshold + sc.RESOLUTION * 1.001
+    assert values["k0p0steps"] <= 3
+    unknown = search(tmp_path / "unknown", threshold, guess=threshold + guess, form="line")
+    assert unknown["k0p0steps"] > 3
+
+
+@pytest.mark.parametrize("slope", [1 / 20e-12, -1 / 0.01e-12, -1 / 2000e-12])
+def test_wrong_slope_still_finds_the_least_pass(tmp_path, slope):
+    # A rising slope is not followed; one far too steep or too shallow costs
+    # at most two more transients than none
+    threshold = 20.4e-12
+    values = search(tmp_path / "given", threshold, guess=threshold - 10.3e-12, form="line",
+                    slope=slope)
+    unknown = search(tmp_path / "none", threshold, guess=threshold - 10.3e-12, form="line")
+    assert values["k0p0flag"] == sc.FOUND
+    assert threshold <= values["k0p0"] <= threshold + sc.RESOLUTION * 1.001
+    assert values["k0p0steps"] <= unknown["k0p0steps"] + 2
 
 
 @pytest.mark.parametrize("threshold, flag", [(-1.0, sc.NO_FAILURE), (1.0, sc.NO_PASS)])
@@ -314,8 +366,7 @@ def test_window_with_no_failure_or_no_pass_says_so(tmp_path, threshold, flag):
 
 def reach():
     # Furthest threshold below the guess that the widenings reach
-    windows = [2 * sc.HALF_WINDOW * 2 ** count for count in range(1, sc.MOST_WIDENINGS + 1)]
-    return sc.HALF_WINDOW + sum(windows)
+    return sc.FIRST_STEPS["near"] * (2 ** sc.MOST_WIDENINGS - 1)
 
 
 @pytest.mark.parametrize("beyond, flag", [(-2e-12, sc.FOUND), (2e-12, sc.NO_FAILURE)])
@@ -324,11 +375,12 @@ def test_widenings_stop_just_past_their_count(tmp_path, beyond, flag):
     assert values["k0p0flag"] == flag
 
 
-@pytest.mark.parametrize("most, flag", [(9, sc.FOUND), (8, sc.TOO_MANY)])
-def test_steps_stop_just_past_their_count(tmp_path, monkeypatch, most, flag):
-    # An eager search of a trusted window: two ends and seven halvings
-    monkeypatch.setattr(sc, "MOST_STEPS", most)
-    values = search(tmp_path, 10.3e-12, lazy=False)
+@pytest.mark.parametrize("short, flag", [(0, sc.FOUND), (1, sc.TOO_MANY)])
+def test_steps_stop_just_past_their_count(tmp_path, monkeypatch, short, flag):
+    # Allow exactly the transients that the search takes, or one fewer
+    needed = round(search(tmp_path / "free", 10.3e-12)["k0p0steps"])
+    monkeypatch.setattr(sc, "MOST_STEPS", needed - short)
+    values = search(tmp_path / "held", 10.3e-12)
     assert values["k0p0flag"] == flag
 
 
@@ -336,21 +388,25 @@ def test_pulse_of_no_width_fails_without_a_transient(tmp_path):
     values = search(tmp_path, -1e-12, kind="pulse", guess=0.0)
     assert values["k0p0flag"] == sc.FOUND
     assert 0 < values["k0p0"] <= sc.RESOLUTION * 1.001
+    assert values["transients"] < values["k0p0steps"]
 
 
-def judged(tmp_path, item, waves, refs=(100e-12, 100e-12)):
+def judged(tmp_path, item, waves, refs=(100e-12, 100e-12), with_margin=False):
     # The criterion on stand-in outputs: PWL sources in place of Q and Q_N
     deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
     deck.start()
     deck.judge(item)
     deck.expect("judged", "ok")
-    lines = ["let ok = 0", "let t1 = 0.5e-9", "let t2 = 1e-9", f"let refq = {refs[0]:g}",
+    deck.expect("margin", "gm")
+    lines = ["let ok = 0", "let gm = 0", "let worst = 0", "let t1 = 0.5e-9", "let t2 = 1e-9",
+             f"let refq = {refs[0]:g}",
              f"let refq_n = {refs[1]:g}", "let stop = 2e-9", "tran 1p 2n",
              "let tend = stop - 1e-12", *deck.lines]
     text = "\n".join(["* criterion alone", f"vq q 0 pwl({waves[0]})", f"vqn q_n 0 pwl({waves[1]})",
                       "rq q 0 1k", "rqn q_n 0 1k", ".control", "set noaskquit", *lines, "quit",
                       ".endc", ".end"]) + "\n"
-    return spice.run(text, tmp_path, ["judged"])["judged"]
+    values = spice.run(text, tmp_path, ["judged", "margin"])
+    return values["judged"] if not with_margin else (values["judged"], values["margin"])
 
 
 def edge(start, end, cross, low=0.0, high=1.8, ramp=40e-12):
@@ -386,6 +442,37 @@ def test_end_level_just_inside_and_just_outside(tmp_path, level, passes):
 def test_standing_output_glitch_just_inside_and_just_outside(tmp_path, glitch, passes):
     waves = (f"0 0 1e-9 0 1.05e-9 {glitch} 1.1e-9 0", "0 1.8 3e-9 1.8")
     assert judged(tmp_path, STANDING, waves) == passes
+
+
+@pytest.mark.parametrize("delays", [(105e-12, 90e-12), (90e-12, 105e-12)])
+def test_margin_of_the_worse_output_by_hand(tmp_path, delays):
+    # 105 ps against a 100 ps reference is a push-out of 5%, half the limit: ln 0.5
+    waves = (edge(0, 1.8, 1e-9 + delays[0]), edge(1.8, 0, 1e-9 + delays[1]))
+    passes, margin = judged(tmp_path, CAPTURE, waves, with_margin=True)
+    assert passes == 1
+    assert margin == pytest.approx(math.log(0.5), abs=0.02)
+
+
+def test_margin_past_the_limit_is_positive(tmp_path):
+    # 130 ps is a push-out of 30%, three times the limit: ln 3
+    waves = (edge(0, 1.8, 1e-9 + 130e-12), edge(1.8, 0, 1e-9 + 90e-12))
+    passes, margin = judged(tmp_path, CAPTURE, waves, with_margin=True)
+    assert passes == 0
+    assert margin == pytest.approx(math.log(3), abs=0.02)
+
+
+def test_output_at_the_wrong_rail_has_no_margin(tmp_path):
+    waves = (edge(0, 0.9, 1e-9 + 50e-12), edge(1.8, 0, 1e-9 + 50e-12))
+    passes, margin = judged(tmp_path, CAPTURE, waves, with_margin=True)
+    assert (passes, margin) == (0, sc.NO_MARGIN)
+
+
+def test_standing_margin_by_hand(tmp_path):
+    # A 90 mV glitch is half the 180 mV band: ln 0.5
+    waves = ("0 0 1e-9 0 1.05e-9 0.09 1.1e-9 0", "0 1.8 3e-9 1.8")
+    passes, margin = judged(tmp_path, STANDING, waves, with_margin=True)
+    assert passes == 1
+    assert margin == pytest.approx(math.log(0.5), abs=0.01)
 
 
 @pytest.mark.parametrize("delays", [(120e-12, 150e-12), (150e-12, 120e-12)])
