@@ -13,7 +13,7 @@ module ep12_a21oi_1 (A1, A2, B1, Y, VDD, VSS, VPB, VNB);
   assign Y = ~((A1&A2)|B1);
   specify
     (A1 => Y) = (0.1570, 0.0668);
-    (A2 => Y) = (0.1383, 0.0644);
+    (A2 => Y) = (0.1384, 0.0644);
     (B1 => Y) = (0.1361, 0.0423);
   endspecify
 endmodule

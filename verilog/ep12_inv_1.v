@@ -10,7 +10,7 @@ module ep12_inv_1 (A, Y, VDD, VSS, VPB, VNB);
   inout VNB;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0679, 0.0399);
+    (A => Y) = (0.0680, 0.0399);
   endspecify
 endmodule
 `endcelldefine

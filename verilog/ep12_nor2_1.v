@@ -11,8 +11,8 @@ module ep12_nor2_1 (A, B, Y, VDD, VSS, VPB, VNB);
   inout VNB;
   assign Y = ~(A|B);
   specify
-    (A => Y) = (0.1304, 0.0460);
-    (B => Y) = (0.1168, 0.0423);
+    (A => Y) = (0.1305, 0.0460);
+    (B => Y) = (0.1169, 0.0423);
   endspecify
 endmodule
 `endcelldefine

@@ -6,17 +6,17 @@ Figures of ep12_a21oi_1 beside sky130_fd_sc_hd__a21oi_1, its nearest cell in the
 |---|---|---|---|---|---|
 | Area | um2 | 7.5072 | 5.0048 | 5.0048 | LEF, kit table from Liberty |
 | Leakage, mean of the input states | pW | 1.51 | 1.51 | 1.65 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A1 | fF | 2.540 | 2.598 | 2.352 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A2 | fF | 2.749 | 2.360 | 2.321 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance B1 | fF | 2.701 | 2.564 | 2.323 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A1 | fF | 2.543 | 2.601 | 2.352 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A2 | fF | 2.751 | 2.362 | 2.321 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance B1 | fF | 2.703 | 2.566 | 2.323 | `make datasheets`, tt_025C_1v80 |
 | Delay A1 to Y, output rise, 53 ps slew, 3.6 fF | ps | 157.0 | 136.4 | 131.7 | `make datasheets`, tt_025C_1v80 |
 | Delay A1 to Y, output fall, 53 ps slew, 3.6 fF | ps | 66.8 | 63.7 | 60.8 | `make datasheets`, tt_025C_1v80 |
-| Delay A2 to Y, output rise, 53 ps slew, 3.6 fF | ps | 138.3 | 155.2 | 149.9 | `make datasheets`, tt_025C_1v80 |
+| Delay A2 to Y, output rise, 53 ps slew, 3.6 fF | ps | 138.4 | 155.2 | 149.9 | `make datasheets`, tt_025C_1v80 |
 | Delay A2 to Y, output fall, 53 ps slew, 3.6 fF | ps | 64.4 | 66.1 | 65.1 | `make datasheets`, tt_025C_1v80 |
 | Delay B1 to Y, output rise, 53 ps slew, 3.6 fF | ps | 136.1 | 135.1 | 123.4 | `make datasheets`, tt_025C_1v80 |
 | Delay B1 to Y, output fall, 53 ps slew, 3.6 fF | ps | 42.3 | 42.0 | 42.3 | `make datasheets`, tt_025C_1v80 |
-| Energy A1, rise plus fall, 53 ps slew, 3.6 fF | fJ | 15.58 | 12.54 | 11.32 | `make datasheets`, tt_025C_1v80 |
-| Energy A2, rise plus fall, 53 ps slew, 3.6 fF | fJ | 12.95 | 15.22 | 14.94 | `make datasheets`, tt_025C_1v80 |
-| Energy B1, rise plus fall, 53 ps slew, 3.6 fF | fJ | 10.80 | 10.52 | 9.56 | `make datasheets`, tt_025C_1v80 |
+| Energy A1, rise plus fall, 53 ps slew, 3.6 fF | fJ | 15.59 | 12.55 | 11.32 | `make datasheets`, tt_025C_1v80 |
+| Energy A2, rise plus fall, 53 ps slew, 3.6 fF | fJ | 12.96 | 15.23 | 14.94 | `make datasheets`, tt_025C_1v80 |
+| Energy B1, rise plus fall, 53 ps slew, 3.6 fF | fJ | 10.80 | 10.53 | 9.56 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_a21oi_1.svg)

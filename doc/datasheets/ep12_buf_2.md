@@ -6,9 +6,9 @@ Figures of ep12_buf_2 beside sky130_fd_sc_hd__buf_2, its nearest cell in the kit
 |---|---|---|---|---|---|
 | Area | um2 | 7.5072 | 5.0048 | 5.0048 | LEF, kit table from Liberty |
 | Leakage, mean of the input states | pW | 4.24 | 4.24 | 3.93 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A | fF | 2.175 | 1.920 | 1.727 | `make datasheets`, tt_025C_1v80 |
-| Delay A to X, output rise, 53 ps slew, 3.6 fF | ps | 101.6 | 97.4 | 97.0 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A | fF | 2.178 | 1.922 | 1.727 | `make datasheets`, tt_025C_1v80 |
+| Delay A to X, output rise, 53 ps slew, 3.6 fF | ps | 101.6 | 97.3 | 97.0 | `make datasheets`, tt_025C_1v80 |
 | Delay A to X, output fall, 53 ps slew, 3.6 fF | ps | 140.5 | 133.7 | 119.9 | `make datasheets`, tt_025C_1v80 |
-| Energy A, rise plus fall, 53 ps slew, 3.6 fF | fJ | 30.36 | 28.58 | 26.07 | `make datasheets`, tt_025C_1v80 |
+| Energy A, rise plus fall, 53 ps slew, 3.6 fF | fJ | 30.36 | 28.59 | 26.07 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_buf_2.svg)

@@ -19,15 +19,15 @@ Figures of ep12_dfbbp_1 beside sky130_fd_sc_hd__dfbbp_1, the kit's flip-flop of 
 | Delay SET_B to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 228.4 | - | - | 300.3 | `make lib`, tt_025C_1v80 |
 | Delay RESET_B to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 635.4 | - | - | 288.5 | `make lib`, tt_025C_1v80 |
 | Setup D rising to CLK rising, 53 ps slews | ps | -12.8 | - | - | 75.4 | `make lib`, tt_025C_1v80 |
-| Setup D falling to CLK rising, 53 ps slews | ps | 151.7 | - | - | 177.6 | `make lib`, tt_025C_1v80 |
-| Hold D rising to CLK rising, 53 ps slews | ps | 111.0 | - | - | -51.0 | `make lib`, tt_025C_1v80 |
-| Hold D falling to CLK rising, 53 ps slews | ps | -14.1 | - | - | -95.0 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width CLK high, 53 ps slew | ps | 347.8 | - | - | 264.1 | `make lib`, tt_025C_1v80 |
+| Setup D falling to CLK rising, 53 ps slews | ps | 151.9 | - | - | 177.6 | `make lib`, tt_025C_1v80 |
+| Hold D rising to CLK rising, 53 ps slews | ps | 110.7 | - | - | -51.0 | `make lib`, tt_025C_1v80 |
+| Hold D falling to CLK rising, 53 ps slews | ps | -13.9 | - | - | -95.0 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width CLK high, 53 ps slew | ps | 347.7 | - | - | 264.1 | `make lib`, tt_025C_1v80 |
 | Minimum pulse width CLK low, 53 ps slew | ps | 383.3 | - | - | 319.2 | `make lib`, tt_025C_1v80 |
-| Recovery SET_B rising to CLK rising, 53 ps slews | ps | -151.5 | - | - | -42.7 | `make lib`, tt_025C_1v80 |
+| Recovery SET_B rising to CLK rising, 53 ps slews | ps | -151.9 | - | - | -42.7 | `make lib`, tt_025C_1v80 |
 | Removal SET_B rising to CLK rising, 53 ps slews | ps | 228.7 | - | - | 121.1 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width SET_B low, 53 ps slew | ps | 336.2 | - | - | 303.2 | `make lib`, tt_025C_1v80 |
-| Recovery RESET_B rising to CLK rising, 53 ps slews | ps | -82.8 | - | - | 64.9 | `make lib`, tt_025C_1v80 |
-| Removal RESET_B rising to CLK rising, 53 ps slews | ps | 136.9 | - | - | -38.8 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width RESET_B low, 53 ps slew | ps | 391.3 | - | - | 272.1 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width SET_B low, 53 ps slew | ps | 336.3 | - | - | 303.2 | `make lib`, tt_025C_1v80 |
+| Recovery RESET_B rising to CLK rising, 53 ps slews | ps | -83.2 | - | - | 64.9 | `make lib`, tt_025C_1v80 |
+| Removal RESET_B rising to CLK rising, 53 ps slews | ps | 136.7 | - | - | -38.8 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width RESET_B low, 53 ps slew | ps | 391.6 | - | - | 272.1 | `make lib`, tt_025C_1v80 |
 | Energy CLK, rise plus fall, 53 ps slew, data held | fJ | 53.72 | 54.62 | 42.61 | 49.94 | `make lib` and `make datasheets`, tt_025C_1v80 |

@@ -6,4 +6,4 @@ Figures of ep12_diode_2 beside sky130_fd_sc_hd__diode_2, its nearest cell in the
 |---|---|---|---|---|---|
 | Area | um2 | 3.7536 | 2.5024 | 2.5024 | LEF, kit table from Liberty |
 | Leakage, mean of the input states | pW | 0.001 | 0.001 | 0.00634 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance DIODE | fF | 0.905 | 0.964 | 0.878 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance DIODE | fF | 0.906 | 0.966 | 0.878 | `make datasheets`, tt_025C_1v80 |

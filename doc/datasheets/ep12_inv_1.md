@@ -6,9 +6,9 @@ Figures of ep12_inv_1 beside sky130_fd_sc_hd__inv_1, its nearest cell in the kit
 |---|---|---|---|---|---|
 | Area | um2 | 5.6304 | 3.7536 | 3.7536 | LEF, kit table from Liberty |
 | Leakage, mean of the input states | pW | 1.46 | 1.46 | 5.33 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A | fF | 2.527 | 2.421 | 2.302 | `make datasheets`, tt_025C_1v80 |
-| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 67.9 | 67.5 | 56.8 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A | fF | 2.529 | 2.423 | 2.302 | `make datasheets`, tt_025C_1v80 |
+| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 68.0 | 67.5 | 56.8 | `make datasheets`, tt_025C_1v80 |
 | Delay A to Y, output fall, 53 ps slew, 3.6 fF | ps | 39.9 | 39.7 | 41.1 | `make datasheets`, tt_025C_1v80 |
-| Energy A, rise plus fall, 53 ps slew, 3.6 fF | fJ | 6.14 | 5.94 | 5.42 | `make datasheets`, tt_025C_1v80 |
+| Energy A, rise plus fall, 53 ps slew, 3.6 fF | fJ | 6.15 | 5.95 | 5.42 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_inv_1.svg)

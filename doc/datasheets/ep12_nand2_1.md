@@ -6,13 +6,13 @@ Figures of ep12_nand2_1 beside sky130_fd_sc_hd__nand2_1, its nearest cell in the
 |---|---|---|---|---|---|
 | Area | um2 | 5.6304 | 3.7536 | 3.7536 | LEF, kit table from Liberty |
 | Leakage, mean of the input states | pW | 1.45 | 1.45 | 2.12 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A | fF | 2.743 | 2.481 | 2.315 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance B | fF | 2.623 | 2.417 | 2.324 | `make datasheets`, tt_025C_1v80 |
-| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 71.9 | 71.1 | 62.0 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A | fF | 2.746 | 2.484 | 2.315 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance B | fF | 2.625 | 2.420 | 2.324 | `make datasheets`, tt_025C_1v80 |
+| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 71.9 | 71.2 | 62.0 | `make datasheets`, tt_025C_1v80 |
 | Delay A to Y, output fall, 53 ps slew, 3.6 fF | ps | 54.4 | 53.8 | 51.1 | `make datasheets`, tt_025C_1v80 |
-| Delay B to Y, output rise, 53 ps slew, 3.6 fF | ps | 81.0 | 80.2 | 69.7 | `make datasheets`, tt_025C_1v80 |
+| Delay B to Y, output rise, 53 ps slew, 3.6 fF | ps | 81.0 | 80.3 | 69.7 | `make datasheets`, tt_025C_1v80 |
 | Delay B to Y, output fall, 53 ps slew, 3.6 fF | ps | 57.3 | 56.7 | 54.6 | `make datasheets`, tt_025C_1v80 |
-| Energy A, rise plus fall, 53 ps slew, 3.6 fF | fJ | 7.63 | 7.39 | 5.43 | `make datasheets`, tt_025C_1v80 |
-| Energy B, rise plus fall, 53 ps slew, 3.6 fF | fJ | 10.41 | 10.16 | 9.05 | `make datasheets`, tt_025C_1v80 |
+| Energy A, rise plus fall, 53 ps slew, 3.6 fF | fJ | 7.64 | 7.40 | 5.43 | `make datasheets`, tt_025C_1v80 |
+| Energy B, rise plus fall, 53 ps slew, 3.6 fF | fJ | 10.42 | 10.17 | 9.05 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_nand2_1.svg)

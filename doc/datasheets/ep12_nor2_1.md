@@ -6,13 +6,13 @@ Figures of ep12_nor2_1 beside sky130_fd_sc_hd__nor2_1, its nearest cell in the k
 |---|---|---|---|---|---|
 | Area | um2 | 5.6304 | 3.7536 | 3.7536 | LEF, kit table from Liberty |
 | Leakage, mean of the input states | pW | 1.49 | 1.49 | 1.97 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance A | fF | 2.628 | 2.441 | 2.373 | `make datasheets`, tt_025C_1v80 |
-| Input capacitance B | fF | 2.742 | 2.499 | 2.353 | `make datasheets`, tt_025C_1v80 |
-| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 130.4 | 127.7 | 109.3 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance A | fF | 2.632 | 2.444 | 2.373 | `make datasheets`, tt_025C_1v80 |
+| Input capacitance B | fF | 2.744 | 2.501 | 2.353 | `make datasheets`, tt_025C_1v80 |
+| Delay A to Y, output rise, 53 ps slew, 3.6 fF | ps | 130.5 | 127.8 | 109.3 | `make datasheets`, tt_025C_1v80 |
 | Delay A to Y, output fall, 53 ps slew, 3.6 fF | ps | 46.0 | 45.4 | 46.0 | `make datasheets`, tt_025C_1v80 |
-| Delay B to Y, output rise, 53 ps slew, 3.6 fF | ps | 116.8 | 114.4 | 93.9 | `make datasheets`, tt_025C_1v80 |
+| Delay B to Y, output rise, 53 ps slew, 3.6 fF | ps | 116.9 | 114.5 | 93.9 | `make datasheets`, tt_025C_1v80 |
 | Delay B to Y, output fall, 53 ps slew, 3.6 fF | ps | 42.3 | 41.7 | 41.6 | `make datasheets`, tt_025C_1v80 |
-| Energy A, rise plus fall, 53 ps slew, 3.6 fF | fJ | 11.21 | 10.70 | 10.38 | `make datasheets`, tt_025C_1v80 |
-| Energy B, rise plus fall, 53 ps slew, 3.6 fF | fJ | 7.88 | 7.44 | 6.05 | `make datasheets`, tt_025C_1v80 |
+| Energy A, rise plus fall, 53 ps slew, 3.6 fF | fJ | 11.22 | 10.71 | 10.38 | `make datasheets`, tt_025C_1v80 |
+| Energy B, rise plus fall, 53 ps slew, 3.6 fF | fJ | 7.88 | 7.45 | 6.05 | `make datasheets`, tt_025C_1v80 |
 
 ![Delay against load](ep12_nor2_1.svg)

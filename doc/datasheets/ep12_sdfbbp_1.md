@@ -20,24 +20,24 @@ Figures of ep12_sdfbbp_1 beside sky130_fd_sc_hd__sdfbbp_1, the kit's flip-flop o
 | Delay RESET_B to Q, output fall, 53 ps slew, 3.6 fF | ps | 444.1 | - | - | 333.4 | `make lib`, tt_025C_1v80 |
 | Delay SET_B to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 260.2 | - | - | 298.2 | `make lib`, tt_025C_1v80 |
 | Delay RESET_B to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 674.0 | - | - | 289.8 | `make lib`, tt_025C_1v80 |
-| Setup D rising to CLK rising, 53 ps slews | ps | 153.4 | - | - | 121.7 | `make lib`, tt_025C_1v80 |
-| Setup D falling to CLK rising, 53 ps slews | ps | 215.2 | - | - | 401.2 | `make lib`, tt_025C_1v80 |
-| Hold D rising to CLK rising, 53 ps slews | ps | 27.1 | - | - | -95.3 | `make lib`, tt_025C_1v80 |
-| Hold D falling to CLK rising, 53 ps slews | ps | -80.7 | - | - | -308.8 | `make lib`, tt_025C_1v80 |
-| Setup SCD rising to CLK rising, 53 ps slews | ps | 166.1 | - | - | 157.4 | `make lib`, tt_025C_1v80 |
+| Setup D rising to CLK rising, 53 ps slews | ps | 153.1 | - | - | 121.7 | `make lib`, tt_025C_1v80 |
+| Setup D falling to CLK rising, 53 ps slews | ps | 215.0 | - | - | 401.2 | `make lib`, tt_025C_1v80 |
+| Hold D rising to CLK rising, 53 ps slews | ps | 27.0 | - | - | -95.3 | `make lib`, tt_025C_1v80 |
+| Hold D falling to CLK rising, 53 ps slews | ps | -80.9 | - | - | -308.8 | `make lib`, tt_025C_1v80 |
+| Setup SCD rising to CLK rising, 53 ps slews | ps | 165.8 | - | - | 157.4 | `make lib`, tt_025C_1v80 |
 | Setup SCD falling to CLK rising, 53 ps slews | ps | 204.9 | - | - | 291.3 | `make lib`, tt_025C_1v80 |
-| Hold SCD rising to CLK rising, 53 ps slews | ps | 19.7 | - | - | -128.7 | `make lib`, tt_025C_1v80 |
-| Hold SCD falling to CLK rising, 53 ps slews | ps | -71.2 | - | - | -194.1 | `make lib`, tt_025C_1v80 |
-| Setup SCE rising to CLK rising, 53 ps slews | ps | 210.0 | - | - | 291.6 | `make lib`, tt_025C_1v80 |
-| Setup SCE falling to CLK rising, 53 ps slews | ps | 346.1 | - | - | 408.0 | `make lib`, tt_025C_1v80 |
+| Hold SCD rising to CLK rising, 53 ps slews | ps | 19.5 | - | - | -128.7 | `make lib`, tt_025C_1v80 |
+| Hold SCD falling to CLK rising, 53 ps slews | ps | -71.3 | - | - | -194.1 | `make lib`, tt_025C_1v80 |
+| Setup SCE rising to CLK rising, 53 ps slews | ps | 209.6 | - | - | 291.6 | `make lib`, tt_025C_1v80 |
+| Setup SCE falling to CLK rising, 53 ps slews | ps | 346.0 | - | - | 408.0 | `make lib`, tt_025C_1v80 |
 | Hold SCE rising to CLK rising, 53 ps slews | ps | -30.1 | - | - | -109.9 | `make lib`, tt_025C_1v80 |
-| Hold SCE falling to CLK rising, 53 ps slews | ps | -69.8 | - | - | -197.7 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width CLK high, 53 ps slew | ps | 376.4 | - | - | 264.1 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width CLK low, 53 ps slew | ps | 427.0 | - | - | 421.4 | `make lib`, tt_025C_1v80 |
+| Hold SCE falling to CLK rising, 53 ps slews | ps | -70.2 | - | - | -197.7 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width CLK high, 53 ps slew | ps | 376.3 | - | - | 264.1 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width CLK low, 53 ps slew | ps | 426.3 | - | - | 421.4 | `make lib`, tt_025C_1v80 |
 | Recovery SET_B rising to CLK rising, 53 ps slews | ps | -203.1 | - | - | -43.0 | `make lib`, tt_025C_1v80 |
 | Removal SET_B rising to CLK rising, 53 ps slews | ps | 261.8 | - | - | 128.6 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width SET_B low, 53 ps slew | ps | 357.6 | - | - | 304.2 | `make lib`, tt_025C_1v80 |
-| Recovery RESET_B rising to CLK rising, 53 ps slews | ps | -71.9 | - | - | 58.3 | `make lib`, tt_025C_1v80 |
-| Removal RESET_B rising to CLK rising, 53 ps slews | ps | 133.8 | - | - | -31.2 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width RESET_B low, 53 ps slew | ps | 422.9 | - | - | 274.1 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width SET_B low, 53 ps slew | ps | 357.2 | - | - | 304.2 | `make lib`, tt_025C_1v80 |
+| Recovery RESET_B rising to CLK rising, 53 ps slews | ps | -72.1 | - | - | 58.3 | `make lib`, tt_025C_1v80 |
+| Removal RESET_B rising to CLK rising, 53 ps slews | ps | 133.3 | - | - | -31.2 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width RESET_B low, 53 ps slew | ps | 422.6 | - | - | 274.1 | `make lib`, tt_025C_1v80 |
 | Energy CLK, rise plus fall, 53 ps slew, data held | fJ | 55.85 | 57.15 | 45.45 | 52.06 | `make lib` and `make datasheets`, tt_025C_1v80 |
