@@ -433,8 +433,9 @@ the issue that builds the part it covers.
        the comparison alone (1.1 ns on sky130hd, 1.4 ns on sky130hs). ep12 is
        characterised at ff in CI, and gcd on ep9 runs outside CI.
      - ``signoff run signoff/gcd_ep12.toml`` in CI and the comparison table of
-       ``make compare-gcd``, built in issue 30 (ff characterisation in
-       issue 26).
+       ``make compare-gcd``, built in issue 30, with the ff characterisation
+       in CI (issue 26 made the decks fast enough for it and left ff out of
+       CI).
    * - T2
      - Fingers held to neighbouring columns cost a21oi_2 its width.
      - With two fingers a device, the n row's pairs A1 (Y, n1), A2 (n1, VSS)

@@ -368,16 +368,33 @@ def test_specify_refuses_no_arcs():
         written_specify(timings)
 
 
+def first_constraint_row(body):
+    # The first row of the first constraint table, with its quotes
+    table = body.index("rise_constraint")
+    return re.search(r'values\(("[^"]*")', body[table:]).group(1)
+
+
+def garbled_number(row):
+    first, second = row.strip('"').split(", ")[:2]
+    return f'"{first}, {second}', f'"{first}, {second[:-3]}x00'
+
+
+def cut_row(row):
+    return row, f'"{row.strip(chr(34)).split(", ")[0]}"'
+
+
 @pytest.mark.parametrize("change, message", [
-    (('related_pin : "CLK";', ""), "no related_pin"),
-    (('"-0.0090000000, -0.0470000000', '"-0.0090000000, -0.04x0000000'), "cannot read"),
-    (('"-0.0090000000, -0.0470000000, -0.2270000000"', '"-0.0090000000"'), "not rectangular"),
+    (lambda body: ('related_pin : "CLK";', ""), "no related_pin"),
+    (lambda body: garbled_number(first_constraint_row(body)), "cannot read"),
+    (lambda body: cut_row(first_constraint_row(body)), "not rectangular"),
 ])
 def test_timing_groups_refuse_a_garbled_liberty(change, message):
     text = LIBERTY.read_text()
     start = text.index('cell ("ep12_dfbbp_1")')
     body = text[start:]
-    assert change[0] in body
+    change = change(body)
+    print(f"{change[0]!r} to {change[1]!r}")
+    assert change[0] in body and change[0] != change[1]
     with pytest.raises(liberty.LibertyError, match=message):
         liberty.timing_groups(text[:start] + body.replace(change[0], change[1], 1), "ep12_dfbbp_1")
 
