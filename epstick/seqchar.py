@@ -579,6 +579,9 @@ class FlopDeck:
         index = self.state_count
         self.state_count += 1
         self.lines.append(f"* state {index}: {when_text(cell, levels)}, stored {stored}")
+
+        # Drop the transients' short save list, so that the operating points keep every net
+        self.lines.append("delete all")
         self.lines += [self.constant(pin, level) for pin, level in forcing.items()]
         self.lines.append("op")
         self.capture_state()
@@ -592,7 +595,7 @@ class FlopDeck:
         if leakage is not None:
             self.lines.append(f"let stv = -({self.supply()}) * {self.corner.vdd:g} * 1e9")
             self.expect(leakage, "stv")
-        self.lines += ["destroy all", "reset"]
+        self.lines += ["destroy all", "reset", self.saved()]
         self.states["current"] = key
         self.states[index] = shown
 
@@ -1018,13 +1021,13 @@ class FlopDeck:
         return "\n".join(self.header() + body) + "\n"
 
     def saved(self):
-        # Store only the vectors that the benches read. Storing every node of
-        # every transient takes time, and no figure depends on what is stored.
+        # Store only the vectors that the transients read. Storing every node
+        # of every transient takes time, and no figure depends on what is
+        # stored. A reset clears the list, so it is given again after each.
         cell = self.cell
         vectors = [f"v({name.lower()})" for name in cell.inputs + cell.outputs]
         vectors += [f"i({self.source(pin)})" for pin in cell.inputs]
         vectors += [f"i(vsup_{name.lower()})" for name in cell.powers]
-        vectors += [f"v(xdut.{node})" for node in self.nodes]
         return "save " + " ".join(vectors)
 
 

@@ -609,6 +609,28 @@ def test_deck_runs_one_process_with_a_loop():
     assert re.search(r"^\.ic .*v\(xdut\.m\)=\{ic_m\}", text, re.M)
 
 
+def test_every_transient_runs_under_the_short_save_list():
+    # A reset clears ngspice's save list, so each one is followed by the list
+    # again, and the operating points run with every net after a delete
+    deck = sc.FlopDeck(flop(), TT, SCHEMATIC)
+    lines = deck.text().splitlines()
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
+    assert trans and resets
+    print(f"{len(resets)} resets, {len(saves)} save lists, {len(trans)} transients")
+    for tran in trans:
+        last_reset = max((index for index in resets if index < tran), default=-1)
+        assert any(last_reset < index < tran for index in saves), lines[tran]
+    for index in saves:
+        assert "xdut." not in lines[index]
+    ops = [index for index, line in enumerate(lines) if line == "op"]
+    for op in ops:
+        last_save = max(index for index in saves if index < op)
+        assert any(last_save < index < op for index, line in enumerate(lines)
+                   if line in ("delete all", "reset")), op
+
+
 # Liberty of a made-up result set
 
 def small_tables():
