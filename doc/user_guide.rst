@@ -666,13 +666,61 @@ same models as ``.lib sky130.lib.spice`` in under a second.
    * - Leakage
      - supply power at the operating point of every input state
    * - Internal power
-     - supply energy of each output edge, less the load's CV\ :sup:`2` on
-       the rising edge
+     - supply energy of each output edge, less the charge that the load took
+       on the rising edge (C VDD times the output's swing over the window)
 
 An arc is characterised in every side state that lets its input switch the
 output, and each table entry is the slowest of them. The B1 arc of
 ep12_a21oi_1 has three such states (A1 A2 = 00, 01 and 10). Liberty files are
 written to ``build/lib/`` and copied to ``lib/`` by ``make views``.
+
+Each table point is one transient with a rising and a falling input edge. The
+sources and the load are changed with ``alter`` between transients, so the
+circuit is parsed once a deck. ngspice picks every step from its own error
+estimate, with the tolerances below, and no step is longer than a fiftieth of
+the transient. The default charge tolerance (10 fC) is larger than all the
+charge a _1 cell moves, so under it the steps grew until delays were tens of
+ps out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Value
+     - Default
+   * - ``reltol``
+     - 5e-5
+     - 1e-3
+   * - ``chgtol``
+     - 1e-18 C
+     - 1e-14 C
+   * - ``trtol``
+     - 1
+     - 7
+
+The settle window after each edge is 2 ns, 50 ns/pF of load and two input
+slews. At the two largest loads a weak output is still a few millivolts short
+of its rail when the window ends (8 mV for ep12_a21oi_1's A1 arc at 181 fF
+and tt), so the load's share of the supply energy is taken from the output's
+own swing. Before commit 1cb00a2 it was taken as C VDD\ :sup:`2`, and
+rise_power read up to 23% low at tt at those loads.
+
+``make compare-lib`` (run by ``make check``) holds every entry of the built
+Liberty at tt and ss to the committed one. An entry fails when it differs by
+more than 1% and by more than its floor, 1 ps for times and 0.03 fJ for
+energies. Capacitance and leakage have no floor. Near-zero energies, such as
+the falling edges of ep12_a21oi_1's B1 arc, moved by up to 0.01 fJ when the
+committed deck was run again at half its step, so a share alone cannot hold
+them. The cells, pins, groups and indices must match exactly.
+
+``make second`` runs two hand-written decks of ``tests/cases/second/`` that
+share no code with the characteriser: ep12_a21oi_1's A1 arc at 53 ps and
+9.5 fF with a step of a twentieth of the slew, and the setup of
+ep12_dfbbp_1's D rising at the 10 ps corner of its table, found by bisection
+of whole-ps offsets. Both load the kit's models through ``.lib
+sky130.lib.spice tt``. The delays and transitions must agree within 3%, the
+energies within 5% and the setup within 3% or 3 ps, which catches a factor of
+2 or an exchanged edge at every figure.
 
 A leakage under 1 fW (0.000001 in the Liberty's unit of 1 nW) is written as
 1 fW, because the operating point at a gmin of 1e-15 S resolves no less. A cell
@@ -754,7 +802,18 @@ than 10% of VDD. A pulse width is found the same way on the width of the
 pulse, and a pulse shorter than its ramp is the triangle of its two ramps.
 Each race starts from a stored value that the other order of its edges would
 leave different, and each table is the largest over the races that fill it.
-The search is a bisection with counts, never times, as its limits:
+The search has counts, never times, as its limits. Each transient gives a
+pass or a failure and a margin, the natural log of the worst output's push-out
+over 10% (or of its glitch over the band, for a removal). The margin is smooth
+near the limit and has no value where an output ends at the wrong rail. From
+the guess the search walks towards the side that it has not yet seen, and
+then narrows the window between the least pass and the greatest failure. Where
+two margins are known, each next offset is where the line through them
+crosses zero, moved half a resolution past it towards the end that did not
+move last, so that a good line closes the window in two transients. Where
+they are not, or where the window did not halve over the last two steps, it
+halves. The first step of a grid point follows the slope of the margins at the
+grid point before.
 
 .. list-table::
    :header-rows: 1
@@ -763,30 +822,69 @@ The search is a bisection with counts, never times, as its limits:
      - Value
    * - Resolution
      - 1 ps
-   * - Window
-     - 64 ps either side of a guess from the neighbouring grid points (seven
-       steps); 256 ps, with the window's ends checked first, for the first
-       point of a table, a step onto the 1.5 ns slew and each new slew of a
-       pulse
-   * - Window with no failure or no pass
-     - doubled outwards, at most 8 times; then the characteriser stops and
+   * - First step
+     - 4 ps from a guess of three neighbouring grid points or of the race
+       before in the same table, 16 ps from one neighbour, and 64 ps for the
+       first point of a table, a step onto the 1.5 ns slew (guessed by
+       carrying the first step's change on in proportion to the ramps) and
+       each new slew of a pulse
+   * - Walk with no failure or no pass
+     - steps doubled at most 10 times; then the characteriser stops and
        names the table and grid point
    * - Transients
      - at most 60 for one grid point
 
+Several copies of the cell at different offsets in one transient would halve
+the window more than once a transient, but ngspice's time on one transient
+grows faster than the number of copies. Ten 4 ns transients of ep12_dfbbp_1
+at ss took 1.1 s with one copy, 1.7 s with two, 3.1 s with four, 8.0 s with
+eight and 29.3 s with sixteen, so each bit of the window costs more with
+copies than without. The tolerances of the combinational decks took
+ep12_sdfbbp_1's ss deck from 198 s to 747 s, and half as many steps a
+constraint transient moved ep12_dfbbp_1's constraints by up to 14 ps, so the
+constraint transients keep ngspice's own tolerances and their 1/150 step.
+
 Each deck prints its count of transients and its time, and the workers take
-the decks with the most transients first. At commit cb902a4, on the layout of
-commit 9b5a123, ``python -m epstick.characterize tt_025C_1v80 ss_100C_1v60
---cells ep12_dfbbp_1 --workers 1`` ran 1498 transients in 136 s at tt and 1577
-in 142 s at ss, one deck after the other on one core of a shared machine.
-At commit b0d0f29, on the layout of commit 0551d37, the same command with
-``--cells ep12_sdfbbp_1`` ran 2422 transients in 155 s at tt and 2497 in 219 s
-at ss. Each deck must finish within 4 minutes on one core. The deck of commit
-fc208a2, with 80 leakage states, SCD's tables started afresh and the second
-side state of SCE started from the first, took 239 s and 256 s at tt and 265 s
-and 274 s at ss in two runs of the same command, so one figure from that
-machine can be off by several percent and the scan flip-flop's ss deck has
-little margin.
+the decks with the most transients first. The table gives the decks of
+``python -m epstick.characterize tt_025C_1v80 ss_100C_1v60 --workers 3`` at
+commit 6df5317 and at commit c7926fc, run side by side on three cores each of
+an 8-core machine while CI ran on two more, so one figure can be off by a
+fifth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Transients before
+     - Time before
+     - Transients after
+     - Time after
+   * - ep12_a21oi_1, tt and ss
+     - 250, 250
+     - 78.4 s, 74.8 s
+     - 250, 250
+     - 10.4 s, 10.5 s
+   * - ep12_nand2_1, tt and ss
+     - 100, 100
+     - 23.6 s, 20.3 s
+     - 100, 100
+     - 3.6 s, 3.9 s
+   * - ep12_dfbbp_1, tt and ss
+     - 1520, 1563
+     - 91.6 s, 120.1 s
+     - 1264, 1244
+     - 75.6 s, 95.7 s
+   * - ep12_sdfbbp_1, tt and ss
+     - 2422, 2497
+     - 167.1 s, 215.1 s
+     - 1869, 1817
+     - 143.3 s, 153.2 s
+
+A flip-flop deck is 490 delay-table transients at fixed steps, about 1,200
+constraint transients of about 170 steps each, and its references. At commit
+dfddf3a, alone on one core of the same machine, ep12_sdfbbp_1's ss deck took
+156 s and ep12_a21oi_1's tt deck 7.6 s. The flip-flop stays well above its
+60 s budget at ss, which is listed in ``signoff/pending``.
 
 The constraint transients step at most 1/150 of their length, but never less
 than 20 ps, which can move a constraint by a few ps. ``tests/test_seqchar.py``

@@ -22,6 +22,8 @@ Each cell is a make target of its own, named after the cell, and its views are r
 | `make cells` | `make layout` and the breaks report |
 | `make platform` | `build/lef/ep12_site.lef` and `build/platform/ep12/`, written once for all cells |
 | `make lib`, `make verilog`, `make datasheets` | Liberty at tt and ss, Verilog models, datasheets |
+| `make compare-lib` | every entry of the built Liberty at tt and ss against the committed one, within 1% or 1 ps (0.03 fJ for energies) |
+| `make second` | six ep12_a21oi_1 figures and one ep12_dfbbp_1 setup from hand-written decks at a fine step, against the built tt Liberty |
 | `make views` | the built schematics, sticks, LEF, Liberty, Verilog, datasheets and breaks report copied into the committed folders |
 | `make cases` | the larger cases of `tests/cases/larger/` built into `build/cases/`, with `signoff` drc, lvs and lef on them |
 | `make bench-order` | for every logic cell and larger case, the order search's states, proof and breaks, the routing attempts and those a bound skipped, the width in sites beside the kit's cell, and the build time |
