@@ -735,7 +735,7 @@ class FlopDeck:
         # the window where the margins cross zero, or halve it where they do
         # not help. Each step lands just past the crossing on the side that
         # did not move last, so that a good line closes the window at once.
-        resolution = RESOLUTION
+        half = RESOLUTION / 2
         self.lines += [
             "let x = guess", f"let wstep = {first_step:g}", "let look = 0", "let hiok = 0",
             "let lo = guess", "let hi = guess", f"let glo = {NO_MARGIN:g}",
@@ -768,13 +768,13 @@ class FlopDeck:
             "  let dir = 1 - 2 * hiok",
             "  let nx = x + dir * wstep",
             f"  if steps eq 1 and slope lt 0 and gm lt {NO_MARGIN:g}",
-            f"    let jump = dir * (x - gm / slope - x) + {resolution / 2:g}",
+            f"    let jump = -dir * gm / slope + {half:g}",
             "    if jump gt 0 and jump lt 4 * wstep", "      let nx = x + dir * jump", "    end",
             "  end",
             f"  if steps gt 1 and gp lt {NO_MARGIN:g} and gm lt {NO_MARGIN:g} and gp ne gm",
-            "    let jump = dir * (x - gm * (x - xp) / (gm - gp) - x)",
+            "    let jump = -dir * gm * (x - xp) / (gm - gp)",
             "    if jump gt 0",
-            f"      let jump = 1.1 * jump + {resolution:g}",
+            f"      let jump = 1.1 * jump + {RESOLUTION:g}",
             "      if jump gt 4 * wstep", "        let jump = 4 * wstep", "      end",
             "      let nx = x + dir * jump",
             "    end",
@@ -784,13 +784,13 @@ class FlopDeck:
             "end",
 
             # Narrow the window
-            f"if next eq 0 and hi - lo gt {resolution * 1.001:g}",
+            f"if next eq 0 and hi - lo gt {RESOLUTION * 1.001:g}",
             "  let width = hi - lo",
             "  let nx = (lo + hi) / 2",
             "  let cross = nx",
             f"  if glo lt {NO_MARGIN:g} and ghi lt {NO_MARGIN:g}",
             "    let cross = lo + width * glo / (glo - ghi)",
-            f"  else",
+            "  else",
             f"    if side eq 1 and ghi lt {NO_MARGIN:g} and ghp lt {NO_MARGIN:g} and ghi ne ghp",
             "      let cross = hi - ghi * (hi - hp) / (ghi - ghp)",
             "    end",
@@ -798,12 +798,10 @@ class FlopDeck:
             "      let cross = lo - glo * (lo - lp) / (glo - glp)",
             "    end",
             "  end",
-            f"  if width gt {2 * resolution:g} and (wider eq 0 or width le wider / 2)",
-            f"    let nx = cross + {resolution / 2:g} * (1 - 2 * side)",
-            f"    if nx lt lo + {resolution / 2:g}", f"      let nx = lo + {resolution / 2:g}",
-            "    end",
-            f"    if nx gt hi - {resolution / 2:g}", f"      let nx = hi - {resolution / 2:g}",
-            "    end",
+            f"  if width gt {2 * RESOLUTION:g} and (wider eq 0 or width le wider / 2)",
+            f"    let nx = cross + {half:g} * (1 - 2 * side)",
+            f"    if nx lt lo + {half:g}", f"      let nx = lo + {half:g}", "    end",
+            f"    if nx gt hi - {half:g}", f"      let nx = hi - {half:g}", "    end",
             "  end",
             "  let wider = wide", "  let wide = width",
             "  let xp = x", "  let gp = gm", "  let x = nx", "  let next = 1",
