@@ -13,7 +13,8 @@ from epstick.build import BuildError, find_cells
 from epstick.charbase import (CAP_LOAD, CAP_SLEW, DELAY_SHARE, GROUNDS, LEAKAGE_FLOOR,  # noqa: F401
                               LOADS, POWERS, ROOT, SLEW_HIGH, SLEW_LOW, SLEWS, CharacterizeError,
                               check_netlist, leakage_figure, number, pg_pins, ramp_of, row_text,
-                              slowest, table_text, when_text, RUN_STEPS, STEP_OPTIONS)
+                              slowest, table_text, when_text, RUN_STEPS, STEP_OPTIONS,
+                              save_line)
 from epstick.charbase import workers as count_workers
 
 LIBRARY = "ep12"
@@ -224,12 +225,7 @@ class Deck:
         return "\n".join(self.header() + body) + "\n"
 
     def saved(self):
-        # Store only what the measures read, which takes a fifth off the run
-        cell = self.cell
-        vectors = [f"v({name.lower()})" for name in cell.inputs + cell.outputs]
-        vectors += [f"i(v{pin.lower()})" for pin in cell.inputs]
-        vectors += [f"i(vsup_{name.lower()})" for name in cell.powers]
-        return "save " + " ".join(vectors)
+        return save_line(self.cell)
 
 
 # Results

@@ -56,6 +56,15 @@ def workers(jobs, asked=None):
     return max(1, min(jobs, cores or 1))
 
 
+def save_line(cell):
+    # Store only what the measures read: storing every net of every transient
+    # takes time, and no figure depends on it
+    vectors = [f"v({name.lower()})" for name in cell.inputs + cell.outputs]
+    vectors += [f"i(v{pin.lower()})" for pin in cell.inputs]
+    vectors += [f"i(vsup_{name.lower()})" for name in cell.powers]
+    return "save " + " ".join(vectors)
+
+
 def check_netlist(path, cell):
     # The extracted subcircuit must exist with the schematic's ports in order
     path = Path(path)

@@ -1019,14 +1019,8 @@ class FlopDeck:
         return "\n".join(self.header() + body) + "\n"
 
     def saved(self):
-        # Store only the vectors that the transients read. Storing every node
-        # of every transient takes time, and no figure depends on what is
-        # stored. A reset clears the list, so it is given again after each.
-        cell = self.cell
-        vectors = [f"v({name.lower()})" for name in cell.inputs + cell.outputs]
-        vectors += [f"i({self.source(pin)})" for pin in cell.inputs]
-        vectors += [f"i(vsup_{name.lower()})" for name in cell.powers]
-        return "save " + " ".join(vectors)
+        # A reset clears the save list, so it is given again after each
+        return ch.save_line(self.cell)
 
 
 # Results
