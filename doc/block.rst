@@ -326,10 +326,10 @@ use the same parasitics.
 Results
 -------
 
-These figures come from the steps of ``make block`` run at commit 753dacb on
-the layouts and Liberty committed there, with the flow on three cores (99 s).
-Detailed routing left no DRC error and the antenna check no violation. The
-final design area is 2213 um\ :sup:`2` (45% of the core).
+These figures come from the steps of ``make block`` run in issue 27 on the
+layouts and Liberty committed with the redrawn ep12_dfbbp_1, with the flow on
+eight cores. Detailed routing left no DRC error and the antenna check no
+violation. The final design area is 2222 um\ :sup:`2` (46% of the core).
 
 .. list-table:: Instances of the routed block
    :header-rows: 1
@@ -343,11 +343,11 @@ final design area is 2213 um\ :sup:`2` (45% of the core).
    * - ep12_nand2_1
      - 38
    * - ep12_buf_2
-     - 27
+     - 26
    * - ep12_nor2_1
      - 23
    * - ep12_inv_1
-     - 22
+     - 23
    * - ep12_tie
      - 21
    * - ep12_diode_2
@@ -357,13 +357,13 @@ final design area is 2213 um\ :sup:`2` (45% of the core).
    * - ep12_tap
      - 47
    * - ep12_decap_8
-     - 120
+     - 122
    * - ep12_decap_4
-     - 54
+     - 56
    * - ep12_fill_4
      - 1
    * - ep12_fill_1
-     - 242
+     - 213
 
 .. list-table:: Worst slack at a 5 ns clock
    :header-rows: 1
@@ -372,14 +372,16 @@ final design area is 2213 um\ :sup:`2` (45% of the core).
      - Setup (ps)
      - Hold (ps)
    * - tt_025C_1v80
-     - 2887.4
-     - 557.8
+     - 2869.5
+     - 555.2
    * - ss_100C_1v60
-     - 2052.9
-     - 472.8
+     - 1933.9
+     - 522.7
 
-At both corners the worst setup path is the recovery check from rst_n to an
-operand register. The function check compared 4 reset values, 127 scan
+The worst setup path at tt runs from an operand register's clock to the
+scan_out port, and at ss from an operand register to another register. The
+recovery check from rst_n, the worst path before ep12_dfbbp_1 was redrawn,
+has 3738 ps at tt and 3603 ps at ss. The function check compared 4 reset values, 127 scan
 outputs and all 65,536 operand pairs with no mismatch.
 
 Every library cell

@@ -159,9 +159,17 @@ outputs, VDD, VSS, VPB and VNB, and the build stops on any other order.
      - 4 sites
    * - ep12_dfbbp_1
      - Q = D on the rising edge of CLK, with SET_B and RESET_B
-     - 32 devices: output inverters p 1.00, n 0.65, every other device
-       0.42 (clock inverter pair, four transmission gates, four NAND2)
-     - 26 sites
+     - 34 devices: clock inverter pair, input inverter, four transmission
+       gates, four NAND2 and two output inverters, sized as in `Flip-flop set
+       and reset`_
+     - 28 sites
+   * - ep12_sdfbbp_1
+     - Q = D, or SCD while SCE is high, on the rising edge of CLK, with SET_B
+       and RESET_B
+     - 38 devices of the first release: output inverters p 1.00, n 0.65,
+       every other device 0.42 (clock inverter pair, SCE inverter, six
+       transmission gates, four NAND2)
+     - 35 sites
 
 The tie keeps every gate off the rails. A diode-connected pull-up holds
 ``hold`` near VDD, ``hold`` turns on the LO pull-down, and LO turns on the HI
@@ -186,7 +194,11 @@ The build takes each cell through these steps.
    it back, and the layout is drawn from what was read.
 5. ``epstick.layout`` places the columns and draws the cell, and
    ``epstick.route`` wires it on li1, and on met1 where li1 alone fails. The
-   first order and variant that routes is kept. When none of the orders with
+   first order and variant that routes with room for the block router's via
+   at every signal pin is kept (a 0.32 um met1 pad clear of the cell's own
+   met1, as ``make pins`` checks). Where no attempt within the count leaves
+   every pin that room, the first layout that routed is kept, and the build
+   says so. When none of the orders with
    the fewest breaks routes, orders with one and then two breaks more are
    tried. Each order is tried with both pad phases, with the group
    contact at either end, and with full or sparse contacts (one licon a
@@ -392,14 +404,20 @@ contact and keeps li.3 from the pads of both neighbouring gates, 0.42 um
 between the strip's centre and each gate's centre. This is the only way in
 which a net without a gate of its own can cross the two pad tracks, because a
 li1 wire in a plain slot lies 0.21 um from the neighbouring gates and meets
-their pads. ep12_dfbbp_1 routes with shared slots and row ends joined, in 26
-sites, and ep12_tgmux2_1 with its breaks joined too, in 8 sites.
+their pads. ep12_tgmux2_1 routes with its breaks joined too, in 8 sites.
+ep12_dfbbp_1 has 17 columns and 3 breaks. Its first order is 23 sites wide
+with no through strips, 27 with shared slots and row ends joined and 28 with
+the breaks joined too. It routes at 27 sites, but with no room for the block
+router's via at D, SET_B and RESET_B, so the build goes on and keeps the next
+attempt, at 28 sites with room at every pin, 2 more than the kit's dfbbp_1.
 ep12_sdfbbp_1 has 19 columns and 5 breaks, the Euler bound of its p row. Its
 first order is 26 sites wide with no through strips, 31 with shared slots and
 row ends joined and 35 with the breaks joined too. Negotiated routing fails at
-26 sites on the first order and at 31 sites on each of the first four, so the
-cell is built at 35 sites, 4 more than the kit's sdfbbp_1, and its area goal
-is a listed miss. A net that
+26 sites on the first order and at 31 sites on each of the first four. It
+routes at 35 sites with no room for the via at D, and no later attempt within
+the count routes, so it is built at 35 sites, 4 more than the kit's sdfbbp_1.
+Both area goals and ep12_sdfbbp_1's pin are listed misses (``make cells`` in
+issue 27). A net that
 routes on neither layer stops the cell with an error naming the cell, the
 net and both layers, for example
 ``ep12_crossed: route: net Y cannot be routed on li1 or met1``.
@@ -412,9 +430,71 @@ Flip-flop set and reset
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 ep12_dfbbp_1 is a rising-edge D flip-flop with an asynchronous set (SET_B) and
-reset (RESET_B), both active low. Each of them forces both latches through
-NAND2 feedback gates, so it acts whatever the clock does. Q and Q_N are driven
-by their own inverters from the two nodes of the slave latch.
+reset (RESET_B), both active low. D drives the gates of one inverter only, and
+its output !D enters the master latch through a transmission gate while CLK is
+low. Each latch is two NAND2 gates and a transmission gate that closes the
+loop: mn = !(m & SET_B) and mf = !(mn & RESET_B) in the master, sn = !(s &
+SET_B) and sf = !(sn & RESET_B) in the slave. The slave takes mf through a
+transmission gate while CLK is high. SET_B and RESET_B each force mf, sn and sf
+directly, so each acts whatever the clock does. Q is driven by an inverter from
+the slave node s, and Q_N by an inverter from sn, one sized NAND2 from s.
+
+D drives gates only, and ``tests/test_flop_inputs.py`` fails if a data pin of
+a flip-flop reaches diffusion in a committed schematic, unless a row
+``epstick:flop:CELL.inputs_on_gates`` in ``signoff/pending`` lists the cell.
+
+ep12_sdfbbp_1 keeps the circuit of the first release. Its scan multiplexer is
+two transmission gates on D and SCD, which feed the master through a third, so
+D and SCD carry the master latch (11.1 and 11.0 fF), and Q_N follows the
+slave through a minimum NAND2. The circuit redrawn like
+ep12_dfbbp_1, with a multiplexing inverter dn = !((D & !SCE) | (SCD & SCE))
+on the dfbbp latches, is kept as ``tests/cases/flops/ep12_sdfbbp_1.py``. It
+passes its schematic bench at tt and ss. Built, extracted and characterised at
+tt in a clone with ``python -m epstick.datasheet ep12_sdfbbp_1``, it gave
+clock to Q of 298 and 263 ps, clock to Q_N of 359 and 378 ps, D at 1.81 fF and
+holds of D of -123 and -432 ps, each within the kit's figure, and 73.05 fJ of
+clock energy against the kit's 45.45 fJ. But its only layout
+that routes within the build's 128 attempts is 34 sites wide with no room for
+the block router's via at SET_B, and with clkn's n at 0.65 um the block's
+detailed router found no access point to SET_B on 2 of its 16 instances
+(DRT-0073), so the block could not be built with it. The row ``epstick:flop:ep12_sdfbbp_1.inputs_on_gates``
+holds it open.
+
+.. list-table:: Devices of ep12_dfbbp_1 (W in um, p then n)
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Load it is sized for
+   * - clkn, the inverter of CLK
+     - 0.64, 0.75
+     - the clkp inverter, four transmission-gate devices (2.10 um) and the
+       clock wire
+   * - clkp, the inverter of clkn
+     - 1.00, 0.65
+     - four transmission-gate devices (2.10 um) and the clock wire
+   * - input inverter
+     - 0.42, 0.42
+     - the master's input transmission gate
+   * - mn, the master's NAND2 on SET_B
+     - 0.64, 0.64 each
+     - mf's gates
+   * - mf, the master's NAND2 on RESET_B
+     - 1.24, 1.00 each
+     - the slave node through its transmission gate: Q's inverter, sn's gates
+       and the wire
+   * - slave transmission gate
+     - 0.84, 0.84
+     - the same
+   * - sn, the slave's NAND2 on SET_B
+     - 0.84, 0.84 each
+     - Q_N's inverter and sf's gates
+   * - other transmission gates, and sf
+     - 0.42, 0.42 each
+     - feedback only
+   * - Q and Q_N inverters
+     - 1.00, 0.65
+     - the output load
 
 .. list-table:: Outputs of ep12_dfbbp_1 against SET_B and RESET_B
    :header-rows: 1
@@ -440,8 +520,8 @@ by their own inverters from the two nodes of the slave latch.
      - 0
      - 0
 
-With SET_B and RESET_B both low, both slave nodes are high, so Q and Q_N are
-both low. The cell's ``FLIPFLOP`` gives this state to Liberty as
+With SET_B and RESET_B both low, mf and sf are high, so s is high whatever
+the clock does, and sn is high too: Q and Q_N are both low. The cell's ``FLIPFLOP`` gives this state to Liberty as
 ``clear_preset_var1`` and ``clear_preset_var2`` (both L). When one of the two
 is released, the other one decides the state: you get Q = 1 when RESET_B is
 released first while SET_B stays low, and Q = 0 when SET_B is released first
@@ -491,9 +571,11 @@ phases of set and reset in that run, with every phase passing:
      - 0.000, 1.800
      - 0.000, 1.600
 
-In the same run, clock to Q (50% of CLK to 50% of Q) is 212 ps when Q rises
-and 226 ps when it falls at tt_025C_1v80, and 345 ps and 382 ps at
-ss_100C_1v60. The captures after each release give the same figures.
+In the same run, clock to Q (50% of CLK to 50% of Q) on the schematic, which
+has no wiring, is 154 ps when Q rises and 153 ps when it falls at
+tt_025C_1v80, and 228 ps and 230 ps at ss_100C_1v60 (``make bench-dfbbp`` on
+the circuits of issue 27). The captures after each release give the same
+figures within 1 ps.
 
 ``make bench-sdfbbp`` runs the same bench on the schematic of ep12_sdfbbp_1 in
 41 phases, written to ``reports/ep12_sdfbbp_1_bench.md``. It captures from D
@@ -791,8 +873,9 @@ Liberty, because a preset arc times an output that rises and a clear arc one
 that falls. The set and reset tables are the slowest of the four clock and
 data levels. The states with SET_B and RESET_B both low are left out of them,
 as sign-off's arcs check leaves them out. Pin capacitance is the largest of
-two states for each pin: D reads 5.6 fF at tt while the master latch is open
-and 1.3 fF while it is closed.
+two states for each pin: the first release's D of ep12_dfbbp_1 read 5.6 fF at
+tt while the master latch was open and 1.3 fF while it was closed, and the
+input inverter that issue 27 put in front of it reads 1.78 fF.
 
 A constraint is the least offset between the 50% points of its two edges at
 which the cell passes. A capture passes when every output ends within 10% of
@@ -842,7 +925,7 @@ eight and 29.3 s with sixteen, so each bit of the window costs more with
 copies than without. The tolerances of the combinational decks took
 ep12_sdfbbp_1's ss deck from 198 s to 747 s, and half as many steps a
 constraint transient moved ep12_dfbbp_1's constraints by up to 14 ps, so the
-constraint transients keep ngspice's own tolerances and their 1/150 step.
+constraint transients keep ngspice's own tolerances and a fixed largest step.
 
 Each deck prints its count of transients and its time, and the workers take
 the decks with the most transients first. The table gives the decks of
@@ -886,8 +969,13 @@ dfddf3a, alone on one core of the same machine, ep12_sdfbbp_1's ss deck took
 156 s and ep12_a21oi_1's tt deck 7.6 s. The flip-flop stays well above its
 60 s budget at ss, which is listed in ``signoff/pending``.
 
-The constraint transients step at most 1/150 of their length, but never less
-than 20 ps, which can move a constraint by a few ps. ``tests/test_seqchar.py``
+The constraint transients step at most 1/600 of their length, but never less
+than 20 ps, which can move a constraint by a few ps. Until issue 27 the
+fraction was 1/150. On the redrawn ep12_dfbbp_1 the setup of D rising at 10 ps
+slews then read 100.9 ps, where the fine deck of ``make second`` finds 104 ps,
+3.1% apart against its 3%. At 1/600 it reads 102.4 ps, and ep12_sdfbbp_1's
+constraints at ss move by up to 3.6 ps (``python -m epstick.characterize`` on
+one core for each cell and corner, issue 27). ``tests/test_seqchar.py``
 compares the setup of D rising at a data slew of 1.5 ns and a clock slew of
 10 ps, a grid point that sign-off's check never draws, with a scan of its own
 at 1 ps offsets and 2 ps time steps on the schematic netlist. The

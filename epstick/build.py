@@ -207,8 +207,10 @@ def ladder_variants(layers):
 
 
 def draw_logic(source, template):
-    # The first order and variant whose layout routes: on li1 alone first,
-    # then with met1 where li1 fails, within one count of routing attempts
+    # The first order and variant whose layout routes with room for the block
+    # router's via at every pin: on li1 alone first, then with met1 where li1
+    # fails, within one count of routing attempts. Where none within the count
+    # leaves every pin that room, the first layout that routed is taken.
     fingers = fold.fold_all(devices.read_devices(source.module, template), template, source.name)
     found = order.search(source.name, fingers)
     print(f"{source.name}: order: {found.breaks} breaks "
@@ -217,6 +219,7 @@ def draw_logic(source, template):
     cache = []
     orders = itertools.chain(found, order.fallbacks(source.name, fingers, found))
     first_error, first_bound, attempts, skipped = {}, {}, 0, 0
+    blocked = None
     for layers, limit in LADDER:
         variants = ladder_variants(layers)
         index = 0
@@ -248,16 +251,25 @@ def draw_logic(source, template):
                 drawn.search = found
                 drawn.variant = {"layers": layers, "directed": directed,
                                  "corridors": corridors, "negotiated": negotiated}
+                cut_off = ", ".join(drawn.blocked)
                 print(f"{source.name}: routed at attempt {attempts} on {' and '.join(layers)}"
                       f"{', negotiated' if negotiated else ''}"
                       f"{', through the channel' if corridors else ''}"
                       f"{' at the breaks too' if corridors > 1 else ''}"
-                      f"{f', {skipped} skipped by a routing bound' if skipped else ''}",
+                      f"{f', {skipped} skipped by a routing bound' if skipped else ''}"
+                      f"{f'; no room for a via at {cut_off}' if cut_off else ''}",
                       flush=True)
-                return drawn, text
+                if not drawn.blocked:
+                    return drawn, text
+                blocked = blocked or (drawn, text)
             if len(cache) % 4 == 0:
                 print(f"{source.name}: {attempts} routing attempts on {len(cache)} orders",
                       flush=True)
+    if blocked is not None:
+        drawn, text = blocked
+        print(f"{source.name}: no layout within {attempts} attempts leaves every pin room for "
+              f"a via; taking attempt {drawn.attempts}", flush=True)
+        return drawn, text
     # A router's own error names the net that failed; a bound's, the nets at one place
     error = (first_error.get(("li1", "met1")) or first_bound.get(("li1", "met1"))
              or first_error.get(("li1",)) or first_bound.get(("li1",)))

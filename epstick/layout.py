@@ -42,6 +42,7 @@ class Drawn:
     skipped: int = 0                                # of them, refused by the li1 crossing bound
     search: object = None                           # order.Result the build took its order from
     variant: dict = field(default_factory=dict)     # how the build drew and routed it
+    blocked: list = field(default_factory=list)     # pins whose crossing has no room for a via
 
 
 def contacted_nets(sticks, ports):
@@ -426,9 +427,11 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=Fals
         frame.box(cell, t, "li1.pin", x - half, y - half, x + half, y + half)
         frame.label(cell, t, "li1.label", port, x, y)
 
+    blocked = sorted(port for port, (x, y) in router.pins.items() if not router.reachable(x, y))
     return Drawn(cell, width, router.pins, gate_area, diff_area,
                  [shape for shape in router.shapes if shape.layer == "li1"],
-                 [shape for shape in router.shapes if shape.layer == "met1"])
+                 [shape for shape in router.shapes if shape.layer == "met1"],
+                 blocked=blocked)
 
 
 def wire(name, fixed, terminals, ports, negotiated=False):

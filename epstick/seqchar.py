@@ -49,7 +49,9 @@ SETTLE_DELAYS = 2.0
 CAPTURE_SETTLE = 3e-9
 LOAD_SETTLE = 25e-9          # s per pF of load
 SMALLEST_STEP = 20e-12
-STEPS_PER_RUN = 150
+# At 1/150 the setup of ep12_dfbbp_1 (issue 27) at 10 ps slews read 100.9 ps
+# where the fine deck of epstick.second finds 104 ps; at 1/600 it reads 102.4 ps
+STEPS_PER_RUN = 600
 
 # A delay table's transient steps at most a tenth of the output slew that its
 # load gives a _1 output (about 40 ps and 10 ps per fF). At the 20 ps steps of

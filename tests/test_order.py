@@ -161,12 +161,12 @@ def test_two_p_devices_on_one_pair_of_nets_pair_with_nothing():
 
 
 def test_fewest_columns_among_the_least_breaks(built):
-    # The flip-flop's rows hold 16 fingers each: the least breaks fit 16
+    # The flip-flop's rows hold 17 fingers each: the least breaks fit 17
     # columns. Its order is read from the build, not searched again.
     text = (built / "sticks" / "ep12_dfbbp_1.stk").read_text()
     diagram = sticks.read(text, "ep12_dfbbp_1")
     print(text)
-    assert (len(diagram.breaks()), diagram.columns) == (3, 16)
+    assert (len(diagram.breaks()), diagram.columns) == (3, 17)
 
 
 def test_first_order_has_the_fewest_columns():
@@ -219,7 +219,9 @@ def test_buf_2_splits_and_keeps_no_break():
 def test_flip_flop_parts_share_only_the_rails():
     fingers = fingers_of(ROOT / "cells" / "ep12_dfbbp_1.py")
     groups = order.parts(fingers)
-    assert sorted(len(group) for group in groups) == [2, 2, 2, 2, 4, 8, 12]
+    # The clock pair, the two outputs, the master's and the slave's NAND2 on
+    # SET_B, and the rest joined through mf, sf and the transmission gates
+    assert sorted(len(group) for group in groups) == [2, 2, 2, 2, 4, 4, 18]
     for group in groups:
         own = {net for finger in group for net in (finger.device.source, finger.device.drain)}
         others = {net for other in groups if other is not group for finger in other

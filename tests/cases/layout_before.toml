@@ -1,7 +1,11 @@
 # Width in sites, diffusion breaks and met1 use of every logic cell and larger
 # case, built at 0f64306 by epstick.orderbench (ep12_a21oi_2 from its case file
-# on that commit). A build may come out different, but never wider, with more
-# breaks, or with met1 where these show li1 alone (tests/test_no_worse.py).
+# on that commit). ep12_dfbbp_1 was redrawn in issue 27 (34 devices where it
+# had 32), and its figures are those of the redrawn source as `make cells`
+# built it, the first layout that leaves every pin room for the block router's
+# via (the first that routed was 27 sites wide). A build may come out
+# different, but never wider, with more breaks, or with met1 where these show
+# li1 alone (tests/test_no_worse.py).
 
 [ep12_a21oi_1]
 sites = 4
@@ -14,7 +18,7 @@ breaks = 0
 met1 = false
 
 [ep12_dfbbp_1]
-sites = 26
+sites = 28
 breaks = 3
 met1 = true
 

@@ -4,30 +4,30 @@ Figures of ep12_dfbbp_1 beside sky130_fd_sc_hd__dfbbp_1, the kit's flip-flop of 
 
 | Figure | Unit | ep12 | ep12 bench | kit bench | kit table | Source |
 |---|---|---|---|---|---|---|
-| Area | um2 | 48.7968 | - | 32.5312 | 32.5312 | LEF, kit table from Liberty |
-| Leakage, mean of the states | pW | 26.9 | - | - | 13.6 | `make lib`, tt_025C_1v80 |
-| Input capacitance D | fF | 5.460 | - | - | 1.595 | `make lib`, tt_025C_1v80 |
-| Input capacitance CLK | fF | 1.988 | - | - | 1.792 | `make lib`, tt_025C_1v80 |
-| Input capacitance SET_B | fF | 5.135 | - | - | 3.438 | `make lib`, tt_025C_1v80 |
-| Input capacitance RESET_B | fF | 4.344 | - | - | 1.597 | `make lib`, tt_025C_1v80 |
-| Delay CLK to Q, output rise, 53 ps slew, 3.6 fF | ps | 468.7 | 468.7 | 539.3 | 502.1 | `make lib` and `make datasheets`, tt_025C_1v80 |
-| Delay CLK to Q, output fall, 53 ps slew, 3.6 fF | ps | 422.1 | 422.1 | 440.4 | 436.5 | `make lib` and `make datasheets`, tt_025C_1v80 |
-| Delay CLK to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 615.1 | 615.1 | 396.1 | 392.7 | `make lib` and `make datasheets`, tt_025C_1v80 |
-| Delay CLK to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 631.0 | 631.1 | 470.9 | 438.6 | `make lib` and `make datasheets`, tt_025C_1v80 |
-| Delay SET_B to Q, output rise, 53 ps slew, 3.6 fF | ps | 580.5 | - | - | 369.4 | `make lib`, tt_025C_1v80 |
-| Delay RESET_B to Q, output fall, 53 ps slew, 3.6 fF | ps | 442.7 | - | - | 332.1 | `make lib`, tt_025C_1v80 |
-| Delay SET_B to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 228.4 | - | - | 300.3 | `make lib`, tt_025C_1v80 |
-| Delay RESET_B to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 635.4 | - | - | 288.5 | `make lib`, tt_025C_1v80 |
-| Setup D rising to CLK rising, 53 ps slews | ps | -12.8 | - | - | 75.4 | `make lib`, tt_025C_1v80 |
-| Setup D falling to CLK rising, 53 ps slews | ps | 151.9 | - | - | 177.6 | `make lib`, tt_025C_1v80 |
-| Hold D rising to CLK rising, 53 ps slews | ps | 110.7 | - | - | -51.0 | `make lib`, tt_025C_1v80 |
-| Hold D falling to CLK rising, 53 ps slews | ps | -13.9 | - | - | -95.0 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width CLK high, 53 ps slew | ps | 347.7 | - | - | 264.1 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width CLK low, 53 ps slew | ps | 383.3 | - | - | 319.2 | `make lib`, tt_025C_1v80 |
-| Recovery SET_B rising to CLK rising, 53 ps slews | ps | -151.9 | - | - | -42.7 | `make lib`, tt_025C_1v80 |
-| Removal SET_B rising to CLK rising, 53 ps slews | ps | 228.7 | - | - | 121.1 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width SET_B low, 53 ps slew | ps | 336.3 | - | - | 303.2 | `make lib`, tt_025C_1v80 |
-| Recovery RESET_B rising to CLK rising, 53 ps slews | ps | -83.2 | - | - | 64.9 | `make lib`, tt_025C_1v80 |
-| Removal RESET_B rising to CLK rising, 53 ps slews | ps | 136.7 | - | - | -38.8 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width RESET_B low, 53 ps slew | ps | 391.6 | - | - | 272.1 | `make lib`, tt_025C_1v80 |
-| Energy CLK, rise plus fall, 53 ps slew, data held | fJ | 53.72 | 54.62 | 42.61 | 49.94 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Area | um2 | 52.5504 | - | 32.5312 | 32.5312 | LEF, kit table from Liberty |
+| Leakage, mean of the states | pW | 24.4 | - | - | 13.6 | `make lib`, tt_025C_1v80 |
+| Input capacitance D | fF | 1.784 | - | - | 1.595 | `make lib`, tt_025C_1v80 |
+| Input capacitance CLK | fF | 2.393 | - | - | 1.792 | `make lib`, tt_025C_1v80 |
+| Input capacitance SET_B | fF | 5.787 | - | - | 3.438 | `make lib`, tt_025C_1v80 |
+| Input capacitance RESET_B | fF | 6.011 | - | - | 1.597 | `make lib`, tt_025C_1v80 |
+| Delay CLK to Q, output rise, 53 ps slew, 3.6 fF | ps | 292.0 | 292.0 | 539.3 | 502.1 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Delay CLK to Q, output fall, 53 ps slew, 3.6 fF | ps | 278.0 | 278.1 | 440.4 | 436.5 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Delay CLK to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 388.0 | 388.0 | 396.1 | 392.7 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Delay CLK to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 386.2 | 386.2 | 470.9 | 438.6 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Delay SET_B to Q, output rise, 53 ps slew, 3.6 fF | ps | 463.3 | - | - | 369.4 | `make lib`, tt_025C_1v80 |
+| Delay RESET_B to Q, output fall, 53 ps slew, 3.6 fF | ps | 442.0 | - | - | 332.1 | `make lib`, tt_025C_1v80 |
+| Delay SET_B to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 172.9 | - | - | 300.3 | `make lib`, tt_025C_1v80 |
+| Delay RESET_B to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 589.9 | - | - | 288.5 | `make lib`, tt_025C_1v80 |
+| Setup D rising to CLK rising, 53 ps slews | ps | 103.3 | - | - | 75.4 | `make lib`, tt_025C_1v80 |
+| Setup D falling to CLK rising, 53 ps slews | ps | 337.0 | - | - | 177.6 | `make lib`, tt_025C_1v80 |
+| Hold D rising to CLK rising, 53 ps slews | ps | -55.7 | - | - | -51.0 | `make lib`, tt_025C_1v80 |
+| Hold D falling to CLK rising, 53 ps slews | ps | -132.6 | - | - | -95.0 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width CLK high, 53 ps slew | ps | 193.2 | - | - | 264.1 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width CLK low, 53 ps slew | ps | 550.2 | - | - | 319.2 | `make lib`, tt_025C_1v80 |
+| Recovery SET_B rising to CLK rising, 53 ps slews | ps | 75.9 | - | - | -42.7 | `make lib`, tt_025C_1v80 |
+| Removal SET_B rising to CLK rising, 53 ps slews | ps | 94.8 | - | - | 121.1 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width SET_B low, 53 ps slew | ps | 271.1 | - | - | 303.2 | `make lib`, tt_025C_1v80 |
+| Recovery RESET_B rising to CLK rising, 53 ps slews | ps | -97.6 | - | - | 64.9 | `make lib`, tt_025C_1v80 |
+| Removal RESET_B rising to CLK rising, 53 ps slews | ps | 168.6 | - | - | -38.8 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width RESET_B low, 53 ps slew | ps | 413.3 | - | - | 272.1 | `make lib`, tt_025C_1v80 |
+| Energy CLK, rise plus fall, 53 ps slew, data held | fJ | 70.28 | 71.19 | 42.61 | 49.94 | `make lib` and `make datasheets`, tt_025C_1v80 |
