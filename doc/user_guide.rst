@@ -439,6 +439,52 @@ transmission gate while CLK is high. SET_B and RESET_B each force mf, sn and sf
 directly, so each acts whatever the clock does. Q is driven by an inverter from
 the slave node s, and Q_N by an inverter from sn, one sized NAND2 from s.
 
+.. list-table:: ep12_dfbbp_1 before and after issue 27, extracted, tt, 53 ps and 3.6 fF (``python -m epstick.datasheet`` at 56fe606 and in issue 27)
+   :header-rows: 1
+
+   * - Figure
+     - First release
+     - Issue 27
+     - sky130_fd_sc_hd__dfbbp_1
+   * - CLK to Q, rise / fall (ps)
+     - 468.7 / 422.1
+     - 292.0 / 278.0
+     - 539.3 / 440.4 (bench)
+   * - CLK to Q_N, rise / fall (ps)
+     - 615.1 / 631.0
+     - 388.0 / 386.2
+     - 396.1 / 470.9 (bench)
+   * - D capacitance (fF)
+     - 5.460
+     - 1.784
+     - 1.595 (table)
+   * - Hold of D, rising / falling (ps)
+     - 110.7 / -13.9
+     - -55.7 / -132.6
+     - -51.0 / -95.0 (table)
+   * - Setup of D, rising / falling (ps)
+     - -12.8 / 151.9
+     - 103.3 / 337.0
+     - 75.4 / 177.6 (table)
+   * - Minimum pulse width of CLK, high / low (ps)
+     - 347.7 / 383.3
+     - 193.2 / 550.2
+     - 264.1 / 319.2 (table)
+   * - Clock energy, rise plus fall, on the bench (fJ)
+     - 54.62
+     - 71.19
+     - 42.61
+   * - Width (sites)
+     - 26
+     - 28
+     - 26
+
+The input inverter and the sized stages cost setup of D falling and the low
+pulse of CLK: D's new value must pass the inverter, the input transmission
+gate, mn and the larger mf before the master closes. The clock energy goal and
+the width goal are listed misses: the two clock wires hold 10.3 fF against the
+kit's 5.7 fF.
+
 D drives gates only, and ``tests/test_flop_inputs.py`` fails if a data pin of
 a flip-flop reaches diffusion in a committed schematic, unless a row
 ``epstick:flop:CELL.inputs_on_gates`` in ``signoff/pending`` lists the cell.
