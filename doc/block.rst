@@ -327,9 +327,9 @@ Results
 -------
 
 These figures come from the steps of ``make block`` run in issue 27 on the
-layouts and Liberty committed with the redrawn ep12_dfbbp_1, with the flow on
+layouts and Liberty committed with both flip-flops redrawn, with the flow on
 eight cores. Detailed routing left no DRC error and the antenna check no
-violation. The final design area is 2222 um\ :sup:`2` (46% of the core).
+violation. The final design area is 2200 um\ :sup:`2` (45% of the core).
 
 .. list-table:: Instances of the routed block
    :header-rows: 1
@@ -343,7 +343,7 @@ violation. The final design area is 2222 um\ :sup:`2` (46% of the core).
    * - ep12_nand2_1
      - 38
    * - ep12_buf_2
-     - 26
+     - 27
    * - ep12_nor2_1
      - 23
    * - ep12_inv_1
@@ -357,13 +357,13 @@ violation. The final design area is 2222 um\ :sup:`2` (46% of the core).
    * - ep12_tap
      - 47
    * - ep12_decap_8
-     - 122
+     - 124
    * - ep12_decap_4
-     - 56
+     - 49
    * - ep12_fill_4
      - 1
    * - ep12_fill_1
-     - 213
+     - 220
 
 .. list-table:: Worst slack at a 5 ns clock
    :header-rows: 1
@@ -372,16 +372,16 @@ violation. The final design area is 2222 um\ :sup:`2` (46% of the core).
      - Setup (ps)
      - Hold (ps)
    * - tt_025C_1v80
-     - 2869.5
-     - 555.2
+     - 3047.3
+     - 519.1
    * - ss_100C_1v60
-     - 1933.9
-     - 522.7
+     - 2233.9
+     - 525.7
 
-The worst setup path at tt runs from an operand register's clock to the
-scan_out port, and at ss from an operand register to another register. The
-recovery check from rst_n, the worst path before ep12_dfbbp_1 was redrawn,
-has 3738 ps at tt and 3603 ps at ss. The function check compared 4 reset values, 127 scan
+The worst setup path at tt runs from the scan_en port to an operand register,
+and at ss from an operand register to another register. The recovery check
+from rst_n, the worst path before the flip-flops were redrawn, has 3489 ps at
+tt and 3223 ps at ss. The function check compared 4 reset values, 127 scan
 outputs and all 65,536 operand pairs with no mismatch.
 
 Every library cell

@@ -166,10 +166,9 @@ outputs, VDD, VSS, VPB and VNB, and the build stops on any other order.
    * - ep12_sdfbbp_1
      - Q = D, or SCD while SCE is high, on the rising edge of CLK, with SET_B
        and RESET_B
-     - 38 devices of the first release: output inverters p 1.00, n 0.65,
-       every other device 0.42 (clock inverter pair, SCE inverter, six
-       transmission gates, four NAND2)
-     - 35 sites
+     - 42 devices: those of ep12_dfbbp_1 with a multiplexing inverter and an
+       SCE inverter in place of the input inverter
+     - 34 sites
 
 The tie keeps every gate off the rails. A diode-connected pull-up holds
 ``hold`` near VDD, ``hold`` turns on the LO pull-down, and LO turns on the HI
@@ -372,12 +371,22 @@ and met1 keeps met1.2 (0.14 um) from the rails and from other nets. Each
 layout of the met1 pass is tried twice: with li1 first net by net, and with
 li1 kept mostly to the columns (a run along a track costs four times its
 length), which leaves the channel to the nets that must cross between the
-rows. Signal pins stay on li1, and every met1 shape other than the rails is an
-obstruction in the LEF, because the block's router cannot use it. The cells
-of the first release route on li1 alone, and ``tests/test_layers.py`` fails if
-one of them draws met1 beyond its rails. The flip-flop needs met1, and the
-same test checks that each of its met1 shapes off the rails lies in an OBS
-rectangle of its LEF.
+rows. Signal pins are on li1, and every met1 shape other than the rails is an
+obstruction in the LEF, because the block's router cannot use it. The one
+exception is a pin whose li1 holds no track crossing with room for the block
+router's via: it also carries its net's met1 as pin geometry, one label on
+each connected piece, so that the router can land a via1 on the wire.
+``make pins`` then asks for a track crossing on that met1 where the via1's
+met1 landing (0.32 um along the wire, 0.26 um across, for via.5a and via.4a)
+keeps met1.2 from every obstruction, measured on the shapes themselves.
+ep12_sdfbbp_1's SET_B is the only such pin. Its first layout left it no via
+on li1, and with the same layout and SET_B on li1 alone, the block's detailed
+router found no access point to it on 2 of its 16 instances (DRT-0073). With
+its met1 as pin geometry the block routes. The cells of the first release
+route on li1 alone, and ``tests/test_layers.py`` fails if one of them draws
+met1 beyond its rails. The flip-flops need met1, and the same test checks that
+each of ep12_dfbbp_1's met1 shapes off the rails lies in an OBS rectangle of
+its LEF.
 
 Each layout of the met1 pass is tried twice more after those. Negotiated
 routing (``epstick.negotiate``) routes every net in rounds. In each round a
@@ -410,14 +419,12 @@ with no through strips, 27 with shared slots and row ends joined and 28 with
 the breaks joined too. It routes at 27 sites, but with no room for the block
 router's via at D, SET_B and RESET_B, so the build goes on and keeps the next
 attempt, at 28 sites with room at every pin, 2 more than the kit's dfbbp_1.
-ep12_sdfbbp_1 has 19 columns and 5 breaks, the Euler bound of its p row. Its
-first order is 26 sites wide with no through strips, 31 with shared slots and
-row ends joined and 35 with the breaks joined too. Negotiated routing fails at
-26 sites on the first order and at 31 sites on each of the first four. It
-routes at 35 sites with no room for the via at D, and no later attempt within
-the count routes, so it is built at 35 sites, 4 more than the kit's sdfbbp_1.
-Both area goals and ep12_sdfbbp_1's pin are listed misses (``make cells`` in
-issue 27). A net that
+ep12_sdfbbp_1 has 21 columns and 4 breaks, 27 sites with no through strips,
+32 with shared slots and row ends joined and 34 with the breaks joined too. It
+routes only at 34 sites, where SET_B has no room for the via on li1, and no
+later attempt within the count routes, so it is built at 34 sites, 3 more than
+the kit's sdfbbp_1, with SET_B's met1 as pin geometry too. Both area goals are
+listed misses (``make cells`` in issue 27). A net that
 routes on neither layer stops the cell with an error naming the cell, the
 net and both layers, for example
 ``ep12_crossed: route: net Y cannot be routed on li1 or met1``.
@@ -485,28 +492,66 @@ gate, mn and the larger mf before the master closes. The clock energy goal and
 the width goal are listed misses: the two clock wires hold 10.3 fF against the
 kit's 5.7 fF.
 
-D drives gates only, and ``tests/test_flop_inputs.py`` fails if a data pin of
-a flip-flop reaches diffusion in a committed schematic, unless a row
+.. list-table:: ep12_sdfbbp_1 before and after issue 27, the same way
+   :header-rows: 1
+
+   * - Figure
+     - First release
+     - Issue 27
+     - sky130_fd_sc_hd__sdfbbp_1
+   * - CLK to Q, rise / fall (ps)
+     - 491.0 / 414.8
+     - 298.2 / 262.7
+     - 549.6 / 442.6 (bench)
+   * - CLK to Q_N, rise / fall (ps)
+     - 657.3 / 691.1
+     - 359.0 / 378.3
+     - 398.2 / 481.2 (bench)
+   * - D, SCD and SCE capacitance (fF)
+     - 11.100, 10.998, 3.557
+     - 1.854, 1.750, 5.534
+     - 1.542, 1.744, 2.621 (table)
+   * - Hold of D, rising / falling (ps)
+     - 27.0 / -80.9
+     - -122.3 / -430.3
+     - -95.3 / -308.8 (table)
+   * - Setup of D, rising / falling (ps)
+     - 153.1 / 215.0
+     - 183.9 / 651.7
+     - 121.7 / 401.2 (table)
+   * - Minimum pulse width of CLK, high / low (ps)
+     - 376.3 / 426.3
+     - 179.9 / 662.3
+     - 264.1 / 421.4 (table)
+   * - Clock energy, rise plus fall, on the bench (fJ)
+     - 57.15
+     - 73.05
+     - 45.45
+   * - Width (sites)
+     - 35
+     - 34
+     - 31
+
+The multiplexing inverter's stacks of two slow D's path further, so setup of D
+falling and the low pulse of CLK are longer than the kit's. D misses its goal
+of 1.2 times the kit's (1.850 fF) by 0.004 fF, and SCE its goal by 2.4 fF,
+because its wire runs between the SCE inverter and the select columns that the
+order search sets apart. Both capacitances, the clock energy and the width are
+listed misses.
+
+ep12_sdfbbp_1 has the same clock pair, latches and outputs. Its input stage is
+a multiplexing inverter, dn = !((D & !SCE) | (SCD & SCE)): two stacks of two
+devices in each row, one on D and sce_n's phase, one on SCD and SCE's, with an
+inverter giving sce_n. D, SCD and SCE drive gates only, and
+``tests/test_flop_inputs.py`` fails if a data pin of a flip-flop reaches
+diffusion in a committed schematic, unless a row
 ``epstick:flop:CELL.inputs_on_gates`` in ``signoff/pending`` lists the cell.
 
-ep12_sdfbbp_1 keeps the circuit of the first release. Its scan multiplexer is
-two transmission gates on D and SCD, which feed the master through a third, so
-D and SCD carry the master latch (11.1 and 11.0 fF), and Q_N follows the
-slave through a minimum NAND2. The circuit redrawn like
-ep12_dfbbp_1, with a multiplexing inverter dn = !((D & !SCE) | (SCD & SCE))
-on the dfbbp latches, is kept as ``tests/cases/flops/ep12_sdfbbp_1.py``. It
-passes its schematic bench at tt and ss. Built, extracted and characterised at
-tt in a clone with ``python -m epstick.datasheet ep12_sdfbbp_1``, it gave
-clock to Q of 298 and 263 ps, clock to Q_N of 359 and 378 ps, D at 1.81 fF and
-holds of D of -123 and -432 ps, each within the kit's figure, and 73.05 fJ of
-clock energy against the kit's 45.45 fJ. But its only layout
-that routes within the build's 128 attempts is 34 sites wide with no room for
-the block router's via at SET_B, and with clkn's n at 0.65 um the block's
-detailed router found no access point to SET_B on 2 of its 16 instances
-(DRT-0073), so the block could not be built with it. The row ``epstick:flop:ep12_sdfbbp_1.inputs_on_gates``
-holds it open.
+In the first release ep12_sdfbbp_1's scan multiplexer was two transmission
+gates on D and SCD, which fed the master through a third, so D and SCD carried
+the master latch (11.1 and 11.0 fF).
 
-.. list-table:: Devices of ep12_dfbbp_1 (W in um, p then n)
+.. list-table:: Devices of both flip-flops (W in um, p then n)
    :header-rows: 1
 
    * - Stage
@@ -519,8 +564,8 @@ holds it open.
    * - clkp, the inverter of clkn
      - 1.00, 0.65
      - four transmission-gate devices (2.10 um) and the clock wire
-   * - input inverter
-     - 0.42, 0.42
+   * - input inverter (ep12_dfbbp_1) or multiplexing inverter (ep12_sdfbbp_1)
+     - 0.42, 0.42 each
      - the master's input transmission gate
    * - mn, the master's NAND2 on SET_B
      - 0.64, 0.64 each
@@ -535,7 +580,7 @@ holds it open.
    * - sn, the slave's NAND2 on SET_B
      - 0.84, 0.84 each
      - Q_N's inverter and sf's gates
-   * - other transmission gates, and sf
+   * - other transmission gates, sf, and the SCE inverter
      - 0.42, 0.42 each
      - feedback only
    * - Q and Q_N inverters
@@ -629,9 +674,9 @@ with SCE low while SCD holds the opposite level, and from SCD with SCE high
 while D holds the opposite level, both polarities each. It holds while SCE or
 SCD moves with the clock low and high, and then repeats the set, reset and
 release phases of ep12_dfbbp_1. Every phase passes at both corners in the run
-of commit f17b428, where clock to Q is 211 ps (Q rising) and 225 ps (falling)
-at tt_025C_1v80, and 344 ps and 381 ps at ss_100C_1v60, whether D or SCD is
-captured.
+of ``make bench-sdfbbp`` on the circuit of issue 27, where clock to Q is
+154 ps whether Q rises or falls at tt_025C_1v80, and 228 ps (rising) and
+231 ps (falling) at ss_100C_1v60, whether D or SCD is captured.
 
 Adding a cell
 -------------

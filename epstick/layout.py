@@ -8,7 +8,7 @@ import gdstk
 
 from epstick import frame
 from epstick.negotiate import negotiate
-from epstick.route import RouteError, Router, rect
+from epstick.route import RouteError, Router, rect, touching
 from epstick.sticks import ROWS, shared
 from epstick.template import EP12
 
@@ -427,7 +427,17 @@ def draw(name, sticks, columns, ports, phase=0, template=EP12, contact_last=Fals
         frame.box(cell, t, "li1.pin", x - half, y - half, x + half, y + half)
         frame.label(cell, t, "li1.label", port, x, y)
 
+    # A pin whose li1 crossing has no room for the block router's via also
+    # takes its net's met1 as pin geometry, one label on each connected piece,
+    # so that the router can land a via1 on the wire itself
     blocked = sorted(port for port, (x, y) in router.pins.items() if not router.reachable(x, y))
+    for port in blocked:
+        wires = [shape for shape in router.shapes if shape.layer == "met1" and shape.net == port]
+        for piece in touching(wires):
+            largest = max(piece, key=lambda shape: (shape.x1 - shape.x0) * (shape.y1 - shape.y0))
+            frame.box(cell, t, "met1.pin", largest.x0, largest.y0, largest.x1, largest.y1)
+            frame.label(cell, t, "met1.label", port, round((largest.x0 + largest.x1) / 2, 6),
+                        round((largest.y0 + largest.y1) / 2, 6))
     return Drawn(cell, width, router.pins, gate_area, diff_area,
                  [shape for shape in router.shapes if shape.layer == "li1"],
                  [shape for shape in router.shapes if shape.layer == "met1"],

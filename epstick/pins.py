@@ -8,6 +8,10 @@ from pathlib import Path
 import gdstk
 
 from epstick.route import PIN_PAD
+
+# met1 under a via1 (0.15) on a horizontal met1 pin: 0.085 enclosure at both
+# ends along the wire and 0.055 at both sides (via.5a and via.4a)
+VIA1_LANDING = (0.32, 0.26)
 from epstick.template import EP12
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,8 +56,42 @@ def read_pins(text, where="LEF"):
     return {name: pin["shapes"] for name, pin in pins.items() if pin["use"] == "SIGNAL"}
 
 
-def read_obstructions(text, where="LEF"):
-    # met1 rectangles of the OBS section, as (x0, y0, x1, y1)
+def read_met1_pins(text, where="LEF"):
+    # met1 shapes of each signal pin, for pins that have any
+    found = {}
+    current, use, layer = None, None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            current, use, layer = words[1], None, None
+        elif current is None:
+            continue
+        elif words[0] == "USE":
+            use = words[1]
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] in ("RECT", "POLYGON") and layer == "met1" and use == "SIGNAL":
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError as error:
+                raise PinError(f"{where}:{number}: cannot read {line.strip()!r}") from error
+            if words[0] == "RECT" and len(values) != 4 or len(values) % 2 or len(values) < 4:
+                raise PinError(f"{where}:{number}: cannot read {line.strip()!r}")
+            if words[0] == "RECT":
+                shape = gdstk.rectangle(values[:2], values[2:])
+            else:
+                shape = gdstk.Polygon(list(zip(values[::2], values[1::2])))
+            found.setdefault(current, []).append(shape)
+        elif words[0] == "END" and len(words) > 1 and words[1] == current:
+            current = None
+    return found
+
+
+def read_obstructions(text, where="LEF", exact=False):
+    # met1 rectangles of the OBS section, as (x0, y0, x1, y1), or with exact
+    # the shapes themselves as gdstk polygons
     found, inside, layer = [], False, None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.replace(";", " ").split()
@@ -73,7 +111,9 @@ def read_obstructions(text, where="LEF"):
             if len(values) < 4 or len(values) % 2 or words[0] == "RECT" and len(values) != 4:
                 raise PinError(f"{where}:{number}: cannot read {line.strip()!r}")
             xs, ys = values[::2], values[1::2]
-            found.append((min(xs), min(ys), max(xs), max(ys)))
+            found.append((min(xs), min(ys), max(xs), max(ys)) if not exact
+                         else gdstk.Polygon(list(zip(xs, ys))) if words[0] == "POLYGON"
+                         else gdstk.rectangle(values[:2], values[2:]))
     return found
 
 
@@ -86,6 +126,19 @@ def reachable(obstructions, x, y, template=EP12):
         if (dx * dx + dy * dy) ** 0.5 < template.met1_space - 1e-6:
             return False
     return True
+
+
+def via1_room(shapes, met1, x, y, template=EP12):
+    # A via1 on a met1 pin at (x, y): the pin's met1 holds the point, and the
+    # via1's met1 landing of VIA1_LANDING there keeps met1.2 from every OBS
+    # shape (gdstk polygons), measured on the shapes themselves
+    half_x, half_y = VIA1_LANDING[0] / 2, VIA1_LANDING[1] / 2
+    if not any(gdstk.inside([(x, y)], shape)[0] for shape in met1):
+        return False
+    landing = gdstk.rectangle((x - half_x, y - half_y), (x + half_x, y + half_y))
+    # Round corners at 720 points a circle stand within 2e-6 um of the true arc
+    keep = gdstk.offset(landing, template.met1_space - 1e-6, join="round", tolerance=720)
+    return not gdstk.boolean(keep, shapes, "and")
 
 
 def crossings(width, template=EP12):
@@ -107,6 +160,8 @@ def check(text, template=EP12, where="LEF"):
         raise PinError(f"{where}: no SIZE")
     width = float(size.group(1))
     obstructions = read_obstructions(text, where)
+    obstruction_shapes = read_obstructions(text, where, exact=True)
+    met1_pins = read_met1_pins(text, where)
     problems = []
     for name, shapes in read_pins(text, where).items():
         held = [(x, y) for x, y in crossings(width, template)
@@ -116,7 +171,15 @@ def check(text, template=EP12, where="LEF"):
         elif not held:
             problems.append(f"{where}: pin {name} holds no track crossing with a "
                             f"{template.pin_square} um square of li1")
-        elif not any(reachable(obstructions, x, y, template) for x, y in held):
+        elif any(reachable(obstructions, x, y, template) for x, y in held):
+            continue
+        elif name in met1_pins:
+            # The pin's met1 must leave room for a via1 at a track crossing
+            if not any(via1_room(obstruction_shapes, met1_pins[name], x, y, template)
+                       for x, y in crossings(width, template)):
+                problems.append(f"{where}: pin {name} has no track crossing with room for a "
+                                f"{PIN_PAD} um met1 pad on li1, nor for a via1 on its met1")
+        else:
             problems.append(f"{where}: pin {name} has no track crossing with room for a "
                             f"{PIN_PAD} um met1 pad clear of the cell's met1")
     return problems

@@ -271,11 +271,12 @@ def test_sdfbbp_schedule_covers_every_case():
 
 
 def swapped_scan_source(tmp_path):
-    # The cell's source with SCE and sce_n exchanged on the four multiplexer gates
+    # The cell's source with SCE and sce_n exchanged on the four select gates
+    # of the multiplexer (dn_up_sce, dn_down_sce, dn_up_sce_n, dn_down_sce_n)
     lines = []
     swaps = 0
     for line in SDFBBP.source.read_text().splitlines(keepends=True):
-        if line.lstrip().startswith(("tg_data_", "tg_scan_")):
+        if line.lstrip().startswith(("dn_up_sce", "dn_down_sce")):
             changed = line.replace("g=SCE", "g=@").replace("g=sce_n", "g=SCE").replace(
                 "g=@", "g=sce_n")
             swaps += changed != line

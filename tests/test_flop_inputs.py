@@ -1,17 +1,12 @@
-# Flip-flop data inputs drive transistor gates only: in each committed
-# schematic, where a pending row epstick:flop:CELL.inputs_on_gates does not
-# list the cell, and in the redrawn scan flip-flop kept as a case
+# Flip-flop data inputs drive transistor gates only, in each committed
+# schematic, unless a pending row epstick:flop:CELL.inputs_on_gates lists the cell
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-from epstick import ffbench, netlist
-
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
-REDRAWN = Path(__file__).parent / "cases" / "flops" / "ep12_sdfbbp_1.py"
 DATA_PINS = {"ep12_dfbbp_1": ["D"], "ep12_sdfbbp_1": ["D", "SCD", "SCE"]}
 ROW = "epstick:flop:{}.inputs_on_gates"
 
@@ -94,23 +89,3 @@ def test_a_pin_on_a_transmission_gate_is_found():
 def test_missing_or_garbled_netlist_fails(text):
     with pytest.raises(ValueError):
         diffusion_uses(text, "D")
-
-
-def redrawn_module():
-    spec = importlib.util.spec_from_file_location("redrawn_sdfbbp", REDRAWN)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.ep12_sdfbbp_1
-
-
-def test_redrawn_scan_flop_has_its_data_pins_on_gates_only():
-    text = netlist.write(redrawn_module())
-    assert faults(text, DATA_PINS["ep12_sdfbbp_1"]) == []
-
-
-def test_redrawn_scan_flop_passes_its_schematic_bench(tmp_path):
-    report = tmp_path / "report.md"
-    assert ffbench.main(["tt_025C_1v80", "ss_100C_1v60", "--cell", "ep12_sdfbbp_1",
-                         "--source", str(REDRAWN), "--work", str(tmp_path / "work"),
-                         "--report", str(report)]) == 0
-    assert "| fail |" not in report.read_text()

@@ -161,3 +161,77 @@ def test_listed_cell_with_no_problem_fails(built, tmp_path, capsys):
 
 def test_missing_pending_list_fails(built, tmp_path):
     assert pins.main([str(built / "lef" / "ep12_inv_1.lef")], tmp_path / "none") == 1
+
+
+# A pin closed in on li1 reached through its met1
+
+def with_met1_pin(text, pin, rect):
+    # One met1 rectangle added to the pin's PORT
+    head, rest = text.split(f"PIN {pin}\n")
+    block, tail = rest.split(f"END {pin}", 1)
+    block = block.replace("    END\n", f"      LAYER met1 ;\n        RECT {rect} ;\n    END\n", 1)
+    return f"{head}PIN {pin}\n{block}END {pin}{tail}"
+
+
+def closed_inverter(built):
+    # ep12_inv_1 with A's only li1 crossing under a met1 obstruction
+    text = with_pin_rect((built / "lef" / "ep12_inv_1.lef").read_text(), "A",
+                         "0.605 1.445 0.775 1.615")
+    return with_obstruction(text, "0.500 1.460 1.300 1.600")
+
+
+@pytest.mark.parametrize("gap, clean", [(0.14, True), (0.135, False)])
+def test_met1_pin_takes_a_via1_where_li1_is_closed(built, gap, clean):
+    # A's met1 on the 2.55 track; an OBS wire above, gap from the via1's 0.26 um landing
+    text = with_met1_pin(closed_inverter(built), "A", "0.100 2.480 1.300 2.620")
+    y0 = 2.55 + 0.13 + gap
+    problems = pins.check(with_obstruction(text, f"0.000 {y0:.3f} 1.380 {y0 + 0.14:.3f}"))
+    print(problems)
+    if clean:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and "nor for a via1 on its met1" in problems[0]
+
+
+def test_closed_pin_without_met1_names_its_li1(built):
+    problems = pins.check(closed_inverter(built))
+    assert len(problems) == 1 and "clear of the cell's met1" in problems[0]
+
+
+def test_met1_pin_off_every_track_fails(built):
+    # The wire lies between the 2.21 and 2.55 tracks, so no via1 stands on a crossing
+    text = with_met1_pin(closed_inverter(built), "A", "0.100 2.300 1.300 2.440")
+    problems = pins.check(text)
+    assert len(problems) == 1 and "nor for a via1 on its met1" in problems[0]
+
+
+def test_garbled_met1_pin_fails(built):
+    text = with_met1_pin(closed_inverter(built), "A", "0.100 2.480 x 2.620")
+    with pytest.raises(pins.PinError, match="cannot read"):
+        pins.check(text)
+
+
+def test_via1_landing_by_hand():
+    # The landing is 0.32 by 0.26 um: an OBS corner 0.14 um from it diagonally passes
+    met1 = [pins.gdstk.rectangle((0.0, 2.48), (2.0, 2.62))]
+    corner = 0.14 / 2 ** 0.5
+    for step, room in ((0.0, True), (0.002, False)):
+        x0, y0 = 1.0 + 0.16 + corner - step, 2.55 + 0.13 + corner - step
+        obstruction = [pins.gdstk.rectangle((x0, y0), (x0 + 0.5, y0 + 0.5))]
+        assert pins.via1_room(obstruction, met1, 1.0, 2.55) is room
+
+
+def test_met1_pin_geometry_only_where_li1_is_closed(built):
+    # The build gives a signal pin its met1 only where no li1 crossing has room
+    found = 0
+    for path in sorted((built / "lef" ).glob("ep12_*.lef")):
+        text = path.read_text()
+        width = float(re.search(r"SIZE\s+([\d.]+)", text).group(1))
+        obstructions = pins.read_obstructions(text)
+        li1 = pins.read_pins(text)
+        for name in pins.read_met1_pins(text):
+            found += 1
+            held = [(x, y) for x, y in pins.crossings(width) if pins.holds_square(li1[name], x, y)]
+            print(f"{path.stem} {name}: met1 pin geometry, li1 crossings {held}")
+            assert not any(pins.reachable(obstructions, x, y) for x, y in held)
+    print(f"{found} pins with met1 geometry")

@@ -1,9 +1,10 @@
 # Width in sites, diffusion breaks and met1 use of every logic cell and larger
 # case, built at 0f64306 by epstick.orderbench (ep12_a21oi_2 from its case file
-# on that commit). ep12_dfbbp_1 was redrawn in issue 27 (34 devices where it
-# had 32), and its figures are those of the redrawn source as `make cells`
-# built it, the first layout that leaves every pin room for the block router's
-# via (the first that routed was 27 sites wide). A build may come out
+# on that commit). ep12_dfbbp_1 and ep12_sdfbbp_1 were redrawn in issue 27
+# (34 and 42 devices, where they had 32 and 38), and their figures are those
+# of the redrawn sources as `make cells` built them: ep12_dfbbp_1's is the
+# first layout that leaves every pin room for the block router's via on li1
+# (the first that routed was 27 sites wide). A build may come out
 # different, but never wider, with more breaks, or with met1 where these show
 # li1 alone (tests/test_no_worse.py).
 
@@ -38,8 +39,8 @@ breaks = 0
 met1 = false
 
 [ep12_sdfbbp_1]
-sites = 35
-breaks = 5
+sites = 34
+breaks = 4
 met1 = true
 
 [ep12_tie]

@@ -4,40 +4,40 @@ Figures of ep12_sdfbbp_1 beside sky130_fd_sc_hd__sdfbbp_1, the kit's flip-flop o
 
 | Figure | Unit | ep12 | ep12 bench | kit bench | kit table | Source |
 |---|---|---|---|---|---|---|
-| Area | um2 | 65.688 | - | 38.7872 | 38.7872 | LEF, kit table from Liberty |
-| Leakage, mean of the states | pW | 35.1 | - | - | 14.6 | `make lib`, tt_025C_1v80 |
-| Input capacitance D | fF | 11.122 | - | - | 1.542 | `make lib`, tt_025C_1v80 |
-| Input capacitance SCD | fF | 11.016 | - | - | 1.744 | `make lib`, tt_025C_1v80 |
-| Input capacitance SCE | fF | 3.621 | - | - | 2.621 | `make lib`, tt_025C_1v80 |
-| Input capacitance CLK | fF | 1.716 | - | - | 1.763 | `make lib`, tt_025C_1v80 |
-| Input capacitance SET_B | fF | 4.943 | - | - | 3.430 | `make lib`, tt_025C_1v80 |
-| Input capacitance RESET_B | fF | 4.522 | - | - | 1.639 | `make lib`, tt_025C_1v80 |
-| Delay CLK to Q, output rise, 53 ps slew, 3.6 fF | ps | 491.0 | 491.0 | 549.6 | 511.1 | `make lib` and `make datasheets`, tt_025C_1v80 |
-| Delay CLK to Q, output fall, 53 ps slew, 3.6 fF | ps | 414.8 | 414.9 | 442.6 | 438.5 | `make lib` and `make datasheets`, tt_025C_1v80 |
-| Delay CLK to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 657.3 | 657.3 | 398.2 | 394.5 | `make lib` and `make datasheets`, tt_025C_1v80 |
-| Delay CLK to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 691.1 | 691.2 | 481.2 | 446.0 | `make lib` and `make datasheets`, tt_025C_1v80 |
-| Delay SET_B to Q, output rise, 53 ps slew, 3.6 fF | ps | 578.0 | - | - | 368.8 | `make lib`, tt_025C_1v80 |
-| Delay RESET_B to Q, output fall, 53 ps slew, 3.6 fF | ps | 444.1 | - | - | 333.4 | `make lib`, tt_025C_1v80 |
-| Delay SET_B to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 260.2 | - | - | 298.2 | `make lib`, tt_025C_1v80 |
-| Delay RESET_B to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 674.0 | - | - | 289.8 | `make lib`, tt_025C_1v80 |
-| Setup D rising to CLK rising, 53 ps slews | ps | 153.2 | - | - | 121.7 | `make lib`, tt_025C_1v80 |
-| Setup D falling to CLK rising, 53 ps slews | ps | 214.8 | - | - | 401.2 | `make lib`, tt_025C_1v80 |
-| Hold D rising to CLK rising, 53 ps slews | ps | 26.9 | - | - | -95.3 | `make lib`, tt_025C_1v80 |
-| Hold D falling to CLK rising, 53 ps slews | ps | -80.9 | - | - | -308.8 | `make lib`, tt_025C_1v80 |
-| Setup SCD rising to CLK rising, 53 ps slews | ps | 165.8 | - | - | 157.4 | `make lib`, tt_025C_1v80 |
-| Setup SCD falling to CLK rising, 53 ps slews | ps | 204.5 | - | - | 291.3 | `make lib`, tt_025C_1v80 |
-| Hold SCD rising to CLK rising, 53 ps slews | ps | 19.5 | - | - | -128.7 | `make lib`, tt_025C_1v80 |
-| Hold SCD falling to CLK rising, 53 ps slews | ps | -71.3 | - | - | -194.1 | `make lib`, tt_025C_1v80 |
-| Setup SCE rising to CLK rising, 53 ps slews | ps | 209.8 | - | - | 291.6 | `make lib`, tt_025C_1v80 |
-| Setup SCE falling to CLK rising, 53 ps slews | ps | 345.6 | - | - | 408.0 | `make lib`, tt_025C_1v80 |
-| Hold SCE rising to CLK rising, 53 ps slews | ps | -29.8 | - | - | -109.9 | `make lib`, tt_025C_1v80 |
-| Hold SCE falling to CLK rising, 53 ps slews | ps | -70.0 | - | - | -197.7 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width CLK high, 53 ps slew | ps | 376.6 | - | - | 264.1 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width CLK low, 53 ps slew | ps | 426.1 | - | - | 421.4 | `make lib`, tt_025C_1v80 |
-| Recovery SET_B rising to CLK rising, 53 ps slews | ps | -203.1 | - | - | -43.0 | `make lib`, tt_025C_1v80 |
-| Removal SET_B rising to CLK rising, 53 ps slews | ps | 261.8 | - | - | 128.6 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width SET_B low, 53 ps slew | ps | 357.2 | - | - | 304.2 | `make lib`, tt_025C_1v80 |
-| Recovery RESET_B rising to CLK rising, 53 ps slews | ps | -72.1 | - | - | 58.3 | `make lib`, tt_025C_1v80 |
-| Removal RESET_B rising to CLK rising, 53 ps slews | ps | 133.3 | - | - | -31.2 | `make lib`, tt_025C_1v80 |
-| Minimum pulse width RESET_B low, 53 ps slew | ps | 422.4 | - | - | 274.1 | `make lib`, tt_025C_1v80 |
-| Energy CLK, rise plus fall, 53 ps slew, data held | fJ | 56.01 | 57.15 | 45.45 | 52.06 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Area | um2 | 63.8112 | - | 38.7872 | 38.7872 | LEF, kit table from Liberty |
+| Leakage, mean of the states | pW | 26.5 | - | - | 14.6 | `make lib`, tt_025C_1v80 |
+| Input capacitance D | fF | 1.854 | - | - | 1.542 | `make lib`, tt_025C_1v80 |
+| Input capacitance SCD | fF | 1.750 | - | - | 1.744 | `make lib`, tt_025C_1v80 |
+| Input capacitance SCE | fF | 5.534 | - | - | 2.621 | `make lib`, tt_025C_1v80 |
+| Input capacitance CLK | fF | 2.391 | - | - | 1.763 | `make lib`, tt_025C_1v80 |
+| Input capacitance SET_B | fF | 5.887 | - | - | 3.430 | `make lib`, tt_025C_1v80 |
+| Input capacitance RESET_B | fF | 6.315 | - | - | 1.639 | `make lib`, tt_025C_1v80 |
+| Delay CLK to Q, output rise, 53 ps slew, 3.6 fF | ps | 298.2 | 298.2 | 549.6 | 511.1 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Delay CLK to Q, output fall, 53 ps slew, 3.6 fF | ps | 262.7 | 265.8 | 442.6 | 438.5 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Delay CLK to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 359.0 | 362.3 | 398.2 | 394.5 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Delay CLK to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 378.3 | 378.3 | 481.2 | 446.0 | `make lib` and `make datasheets`, tt_025C_1v80 |
+| Delay SET_B to Q, output rise, 53 ps slew, 3.6 fF | ps | 428.5 | - | - | 368.8 | `make lib`, tt_025C_1v80 |
+| Delay RESET_B to Q, output fall, 53 ps slew, 3.6 fF | ps | 428.3 | - | - | 333.4 | `make lib`, tt_025C_1v80 |
+| Delay SET_B to Q_N, output fall, 53 ps slew, 3.6 fF | ps | 159.6 | - | - | 298.2 | `make lib`, tt_025C_1v80 |
+| Delay RESET_B to Q_N, output rise, 53 ps slew, 3.6 fF | ps | 550.6 | - | - | 289.8 | `make lib`, tt_025C_1v80 |
+| Setup D rising to CLK rising, 53 ps slews | ps | 183.9 | - | - | 121.7 | `make lib`, tt_025C_1v80 |
+| Setup D falling to CLK rising, 53 ps slews | ps | 651.7 | - | - | 401.2 | `make lib`, tt_025C_1v80 |
+| Hold D rising to CLK rising, 53 ps slews | ps | -122.3 | - | - | -95.3 | `make lib`, tt_025C_1v80 |
+| Hold D falling to CLK rising, 53 ps slews | ps | -430.3 | - | - | -308.8 | `make lib`, tt_025C_1v80 |
+| Setup SCD rising to CLK rising, 53 ps slews | ps | 198.4 | - | - | 157.4 | `make lib`, tt_025C_1v80 |
+| Setup SCD falling to CLK rising, 53 ps slews | ps | 720.4 | - | - | 291.3 | `make lib`, tt_025C_1v80 |
+| Hold SCD rising to CLK rising, 53 ps slews | ps | -136.4 | - | - | -128.7 | `make lib`, tt_025C_1v80 |
+| Hold SCD falling to CLK rising, 53 ps slews | ps | -492.4 | - | - | -194.1 | `make lib`, tt_025C_1v80 |
+| Setup SCE rising to CLK rising, 53 ps slews | ps | 782.0 | - | - | 291.6 | `make lib`, tt_025C_1v80 |
+| Setup SCE falling to CLK rising, 53 ps slews | ps | 624.1 | - | - | 408.0 | `make lib`, tt_025C_1v80 |
+| Hold SCE rising to CLK rising, 53 ps slews | ps | -120.8 | - | - | -109.9 | `make lib`, tt_025C_1v80 |
+| Hold SCE falling to CLK rising, 53 ps slews | ps | -279.6 | - | - | -197.7 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width CLK high, 53 ps slew | ps | 179.9 | - | - | 264.1 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width CLK low, 53 ps slew | ps | 662.3 | - | - | 421.4 | `make lib`, tt_025C_1v80 |
+| Recovery SET_B rising to CLK rising, 53 ps slews | ps | 76.4 | - | - | -43.0 | `make lib`, tt_025C_1v80 |
+| Removal SET_B rising to CLK rising, 53 ps slews | ps | 93.5 | - | - | 128.6 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width SET_B low, 53 ps slew | ps | 250.0 | - | - | 304.2 | `make lib`, tt_025C_1v80 |
+| Recovery RESET_B rising to CLK rising, 53 ps slews | ps | -101.7 | - | - | 58.3 | `make lib`, tt_025C_1v80 |
+| Removal RESET_B rising to CLK rising, 53 ps slews | ps | 164.4 | - | - | -31.2 | `make lib`, tt_025C_1v80 |
+| Minimum pulse width RESET_B low, 53 ps slew | ps | 387.6 | - | - | 274.1 | `make lib`, tt_025C_1v80 |
+| Energy CLK, rise plus fall, 53 ps slew, data held | fJ | 71.86 | 73.05 | 45.45 | 52.06 | `make lib` and `make datasheets`, tt_025C_1v80 |
