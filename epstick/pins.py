@@ -22,16 +22,16 @@ class PinError(Exception):
     pass
 
 
-def read_pins(text, where="LEF"):
-    # Signal pins and their li1 shapes, from one macro
-    pins, current, use, layer = {}, None, None, None
+def read_pin_layers(text, where="LEF"):
+    # Signal pins and their shapes by layer (li1 and met1), from one macro
+    pins, current, layer = {}, None, None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.replace(";", " ").split()
         if not words:
             continue
         if words[0] == "PIN":
-            current, use, layer = words[1], None, None
-            pins[current] = {"use": None, "shapes": []}
+            current, layer = words[1], None
+            pins[current] = {"use": None, "li1": [], "met1": []}
         elif current is None:
             continue
         elif words[0] == "USE":
@@ -45,48 +45,26 @@ def read_pins(text, where="LEF"):
                 raise PinError(f"{where}:{number}: cannot read {line.strip()!r}") from error
             if words[0] == "RECT" and len(values) != 4 or len(values) % 2 or len(values) < 4:
                 raise PinError(f"{where}:{number}: cannot read {line.strip()!r}")
-            if layer == "li1":
+            if layer in ("li1", "met1"):
                 if words[0] == "RECT":
                     shape = gdstk.rectangle(values[:2], values[2:])
                 else:
                     shape = gdstk.Polygon(list(zip(values[::2], values[1::2])))
-                pins[current]["shapes"].append(shape)
+                pins[current][layer].append(shape)
         elif words[0] == "END" and len(words) > 1 and words[1] == current:
             current = None
-    return {name: pin["shapes"] for name, pin in pins.items() if pin["use"] == "SIGNAL"}
+    return {name: pin for name, pin in pins.items() if pin["use"] == "SIGNAL"}
+
+
+def read_pins(text, where="LEF"):
+    # Signal pins and their li1 shapes
+    return {name: pin["li1"] for name, pin in read_pin_layers(text, where).items()}
 
 
 def read_met1_pins(text, where="LEF"):
     # met1 shapes of each signal pin, for pins that have any
-    found = {}
-    current, use, layer = None, None, None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.replace(";", " ").split()
-        if not words:
-            continue
-        if words[0] == "PIN":
-            current, use, layer = words[1], None, None
-        elif current is None:
-            continue
-        elif words[0] == "USE":
-            use = words[1]
-        elif words[0] == "LAYER":
-            layer = words[1]
-        elif words[0] in ("RECT", "POLYGON") and layer == "met1" and use == "SIGNAL":
-            try:
-                values = [float(word) for word in words[1:]]
-            except ValueError as error:
-                raise PinError(f"{where}:{number}: cannot read {line.strip()!r}") from error
-            if words[0] == "RECT" and len(values) != 4 or len(values) % 2 or len(values) < 4:
-                raise PinError(f"{where}:{number}: cannot read {line.strip()!r}")
-            if words[0] == "RECT":
-                shape = gdstk.rectangle(values[:2], values[2:])
-            else:
-                shape = gdstk.Polygon(list(zip(values[::2], values[1::2])))
-            found.setdefault(current, []).append(shape)
-        elif words[0] == "END" and len(words) > 1 and words[1] == current:
-            current = None
-    return found
+    return {name: pin["met1"] for name, pin in read_pin_layers(text, where).items()
+            if pin["met1"]}
 
 
 def read_obstructions(text, where="LEF", exact=False):
