@@ -268,8 +268,8 @@ def draw_logic(source, template):
     if blocked is not None:
         drawn, text = blocked
         print(f"{source.name}: no layout within {attempts} attempts leaves every pin room for "
-              f"a via; taking attempt {drawn.attempts}, where {', '.join(drawn.blocked)} "
-              f"carry their met1 as pin geometry too", flush=True)
+              f"a via; taking attempt {drawn.attempts}, whose pins {', '.join(drawn.blocked)} "
+              f"carry any met1 of their nets as pin geometry too", flush=True)
         return drawn, text
     # A router's own error names the net that failed; a bound's, the nets at one place
     error = (first_error.get(("li1", "met1")) or first_bound.get(("li1", "met1"))

@@ -62,7 +62,7 @@ def test_every_layout_blocked_takes_the_first_that_routed(monkeypatch, capsys, f
     assert (drawn.attempts, drawn.blocked) == (2, first)
     assert len(calls) == build.MOST_ATTEMPTS
     assert (f"no layout within {build.MOST_ATTEMPTS} attempts leaves every pin room for a "
-            f"via; taking attempt 2, where {', '.join(first)} carry their met1") in out
+            f"via; taking attempt 2, whose pins {', '.join(first)} carry any met1") in out
 
 
 def test_no_layout_that_routes_still_stops_the_build(monkeypatch):
