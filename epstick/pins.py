@@ -89,9 +89,12 @@ def read_obstructions(text, where="LEF", exact=False):
             if len(values) < 4 or len(values) % 2 or words[0] == "RECT" and len(values) != 4:
                 raise PinError(f"{where}:{number}: cannot read {line.strip()!r}")
             xs, ys = values[::2], values[1::2]
-            found.append((min(xs), min(ys), max(xs), max(ys)) if not exact
-                         else gdstk.Polygon(list(zip(xs, ys))) if words[0] == "POLYGON"
-                         else gdstk.rectangle(values[:2], values[2:]))
+            if not exact:
+                found.append((min(xs), min(ys), max(xs), max(ys)))
+            elif words[0] == "RECT":
+                found.append(gdstk.rectangle(values[:2], values[2:]))
+            else:
+                found.append(gdstk.Polygon(list(zip(xs, ys))))
     return found
 
 

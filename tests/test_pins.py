@@ -132,12 +132,16 @@ def test_garbled_obstruction_fails(built):
         pins.check(text)
 
 
-def obstructed(built, folder):
-    # ep12_inv_1 with its only pin crossing under a met1 obstruction
+def closed_inverter(built):
+    # ep12_inv_1 with A's only li1 crossing under a met1 obstruction
     text = with_pin_rect((built / "lef" / "ep12_inv_1.lef").read_text(), "A",
                          "0.605 1.445 0.775 1.615")
+    return with_obstruction(text, "0.500 1.460 1.300 1.600")
+
+
+def obstructed(built, folder):
     path = folder / "ep12_inv_1.lef"
-    path.write_text(with_obstruction(text, "0.500 1.460 1.300 1.600"))
+    path.write_text(closed_inverter(built))
     return path
 
 
@@ -171,13 +175,6 @@ def with_met1_pin(text, pin, rect):
     block, tail = rest.split(f"END {pin}", 1)
     block = block.replace("    END\n", f"      LAYER met1 ;\n        RECT {rect} ;\n    END\n", 1)
     return f"{head}PIN {pin}\n{block}END {pin}{tail}"
-
-
-def closed_inverter(built):
-    # ep12_inv_1 with A's only li1 crossing under a met1 obstruction
-    text = with_pin_rect((built / "lef" / "ep12_inv_1.lef").read_text(), "A",
-                         "0.605 1.445 0.775 1.615")
-    return with_obstruction(text, "0.500 1.460 1.300 1.600")
 
 
 @pytest.mark.parametrize("gap, clean", [(0.14, True), (0.135, False)])
