@@ -614,10 +614,14 @@ the master latch (11.1 and 11.0 fF).
 With SET_B and RESET_B both low, mf and sf are high, so s is high whatever
 the clock does, and sn is high too: Q and Q_N are both low. The cell's ``FLIPFLOP`` gives this state to Liberty as
 ``clear_preset_var1`` and ``clear_preset_var2`` (both L). When one of the two
-is released, the other one decides the state: you get Q = 1 when RESET_B is
-released first while SET_B stays low, and Q = 0 when SET_B is released first
-while RESET_B stays low. Once both are high, the flip-flop holds that state
-until the next rising edge of CLK captures D.
+is released well before the other, the one still low decides the state: you
+get Q = 1 when RESET_B is released first while SET_B stays low, and Q = 0 when
+SET_B is released first while RESET_B stays low. Released together, or with
+SET_B released shortly after RESET_B, the cell keeps the reset state (Q = 0,
+Q_N = 1). The Verilog model follows the order of the two events alone, and
+neither it nor the Liberty checks the time between them, so release SET_B and
+RESET_B well apart. Once both are high, the flip-flop holds its state until
+the next rising edge of CLK captures D.
 
 ``make bench-dfbbp`` simulates the schematic netlist from
 ``epstick.netlist`` in one transient of 31 phases at tt_025C_1v80 and
@@ -826,7 +830,9 @@ same models as ``.lib sky130.lib.spice`` in under a second.
      - Value
    * - Corners
      - tt_025C_1v80 and ss_100C_1v60 (``make lib``); ff_n40C_1v95 by ``make
-       lib-corners``
+       lib-corners``. ss_100C_1v60 bounds timing at 100 C only. The hvt
+       pull-ups are slower at low temperature, and no shipped Liberty covers
+       slow devices there.
    * - Input slew, 20% to 80%
      - 10, 23, 53, 122, 282, 651 and 1500 ps, as a straight ramp
    * - Output load
@@ -969,25 +975,25 @@ tt while the master latch was open and 1.3 fF while it was closed, and the
 input inverter that issue 27 put in front of it reads 1.78 fF.
 
 A constraint is the least offset between the 50% points of its two edges at
-which the cell passes. A capture passes when every output ends within 10% of
-VDD of its rail, with a delay no more than 10% above the delay at an offset
-1.5 ns beyond both ramps. A removal passes when neither output moves by more
-than 10% of VDD. A pulse width is found the same way on the width of the
-pulse, and a pulse shorter than its ramp is the triangle of its two ramps.
-Each race starts from a stored value that the other order of its edges would
-leave different, and each table is the largest over the races that fill it.
-The search has counts, never times, as its limits. Each transient gives a
-pass or a failure and a margin, the natural log of the worst output's push-out
-over 10% (or of its glitch over the band, for a removal). The margin is smooth
-near the limit and has no value where an output ends at the wrong rail. From
-the guess the search walks towards the side that it has not yet seen, and
-then narrows the window between the least pass and the greatest failure. Where
-two margins are known, each next offset is where the line through them
-crosses zero, moved half a resolution past it towards the end that did not
-move last, so that a good line closes the window in two transients. Where
-they are not, or where the window did not halve over the last two steps, it
-halves. The first step of a grid point follows the slope of the margins at the
-grid point before.
+which the cell passes, with 0.5 fF on each of Q and Q_N in every race. A
+capture passes when every output ends within 10% of VDD of its rail, with a
+delay no more than 10% above the delay at an offset 1.5 ns beyond both ramps.
+A removal passes when neither output moves by more than 10% of VDD. A pulse
+width is found the same way on the width of the pulse, and a pulse shorter
+than its ramp is the triangle of its two ramps. Each race starts from a stored
+value that the other order of its edges would leave different, and each table
+is the largest over the races that fill it. The search has counts, never
+times, as its limits. Each transient gives a pass or a failure and a margin,
+the natural log of the worst output's push-out over 10% (or of its glitch over
+the band, for a removal). The margin is smooth near the limit and has no value
+where an output ends at the wrong rail. From the guess the search walks
+towards the side that it has not yet seen, and then narrows the window between
+the least pass and the greatest failure. Where two margins are known, each
+next offset is where the line through them crosses zero, moved half a
+resolution past it towards the end that did not move last, so that a good line
+closes the window in two transients. Where they are not, or where the window
+did not halve over the last two steps, it halves. The first step of a grid
+point follows the slope of the margins at the grid point before.
 
 .. list-table::
    :header-rows: 1
